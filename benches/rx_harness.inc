@@ -1,0 +1,41 @@
+* Receiver harness with the trim controller
+* Needs .param idark, start_level, fuse_on and fuse0 to fuse9 in the deck.
+
+* supply and bench current
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+
+* photodiode and pi input
+ipd_dark pd 0 {idark}
+xpi pd in pi_input
+
+* receiver and limiting amplifier load
+xrx in outp outn ibias clk_rx sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp vdd 0 rhotik_rx
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* bench clock, 10 MHz, rising edges at 50 ns + k * 100 ns
+vclk clk_src 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
+rclk clk_src clk 50
+rclk_rx clk_src clk_rx 50
+
+* tester: reset, start held high once raised, fused code
+vrst rst_src 0 PWL(0 0 120n 0 120.5n {vdd})
+rrst rst_src rst_n 1k
+vstart start_src 0 PWL(0 0 320n 0 320.5n {start_level})
+rstart start_src start 1k
+vfuse_valid fuse_valid 0 {fuse_on}
+vf0 f0 0 {fuse0}
+vf1 f1 0 {fuse1}
+vf2 f2 0 {fuse2}
+vf3 f3 0 {fuse3}
+vf4 f4 0 {fuse4}
+vf5 f5 0 {fuse5}
+vf6 f6 0 {fuse6}
+vf7 f7 0 {fuse7}
+vf8 f8 0 {fuse8}
+vf9 f9 0 {fuse9}
+
+* trim controller
+xctrl clk rst_n start cmp f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 fuse_valid
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 sense done vdd 0 trim_ctrl

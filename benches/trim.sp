@@ -1,0 +1,4 @@
+* Rhotik trim bench
+.param idark=0
+.include trim_run.inc
+.end

@@ -1,0 +1,93 @@
+* rx_trimdac trim current DAC
+.subckt rx_trimdac out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss
+
+* reference input and copy
+xpref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 4 keeps the pin near 0.8 V at ss_cold
+xpcopy nbias ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with xpref
+
+* reference diode, 44 unit fingers, so one finger carries 4 uA / 44
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=22 l=8 nf=44 ad=3.19 as=3.335 pd=13.76 ps=14.34  $ 44 unit fingers of 0.5/8
+
+* binary sinks, unit finger 0.5/8 for matching
+xsink0 tail0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1 unit
+xsink1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=2.16  $ 2 units
+xsink2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=2.16 ps=2.74  $ 4 units
+xsink3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.725 pd=3.32 ps=3.9  $ 8 units
+xsink4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=16 ad=1.16 as=1.305 pd=5.64 ps=6.22  $ 16 units
+xsink5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.465 pd=10.28 ps=10.86  $ 32 units
+xsink6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=64 ad=4.64 as=4.785 pd=19.56 ps=20.14  $ 64 units
+xsink7 tail7 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=128 ad=9.28 as=9.425 pd=38.12 ps=38.7  $ 128 units
+xsink8 tail8 nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 nf=256 ad=18.56 as=18.7 pd=75.24 ps=75.82  $ 256 units
+
+* steering switches, to the sum or to the dump at vdd
+xon0 sum c0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff0 vdd cb0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon1 sum c1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff1 vdd cb1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon2 sum c2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff2 vdd cb2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon3 sum c3 tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff3 vdd cb3 tail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon4 sum c4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff4 vdd cb4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon5 sum c5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xoff5 vdd cb5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xon6 sum c6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 uA with little drop
+xoff6 vdd cb6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xon6
+xon7 sum c7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 uA with little drop
+xoff7 vdd cb7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xon7
+xon8 sum c8 tail8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 23 uA with little drop
+xoff8 vdd cb8 tail8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xon8
+
+* sign: sink straight from out, or source through the mirror
+xsink out c9 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 46 uA full scale, small drain on out
+xsource mirror c9b sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsink
+xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ small gate keeps the mirror fast at a few LSB
+xpout out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1:1 with xpdiode
+
+* complementary drives
+xinvp0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn0 cb0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp1 cb1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn1 cb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp2 cb2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn2 cb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp3 cb3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn3 cb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp4 cb4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn4 cb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp5 cb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn5 cb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp6 cb6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn6 cb6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp7 cb7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn7 cb7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp8 cb8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn8 cb8 c8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xinvp9 c9b c9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xinvn9 c9b c9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+
+* wire loads
+cw_nbias nbias vss 20f  $ wire, gate line across the sink array
+cw_sum sum vss 10f  $ wire, summing bus
+cw_mirror mirror vss 3f  $ wire
+cw_tail0 tail0 vss 1f  $ wire
+cw_tail1 tail1 vss 1f  $ wire
+cw_tail2 tail2 vss 1f  $ wire
+cw_tail3 tail3 vss 1f  $ wire
+cw_tail4 tail4 vss 2f  $ wire
+cw_tail5 tail5 vss 2f  $ wire
+cw_tail6 tail6 vss 3f  $ wire
+cw_tail7 tail7 vss 4f  $ wire
+cw_tail8 tail8 vss 6f  $ wire
+cw_cb0 cb0 vss 1f  $ wire
+cw_cb1 cb1 vss 1f  $ wire
+cw_cb2 cb2 vss 1f  $ wire
+cw_cb3 cb3 vss 1f  $ wire
+cw_cb4 cb4 vss 1f  $ wire
+cw_cb5 cb5 vss 1f  $ wire
+cw_cb6 cb6 vss 1f  $ wire
+cw_cb7 cb7 vss 1f  $ wire
+cw_cb8 cb8 vss 1f  $ wire
+cw_c9b c9b vss 1f  $ wire
+.ends rx_trimdac

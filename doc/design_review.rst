@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, against the specification and the kit's
+model files, and a second reading added the two cases F1 and F2. Each finding below names the failing case, how
+severe it was, what the design does about it, and the bench and figure that show it closed. Figures come from the
+runs named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case in the plan
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three stages of 2.2 give a loop gain near 10. With diode-connected PMOS loads the stage poles sit at 2 to
+       5 GHz and both TIA loops have closed-loop poles in the right half-plane at 2.3 to 3.7 GHz, while the margin
+       at the first unity crossing still reads 34 to 73 degrees.
+     - blocks stability, eye, trim and function
+     - Resistor-loaded NMOS stages with source resistors, no PMOS on a signal node, a kit capacitor across Rf and a
+       MIM on the dummy input.
+     - loop bench, pm_main_deg and pm_dummy_deg as the smallest margin over every unity crossing up to 20 GHz, with
+       gm_main_db and gm_dummy_db, at every corner; startup error_mv
+   * - R2
+     - A coil sized to resonate with the 250 fF pad side just above the band (45 to 70 nH) peaks by 6 to 8 dB
+       against the TIA input resistance and adds a second unity crossing at -186 degrees.
+     - blocks stability_main and bandwidth
+     - The coil is chosen from the ac and loop benches together (see the design notes), with its resonance above
+       the loop crossover.
+     - ac bench bw_mhz and peak_db at ff_cold; loop bench pm_main_deg at every corner
+   * - R3
+     - A comparator input pair of 150 um2 a device gives 0.39 to 0.42 mV of offset sigma before the latch, and a
+       sigma from 30 samples scatters by 13 percent.
+     - blocks comparator_offset
+     - At least 400 um2 a input device, latch sized for a total of 0.3 mV or less.
+     - comparator bench offset_mv, 30 samples at every corner (sigma)
+   * - R4
+     - 25 kOhm input resistors with 1 pF of gate give a settling time constant of 21 to 31 ns, so a 50 ns
+       decision window holds only 1.6 to 2.4 time constants and a 38 mV offset trims to -6.3 mV.
+     - blocks offset_trimmed, offset_drift, function
+     - Transmission gates with at most 1.5 kOhm in series, closed only while sense is high, and sense gates the
+       comparator clock.
+     - trim bench offset_mv at every corner on 10 samples, and the kept case tests/cases/trim_offset38.sp (row
+       trim_large_offset) at tt
+   * - R5
+     - An 8-bit magnitude of 0.12 uA spans only 48.5 mV at the lowest transimpedance, below the 50 mV range.
+     - blocks dac_range
+     - A 9-bit magnitude (code[9:0]) of about 0.09 uA a LSB.
+     - dac bench range_mv and lsb_mv at every corner
+   * - R6
+     - The search keeps each bit until the comparator reports a crossing, so it truncates and leaves up to 1 LSB.
+     - degrades margin
+     - The trim budget books 1 LSB.
+     - trim bench offset_mv; the logic test checks the final code at offsets one LSB either side of a code edge
+   * - R7
+     - 150 mV across the post-amplifier tail at ss_cold with 0.75 mA a side needs a pair of 100 to 150 um, whose
+       gate loads the TIA output with a pole near the loop crossover.
+     - blocks stability
+     - Tail of about 0.5 mA, pair of about 50 um, TIA output near 1 V; the loop bench carries the real load.
+     - loop and ac benches at tt and ss_cold
+   * - R8
+     - The CI time was under-counted by a factor of three.
+     - blocks the 30-minute aim
+     - Per-bench CPU budgets, and planted circuit faults aimed at the short benches.
+     - the CPU table in the datasheet, from one timed run of each bench at tt
+   * - F1
+     - The fused code had no way back to the DAC, so a part trimmed at test came up untrimmed in the field.
+     - blocks the purpose of the trim
+     - The controller takes fuse_code[9:0] and fuse_valid and drives the fused code after reset; a trim overrides
+       it until the next reset. The drift bench applies the found code through this path.
+     - drift bench offset_mv; logic test of the fused code after reset
+   * - F2
+     - A start held high until done restarted a level-sensitive search and spoiled the code being read.
+     - blocks the fused code
+     - A trim begins only on a rising edge of the synchronised start, and done is cleared at that edge.
+     - logic test with start held past done and with a repeated trim

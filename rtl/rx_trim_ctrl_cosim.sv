@@ -1,0 +1,23 @@
+// Trim controller for d_cosim
+`timescale 1ns / 1ps
+
+// Pack the ports into one input and one output vector, because vlnggen
+// reorders ports. d_cosim maps the most significant bit to its first node.
+module rx_trim_ctrl_cosim (
+    input  logic [14:0] pins_in,
+    output logic [11:0] pins_out
+);
+
+    rx_trim_ctrl controller (
+        .clk(pins_in[14]),
+        .rst_n(pins_in[13]),
+        .start(pins_in[12]),
+        .cmp(pins_in[11]),
+        .fuse_valid(pins_in[10]),
+        .fuse_code(pins_in[9:0]),
+        .code(pins_out[9:0]),
+        .sense(pins_out[10]),
+        .done(pins_out[11])
+    );
+
+endmodule

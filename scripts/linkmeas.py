@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+# Eye, pulse width and bit error measurements
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wave(path):
+    """Time and value columns of an ngspice wrdata file (one scale, optional header)."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read waveform {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if number == 1 and not _is_number(fields[0]):
+            continue
+        if len(fields) < 2 or not all(_is_number(field) for field in fields[:2]):
+            raise MeasurementError(f"{path}:{number}: not a time and value: {line.strip()[:60]!r}")
+        rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 16:
+        raise MeasurementError(f"{path}: only {len(rows)} samples")
+    wave = np.array(rows)
+    if not np.all(np.isfinite(wave)):
+        raise MeasurementError(f"{path}: a sample is not finite")
+    if np.any(np.diff(wave[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return wave[:, 0], wave[:, 1]
+
+
+def read_meta(path):
+    """Name and value pairs written by a deck, one 'name value' a line."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    meta = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not _is_number(fields[1]):
+            raise MeasurementError(f"{path}: garbled line {line.strip()[:60]!r}")
+        meta[fields[0]] = float(fields[1])
+    return meta
+
+
+def _is_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return False
+    return not math.isnan(value)
+
+
+def _delays(ui, latency_ui, steps_per_ui):
+    return np.arange(0.0, latency_ui * ui, ui / steps_per_ui)
+
+
+def _sample_times(start, ui, count, delay):
+    return start + delay + ui * np.arange(count)
+
+
+def _check_span(time, start, ui, count, latency_ui):
+    if time[0] > start or time[-1] < start + ui * (count + latency_ui):
+        raise MeasurementError(
+            f"waveform spans {time[0]:.3e} s to {time[-1]:.3e} s, "
+            f"the pattern needs {start:.3e} s to {start + ui * (count + latency_ui):.3e} s")
+
+
+def eye_opening(time, value, bits, ui, start, latency_ui=4.0, steps_per_ui=64):
+    """Largest vertical opening over sampling phase and latency: lowest one minus highest zero.
+
+    Bit k is taken at start + delay + k * ui; a negative result means a closed eye.
+    """
+    bits = np.asarray(bits, dtype=bool)
+    if bits.all() or not bits.any():
+        raise MeasurementError("pattern has only one level")
+    _check_span(time, start, ui, len(bits), latency_ui)
+    best = (-math.inf, 0.0)
+    for delay in _delays(ui, latency_ui, steps_per_ui):
+        samples = np.interp(_sample_times(start, ui, len(bits), delay), time, value)
+        opening = samples[bits].min() - samples[~bits].max()
+        if opening > best[0]:
+            best = (opening, delay)
+    return best
+
+
+def mean_level(time, value, start, stop):
+    """Time average over [start, stop], as a slicer's offset loop settles to."""
+    inside = (time >= start) & (time <= stop)
+    grid = np.linspace(start, stop, 4096)
+    if inside.sum() < 2:
+        raise MeasurementError("too few samples to average")
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def bit_errors(time, value, bits, ui, start, latency_ui=4.0, steps_per_ui=64):
+    """Errors after slicing at the mean, at the best latency and phase; also returns the threshold."""
+    bits = np.asarray(bits, dtype=bool)
+    _check_span(time, start, ui, len(bits), latency_ui)
+    best = None
+    for delay in _delays(ui, latency_ui, steps_per_ui):
+        threshold = mean_level(time, value, start + delay - ui / 2, start + delay + ui * (len(bits) - 0.5))
+        samples = np.interp(_sample_times(start, ui, len(bits), delay), time, value)
+        errors = int(np.count_nonzero((samples > threshold) != bits))
+        if best is None or errors < best[0]:
+            best = (errors, delay, threshold)
+    return best
+
+
+def crossings(time, value, threshold):
+    """Interpolated crossing times and directions (+1 rising, -1 falling)."""
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    directions = np.where(above[index + 1], 1, -1)
+    return times, directions
+
+
+def pulse_width_distortion(time, value, bits, ui, start, delay):
+    """Signed distortion in UI: mean falling-edge shift minus mean rising-edge shift.
+
+    Positive when ones are wider than nominal. delay is the centre sampling delay of bit 0,
+    so bit boundaries are expected at start + delay - ui/2 + k * ui. Threshold is the mean.
+    """
+    bits = np.asarray(bits, dtype=int)
+    first = start + delay - ui / 2
+    threshold = mean_level(time, value, first, first + ui * len(bits))
+    times, directions = crossings(time, value, threshold)
+    shifts = {1: [], -1: []}
+    for index in range(1, len(bits)):
+        step = bits[index] - bits[index - 1]
+        if step == 0:
+            continue
+        expected = first + index * ui
+        near = np.nonzero((directions == step) & (np.abs(times - expected) < ui / 2))[0]
+        if len(near) != 1:
+            raise MeasurementError(
+                f"{'rising' if step > 0 else 'falling'} edge at {expected:.4e} s has {len(near)} crossings")
+        shifts[step].append(times[near[0]] - expected)
+    if not shifts[1] or not shifts[-1]:
+        raise MeasurementError("pattern has no rising or no falling edge")
+    return (np.mean(shifts[-1]) - np.mean(shifts[1])) / ui
