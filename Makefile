@@ -5,9 +5,39 @@ COSIM_SRC := rtl/rx_trim_ctrl_cosim.sv rtl/rx_trim_ctrl.sv
 LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/rx_trim_ctrl.sv
 
-.PHONY: all cosim test-logic lint-logic synth-logic clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYDEPS := build/python/installed
+
+.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic clean
 
 all: cosim
+
+# Whole receiver at the typical corner
+sim: cosim $(PYDEPS)
+	signoff sim signoff/rhotik.toml receiver --corner tt
+
+# Project tests, then every sign-off configuration, then the open items
+check: cosim $(PYDEPS)
+	$(MAKE) test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: test-python test-logic
+
+# Python packages the scripts import
+$(PYDEPS): requirements.txt
+	python3 -m pip install --quiet -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+test-python: $(PYDEPS)
+	python3 -m pytest -v tests
 
 # Controller model for d_cosim
 cosim: $(COSIM_DIR)/rx_trim_ctrl.so
@@ -41,4 +71,4 @@ synth-logic:
 		-p "read_slang $(LOGIC_RTL); synth -top rx_trim_ctrl; stat"
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR)
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python

@@ -1,8 +1,8 @@
 * Receiver harness with the trim controller
-* Needs .param idark, start_level, fuse_on and fuse0 to fuse9 in the deck.
+* Needs .param vsupply, idark, start_level, fuse_on and fuse0 to fuse9 in the deck.
 
 * supply and bench current
-vdd vdd 0 {vdd}
+vdd vdd 0 {vsupply}
 ibias vdd ibias 50u
 
 * photodiode and pi input
@@ -15,12 +15,12 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * bench clock, 10 MHz, rising edges at 50 ns + k * 100 ns
-vclk clk_src 0 PULSE(0 {vdd} 50n 200p 200p 49.8n 100n)
+vclk clk_src 0 PULSE(0 {vsupply} 50n 200p 200p 49.8n 100n)
 rclk clk_src clk 50
 rclk_rx clk_src clk_rx 50
 
 * tester: reset, start held high once raised, fused code
-vrst rst_src 0 PWL(0 0 120n 0 120.5n {vdd})
+vrst rst_src 0 PWL(0 0 120n 0 120.5n {vsupply})
 rrst rst_src rst_n 1k
 vstart start_src 0 PWL(0 0 320n 0 320.5n {start_level})
 rstart start_src start 1k

@@ -4,7 +4,7 @@
 .include trim_ctrl.inc
 .include rx_harness.inc
 
-.param start_level={vdd} fuse_on=0
+.param vsupply={vdd} start_level={vsupply} fuse_on=0
 .param fuse0=0 fuse1=0 fuse2=0 fuse3=0 fuse4=0 fuse5=0 fuse6=0 fuse7=0 fuse8=0 fuse9=0
 
 .control
@@ -13,9 +13,11 @@ tran 0.5n 1.9u
 
 * read the code and the offset after done
 meas tran done_level find v(done) at=1.7u
-meas tran offset avg par('v(outp)-v(outn)') from=1.7u to=1.9u
-let code_mag = 1*(v(code0) > v(vdd)/2) + 2*(v(code1) > v(vdd)/2) + 4*(v(code2) > v(vdd)/2) + 8*(v(code3) > v(vdd)/2) + 16*(v(code4) > v(vdd)/2) + 32*(v(code5) > v(vdd)/2) + 64*(v(code6) > v(vdd)/2) + 128*(v(code7) > v(vdd)/2) + 256*(v(code8) > v(vdd)/2)
-let code_sign = v(code9) > v(vdd)/2
+let vdiff = v(outp) - v(outn)
+meas tran offset avg vdiff from=1.7u to=1.9u
+let half = v(vdd) / 2
+let code_mag = 1*(v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half)
+let code_sign = v(code9) gt half
 let last = length(time) - 1
 let sign_end = code_sign[last]
 let magnitude_end = code_mag[last]

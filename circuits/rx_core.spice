@@ -5,6 +5,6 @@
 xmain in out fb vdd vss rx_tia
 xdummy dummy_in ref_out fb_ref vdd vss rx_tia
 
-* dummy input load, 250 fF to stand in for the pad, coil and protection below the coil resonance
-xcmim dummy_in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* dummy input load
+xcmim dummy_in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 250 fF, the main input's load below the coil resonance, keeps the dummy loop like the main one
 .ends rx_core
