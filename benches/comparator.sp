@@ -1,42 +1,60 @@
-Comparator input offset by successive approximation
+* Rhotik comparator offset search
+.param vdiff=0 vcm={vdd-0.1}
 
-.param vcm=1.2 first_step=4m
+* supply
 vdd vdd 0 {vdd}
-vss vss 0 0
 
-* post-amplifier outputs: source resistance and the limiting amplifier load
-esrcp srcp 0 vol={vcm + v(acc)/2}
-esrcn srcn 0 vol={vcm - v(acc)/2}
-rsrcp srcp outp 400
-rsrcn srcn outn 400
-cloadp outp 0 100f
-cloadn outn 0 100f
+* post-amplifier outputs, 400 ohm each, with the limiting amplifier load
+vsrcp srcp 0 {vcm+vdiff/2}
+vsrcn srcn 0 {vcm-vdiff/2}
+rsrcp srcp inp 400
+rsrcn srcn inn 400
+cloadp inp 0 100f
+cloadn inn 0 100f
 
-* clock and sense through the kit buffers
-vclk clk 0 pulse({vdd} 0 50n 0.1n 0.1n 50n 100n)
-vsense sense 0 {vdd}
-xbclk clk vss vss vdd vdd clk_core sky130_fd_sc_hd__buf_2
-xbsense sense vss vss vdd vdd sense_core sky130_fd_sc_hd__buf_2
-xbcmp cmp_core vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+* 10 MHz clock through 50 ohm, high first so the latch starts in reset
+vclk clkgen 0 pulse({vdd} 0 50n 200p 200p 49.8n 100n)
+rclk clkgen clk 50
+vsense sensegen 0 {vdd}
+rsense sensegen sense 1k
+
+* logic pin buffers as in the receiver
+xbclk clk 0 0 vdd vdd clk_core sky130_fd_sc_hd__buf_2
+xbsense sense 0 0 vdd vdd sense_core sky130_fd_sc_hd__buf_2
+xbcmp cmp_core 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 cw_clk clk_core 0 5f
 cw_sense sense_core 0 5f
 cw_cmp cmp_core 0 3f
-ccmpload cmp 0 5f
+ccmp cmp 0 5f
 
-xcmp outp outn clk_core sense_core cmp_core vdd vss rx_comparator
-
-* search: after each rising edge, step the input against the decision by a halving amount
-vwindow window 0 pulse(0 1 101n 0.5n 0.5n 4.5n 100n)
-bweight weight 0 v={v(window)*pow(2, -floor((time - 60n)/100n))}
-bstep 0 acc i={-first_step*1p/5n*v(weight)*tanh(20*(v(cmp) - {vdd}/2))}
-cacc acc 0 1p
-.ic v(acc)=0
+xcmp inp inn clk_core sense_core cmp_core vdd 0 rx_comparator
 
 .control
-save v(acc) v(cmp) v(clk_core) v(outp) v(outn)
-tran 0.1n 1.32u
-meas tran acc_end find v(acc) at=1.31u
-let offset_mv = 1000*acc_end
-print offset_mv
+save v(cmp) v(vdd)
+
+* search the input that balances the comparator, 14 halving steps from 4 mV
+let vtest = 0
+let step = 4m
+let k = 0
+while k < 14
+  alterparam vdiff = $&vtest
+  reset
+  tran 0.1n 200n
+  let last = length(v(cmp)) - 1
+  let decision = v(cmp)[last]
+  let vhalf = v(vdd)[last]/2
+  if decision > vhalf
+    let vtest = vtest - step
+  else
+    let vtest = vtest + step
+  end
+  echo "step $&k: vdiff $&vtest cmp $&decision"
+  let step = step/2
+  let k = k + 1
+  destroy all
+end
+
+let offset_mv = 1000*vtest
+echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,5 +1,4 @@
 * Rhotik trim DAC transfer
-.include ../circuits/rhotik_rx.spice
 .include pi_input.inc
 
 * supply and bench current
@@ -9,14 +8,15 @@ ibias vdd ibias 50u
 * dark photodiode and pi input
 xpi pd in pi_input
 
-* receiver with the comparator idle and the limiting amplifier load
-xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp vdd 0 rhotik_rx
+* signal path with the DAC on the dummy input
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
+xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
 cloadp outp 0 100f
 cloadn outn 0 100f
-rclk clk 0 1k
-rsense sense 0 1k
 
-* code pins from the swept tester value, bit k of vcode
+* code pins, bit k of the swept tester value through the kit buffers
 vcode code 0 0
 bc0 code0 0 v={vdd}*(floor(v(code)/1+0.5)-2*floor(v(code)/2+0.25))
 bc1 code1 0 v={vdd}*(floor(v(code)/2+0.25)-2*floor(v(code)/4+0.125))
@@ -28,11 +28,22 @@ bc6 code6 0 v={vdd}*(floor(v(code)/64+0.0078125)-2*floor(v(code)/128+0.00390625)
 bc7 code7 0 v={vdd}*(floor(v(code)/128+0.00390625)-2*floor(v(code)/256+0.001953125))
 bc8 code8 0 v={vdd}*(floor(v(code)/256+0.001953125)-2*floor(v(code)/512+0.0009765625))
 bc9 code9 0 v={vdd}*(floor(v(code)/512+0.0009765625)-2*floor(v(code)/1024+0.00048828125))
+xbc0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbc1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbc2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbc3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbc4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbc5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xbc6 code6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_2
+xbc7 code7 0 0 vdd vdd c7 sky130_fd_sc_hd__buf_2
+xbc8 code8 0 0 vdd vdd c8 sky130_fd_sc_hd__buf_2
+xbc9 code9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
 
 .control
-save v(outp) v(outn) v(code)
+save v(outp) v(outn)
 
 * sweep every code, sourcing half first, then sinking
+echo "sweeping 1024 codes"
 dc vcode 0 1023 1
 let diff = v(outp) - v(outn)
 let src = diff[0,511]
@@ -54,12 +65,13 @@ if step_snk > step_src
   let lsb_mv = 1000*step_snk
 end
 
-* report the sign step at magnitude 0 and the average steps
-let zero_step_mv = 1000*abs(snk[0] - src[0])
-let avg_src_mv = 1000*range_src/511
-let avg_snk_mv = 1000*range_snk/511
-let offset0_mv = 1000*src[0]
-print zero_step_mv avg_src_mv avg_snk_mv offset0_mv
+* report the sign step at magnitude 0 and the mean steps
+let sign_step_mv = 1000*abs(snk[0] - src[0])
+let mean_src_mv = 1000*range_src/511
+let mean_snk_mv = 1000*range_snk/511
+echo "sign_step_mv = $&sign_step_mv"
+echo "mean_src_mv = $&mean_src_mv"
+echo "mean_snk_mv = $&mean_snk_mv"
 echo "range_mv = $&range_mv"
 echo "lsb_mv = $&lsb_mv"
 .endc

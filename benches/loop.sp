@@ -111,16 +111,17 @@ while which < 2
     let fgm = real(frequency[np-1])
   end
   let t0 = tmag[0]
+  let ph0 = tph[0]
   let fpm_ghz = fpm/1e9
   let fgm_ghz = fgm/1e9
   if which = 0
-    echo "loop gain at 1 MHz, main: $&t0"
+    echo "loop gain at 1 MHz, main: $&t0 at $&ph0 deg"
     echo "pm_main_deg = $&pm"
     echo "f_pm_main_ghz = $&fpm_ghz"
     echo "gm_main_db = $&gm"
     echo "f_gm_main_ghz = $&fgm_ghz"
   else
-    echo "loop gain at 1 MHz, dummy: $&t0"
+    echo "loop gain at 1 MHz, dummy: $&t0 at $&ph0 deg"
     echo "pm_dummy_deg = $&pm"
     echo "f_pm_dummy_ghz = $&fpm_ghz"
     echo "gm_dummy_db = $&gm"

@@ -6,6 +6,8 @@ cpd pd 0 150f
 cpad pd 0 100f
 
 * coil, Q of 10 at 1 GHz
+* Keep the coil near 1.5 nH. Its parallel resonance with the protection side then sits near 14 GHz,
+* where the TIA loop gain is small, while 5 nH gives a second unity crossing near 7.5 GHz at ff_cold.
 lcoil pd coil {lcoil}
 rcoil coil tia_in {2*3.14159265*1e9*lcoil/10}
 

@@ -6,5 +6,5 @@ xmain in out fb vdd vss rx_tia
 xdummy dummy_in ref_out fb_ref vdd vss rx_tia
 
 * dummy input load
-xcmim dummy_in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 250 fF, the main input's load below the coil resonance, keeps the dummy loop like the main one
+xcmim dummy_in vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, within the main input load range, keeps the dummy loop margin near the main one at less noise than 250 fF
 .ends rx_core
