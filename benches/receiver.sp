@@ -14,7 +14,7 @@ xpat pat 0 prbs7_pattern tstart={tstart}
 gpd pd 0 pat 0 {iin_pp}
 
 .control
-save v(outp) v(outn) v(done) i(vdd)
+save v(outp) v(outn) v(done) v(vdd) i(vdd)
 tran 10p 2.012u 0 20p
 
 * trim state before the pattern and the supply power while receiving

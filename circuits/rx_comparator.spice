@@ -20,17 +20,18 @@ xtgnp sw_p sense inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xtgpp sw_p senseb inp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 300 ohm at a 1.2 V common mode
 xtgnn sw_n sense inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xtgnp
 xtgpn sw_n senseb inn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xtgpp
-xrp sw_p gp vss sky130_fd_pr__res_high_po w=1.41 l=1  $ about 500 ohm, slows the kickback edge into the source
-xrn sw_n gn vss sky130_fd_pr__res_high_po w=1.41 l=1  $ as xrp
+xrp sw_p gp vss sky130_fd_pr__res_high_po w=5.73 l=2  $ about 150 ohm, short and wide so its mismatch turns little kickback into offset
+xrn sw_n gn vss sky130_fd_pr__res_high_po w=5.73 l=2  $ as xrp
 
 * strongarm latch
-xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ limits the current, so the pair stays in weak inversion
-xinp fallp gp tail vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=63.8 pd=31.6 ps=34.2  $ 400 um2 for a 0.17 mV threshold sigma
-xinn falln gn tail vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=63.8 pd=31.6 ps=34.2  $ as xinp
-xlatnp latp latn fallp vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=2.58 ps=5.16  $ 8 um2 keeps its share of the offset small
-xlatnn latn latp falln vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=2.58 ps=5.16  $ as xlatnp
-xlatpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=2.58 ps=5.16  $ 16 um2 for the pfet offset
-xlatpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=2.58 ps=5.16  $ as xlatpp
+xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 150 uA while evaluating, for a fast regeneration
+xhold tail sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 60 uA through the reset, so the pair keeps its channel and the tail barely moves
+xinp fallp gp tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=5.8 ps=26.4  $ 400 um2 for a 0.24 mV pair sigma, long channel halves the overlap
+xinn falln gn tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=5.8 ps=26.4  $ as xinp
+xlatnp latp latn fallp vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ 32 um2 keeps its share of the offset small
+xlatnn latn latp falln vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ as xlatnp
+xlatpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ 32 um2 for the pfet offset
+xlatpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ as xlatpp
 xrstop latp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
 xrston latn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
 xrstfp fallp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset

@@ -1,0 +1,63 @@
+# Rhotik design notes
+
+These notes keep each design failure met while building the receiver, with its cause and fix, and the
+reasons where the design moved away from the plan. Figures are from the schematic at the named corner,
+run with `signoff sim signoff/rhotik.toml BENCH --corner CORNER`.
+
+## Coil value
+
+The coil was chosen at 1.5 nH from the ac and loop benches together. Above the series resonance of the
+coil with the pad side (250 fF) and the protection side (about 130 fF with the TIA's own input), the
+TIA input sees almost no capacitance to ground through the coil. The feedback fraction then approaches
+1 and the loop gain equals the amplifier's own gain, so that resonance must fall where the three stages
+have already rolled off. A 5 nH coil puts it near 7.7 GHz, and at ff_cold it gave a second unity
+crossing at 7.5 GHz with only 54 degrees of margin. At 1.5 nH the resonance moves to about 14 GHz,
+where the gain margin is 10.2 dB to 11.7 dB over the four corners. The coil does little for the
+bandwidth in this design (1262 MHz at 1 nH and 1311 MHz at 5 nH, tt), so nothing is lost by the
+smaller value.
+
+## Signal path
+
+**Main loop unstable with a 5 nH coil.** An early TIA with 700 ohm drain and 150 ohm source resistors
+and a 20 fF Cf had a second unity crossing at 7.9 GHz with 26.7 degrees of margin and 6.3 dB of gain
+margin at tt. The cause is the coil resonance above. The fix is the 1.5 nH coil and a Cf of 15 fF.
+
+**Stage gain below the plan.** The resistor-loaded stages reach a gain of about 1.8, not 2.2, so the
+loop gain at 1 MHz is 5.8 rather than 10. The transimpedance still reaches 68.6 dBohm at tt because
+Rf is 2 kohm and the post-amplifier gain is 1.58, so the plan's figure was kept.
+
+**Noise close to the limit.** With three equal stages and a 250 fF dummy MIM the input-referred noise
+was 314 nA at tt and 345 nA at ss_hot, 86 percent of the 400 nA limit. The first stage's transistor
+and its source and drain resistors dominate, and the dummy input capacitance raises the dummy's
+noise gain. The first stage is now 1.5 times the others at 1.5 times their current, and the dummy
+MIM is 150 fF, which gives 268 nA at tt and 292 nA at ss_hot for 0.9 mA more supply current.
+
+**Startup figure read as a unit slip.** The settled error after the supply ramp is about 0.005 mV,
+which signoff takes for a figure missing its unit prefix against the 5 mV limit. The startup bench
+lists error_mv in as_printed, and the trim, trim38 and drift benches list offset_mv for the same
+reason.
+
+## Trim controller in ngspice
+
+**Icarus can't be run twice in one ngspice process.** The ivlng route of d_cosim failed on the second
+analysis of a deck, and the drift bench needs several. The controller is built with Verilator through
+vlnggen (`make cosim`) instead.
+
+**d_cosim drives no outputs in an operating point.** The drift bench was planned with .op points at
+0 and 85 C, but the controller's outputs stay undriven there. The bench runs a short transient at
+each temperature instead, with the fused code applied through the controller's fuse inputs after a
+reset.
+
+**vlnggen reorders ports.** The wrapper rx_trim_ctrl_cosim has one input vector and one output vector.
+
+## Bench control code
+
+**A `>` in a `let` expression is a redirection.** `let done_bit = done_level > v(vdd)/2` wrote a file
+named after the right-hand side and left the vector undefined. Comparisons use `gt`.
+
+**Vectors of an earlier analysis are out of scope.** After a second `tran`, `noise` or `reset`, the
+vectors of the first plot can't be named. Values carried across analyses go through `set` variables.
+
+**Scratch runs differ from signoff runs.** A plain `ngspice -b` on the same deck gave an operating
+point 13 mV away, because signoff runs with ngbehavior=hsa. Scratch folders carry a .spiceinit with
+`set ngbehavior=hsa`.
