@@ -69,6 +69,11 @@ while k < np
   let k = k + 1
 end
 
+* keep the response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt zdb
+
 set zt_text = "$&zt_dbohm"
 set bw_text = "$&bw_mhz"
 set peak_text = "$&peaking_db"

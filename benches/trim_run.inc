@@ -14,7 +14,13 @@ tran 0.5n 1.9u
 * read the code and the offset after done
 meas tran done_level find v(done) at=1.7u
 let vdiff = v(outp) - v(outn)
+meas tran offset_before avg vdiff from=200n to=300n
 meas tran offset avg vdiff from=1.7u to=1.9u
+set wr_singlescale
+set wr_vecnames
+wrdata trim_wave.txt vdiff
+let untrimmed_mv = abs(offset_before) * 1000
+echo "untrimmed_mv = $&untrimmed_mv"
 let half = v(vdd) / 2
 let code_mag = 1*(v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half)
 let code_sign = v(code9) gt half

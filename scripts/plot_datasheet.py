@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# Datasheet plots from signoff run folders
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import linkmeas
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def load(path):
+    data = np.loadtxt(path, skiprows=1)
+    return data[:, 0], data[:, 1]
+
+
+def plot_response(runs, out, source):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    found = 0
+    for corner in CORNERS:
+        path = os.path.join(runs, "ac", corner, "ac_response.txt")
+        if not os.path.exists(path):
+            continue
+        frequency, gain = load(path)
+        axes.semilogx(frequency, gain, label=corner)
+        found += 1
+    if not found:
+        raise SystemExit(f"plot: no ac_response.txt under {runs}/ac")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Differential transimpedance (dBΩ)")
+    axes.set_ylim(40, 75)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    axes.set_title(f"Transimpedance with the π input ({source})")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "transimpedance.png"), dpi=90)
+    print(f"plot: transimpedance.png from {found} corners")
+
+
+def plot_eye(runs, out, source):
+    folder = os.path.join(runs, "eye", "tt")
+    time, value = linkmeas.read_wave(os.path.join(folder, "eye_wave.txt"))
+    meta = linkmeas.read_meta(os.path.join(folder, "eye_meta.txt"))
+    ui = meta["ui"]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    grid = np.linspace(0, 2 * ui, 200)
+    for index in range(4, int(meta["bits"]) - 2):
+        begin = meta["start"] + index * ui
+        axes.plot(grid * 1e12, np.interp(begin + grid, time, value) * 1e3, color="C0", alpha=0.25, linewidth=0.8)
+    axes.set_xlabel("Time (ps)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(f"PRBS7 eye, 20 µA pk-pk, 1.25 Gb/s, tt ({source})")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "eye_tt.png"), dpi=90)
+    print("plot: eye_tt.png")
+
+
+def plot_trim(runs, out, source):
+    time, value = linkmeas.read_wave(os.path.join(runs, "trim38", "tt", "trim_wave.txt"))
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(time * 1e6, value * 1e3)
+    axes.set_xlabel("Time (µs)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(f"Trim of a 38 mV dark offset, tt ({source})")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "trim_tt.png"), dpi=90)
+    print("plot: trim_tt.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots from signoff run folders")
+    parser.add_argument("runs", help="folder holding BENCH/CORNER run folders, e.g. build/signoff/rhotik/spec")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--source", default="schematic")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    plot_response(args.runs, args.out, args.source)
+    plot_eye(args.runs, args.out, args.source)
+    plot_trim(args.runs, args.out, args.source)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
