@@ -12,7 +12,7 @@ rsrcn srcn inn 400
 cloadp inp 0 100f
 cloadn inn 0 100f
 
-* 10 MHz clock through 50 ohm, high first so the latch starts in reset
+* 10 MHz clock through 50 ohm, high first so the latch starts in reset and decides once by 100 ns
 vclk clkgen 0 pulse({vdd} 0 50n 200p 200p 49.8n 100n)
 rclk clkgen clk 50
 vsense sensegen 0 {vdd}
@@ -39,16 +39,16 @@ let k = 0
 while k < 14
   alterparam vdiff = $&vtest
   reset
-  tran 0.1n 200n
+  tran 0.1n 100n
   let last = length(v(cmp)) - 1
   let decision = v(cmp)[last]
   let vhalf = v(vdd)[last]/2
+  echo "step $&k: vdiff $&vtest cmp $&decision"
   if decision > vhalf
     let vtest = vtest - step
   else
     let vtest = vtest + step
   end
-  echo "step $&k: vdiff $&vtest cmp $&decision"
   let step = step/2
   let k = k + 1
   destroy all

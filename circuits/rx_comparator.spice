@@ -16,28 +16,32 @@ xenp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xenp
 
 * input switches
-xtgnp sw_p sense inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ carries a 1.0 V common mode
-xtgpp sw_p senseb inp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 300 ohm at a 1.2 V common mode
+xtgnp sw_p sense inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ helps the pfet at a low common mode
+xtgpp sw_p senseb inp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 150 ohm at the 1.7 V post-amplifier level
 xtgnn sw_n sense inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xtgnp
 xtgpn sw_n senseb inn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xtgpp
 xrp sw_p gp vss sky130_fd_pr__res_high_po w=5.73 l=2  $ about 150 ohm, short and wide so its mismatch turns little kickback into offset
 xrn sw_n gn vss sky130_fd_pr__res_high_po w=5.73 l=2  $ as xrp
 
-* strongarm latch
-xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 150 uA while evaluating, for a fast regeneration
-xhold tail sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 60 uA through the reset, so the pair keeps its channel and the tail barely moves
-xinp fallp gp tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=5.8 ps=26.4  $ 400 um2 for a 0.24 mV pair sigma, long channel halves the overlap
-xinn falln gn tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=5.8 ps=26.4  $ as xinp
-xlatnp latp latn fallp vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ 32 um2 keeps its share of the offset small
-xlatnn latn latp falln vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ as xlatnp
-xlatpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ 32 um2 for the pfet offset
-xlatpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=5.16 ps=7.74  $ as xlatpp
-xrstop latp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
-xrston latn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
-xrstfp fallp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
-xrstfn falln en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reset
+* StrongARM latch
+* The hold device keeps the input pair conducting through the reset. Without it the pair's channel forms
+* when clk falls and its kickback, about 170 mV through the source resistance, turned resistor mismatch into offset.
+xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ adds current while evaluating, for a fast regeneration
+xhold tail sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ about 120 uA through the reset, so the pair keeps its channel and kicks back little when clk falls
+xinp fallp gp tail vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=11.6 ps=52.2  $ 800 um2 for a 0.17 mV pair sigma
+xinn falln gn tail vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=11.6 ps=52.2  $ as xinp
+xlatnp latp latn fallp vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=19.72 pd=9.28 ps=13.92  $ wide, the latch decides before its nodes sag and its offset stays small
+xlatnn latn latp falln vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=16 ad=18.56 as=19.72 pd=9.28 ps=13.92  $ as xlatnp
+xlatpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=19.72 pd=9.28 ps=13.92  $ as xlatnp
+xlatpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=19.72 pd=9.28 ps=13.92  $ as xlatnp
+xrstop latp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.4 um2, its turn-off charge otherwise shows as offset
+xrston latn en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrstop
+xrstfp fallp en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ carries half the hold current, wide and long so its mismatch barely moves the fall node
+xrstfn falln en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ as xrstfp
 
-* equal loads on the latch: the sr latch input capacitance depends on the held state and would give a memory offset
+* buffer the latch outputs
+* The SR latch input capacitance depends on the held state, so equal inverters stand between it and the
+* latch to avoid a memory offset.
 xbufp1 setp latp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 xbufn1 setp latp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
 xbufp2 setn latn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
@@ -65,13 +69,13 @@ cw_gmid gmid vss 0.5f  $ wire
 cw_en en vss 5f  $ wire, tail and reset gates
 cw_sw_p sw_p vss 2f  $ wire
 cw_sw_n sw_n vss 2f  $ wire
-cw_gp gp vss 10f  $ wire, across the input pair
-cw_gn gn vss 10f  $ wire, across the input pair
-cw_tail tail vss 5f  $ wire
-cw_fallp fallp vss 5f  $ wire
-cw_falln falln vss 5f  $ wire
-cw_latp latp vss 3f  $ wire
-cw_latn latn vss 3f  $ wire
+cw_gp gp vss 15f  $ wire, across the input pair
+cw_gn gn vss 15f  $ wire, across the input pair
+cw_tail tail vss 10f  $ wire, across the input pair
+cw_fallp fallp vss 10f  $ wire
+cw_falln falln vss 10f  $ wire
+cw_latp latp vss 8f  $ wire, across the latch
+cw_latn latn vss 8f  $ wire, across the latch
 cw_setp setp vss 1f  $ wire
 cw_setn setn vss 1f  $ wire
 cw_setpb setpb vss 1f  $ wire

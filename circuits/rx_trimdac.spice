@@ -2,22 +2,24 @@
 .subckt rx_trimdac out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss
 
 * reference input and copy
-xpref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 4 keeps the pin near 0.8 V at ss_cold
+xpref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 4 puts the pin near 0.6 V, above what the rx_bias sink needs
 xpcopy nbias ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with xpref
 
-* reference diode, 44 unit fingers, so one finger carries 4 uA / 44
-xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=22 l=8 nf=44 ad=3.19 as=3.335 pd=13.76 ps=14.34  $ 44 unit fingers of 0.5/8
+* reference diode
+xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=44 mult=44 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 44 units, so one unit carries 4 uA / 44
 
-* binary sinks, unit finger 0.5/8 for matching
-xsink0 tail0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1 unit
-xsink1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.29 pd=1.58 ps=2.16  $ 2 units
-xsink2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=2.16 ps=2.74  $ 4 units
-xsink3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.725 pd=3.32 ps=3.9  $ 8 units
-xsink4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=16 ad=1.16 as=1.305 pd=5.64 ps=6.22  $ 16 units
-xsink5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.465 pd=10.28 ps=10.86  $ 32 units
-xsink6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=64 ad=4.64 as=4.785 pd=19.56 ps=20.14  $ 64 units
-xsink7 tail7 nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=128 ad=9.28 as=9.425 pd=38.12 ps=38.7  $ 128 units
-xsink8 tail8 nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=8 nf=256 ad=18.56 as=18.7 pd=75.24 ps=75.82  $ 256 units
+* binary sinks
+* Every sink is a multiple of one 0.5/8 unit rather than a wider device: the models shift the
+* threshold of narrow devices by total width at the slow and fast corners, which broke the binary ratios.
+xsink0 tail0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one unit
+xsink1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 units
+xsink2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 4 units
+xsink3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 8 units
+xsink4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 16 units
+xsink5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 32 units
+xsink6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 64 units
+xsink7 tail7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 128 units
+xsink8 tail8 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=256 mult=256 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 256 units
 
 * steering switches, to the sum or to the dump at vdd
 xon0 sum c0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
