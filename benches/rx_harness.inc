@@ -20,21 +20,23 @@ rclk clk_src clk 50
 rclk_rx clk_src clk_rx 50
 
 * tester: reset, start held high once raised, fused code
+* The fuse lines rise 20 ns after power-up, as a fuse read does. d_cosim passes an input on only
+* when it changes, so a line held constant from time zero never reaches the controller.
 vrst rst_src 0 PWL(0 0 120n 0 120.5n {vsupply})
 rrst rst_src rst_n 1k
 vstart start_src 0 PWL(0 0 320n 0 320.5n {start_level})
 rstart start_src start 1k
-vfuse_valid fuse_valid 0 {fuse_on}
-vf0 f0 0 {fuse0}
-vf1 f1 0 {fuse1}
-vf2 f2 0 {fuse2}
-vf3 f3 0 {fuse3}
-vf4 f4 0 {fuse4}
-vf5 f5 0 {fuse5}
-vf6 f6 0 {fuse6}
-vf7 f7 0 {fuse7}
-vf8 f8 0 {fuse8}
-vf9 f9 0 {fuse9}
+vfuse_valid fuse_valid 0 PWL(0 0 20n 0 20.5n {fuse_on})
+vf0 f0 0 PWL(0 0 20n 0 20.5n {fuse0})
+vf1 f1 0 PWL(0 0 20n 0 20.5n {fuse1})
+vf2 f2 0 PWL(0 0 20n 0 20.5n {fuse2})
+vf3 f3 0 PWL(0 0 20n 0 20.5n {fuse3})
+vf4 f4 0 PWL(0 0 20n 0 20.5n {fuse4})
+vf5 f5 0 PWL(0 0 20n 0 20.5n {fuse5})
+vf6 f6 0 PWL(0 0 20n 0 20.5n {fuse6})
+vf7 f7 0 PWL(0 0 20n 0 20.5n {fuse7})
+vf8 f8 0 PWL(0 0 20n 0 20.5n {fuse8})
+vf9 f9 0 PWL(0 0 20n 0 20.5n {fuse9})
 
 * trim controller
 xctrl clk rst_n start cmp f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 fuse_valid

@@ -37,6 +37,42 @@ which signoff takes for a figure missing its unit prefix against the 5 mV limit.
 lists error_mv in as_printed, and the trim, trim38 and drift benches list offset_mv for the same
 reason.
 
+## Trim DAC
+
+**Worst step near the limit at ss_cold.** The first DAC drew each binary sink as one wide device with
+nf, and the worst step reached 0.477 mV at ss_cold against the 0.5 mV limit. The kit's models shift the
+threshold at the slow and fast corners by an amount that depends on the device's total width, so the
+narrow LSB sinks carried less than their share while the wide MSB sinks and the reference did not,
+and every step from 4k+3 to 4k+4 came out large. At tt the shift is zero, which hid it. Every sink and
+the reference are now `m=N mult=N` copies of one 0.5/8 unit, and the worst step at ss_cold is 0.299 mV.
+
+**DAC bench slow to converge.** About 85 percent of the DC points of the dac bench need dynamic gmin
+stepping, so one run takes about 50 s of CPU against a 20 s budget. It happens only when kit buffers
+(or any resistive driver) drive the code pins with the TIA present. Tighter iteration limits, looser
+tolerances, rshunt, gmin, KLU, gear, smooth code ramps and loads on the code lines did not help, and
+the cause is not found. The bench keeps the kit buffers, because they are what drives the DAC on the
+chip, and the CPU table books the measured time.
+
+**Sign mirror not held off.** While the DAC sinks (c9 high), the PMOS sign mirror was left floating. A
+small PMOS (xpoff) now pulls its gate to vdd in that state.
+
+## Comparator
+
+**Offset sigma of 1.68 mV in the first draft.** A 300 uA switched tail formed the channel of the
+400 um2 input pair at every falling clock edge, so both gates dipped by about 170 mV through the
+400 ohm source, the switch and the series resistor, and mismatch of those turned the kickback into
+offset. A weak 15 uA tail instead took longer than the 50 ns window to form the pair's charge, and the
+latch made no decision. A sense-gated hold device now keeps about 120 uA in the pair through the reset
+phase, and a switched tail adds current for regeneration. That gave about 1.0 mV over 30 samples.
+
+**Latch offset then dominated.** A 16/2 latch regenerated slowly while its nodes sagged, so its mismatch
+and the turn-off of its reset devices appeared at the input, and longer latches stopped deciding in
+time. A 128/1 latch with 4/0.6 reset devices and a 400/2 input pair give 0.287 mV over 30 samples at tt.
+
+**Comparator current above the plan.** The comparator draws about 140 uA while sense is high, more than
+the plan's 0.1 mA for the DAC and the comparator together. It draws nothing once sense falls, so the
+receiving power is not affected.
+
 ## Trim controller in ngspice
 
 **Icarus can't be run twice in one ngspice process.** The ivlng route of d_cosim failed on the second
@@ -47,6 +83,12 @@ vlnggen (`make cosim`) instead.
 0 and 85 C, but the controller's outputs stay undriven there. The bench runs a short transient at
 each temperature instead, with the fused code applied through the controller's fuse inputs after a
 reset.
+
+**Fused code never reached the controller.** The first drift run held offsets of up to 30.6 mV at
+ss_hot, about the untrimmed offset, because the code pins stayed at zero after the reset. The fuse
+lines were constant from time zero, and d_cosim passes an input on to the model only when it changes,
+so the controller never saw fuse_valid. The bench's fuse lines now rise 20 ns after power-up, as a
+fuse read does, and the worst held offset at ss_hot fell to 1.85 mV over 10 samples.
 
 **vlnggen reorders ports.** The wrapper rx_trim_ctrl_cosim has one input vector and one output vector.
 
