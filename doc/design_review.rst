@@ -30,7 +30,7 @@ runs named in the datasheet.
      - blocks stability_main and bandwidth
      - The coil is chosen from the ac and loop benches together (see the design notes), with its resonance above
        the loop crossover.
-     - ac bench bw_mhz and peak_db at ff_cold; loop bench pm_main_deg at every corner
+     - ac bench bw_mhz and peaking_db at every corner; loop bench pm_main_deg and gm_main_db at every corner
    * - R3
      - A comparator input pair of 150 um2 a device gives 0.39 to 0.42 mV of offset sigma before the latch, and a
        sigma from 30 samples scatters by 13 percent.
@@ -54,7 +54,8 @@ runs named in the datasheet.
      - The search keeps each bit until the comparator reports a crossing, so it truncates and leaves up to 1 LSB.
      - degrades margin
      - The trim budget books 1 LSB.
-     - trim bench offset_mv; the logic test checks the final code at offsets one LSB either side of a code edge
+     - trim bench offset_mv; the controller testbench (row trim_sequence) checks the code and a residual
+       within 1 LSB at offsets just below, at and above a code edge
    * - R7
      - 150 mV across the post-amplifier tail at ss_cold with 0.75 mA a side needs a pair of 100 to 150 um, whose
        gate loads the TIA output with a pole near the loop crossover.
@@ -65,15 +66,17 @@ runs named in the datasheet.
      - The CI time was under-counted by a factor of three.
      - blocks the 30-minute aim
      - Per-bench CPU budgets, and planted circuit faults aimed at the short benches.
-     - the CPU table in the datasheet, from one timed run of each bench at tt
+     - the CPU table in the datasheet, from one timed run of each bench at tt by scripts/bench_cpu.py
    * - F1
      - The fused code had no way back to the DAC, so a part trimmed at test came up untrimmed in the field.
      - blocks the purpose of the trim
      - The controller takes fuse_code[9:0] and fuse_valid and drives the fused code after reset; a trim overrides
        it until the next reset. The drift bench applies the found code through this path.
-     - drift bench offset_mv; logic test of the fused code after reset
+     - drift bench offset_mv, which applies the code through the fuse inputs; controller testbench (row
+       trim_sequence), fused code after reset
    * - F2
      - A start held high until done restarted a level-sensitive search and spoiled the code being read.
      - blocks the fused code
      - A trim begins only on a rising edge of the synchronised start, and done is cleared at that edge.
-     - logic test with start held past done and with a repeated trim
+     - controller testbench (row trim_sequence), start held past done and a repeated trim; the planted
+       fault start_level makes start a level and must fail that row

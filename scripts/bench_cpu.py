@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-BENCHES = ["ac", "loop", "startup", "dac", "comparator", "eye", "trim", "trim38", "drift", "receiver"]
+BENCHES = ["ac", "loop", "startup", "dac", "comparator", "eye", "trim", "trim38", "drift", "receiver", "controller"]
 
 
 def children_cpu():

@@ -36,7 +36,37 @@ From `signoff run signoff/rhotik.toml` on the schematic at tt (1.80 V, 27 °C), 
 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high) and ff_cold (1.89 V, 0 °C, low).
 Offsets are over 10 mismatch samples a corner, and the comparator over 30.
 
-RESULTS_TABLE
+From `signoff run signoff/rhotik.toml` on the schematic at commit c6661b6 (2026-12-22), copied from
+its spec/table.md. "Worst" is the worst corner or mismatch sample. Rows marked "not measured" belong to
+parts not built yet and are listed in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 60 | 66.398 | dBOhm | ff_cold | 66.398 | 70.979 | met on the schematic |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic (stretch) |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 291.65 | nA | ss_hot | 254.76 | 291.65 | met on the schematic |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.247 | mV | ff_cold | 41.247 | 69.179 | met on the schematic |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 |  | % |  |  |  | not measured (stretch) |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.62918 | mV | ss_cold sample 9 | 0.0063467 | 0.62918 | met on the schematic |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.8453 | mV | ss_hot sample 2 | 0.15588 | 1.8453 | met on the schematic |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 85.015 | mV | ff_cold | 85.015 | 120.44 | met on the schematic |
+| Trim DAC LSB at the output | at most 0.5 | 0.2994 | mV | ss_cold | 0.19248 | 0.2994 | met on the schematic |
+| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met on the schematic |
+| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Power from the supply while receiving | at most 20 | 11.964 | mW | tt | 11.964 | 11.964 | met on the schematic |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 80.024 | deg | ff_cold | 80.024 | 83.921 | met on the schematic |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 65.679 | deg | ff_cold | 65.679 | 74.975 | met on the schematic |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0051018 | mV | tt | 0.0017693 | 0.0051018 | met on the schematic |
+| Model midband transimpedance against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
+| Self-checking trim controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.1699 | mV | tt | 0.1699 | 0.1699 | met on the schematic |
+| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Offset and trim
 
@@ -52,7 +82,7 @@ rising edge of start runs a new trim, which overrides the fused code until the n
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Offset before trim, largest of 10 samples (mV) | 27.8 | 27.1 | 30.6 | 26.4 |
+| Offset before trim, largest of 10 samples (mV) | 27.8 | 27.1 | 30.6 | 26.3 |
 | Offset after trim, largest of 10 samples (mV) | 0.62 | 0.51 | 0.63 | 0.51 |
 
 Over the 40 samples of that run the offset before trim was 14.5 mV rms.
@@ -86,4 +116,21 @@ The plots are made by `scripts/plot_datasheet.py` from the run folders of the si
 One run of each bench at tt was timed by `scripts/bench_cpu.py` on one core; the run counts are those
 of the whole signoff run.
 
-CPU_TABLE
+| Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
+|---|---|---|---|
+| ac | 4 | 2.2 | 0.1 |
+| loop | 4 | 10.4 | 0.7 |
+| startup | 4 | 4.8 | 0.3 |
+| dac | 4 | 49.0 | 3.3 |
+| comparator | 120 | 6.7 | 13.4 |
+| eye | 8 | 26.0 | 3.5 |
+| trim | 40 | 10.2 | 6.8 |
+| trim38 | 1 | 9.7 | 0.2 |
+| drift | 30 | 15.9 | 7.9 |
+| receiver | 4 | 97.7 | 6.5 |
+| controller | 1 | 1.3 | 0.0 |
+| all | 220 | | 42.8 |
+
+The dac bench (49 s against a budget of 20 s) and the eye bench (26 s against 20 s a run) are over
+the plan's budgets, and the receiver bench (98 s) is within its 120 s. The whole signoff run of commit
+c6661b6 took 5 min 35 s on 8 cores, 37.5 CPU minutes.

@@ -37,6 +37,15 @@ which signoff takes for a figure missing its unit prefix against the 5 mV limit.
 lists error_mv in as_printed, and the trim, trim38 and drift benches list offset_mv for the same
 reason.
 
+**Untrimmed offset about twice the plan.** Over the 40 mismatch samples of the trim bench, the dark
+output offset before the trim was 14.5 mV rms, against the plan's 8 mV sigma. The smallest DAC range
+(85 mV at ff_cold) still covers 5.9 times that, and every sample trimmed to 0.63 mV or less.
+
+**Pulse-width distortion at 400 uA pk-pk not met.** At that input the TIA overloads. The distortion
+is 37.3 percent at tt and 14.8 percent at ff_cold, and at ss_hot and ss_cold the eye closes so far
+that the measurement finds no crossing near an expected edge and stops with an error. The row is a
+stretch row, and the overload recovery is left for a later step.
+
 ## Trim DAC
 
 **Worst step near the limit at ss_cold.** The first DAC drew each binary sink as one wide device with
