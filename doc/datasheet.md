@@ -131,6 +131,7 @@ of the whole signoff run.
 | controller | 1 | 1.3 | 0.0 |
 | all | 220 | | 42.8 |
 
-The dac bench (49 s against a budget of 20 s) and the eye bench (26 s against 20 s a run) are over
-the plan's budgets, and the receiver bench (98 s) is within its 120 s. The whole signoff run of commit
-c6661b6 took 5 min 35 s on 8 cores, 37.5 CPU minutes.
+Three benches are over the plan's budget for one run: dac (49 s against 20 s), comparator (6.7 s
+against 5 s) and loop (10.4 s against 10 s). The others are within it, the receiver bench at 98 s
+against 120 s. The whole signoff run of commit c6661b6 took 5 min 35 s on 8 cores, 37.5 CPU
+minutes.
