@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Receiver bench bit errors
 
-import argparse
 import os
 import sys
 
@@ -12,17 +11,11 @@ import prbs
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Bit errors of a PRBS7 run sliced at its mean")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--wave", default="rx_wave.txt")
-    parser.add_argument("--meta", default="rx_meta.txt")
-    args = parser.parse_args()
+    args = linkmeas.run_arguments("Bit errors of a PRBS7 run sliced at its mean", "rx_wave.txt", "rx_meta.txt")
 
     try:
-        meta = linkmeas.read_meta(os.path.join(args.dir, args.meta))
         bits = prbs.two_patterns()
-        if int(meta.get("bits", -1)) != len(bits):
-            raise linkmeas.MeasurementError(f"deck sent {meta.get('bits')} bits, the pattern has {len(bits)}")
+        meta = linkmeas.read_pattern_run(args.dir, args.meta, bits)
 
         # Count every bit as wrong when the trim did not finish, because the code on the pins is not valid
         if meta["done"] < 0.5:

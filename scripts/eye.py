@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Eye bench measurements
 
-import argparse
 import os
 import sys
 
@@ -12,17 +11,11 @@ import prbs
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Eye opening and pulse-width distortion of a PRBS7 run")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--wave", default="eye_wave.txt")
-    parser.add_argument("--meta", default="eye_meta.txt")
-    args = parser.parse_args()
+    args = linkmeas.run_arguments("Eye opening and pulse-width distortion of a PRBS7 run", "eye_wave.txt", "eye_meta.txt")
 
     try:
-        meta = linkmeas.read_meta(os.path.join(args.dir, args.meta))
         bits = prbs.two_patterns()
-        if int(meta.get("bits", -1)) != len(bits):
-            raise linkmeas.MeasurementError(f"deck sent {meta.get('bits')} bits, the pattern has {len(bits)}")
+        meta = linkmeas.read_pattern_run(args.dir, args.meta, bits)
         time, value = linkmeas.read_wave(os.path.join(args.dir, args.wave))
         print(f"eye: {len(time)} samples, pattern at {meta['start']:.3e} s")
 

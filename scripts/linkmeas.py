@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # Eye, pulse width and bit error measurements
 
+import argparse
 import math
+import os
 
 import numpy as np
 
@@ -10,13 +12,17 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wave(path):
-    """Time and value columns of an ngspice wrdata file (one scale, optional header)."""
+def _read_lines(path, what):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
-        raise MeasurementError(f"cannot read waveform {path}: {error.strerror}") from None
+        raise MeasurementError(f"cannot read {what}{path}: {error.strerror}") from None
+
+
+def read_wave(path):
+    """Time and value columns of an ngspice wrdata file (one scale, optional header)."""
+    lines = _read_lines(path, "waveform ")
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
@@ -39,11 +45,7 @@ def read_wave(path):
 
 def read_meta(path):
     """Name and value pairs written by a deck, one 'name value' a line."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    lines = _read_lines(path, "")
     meta = {}
     for line in lines:
         fields = line.split()
@@ -53,6 +55,26 @@ def read_meta(path):
             raise MeasurementError(f"{path}: garbled line {line.strip()[:60]!r}")
         meta[fields[0]] = float(fields[1])
     return meta
+
+
+def read_pattern_run(folder, meta_name, bits):
+    """Timing of a pattern run written by a deck, checked against the pattern that was sent."""
+    meta = read_meta(os.path.join(folder, meta_name))
+    for key in ("start", "ui", "bits"):
+        if key not in meta:
+            raise MeasurementError(f"{meta_name}: no {key}")
+    if int(meta["bits"]) != len(bits):
+        raise MeasurementError(f"deck sent {int(meta['bits'])} bits, the pattern has {len(bits)}")
+    return meta
+
+
+def run_arguments(description, wave, meta):
+    """Command line of a post script: the run folder and the names of the files that the deck wrote."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--wave", default=wave)
+    parser.add_argument("--meta", default=meta)
+    return parser.parse_args()
 
 
 def _is_number(text):

@@ -23,6 +23,16 @@ def load(path):
     return data[:, 0], data[:, 1]
 
 
+def save(figure, axes, out, name, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, name), dpi=90)
+    print(f"plot: {name}")
+
+
 def plot_response(runs, out, source):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     found = 0
@@ -35,15 +45,10 @@ def plot_response(runs, out, source):
         found += 1
     if not found:
         raise SystemExit(f"plot: no ac_response.txt under {runs}/ac")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential transimpedance (dBΩ)")
     axes.set_ylim(40, 75)
-    axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title(f"Transimpedance with the π input ({source})")
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "transimpedance.png"), dpi=90)
-    print(f"plot: transimpedance.png from {found} corners")
+    save(figure, axes, out, "transimpedance.png", "Frequency (Hz)", "Differential transimpedance (dBΩ)",
+         f"Transimpedance with the π input, {found} corners ({source})")
 
 
 def plot_eye(runs, out, source):
@@ -56,26 +61,16 @@ def plot_eye(runs, out, source):
     for index in range(4, int(meta["bits"]) - 2):
         begin = meta["start"] + index * ui
         axes.plot(grid * 1e12, np.interp(begin + grid, time, value) * 1e3, color="C0", alpha=0.25, linewidth=0.8)
-    axes.set_xlabel("Time (ps)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"PRBS7 eye, 20 µA pk-pk, 1.25 Gb/s, tt ({source})")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "eye_tt.png"), dpi=90)
-    print("plot: eye_tt.png")
+    save(figure, axes, out, "eye_tt.png", "Time (ps)", "outp - outn (mV)",
+         f"PRBS7 eye, 20 µA pk-pk, 1.25 Gb/s, tt ({source})")
 
 
 def plot_trim(runs, out, source):
     time, value = linkmeas.read_wave(os.path.join(runs, "trim38", "tt", "trim_wave.txt"))
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot(time * 1e6, value * 1e3)
-    axes.set_xlabel("Time (µs)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Trim of a 38 mV dark offset, tt ({source})")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "trim_tt.png"), dpi=90)
-    print("plot: trim_tt.png")
+    save(figure, axes, out, "trim_tt.png", "Time (µs)", "outp - outn (mV)",
+         f"Trim of a 38 mV dark offset, tt ({source})")
 
 
 def main():

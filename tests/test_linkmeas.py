@@ -181,6 +181,18 @@ def test_garbled_meta_fails(tmp_path):
         linkmeas.read_meta(str(path))
 
 
+def test_pattern_run_with_wrong_bit_count_fails(tmp_path):
+    (tmp_path / "meta.txt").write_text(f"start {START}\nui {UI}\nbits {len(BITS) - 1}\n")
+    with pytest.raises(linkmeas.MeasurementError, match="bits"):
+        linkmeas.read_pattern_run(str(tmp_path), "meta.txt", BITS)
+
+
+def test_pattern_run_without_ui_fails(tmp_path):
+    (tmp_path / "meta.txt").write_text(f"start {START}\nbits {len(BITS)}\n")
+    with pytest.raises(linkmeas.MeasurementError, match="no ui"):
+        linkmeas.read_pattern_run(str(tmp_path), "meta.txt", BITS)
+
+
 # Command lines
 
 def run_script(name, folder):
