@@ -52,14 +52,11 @@ $(COSIM_DIR)/rx_trim_ctrl.so: $(COSIM_SRC)
 	@test -f $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/build.log; exit 1; }
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
-# Controller testbench
-test-logic: $(LOGIC_DIR)/tb_rx_trim_ctrl.vvp
-	vvp -n $< | tee $(LOGIC_DIR)/tb_rx_trim_ctrl.log
-	@tail -n 1 $(LOGIC_DIR)/tb_rx_trim_ctrl.log | grep -q '^[0-9]* passed, 0 failed$$'
-
-$(LOGIC_DIR)/tb_rx_trim_ctrl.vvp: $(LOGIC_RTL) tests/logic/tb_rx_trim_ctrl.sv
+# Controller testbench, the same script that the controller bench runs
+test-logic:
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -o $@ $^
+	SIGNOFF_DIR=$(LOGIC_DIR) sh tests/logic/run_tb.sh | tee $(LOGIC_DIR)/run.out
+	@grep -q '^failures = 0$$' $(LOGIC_DIR)/run.out
 
 lint-logic:
 	verilator --lint-only -Wall $(LOGIC_RTL)
