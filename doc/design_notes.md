@@ -106,6 +106,10 @@ fuse read does, and the worst held offset at ss_hot fell to 1.85 mV over 10 samp
 **A `>` in a `let` expression is a redirection.** `let done_bit = done_level > v(vdd)/2` wrote a file
 named after the right-hand side and left the vector undefined. Comparisons use `gt`.
 
+**A control-section measure can't take par().** The first trim bench measured
+`avg par('v(outp)-v(outn)')` and every run failed with no such vector. The difference is now made
+with `let` and measured as a vector.
+
 **Vectors of an earlier analysis are out of scope.** After a second `tran`, `noise` or `reset`, the
 vectors of the first plot can't be named. Values carried across analyses go through `set` variables.
 
