@@ -20,6 +20,9 @@ xrs3 s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.24  $ as xrs2
 xrf fb in vss sky130_fd_pr__res_high_po w=1.41 l=7.47  $ Rf 2 kohm sets the transimpedance
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF, its zero near 5 GHz adds phase at the loop crossover
 
+* overload clamp
+xmclamp in n2 fb fb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ limits the swing at 400 uA pk-pk, gate on n2 so it opens near 0.2 V of swing and stays off at 20 uA, well on fb
+
 * wire
 cw_in in vss 3f
 cw_n1 n1 vss 3f
