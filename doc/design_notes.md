@@ -44,7 +44,76 @@ output offset before the trim was 14.5 mV rms, against the plan's 8 mV sigma. Th
 **Pulse-width distortion at 400 uA pk-pk not met.** At that input the TIA overloads. The distortion
 is 37.3 percent at tt and 14.8 percent at ff_cold, and at ss_hot and ss_cold the eye closes so far
 that the measurement finds no crossing near an expected edge and stops with an error. The row is a
-stretch row, and the overload recovery is left for a later step.
+stretch row.
+
+The cause is the output stage. The photocurrent would move the TIA output up by 0.8 V, but with xm3
+off its 800 ohm load can lift the output only about 0.46 V above the dark level while it feeds Rf. The
+rest of the current discharges the input, which falls from 1.11 V to 0.68 V at tt and cuts off the
+first stage. The post-amplifier output crosses its mean when the TIA output is about 0.1 V above the
+dark level, so a rising edge crosses almost at once while a falling edge waits for the loop to come out
+of saturation, and the ones come out wider.
+
+Two clamps across Rf were tried, both drawn in rx_tia so that the dummy carries the same device. The
+figures below come from `signoff sim signoff/rhotik.toml eye ac loop startup --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`, which runs the eye bench at 20 uA and at 400 uA, and from `signoff
+sim signoff/rhotik.toml trim --corner tt` after `make cosim`. The first column repeats the design
+without a clamp.
+
+*Attempt 2, diode clamp.* A diode-connected pfet_01v8_lvt (10/0.35, two fingers) was placed with its
+source and well on fb and its gate and drain on in, so it sees no body effect and starts to conduct
+near its threshold (0.34 V at tt). It helped little. The device carries much current only well above its threshold, and at 400 uA
+the voltage across Rf still reached 0.70 V at tt. Its gate capacitance sits across Rf as extra Cf,
+which took the bandwidth at ss_hot from 971 MHz to 849 MHz, below the 900 MHz stretch row.
+
+*Attempt 3, gated clamp.* The same pfet_01v8_lvt has its gate on n2 instead. The output rises while n2
+falls, so its source-gate voltage grows about 1.55 times as fast as the output swing, and it opens near
+0.2 V of swing at tt. At 20 uA pk-pk it sees about 60 mV and stays in deep subthreshold. Its gate
+capacitance loads n2 rather than Rf, so the bandwidth hardly moves. This clamp is kept.
+
+| Figure | Corner | No clamp | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| eye.pwd_pct at 400 uA (%) | tt | 37.35 | 27.20 | 16.92 |
+| | ss_hot | no crossing | 51.86 | 32.11 |
+| | ss_cold | no crossing | 57.02 | 34.59 |
+| | ff_cold | 14.77 | 13.25 | 12.49 |
+| ac.zt_dbohm (dBohm) | tt | 68.61 | 68.61 | 68.61 |
+| | ss_hot | 69.82 | 69.81 | 69.82 |
+| | ss_cold | 70.98 | 70.98 | 70.98 |
+| | ff_cold | 66.40 | 66.40 | 66.40 |
+| ac.bw_mhz (MHz) | tt | 1268 | 1102 | 1259 |
+| | ss_hot | 971 | 849 | 966 |
+| | ss_cold | 1107 | 957 | 1104 |
+| | ff_cold | 1577 | 1372 | 1560 |
+| ac.inoise_na (nA) | tt | 268.3 | 262.3 | 272.9 |
+| | ss_hot | 291.7 | 282.1 | 296.1 |
+| | ss_cold | 254.8 | 246.5 | 259.7 |
+| | ff_cold | 261.2 | 257.9 | 264.9 |
+| loop.pm_main_deg (deg) | tt | 81.0 | 85.4 | 81.1 |
+| | ss_hot | 83.9 | 88.0 | 84.3 |
+| | ss_cold | 81.2 | 85.7 | 81.2 |
+| | ff_cold | 80.0 | 84.4 | 80.1 |
+| loop.pm_dummy_deg (deg) | tt | 69.4 | 75.9 | 69.8 |
+| | ss_hot | 75.0 | 80.8 | 75.3 |
+| | ss_cold | 71.9 | 78.1 | 72.3 |
+| | ff_cold | 65.7 | 72.8 | 66.1 |
+| eye.eye_mv at 20 uA (mV) | tt | 53.03 | 53.02 | 53.02 |
+| | ss_hot | 60.91 | 60.01 | 60.87 |
+| | ss_cold | 69.18 | 69.08 | 69.18 |
+| | ff_cold | 41.25 | 41.24 | 41.23 |
+| startup.error_mv (mV) | every corner | 0.0051 or less | 0.0051 or less | 0.0051 or less |
+| trim.offset_mv, 10 samples (mV) | tt | not run | not run | 0.573 |
+
+In the dark the clamp has no voltage across it. Its current, read from a copy of the eye bench's run at
+20 uA pk-pk that saves the device's drain current, peaks at 10.5 nA at ss_hot and 9.2 nA at ff_cold, about 0.05
+percent of the signal, and the dummy's stays below 0.1 nA.
+
+The row is still missed at ss_hot and ss_cold. At those corners the pfet_01v8_lvt threshold is near
+0.5 V, so the clamp needs n2 to fall about 0.6 V before it carries the current. That cuts off xm3,
+the output again rises about 0.37 V, the input falls to 0.81 V and the first stage saturates (n1 at
+1.57 V at ss_cold). A clamp driven from the TIA's own nodes can't do better with the kit's lowest
+threshold device. Holding the swing near 0.15 V at every corner would need a clamp with its own
+reference, for example a gate bias from a replica in rx_bias, or a gain control that lowers the
+feedback resistance at large inputs.
 
 ## Trim DAC
 
