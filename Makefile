@@ -8,7 +8,7 @@ LOGIC_RTL := rtl/rx_trim_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYDEPS := build/python/installed
 
-.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic clean
+.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic layout clean
 
 all: cosim
 
@@ -17,7 +17,7 @@ sim: cosim $(PYDEPS)
 	signoff sim signoff/rhotik.toml receiver --corner tt
 
 # Project tests, then every sign-off configuration, then the open items
-check: cosim $(PYDEPS)
+check: cosim layout $(PYDEPS)
 	$(MAKE) test
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -67,5 +67,16 @@ synth-logic:
 	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log \
 		-p "read_slang $(LOGIC_RTL); synth -top rx_trim_ctrl; stat"
 
+# Drawn core from its Magic script, always from scratch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl < /dev/null > build/magic.log 2>&1 || true
+	@test -f build/layout/rx_core.mag || { tail -20 build/magic.log; exit 1; }
+	@grep -q "rx_core written" build/magic.log || { grep -i error build/magic.log; exit 1; }
+	@echo "build/layout/rx_core.mag written"
+
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python build/layout

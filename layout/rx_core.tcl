@@ -1,0 +1,385 @@
+# rx_core common-centroid layout
+
+file mkdir build/layout
+cd build/layout
+load rx_core
+snap internal
+box 0 0 0 0
+
+# Paint and via helpers, all coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {kind x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::${kind}_draw
+}
+
+# Place a generated device with its centre at (x, y)
+proc place {device name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set bbox [box values]
+    set dx [expr {round(2 * $x / 0.005) - ([lindex $bbox 0] + [lindex $bbox 2])}]
+    set dy [expr {round(2 * $y / 0.005) - ([lindex $bbox 1] + [lindex $bbox 3])}]
+    move e [expr {$dx / 2}]i
+    move n [expr {$dy / 2}]i
+    select clear
+}
+
+# Channel tracks run on metal3 between the trunk columns
+set edge 13.3
+set pitch 0.8
+set tracks [dict create]
+
+proc channel {bottom names} {
+    global pitch tracks edge
+    set y [expr {$bottom + 0.5}]
+    foreach name $names {
+        rect m3 -$edge [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        dict set tracks $name $y
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch + 0.5}]
+}
+
+# Metal2 stub from a device to the far side of a channel, via2 on its track
+proc stub {x from to name} {
+    global tracks
+    rect m2 [expr {$x - 0.14}] [expr {min($from, $to)}] [expr {$x + 0.14}] [expr {max($from, $to)}]
+    set y [dict get $tracks $name]
+    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Metal4 trunk between two tracks of one net
+proc trunk {x from to} {
+    global tracks
+    set y0 [dict get $tracks $from]
+    set y1 [dict get $tracks $to]
+    rect m4 [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.2}]
+    foreach y [list $y0 $y1] {
+        via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+# Transistor unit: gate straps, drain and source straps on metal2.
+# Drains sit on the odd strips, toward the side given by up (1 or -1).
+proc unit {name nf w x y up} {
+    place sky130_fd_pr__nfet_01v8 $name $x $y w $w l 0.15 nf $nf guard 0
+    set half [expr {$w / 2.0}]
+    set first [expr {$x - $nf * 0.24}]
+    set last [expr {$x + $nf * 0.24}]
+    set link [expr {$first - 0.6}]
+    foreach side {1 -1} {
+        set y0 [expr {$y + $side * ($half + 0.16)}]
+        set y1 [expr {$y + $side * ($half + 0.39)}]
+        rect m1 $link [expr {min($y0, $y1)}] [expr {$last - 0.335}] [expr {max($y0, $y1)}]
+    }
+    rect m1 $link [expr {$y - $half - 0.39}] [expr {$link + 0.26}] [expr {$y + $half + 0.39}]
+    via via1 $link [expr {$y - 0.18}] [expr {$link + 0.26}] [expr {$y + 0.18}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$first + $i * 0.48}]
+        set side [expr {($i % 2) ? $up : -$up}]
+        set y0 [expr {$y + $side * 0.3}]
+        set y1 [expr {$y + $side * ($half - 0.25)}]
+        via via1 [expr {$xs - 0.13}] [expr {min($y0, $y1)}] [expr {$xs + 0.13}] [expr {max($y0, $y1)}]
+    }
+    foreach side [list $up [expr {-$up}]] from [list [expr {$first + 0.35}] [expr {$first - 0.13}]] \
+            to [list [expr {$last - 0.35}] [expr {$last + 0.13}]] {
+        set y0 [expr {$y + $side * 0.25}]
+        set y1 [expr {$y + $side * ($half - 0.2)}]
+        rect m2 $from [expr {min($y0, $y1)}] $to [expr {max($y0, $y1)}]
+    }
+}
+
+# Resistor head pads: metal1 from 0.025 to 2.13 um beyond the body
+proc head {y body side} {
+    set near [expr {$y + $side * ($body / 2.0 + 0.025)}]
+    set far [expr {$y + $side * ($body / 2.0 + 2.13)}]
+    return [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+}
+
+# Resistor strip with both heads shorted by metal1
+proc short {x y width body} {
+    lassign [head $y $body -1] y0
+    lassign [head $y $body 1] - y1
+    rect m1 [expr {$x - $width / 2.0 + 0.05}] $y0 [expr {$x + $width / 2.0 - 0.05}] $y1
+}
+
+# Via1 on a head, under a rail or at the foot of a stub
+proc headvia {x y body side half} {
+    lassign [head $y $body $side] y0 y1
+    via via1 [expr {$x - $half}] [expr {$y0 + 0.3}] [expr {$x + $half}] [expr {$y1 - 0.3}]
+}
+
+# Substrate tap strip under a vss rail
+proc tap {x0 x1 y} {
+    box ${x0}um [expr {$y - 0.085}]um ${x1}um [expr {$y + 0.085}]um
+    sky130::subconn_draw
+    sky130::mcon_draw
+    via via1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+}
+
+# Floorplan constants: unit centres (A outer, B inner), strip centres
+set units {{a0 -7.4} {b0 -2.6} {b1 2.6} {a1 7.4}}
+set narrow {-4.725 -2.835 -0.945 0.945 2.835 4.725}
+set wide {-8.325 -4.995 -1.665 1.665 4.995 8.325}
+set pattern {d a b b a d}
+set ring 18.6
+set vssx {-17.6 -16.0 16.0 17.6}
+set vddx {-15.6 -14.0 14.0 15.6}
+
+# Resistor rows: strips D A B B A D, dummies shorted
+proc resrow {device name width body y pitchlist} {
+    place $device $name 0 $y l [expr {$body + 0.16}] nx 6 guard 0
+    short [lindex $pitchlist 0] $y $width $body
+    short [lindex $pitchlist 5] $y $width $body
+}
+
+# dummy_in load, bottom plate to the vss bar
+set y 0.0
+rect m3 -17.6 0.8 17.6 1.8
+place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 8.5 l 8.5
+rect m3 -5.18 1.8 5.18 2.6
+
+# Feedback resistors, two series segments each
+set body 2.96
+set yrf 15.64
+resrow sky130_fd_pr__res_high_po_1p41 rf 1.41 $body $yrf $narrow
+set yrf_top [expr {$yrf + $body / 2.0 + 2.16}]
+
+# Feedback capacitors beside the resistors, mirrored
+place sky130_fd_pr__cap_mim_m3_1 cf_a -8.2 17.0 w 2.6 l 2.6
+place sky130_fd_pr__cap_mim_m3_1 cf_b 8.2 17.0 w 2.6 l 2.6
+select cell cf_b
+sideways
+select clear
+
+# Feedback channel
+set ch [expr {$yrf_top + 0.3}]
+set top [channel $ch {in_a in_b fb_a fb_b}]
+
+# Series links at the lower heads, equal length for both
+lassign [head $yrf $body -1] y0 y1
+foreach x {-2.835 2.835} { via via1 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y0 + 0.9}] }
+foreach x {-0.945 0.945} { via via1 [expr {$x - 0.5}] [expr {$y1 - 0.9}] [expr {$x + 0.5}] [expr {$y1 - 0.3}] }
+rect m2 -3.335 [expr {$y0 + 0.25}] 3.335 [expr {$y0 + 0.95}]
+rect m2 -3.335 [expr {$y1 - 0.95}] 3.335 [expr {$y1 - 0.25}]
+
+# Feedback stubs: A1 and B1 to fb, B2 and A2 to in
+foreach x {-2.835 -0.945 0.945 2.835} net {fb_a fb_b in_b in_a} {
+    headvia $x $yrf $body 1 0.14
+    lassign [head $yrf $body 1] y0 y1
+    stub $x [expr {$y0 + 0.25}] $top $net
+}
+
+# Capacitor plates up to their tracks on metal4
+foreach x {-9.0 -6.23} net {fb_a in_a} {
+    rect m4 [expr {$x - 0.2}] 16.5 [expr {$x + 0.2}] [expr {$top - 0.1}]
+    set yt [dict get $tracks $net]
+    via via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
+}
+foreach x {9.0 6.23} net {fb_b in_b} {
+    rect m4 [expr {$x - 0.2}] 16.5 [expr {$x + 0.2}] [expr {$top - 0.1}]
+    set yt [dict get $tracks $net]
+    via via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
+}
+rect m4 -0.2 10.0 0.2 [expr {$top - 0.1}]
+set yt [dict get $tracks in_b]
+via via3 -0.16 [expr {$yt - 0.16}] 0.16 [expr {$yt + 0.16}]
+
+# Ground rail with a substrate tap under the first source resistors
+set rail [expr {$top + 0.4}]
+set ytap [expr {$rail + 0.5}]
+tap -9.5 9.5 $ytap
+foreach x {-4.725 4.725} {
+    headvia $x $yrf $body 1 0.14
+    lassign [head $yrf $body 1] y0
+    rect m2 [expr {$x - 0.14}] [expr {$y0 + 0.25}] [expr {$x + 0.14}] [expr {$rail + 0.5}]
+}
+set body 0.92
+set ys1 [expr {$ytap + 0.685 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_2p85 rs1 2.85 $body $ys1 $wide
+foreach x $wide { headvia $x $ys1 $body -1 1.0 }
+lassign [head $ys1 $body -1] - y1
+set rails [list [list vss $rail [expr {$y1 - 0.2}]]]
+
+# Stage 1: source resistors, transistors, drain loads
+proc sourcestubs {y body side names} {
+    global top
+    lassign [head $y $body $side] y0 y1
+    foreach x {-4.995 -2.5 2.5 4.995} net $names {
+        if {$side > 0} {
+            via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
+            stub $x [expr {$y1 - 0.95}] $top $net
+        } else {
+            via via1 [expr {$x - 0.14}] [expr {$y0 + 0.3}] [expr {$x + 0.14}] [expr {$y0 + 0.9}]
+            stub $x [expr {$y0 + 0.95}] $top $net
+        }
+    }
+}
+proc drainstubs {y body side names} {
+    global top
+    lassign [head $y $body $side] y0 y1
+    foreach x {-3.235 -0.545 0.545 3.235} net $names {
+        if {$side > 0} {
+            via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
+            stub $x [expr {$y1 - 0.95}] $top $net
+        } else {
+            via via1 [expr {$x - 0.14}] [expr {$y0 + 0.3}] [expr {$x + 0.14}] [expr {$y0 + 0.9}]
+            stub $x [expr {$y0 + 0.95}] $top $net
+        }
+    }
+}
+proc row {stage nf y up gatetop drainend sourceend} {
+    global units
+    set gate [expr {$nf * 0.24 + 0.47}]
+    set source [expr {$nf == 6 ? 0.96 : 0.8}]
+    foreach pair $units {
+        lassign $pair side x
+        set pair [string index $side 0]
+        unit m${stage}$side $nf 2.5 $x $y $up
+        stub [expr {$x - $gate}] $y $gatetop g${stage}_$pair
+        stub $x [expr {$y + $up * 0.25}] $drainend d${stage}_$pair
+        stub [expr {$x + $source}] [expr {$y - $up * 0.25}] $sourceend s${stage}_$pair
+    }
+}
+
+set bottom [expr {$ys1 + $body / 2.0 + 2.16 + 0.3}]
+set top [channel $bottom {s1_a s1_b g1_a g1_b}]
+sourcestubs $ys1 $body 1 {s1_a s1_b s1_b s1_a}
+set yt1 [expr {$top + 0.4 + 1.69}]
+set lower $bottom
+set bottom [expr {$yt1 + 1.69 + 0.4}]
+set upper [channel $bottom {d1_a d1_b}]
+row 1 6 $yt1 1 $lower $upper $lower
+set top $upper
+set body 3.26
+set yd1 [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_1p41 rd1 1.41 $body $yd1 $narrow
+set top $bottom
+drainstubs $yd1 $body -1 {d1_a d1_b d1_b d1_a}
+
+# Supply rail shared by the first and second drain loads
+foreach x $narrow { headvia $x $yd1 $body 1 0.5 }
+lassign [head $yd1 $body 1] y0
+set body 5.61
+set yd2 [expr {$yd1 + 3.26 / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_1p41 rd2 1.41 $body $yd2 $narrow
+foreach x $narrow { headvia $x $yd2 $body -1 0.5 }
+lassign [head $yd2 $body -1] - y1
+lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
+
+# Stage 2, upside down: drains below, sources above
+set bottom [expr {$yd2 + $body / 2.0 + 2.16 + 0.3}]
+set top [channel $bottom {d2_a d2_b g2_a g2_b}]
+drainstubs $yd2 $body 1 {d2_a d2_b d2_b d2_a}
+set yt2 [expr {$top + 0.4 + 1.69}]
+set lower $bottom
+set bottom [expr {$yt2 + 1.69 + 0.4}]
+set upper [channel $bottom {s2_a s2_b}]
+row 2 4 $yt2 -1 $lower $lower $upper
+set top $upper
+set body 2.09
+set ys2 [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_2p85 rs2 2.85 $body $ys2 $wide
+set top $bottom
+sourcestubs $ys2 $body -1 {s2_a s2_b s2_b s2_a}
+
+# Ground rail with a tap between the second and third source resistors
+foreach x $wide { headvia $x $ys2 $body 1 1.0 }
+lassign [head $ys2 $body 1] y0
+set ytap [expr {$ys2 + $body / 2.0 + 2.16 + 0.685}]
+tap -9.5 9.5 $ytap
+set ys3 [expr {$ytap + 0.685 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_2p85 rs3 2.85 $body $ys3 $wide
+foreach x $wide { headvia $x $ys3 $body -1 1.0 }
+lassign [head $ys3 $body -1] - y1
+lappend rails [list vss [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
+
+# Stage 3
+set bottom [expr {$ys3 + $body / 2.0 + 2.16 + 0.3}]
+set top [channel $bottom {s3_a s3_b g3_a g3_b}]
+sourcestubs $ys3 $body 1 {s3_a s3_b s3_b s3_a}
+set yt3 [expr {$top + 0.4 + 1.69}]
+set lower $bottom
+set bottom [expr {$yt3 + 1.69 + 0.4}]
+set upper [channel $bottom {d3_a d3_b}]
+row 3 4 $yt3 1 $lower $upper $lower
+set top $upper
+set body 5.61
+set yd3 [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_1p41 rd3 1.41 $body $yd3 $narrow
+set top $bottom
+drainstubs $yd3 $body -1 {d3_a d3_b d3_b d3_a}
+foreach x $narrow { headvia $x $yd3 $body 1 0.5 }
+lassign [head $yd3 $body 1] y0 y1
+lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
+set ceiling [expr {$y1 + 1.3}]
+
+# Trunks between stages, main on the left and dummy on the right
+foreach side {-1 1} pair {a b} {
+    trunk [expr {$side * 11.4}] in_$pair g1_$pair
+    trunk [expr {$side * 12.2}] d1_$pair g2_$pair
+    trunk [expr {$side * 13.0}] d2_$pair g3_$pair
+}
+
+# Supply trunks on metal3 and rails on metal2
+set vddrails [lmap r $rails {expr {[lindex $r 0] eq "vdd" ? [lindex $r 1] : [continue]}}]
+set low [lindex $vddrails 0]
+foreach {x0 x1} $vssx { rect m3 $x0 0.8 $x1 $ceiling }
+foreach {x0 x1} $vddx { rect m3 $x0 $low $x1 $ceiling }
+foreach r $rails {
+    lassign $r net y0 y1
+    if {$net eq "vss"} {
+        rect m2 -18.8 $y0 18.8 $y1
+        foreach {x0 x1} $vssx { via via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] }
+        foreach x [list -$ring $ring] { via via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}] }
+    } else {
+        rect m2 -15.6 $y0 15.6 $y1
+        foreach {x0 x1} $vddx { via via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] }
+    }
+}
+
+# Substrate guard ring
+box -${ring}um 0um ${ring}um ${ceiling}um
+sky130::subconn_guard_draw
+foreach x [list -$ring $ring] {
+    box [expr {$x - 0.085}]um 0.3um [expr {$x + 0.085}]um [expr {$ceiling - 0.3}]um
+    sky130::mcon_draw
+}
+foreach y [list 0 $ceiling] {
+    box [expr {-$ring + 0.3}]um [expr {$y - 0.085}]um [expr {$ring - 0.3}]um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+}
+
+# Ports
+set ports {
+    in      m3 -12.9 in_a
+    dummy_in m3 12.9 in_b
+    out     m3 -12.9 d3_a
+    ref_out m3 12.9 d3_b
+    fb      m3 -12.9 fb_a
+    fb_ref  m3 12.9 fb_b
+}
+set index 0
+foreach {name layer x track} $ports {
+    set y [dict get $tracks $track]
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name center $layer
+    port make [incr index]
+}
+foreach name {vdd vss} x {-14.8 -16.8} {
+    box [expr {$x - 0.1}]um [expr {$ceiling - 2.0}]um [expr {$x + 0.1}]um [expr {$ceiling - 1.8}]um
+    label $name center m3
+    port make [incr index]
+}
+
+cellname delete (UNNAMED)
+select top cell
+writeall force
+puts "rx_core written to [pwd]"
+quit -noprompt
