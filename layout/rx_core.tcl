@@ -30,16 +30,27 @@ proc place {device name x y args} {
     select clear
 }
 
-# Channel tracks run on metal3 between the trunk columns
+# Channel tracks run on metal3 from their own trunk column to the far
+# units, main (_a) from the left and dummy (_b) from the right, equal in
+# length. A gap (|) of 2 um keeps the main tracks away from the dummy ones.
 set edge 13.3
+set reach 8.6
 set pitch 0.8
 set tracks [dict create]
 
 proc channel {bottom names} {
-    global pitch tracks edge
+    global pitch tracks edge reach
     set y [expr {$bottom + 0.5}]
     foreach name $names {
-        rect m3 -$edge [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        if {$name eq "|"} {
+            set y [expr {$y + 2.0}]
+            continue
+        }
+        if {[string match *_a $name]} {
+            rect m3 -$edge [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+        } else {
+            rect m3 -$reach [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        }
         dict set tracks $name $y
         set y [expr {$y + $pitch}]
     }
@@ -160,7 +171,7 @@ select clear
 
 # Feedback channel
 set ch [expr {$yrf_top + 0.3}]
-set top [channel $ch {in_a in_b fb_a fb_b}]
+set top [channel $ch {in_a fb_a | fb_b in_b}]
 
 # Series links at the lower heads, equal length for both
 lassign [head $yrf $body -1] y0 y1
@@ -211,7 +222,7 @@ set rails [list [list vss $rail [expr {$y1 - 0.2}]]]
 proc sourcestubs {y body side names} {
     global top
     lassign [head $y $body $side] y0 y1
-    foreach x {-4.995 -2.5 2.5 4.995} net $names {
+    foreach x {-5.6 -2.5 2.5 4.395} net $names {
         if {$side > 0} {
             via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
             stub $x [expr {$y1 - 0.95}] $top $net
@@ -224,7 +235,7 @@ proc sourcestubs {y body side names} {
 proc drainstubs {y body side names} {
     global top
     lassign [head $y $body $side] y0 y1
-    foreach x {-3.235 -0.545 0.545 3.235} net $names {
+    foreach x {-3.335 -0.545 0.545 3.335} net $names {
         if {$side > 0} {
             via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
             stub $x [expr {$y1 - 0.95}] $top $net
@@ -235,7 +246,17 @@ proc drainstubs {y body side names} {
     }
 }
 proc row {stage nf y up gatetop drainend sourceend} {
-    global units
+    global units ring
+
+    # Substrate taps beside the units, strapped to the ring on metal1,
+    # keep every transistor within the 15 um latch-up distance
+    foreach side {-1 1} {
+        set x [expr {$side * 9.9}]
+        box [expr {$x - 0.085}]um [expr {$y - 1.2}]um [expr {$x + 0.085}]um [expr {$y + 1.2}]um
+        sky130::subconn_draw
+        sky130::mcon_draw
+        rect m1 [expr {min($x, $side * $ring)}] [expr {$y - 0.2}] [expr {max($x, $side * $ring)}] [expr {$y + 0.2}]
+    }
     set gate [expr {$nf * 0.24 + 0.47}]
     set source [expr {$nf == 6 ? 0.96 : 0.8}]
     foreach pair $units {
@@ -243,18 +264,19 @@ proc row {stage nf y up gatetop drainend sourceend} {
         set pair [string index $side 0]
         unit m${stage}$side $nf 2.5 $x $y $up
         stub [expr {$x - $gate}] $y $gatetop g${stage}_$pair
-        stub $x [expr {$y + $up * 0.25}] $drainend d${stage}_$pair
+        set drain [expr {$pair eq "b" ? ($x < 0 ? 0.47 : -0.47) : 0}]
+        stub [expr {$x + $drain}] [expr {$y + $up * 0.25}] $drainend d${stage}_$pair
         stub [expr {$x + $source}] [expr {$y - $up * 0.25}] $sourceend s${stage}_$pair
     }
 }
 
 set bottom [expr {$ys1 + $body / 2.0 + 2.16 + 0.3}]
-set top [channel $bottom {s1_a s1_b g1_a g1_b}]
+set top [channel $bottom {g1_a s1_a | s1_b g1_b}]
 sourcestubs $ys1 $body 1 {s1_a s1_b s1_b s1_a}
 set yt1 [expr {$top + 0.4 + 1.69}]
 set lower $bottom
 set bottom [expr {$yt1 + 1.69 + 0.4}]
-set upper [channel $bottom {d1_a d1_b}]
+set upper [channel $bottom {d1_a | d1_b}]
 row 1 6 $yt1 1 $lower $upper $lower
 set top $upper
 set body 3.26
@@ -275,12 +297,12 @@ lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
 
 # Stage 2, upside down: drains below, sources above
 set bottom [expr {$yd2 + $body / 2.0 + 2.16 + 0.3}]
-set top [channel $bottom {d2_a d2_b g2_a g2_b}]
+set top [channel $bottom {g2_a d2_a | d2_b g2_b}]
 drainstubs $yd2 $body 1 {d2_a d2_b d2_b d2_a}
 set yt2 [expr {$top + 0.4 + 1.69}]
 set lower $bottom
 set bottom [expr {$yt2 + 1.69 + 0.4}]
-set upper [channel $bottom {s2_a s2_b}]
+set upper [channel $bottom {s2_a | s2_b}]
 row 2 4 $yt2 -1 $lower $lower $upper
 set top $upper
 set body 2.09
@@ -302,12 +324,12 @@ lappend rails [list vss [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
 
 # Stage 3
 set bottom [expr {$ys3 + $body / 2.0 + 2.16 + 0.3}]
-set top [channel $bottom {s3_a s3_b g3_a g3_b}]
+set top [channel $bottom {g3_a s3_a | s3_b g3_b}]
 sourcestubs $ys3 $body 1 {s3_a s3_b s3_b s3_a}
 set yt3 [expr {$top + 0.4 + 1.69}]
 set lower $bottom
 set bottom [expr {$yt3 + 1.69 + 0.4}]
-set upper [channel $bottom {d3_a d3_b}]
+set upper [channel $bottom {d3_a | d3_b}]
 row 3 4 $yt3 1 $lower $upper $lower
 set top $upper
 set body 5.61
