@@ -8,7 +8,7 @@ LOGIC_RTL := rtl/rx_trim_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYDEPS := build/python/installed
 
-.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic layout clean
+.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic layout layout-plot clean
 
 all: cosim
 
@@ -77,6 +77,11 @@ layout:
 	@test -f build/layout/rx_core.mag || { tail -20 build/magic.log; exit 1; }
 	@grep -q "rx_core written" build/magic.log || { grep -i error build/magic.log; exit 1; }
 	@echo "build/layout/rx_core.mag written"
+
+# Layout plot for the design notes
+layout-plot: layout
+	klayout -zz -rd gds=build/layout/rx_core.gds -rd png=doc/plots/rx_core_layout.png \
+		-r scripts/plot_layout.py
 
 clean:
 	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python build/layout

@@ -403,5 +403,6 @@ foreach name {vdd vss} x {-14.8 -16.8} {
 cellname delete (UNNAMED)
 select top cell
 writeall force
+gds write rx_core
 puts "rx_core written to [pwd]"
 quit -noprompt

@@ -79,6 +79,7 @@ matplotlib and pytest (requirements.txt).
 |---|---|
 | circuits/ | one subcircuit a block, and the top netlist rhotik_rx |
 | benches/ | ngspice benches, the π input and the harness they share |
+| layout/ | the Magic script that draws rx_core |
 | rtl/ | the trim controller and its d_cosim wrapper |
 | scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator |
 | tests/ | tests of the measurements, the controller's testbench, kept trim cases |

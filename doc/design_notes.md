@@ -116,3 +116,135 @@ vectors of the first plot can't be named. Values carried across analyses go thro
 **Scratch runs differ from signoff runs.** A plain `ngspice -b` on the same deck gave an operating
 point 13 mV away, because signoff runs with ngbehavior=hsa. Scratch folders carry a .spiceinit with
 `set ngbehavior=hsa`.
+
+## Drawn core
+
+The core is drawn by one Magic script, layout/rx_core.tcl, which places the kit's device generators
+and draws every wire at fixed coordinates. `make layout` builds it from scratch into build/layout/
+(rx_core.mag, its generated subcells and rx_core.gds), and `make layout-plot` redraws
+doc/plots/rx_core_layout.png from that GDS. You check it with
+`signoff extract signoff/rhotik_core.toml rx_core`, which writes build/extracted/rx_core.spice in
+seconds, and sign it off with `signoff run signoff/rhotik_core.toml`.
+
+![rx_core layout](plots/rx_core_layout.png)
+
+### Floorplan
+
+Every device of the two TIAs is split into equal units, and the units of main (A) and dummy (B) sit
+in the order A B B A about one vertical centre line. The rows are stacked by stage, and stage 2 is
+upside down so that neighbouring stages share their supply rails.
+
+| Row, bottom to top | Contents |
+|---|---|
+| MIM | dummy_in MIM (8.5 x 8.5), bottom plate on a metal3 vss bar |
+| Rf | six 1.41 x 3.12 strips D A B B A D, Cf of main and dummy on either side, mirrored |
+| stage 1 | source strips (2.85 x 1.08), xm1 units (nf 6, 2.5 um fingers), load strips (1.41 x 3.42) |
+| stage 2 | load strips (1.41 x 5.77), xm2 units (nf 4), source strips (2.85 x 2.25) |
+| stage 3 | source strips (2.85 x 2.25), xm3 units (nf 4), load strips (1.41 x 5.77) |
+
+Every resistor row has a shorted dummy strip at each end. Between a row of devices and the next
+runs a channel of metal3 tracks, one a net, which the devices reach through vertical metal2 stubs.
+Within a channel every stub from one side crosses the whole channel, so main and dummy stubs have
+equal lengths. Main tracks start at a column of metal4 trunks on the left and dummy tracks at a
+mirrored column on the right, and every track is 21.9 um long. The trunks carry in, n1 and n2 from
+one channel to the next. The main tracks and the dummy tracks of a channel are kept 2.4 um apart.
+Supply rails run on metal2 over the resistor heads, vdd and vss trunks run on metal3 at both sides,
+and a substrate ring with taps in both vss rails and beside each transistor row surrounds the core.
+Every port is labelled on a metal3 track or trunk. The core is 37.4 um by 118.7 um (4442 um2).
+
+The area beside the dummy MIM, below each Cf (about 7 um by 12 um on each side), is free on every
+layer, which leaves room for a small clamp across Rf in each TIA.
+
+### Schematic changes for the layout
+
+The schematic of rx_tia was split so that it matches the drawn units. The totals and values are
+the same within 0.3%, and the wire capacitors are gone, because the extracted netlist now carries
+the wiring.
+
+| Device | Before | Drawn |
+|---|---|---|
+| xm1 | w 30, nf 15 | two units of w 15, nf 6 |
+| xm2, xm3 | w 20, nf 10 | two units of w 10, nf 4 each |
+| xrd1 | 2.85 x 3.42 | two parallel 1.41 x 3.42 strips (523 ohm) |
+| xrd2, xrd3 | 1.41 x 2.27 | two parallel 1.41 x 5.77 strips (788 ohm) |
+| xrs1 | 5.73 x 1.06 | two parallel 2.85 x 1.08 strips (131 ohm) |
+| xrs2, xrs3 | 5.73 x 2.24 | two parallel 2.85 x 2.25 strips (197 ohm) |
+| xrf | 1.41 x 7.47 | two series 1.41 x 3.12 segments (1958 ohm) |
+
+Junction areas are those of the generated units (0.33 um inner and 0.31 um outer diffusion, drains
+on the inner strips). The source resistors can't be split in series at 5.73 um, because the head
+resistance alone is more than half of xrs1.
+
+### Failures met
+
+**Devices placed at half their coordinates.** The placement helper mixed Magic's internal units
+(5 nm) with lambda, so every cell landed at half its intended position and Magic's full rules gave
+478 errors. The helper now works in internal units throughout.
+
+**Gate stubs off their links.** The first-stage gate stubs were 0.2 um to the left of the gate
+link, and Magic reported 24 metal2 spacing errors against the resistor stubs. The offset now
+follows the generator's first strip.
+
+**in shorted to dummy_in.** LVS reported the ports in and dummy_in shorted. The metal4 riser from
+the main Cf's bottom plate had been drawn on the dummy side, on top of the dummy's riser. A sign was
+wrong in the script.
+
+**in, fb and vss shorted.** LVS then reported in, fb and vss as one net. The metal1 that shorts
+each dummy Rf strip was drawn with the strip's length as its width and covered the head of the
+neighbouring main strip. The short was found by erasing metal1 region by region in a flattened copy
+and selecting the net from the in track. The dummy short now takes the strip width.
+
+**Main and dummy coupled.** The first clean extraction had 6.7 fF between in and dummy_in, 7.0 fF
+between the two n1, 7.1 fF between the two n2 and 4.0 fF between out and ref_out, because the main
+and dummy tracks of each channel ran side by side 0.4 um apart for 26.6 um. The two groups are now
+2.4 um apart, the tracks are cut to 21.9 um, and the dummy drain stubs and the main load stubs are
+moved away from each other. The coupling between paired nets is now 1.1 fF to 2.4 fF.
+
+**Latch-up distance.** Once the channels were taller, ten third-stage units were more than 15 um
+from a substrate tap (LU.2 in Magic's full rules). A tap beside each transistor row, strapped to the
+ring on metal1, fixed it.
+
+### Loads on the paired nets
+
+Wiring capacitance from the extracted netlist (every coupling counted on both of its nets), and the
+coupling between the two nets of a pair. dummy_in includes about 9 fF of the dummy MIM's own plate
+edges and riser.
+
+| Main net | Main (fF) | Dummy net | Dummy (fF) | Between them (fF) |
+|---|---|---|---|---|
+| in | 19.9 | dummy_in | 29.3 | 1.7 |
+| fb | 7.4 | fb_ref | 7.4 | 1.1 |
+| out | 10.8 | ref_out | 9.5 | 2.1 |
+| n1 | 24.7 | n1 (dummy) | 23.9 | 2.4 |
+| n2 | 25.9 | n2 (dummy) | 24.8 | 2.3 |
+| s1 | 18.0 | s1 (dummy) | 16.8 | 2.0 |
+| s2 | 12.8 | s2 (dummy) | 11.5 | 2.2 |
+| s3 | 15.3 | s3 (dummy) | 14.1 | 1.9 |
+
+The main nets carry about 1 fF more than the dummy ones. Each main track is the lower one of its
+channel, next to the transistor row below, and the main load strips sit next to the vdd dummy strips.
+The difference is about 2% of the node load. Inside each transistor unit the metal2 drain and source
+straps cross the opposite strips, which gives about 6 fF between n1 and s1.
+
+### Extracted against schematic
+
+The core bench (benches/core.sp) drives the main input through the pi input, loads both outputs
+with rx_postamp (tail from rx_bias at 50 uA) and 100 fF per side, and closes both loops at the
+ports. dummy_in carries only the core's own MIM. Figures from
+`signoff sim signoff/rhotik_core.toml core --corner CORNER`, with `--schematic` for the schematic.
+
+| Corner | Extracted bw (MHz) | Schematic bw (MHz) | Extracted Zt (dBOhm) | Schematic Zt (dBOhm) |
+|---|---|---|---|---|
+| tt | 1457.0 | 1424.8 | 64.08 | 64.08 |
+| ss_hot | 1151.8 | 1107.1 | 65.21 | 65.21 |
+| ss_cold | 1278.0 | 1244.5 | 65.06 | 65.07 |
+| ff_cold | 1759.0 | 1733.8 | 62.73 | 62.73 |
+
+The extracted core is 2% to 4% faster than the schematic, with at most 0.11 dB of peaking
+(ff_cold). The wiring adds about 4 fF between in and fb, which acts with Cf.
+
+The receiver benches were also run on the extracted core with a local configuration that lists the
+drawn rx_core and the schematics of the other blocks. The loop bench gave 73.5 degrees (main) and
+59.6 degrees (dummy) at ff_cold, against 80.4 and 66.1 on the schematic, and 73.6 and 62.1 degrees
+at tt. The ac bench at ss_hot gave 1066 MHz and 320.7 nA of input noise, against 1006.5 MHz and
+291.0 nA on the schematic. The noise rises because the wiring adds about 20 fF on in and on dummy_in.
