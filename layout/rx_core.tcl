@@ -6,7 +6,7 @@ load rx_core
 snap internal
 box 0 0 0 0
 
-# Paint and via helpers, all coordinates in um
+# Paint a box or draw a kit via, coordinates in um
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -57,7 +57,7 @@ proc channel {bottom names} {
     return [expr {$y - $pitch + 0.5}]
 }
 
-# Metal2 stub from a device to the far side of a channel, via2 on its track
+# Run a metal2 stub from a device across a channel, via2 on its track
 proc stub {x from to name} {
     global tracks
     rect m2 [expr {$x - 0.14}] [expr {min($from, $to)}] [expr {$x + 0.14}] [expr {max($from, $to)}]
@@ -65,7 +65,7 @@ proc stub {x from to name} {
     via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Metal4 trunk between two tracks of one net
+# Join two tracks of one net with a metal4 trunk
 proc trunk {x from to} {
     global tracks
     set y0 [dict get $tracks $from]
@@ -76,8 +76,8 @@ proc trunk {x from to} {
     }
 }
 
-# Transistor unit: gate straps, drain and source straps on metal2.
-# Drains sit on the odd strips, toward the side given by up (1 or -1).
+# Draw a transistor unit with its gate straps and its metal2 drain and
+# source straps. Drains sit on the odd strips, on the side given by up.
 proc unit {name nf w x y up} {
     place sky130_fd_pr__nfet_01v8 $name $x $y w $w l 0.15 nf $nf guard 0
     set half [expr {$w / 2.0}]
@@ -106,27 +106,27 @@ proc unit {name nf w x y up} {
     }
 }
 
-# Resistor head pads: metal1 from 0.025 to 2.13 um beyond the body
+# Find a head's metal1 pad, 0.025 to 2.13 um beyond the body
 proc head {y body side} {
     set near [expr {$y + $side * ($body / 2.0 + 0.025)}]
     set far [expr {$y + $side * ($body / 2.0 + 2.13)}]
     return [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
 }
 
-# Resistor strip with both heads shorted by metal1
+# Short both heads of a dummy strip with metal1
 proc short {x y width body} {
     lassign [head $y $body -1] y0
     lassign [head $y $body 1] - y1
     rect m1 [expr {$x - $width / 2.0 + 0.05}] $y0 [expr {$x + $width / 2.0 - 0.05}] $y1
 }
 
-# Via1 on a head, under a rail or at the foot of a stub
+# Drop a via1 on a head, under a rail or at the foot of a stub
 proc headvia {x y body side half} {
     lassign [head $y $body $side] y0 y1
     via via1 [expr {$x - $half}] [expr {$y0 + 0.3}] [expr {$x + $half}] [expr {$y1 - 0.3}]
 }
 
-# Substrate tap strip under a vss rail
+# Draw a substrate tap strip under a vss rail
 proc tap {x0 x1 y} {
     box ${x0}um [expr {$y - 0.085}]um ${x1}um [expr {$y + 0.085}]um
     sky130::subconn_draw
@@ -134,60 +134,58 @@ proc tap {x0 x1 y} {
     via via1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
 }
 
-# Floorplan constants: unit centres (A outer, B inner), strip centres
+# Set the unit centres (A outer, B inner) and the strip centres
 set units {{a0 -7.4} {b0 -2.6} {b1 2.6} {a1 7.4}}
 set narrow {-4.725 -2.835 -0.945 0.945 2.835 4.725}
 set wide {-8.325 -4.995 -1.665 1.665 4.995 8.325}
-set pattern {d a b b a d}
 set ring 18.6
 set vssx {-17.6 -16.0 16.0 17.6}
 set vddx {-15.6 -14.0 14.0 15.6}
 
-# Resistor rows: strips D A B B A D, dummies shorted
+# Place a resistor row D A B B A D and short its dummies
 proc resrow {device name width body y pitchlist} {
     place $device $name 0 $y l [expr {$body + 0.16}] nx 6 guard 0
     short [lindex $pitchlist 0] $y $width $body
     short [lindex $pitchlist 5] $y $width $body
 }
 
-# dummy_in load, bottom plate to the vss bar
-set y 0.0
+# Place the dummy_in MIM with its bottom plate on the vss bar
 rect m3 -17.6 0.8 17.6 1.8
 place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 8.5 l 8.5
 rect m3 -5.18 1.8 5.18 2.6
 
-# Feedback resistors, two series segments each
+# Place the feedback resistors, two series segments each
 set body 2.96
 set yrf 15.64
 resrow sky130_fd_pr__res_high_po_1p41 rf 1.41 $body $yrf $narrow
 set yrf_top [expr {$yrf + $body / 2.0 + 2.16}]
 
-# Feedback capacitors beside the resistors, mirrored
+# Place the feedback capacitors beside them, mirrored
 place sky130_fd_pr__cap_mim_m3_1 cf_a -8.2 17.0 w 2.6 l 2.6
 place sky130_fd_pr__cap_mim_m3_1 cf_b 8.2 17.0 w 2.6 l 2.6
 select cell cf_b
 sideways
 select clear
 
-# Feedback channel
+# Open the feedback channel
 set ch [expr {$yrf_top + 0.3}]
 set top [channel $ch {in_a fb_a | fb_b in_b}]
 
-# Series links at the lower heads, equal length for both
+# Link the series segments at the lower heads, equal length for both
 lassign [head $yrf $body -1] y0 y1
 foreach x {-2.835 2.835} { via via1 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y0 + 0.9}] }
 foreach x {-0.945 0.945} { via via1 [expr {$x - 0.5}] [expr {$y1 - 0.9}] [expr {$x + 0.5}] [expr {$y1 - 0.3}] }
 rect m2 -3.335 [expr {$y0 + 0.25}] 3.335 [expr {$y0 + 0.95}]
 rect m2 -3.335 [expr {$y1 - 0.95}] 3.335 [expr {$y1 - 0.25}]
 
-# Feedback stubs: A1 and B1 to fb, B2 and A2 to in
+# Take A1 and B1 to fb, B2 and A2 to in
 foreach x {-2.835 -0.945 0.945 2.835} net {fb_a fb_b in_b in_a} {
     headvia $x $yrf $body 1 0.14
     lassign [head $yrf $body 1] y0 y1
     stub $x [expr {$y0 + 0.25}] $top $net
 }
 
-# Capacitor plates up to their tracks on metal4
+# Bring the capacitor plates up to their tracks on metal4
 foreach x {-9.0 -6.23} net {fb_a in_a} {
     rect m4 [expr {$x - 0.2}] 16.5 [expr {$x + 0.2}] [expr {$top - 0.1}]
     set yt [dict get $tracks $net]
@@ -202,7 +200,7 @@ rect m4 -0.2 10.0 0.2 [expr {$top - 0.1}]
 set yt [dict get $tracks in_b]
 via via3 -0.16 [expr {$yt - 0.16}] 0.16 [expr {$yt + 0.16}]
 
-# Ground rail with a substrate tap under the first source resistors
+# Lay the ground rail with a tap under the first source resistors
 set rail [expr {$top + 0.4}]
 set ytap [expr {$rail + 0.5}]
 tap -9.5 9.5 $ytap
@@ -218,7 +216,7 @@ foreach x $wide { headvia $x $ys1 $body -1 1.0 }
 lassign [head $ys1 $body -1] - y1
 set rails [list [list vss $rail [expr {$y1 - 0.2}]]]
 
-# Stage 1: source resistors, transistors, drain loads
+# Take the source strips to their tracks
 proc sourcestubs {y body side names} {
     global top
     lassign [head $y $body $side] y0 y1
@@ -232,6 +230,8 @@ proc sourcestubs {y body side names} {
         }
     }
 }
+
+# Take the drain load strips to their tracks
 proc drainstubs {y body side names} {
     global top
     lassign [head $y $body $side] y0 y1
@@ -245,11 +245,13 @@ proc drainstubs {y body side names} {
         }
     }
 }
+
+# Draw a transistor row A B B A with its stubs
 proc row {stage nf y up gatetop drainend sourceend} {
     global units ring
 
-    # Substrate taps beside the units, strapped to the ring on metal1,
-    # keep every transistor within the 15 um latch-up distance
+    # Tap the substrate beside the units and strap the taps to the ring,
+    # which keeps every transistor within the 15 um latch-up distance
     foreach side {-1 1} {
         set x [expr {$side * 9.9}]
         box [expr {$x - 0.085}]um [expr {$y - 1.2}]um [expr {$x + 0.085}]um [expr {$y + 1.2}]um
@@ -270,6 +272,7 @@ proc row {stage nf y up gatetop drainend sourceend} {
     }
 }
 
+# Build stage 1: source resistors, transistors, drain loads
 set bottom [expr {$ys1 + $body / 2.0 + 2.16 + 0.3}]
 set top [channel $bottom {g1_a s1_a | s1_b g1_b}]
 sourcestubs $ys1 $body 1 {s1_a s1_b s1_b s1_a}
@@ -285,7 +288,7 @@ resrow sky130_fd_pr__res_high_po_1p41 rd1 1.41 $body $yd1 $narrow
 set top $bottom
 drainstubs $yd1 $body -1 {d1_a d1_b d1_b d1_a}
 
-# Supply rail shared by the first and second drain loads
+# Share a supply rail between the first and second drain loads
 foreach x $narrow { headvia $x $yd1 $body 1 0.5 }
 lassign [head $yd1 $body 1] y0
 set body 5.61
@@ -295,7 +298,7 @@ foreach x $narrow { headvia $x $yd2 $body -1 0.5 }
 lassign [head $yd2 $body -1] - y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
 
-# Stage 2, upside down: drains below, sources above
+# Build stage 2 upside down, drains below and sources above
 set bottom [expr {$yd2 + $body / 2.0 + 2.16 + 0.3}]
 set top [channel $bottom {g2_a d2_a | d2_b g2_b}]
 drainstubs $yd2 $body 1 {d2_a d2_b d2_b d2_a}
@@ -311,7 +314,7 @@ resrow sky130_fd_pr__res_high_po_2p85 rs2 2.85 $body $ys2 $wide
 set top $bottom
 sourcestubs $ys2 $body -1 {s2_a s2_b s2_b s2_a}
 
-# Ground rail with a tap between the second and third source resistors
+# Lay a ground rail with a tap between the second and third source rows
 foreach x $wide { headvia $x $ys2 $body 1 1.0 }
 lassign [head $ys2 $body 1] y0
 set ytap [expr {$ys2 + $body / 2.0 + 2.16 + 0.685}]
@@ -322,7 +325,7 @@ foreach x $wide { headvia $x $ys3 $body -1 1.0 }
 lassign [head $ys3 $body -1] - y1
 lappend rails [list vss [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
 
-# Stage 3
+# Build stage 3
 set bottom [expr {$ys3 + $body / 2.0 + 2.16 + 0.3}]
 set top [channel $bottom {g3_a s3_a | s3_b g3_b}]
 sourcestubs $ys3 $body 1 {s3_a s3_b s3_b s3_a}
@@ -342,14 +345,14 @@ lassign [head $yd3 $body 1] y0 y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
 set ceiling [expr {$y1 + 1.3}]
 
-# Trunks between stages, main on the left and dummy on the right
+# Join the stages with trunks, main on the left and dummy on the right
 foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 11.4}] in_$pair g1_$pair
     trunk [expr {$side * 12.2}] d1_$pair g2_$pair
     trunk [expr {$side * 13.0}] d2_$pair g3_$pair
 }
 
-# Supply trunks on metal3 and rails on metal2
+# Draw the supply trunks on metal3 and the rails on metal2
 set vddrails [lmap r $rails {expr {[lindex $r 0] eq "vdd" ? [lindex $r 1] : [continue]}}]
 set low [lindex $vddrails 0]
 foreach {x0 x1} $vssx { rect m3 $x0 0.8 $x1 $ceiling }
@@ -366,7 +369,7 @@ foreach r $rails {
     }
 }
 
-# Substrate guard ring
+# Surround the core with a substrate ring
 box -${ring}um 0um ${ring}um ${ceiling}um
 sky130::subconn_guard_draw
 foreach x [list -$ring $ring] {
@@ -378,7 +381,7 @@ foreach y [list 0 $ceiling] {
     sky130::mcon_draw
 }
 
-# Ports
+# Label the ports on metal3
 set ports {
     in      m3 -12.9 in_a
     dummy_in m3 12.9 in_b
@@ -400,6 +403,7 @@ foreach name {vdd vss} x {-14.8 -16.8} {
     port make [incr index]
 }
 
+# Write every cell and the GDS
 cellname delete (UNNAMED)
 select top cell
 writeall force

@@ -150,7 +150,7 @@ mirrored column on the right, and every track is 21.9 um long. The trunks carry 
 one channel to the next. The main tracks and the dummy tracks of a channel are kept 2.4 um apart.
 Supply rails run on metal2 over the resistor heads, vdd and vss trunks run on metal3 at both sides,
 and a substrate ring with taps in both vss rails and beside each transistor row surrounds the core.
-Every port is labelled on a metal3 track or trunk. The core is 37.4 um by 118.7 um (4442 um2).
+Every port is labelled on a metal3 track or trunk. The core is 37.6 um by 118.1 um (4442 um2).
 
 The area beside the dummy MIM, below each Cf (about 7 um by 12 um on each side), is free on every
 layer, which leaves room for a small clamp across Rf in each TIA.
