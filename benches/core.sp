@@ -25,7 +25,8 @@ cloadn outn 0 100f
 
 .control
 op
-echo "op: out $&v(out) ref_out $&v(ref_out) idd_ma $&@vdd[i]"
+let idd_ma = -i(vdd)*1000
+echo "op: out $&v(out) ref_out $&v(ref_out) idd_ma $&idd_ma"
 
 * sweep the core transimpedance
 ac dec 100 1meg 20g
