@@ -30,6 +30,7 @@ xrfa fb fm vss sky130_fd_pr__res_high_po w=1.41 l=3.12  $ Rf 2 kohm in two serie
 xrfb fm in vss sky130_fd_pr__res_high_po w=1.41 l=3.12  $ second segment of Rf
 xcf fb in sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF, its zero near 5 GHz adds phase at the loop crossover
 
-* overload clamp
-xmclamp in n2 fb fb sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ limits the swing at 400 uA pk-pk, gate on n2 so it opens near 0.2 V of swing and stays off at 20 uA, well on fb
+* overload clamp, two units for the common-centroid core
+xmclampa in n2 fb fb sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ limits the swing at 400 uA pk-pk, gate on n2 so it opens near 0.2 V of swing and stays off at 20 uA, well on fb
+xmclampb in n2 fb fb sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ second unit of xmclamp
 .ends rx_tia

@@ -21,6 +21,11 @@ proc via {kind x1 y1 x2 y2} {
 proc place {device name x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$device $name {*}$args
+    centre $name $x $y
+}
+
+# Move a placed cell so that its centre lands at (x, y)
+proc centre {name x y} {
     select cell $name
     set bbox [box values]
     set dx [expr {round(2 * $x / 0.005) - ([lindex $bbox 0] + [lindex $bbox 2])}]
@@ -170,6 +175,7 @@ select clear
 # Open the feedback channel
 set ch [expr {$yrf_top + 0.3}]
 set top [channel $ch {in_a fb_a | fb_b in_b}]
+set feedback $top
 
 # Link the series segments at the lower heads, equal length for both
 lassign [head $yrf $body -1] y0 y1
@@ -350,6 +356,81 @@ foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 11.4}] in_$pair g1_$pair
     trunk [expr {$side * 12.2}] d1_$pair g2_$pair
     trunk [expr {$side * 13.0}] d2_$pair g3_$pair
+}
+
+# Draw a clamp unit on its side with its n-tap ring. Local interconnect
+# ties the source strip (on top for up 1) to the ring, so the well is on fb.
+proc clamp {name x y up} {
+    place sky130_fd_pr__pfet_01v8_lvt $name $x $y w 5 l 0.35 nf 1 guard 1
+    select cell $name
+    clockwise 90
+    centre $name $x $y
+    set near [expr {$y + $up * 0.3}]
+    set far [expr {$y + $up * 0.85}]
+    rect li [expr {$x - 2.0}] [expr {min($near, $far)}] [expr {$x + 2.0}] [expr {max($near, $far)}]
+
+    # Widen both gate pads, which alone are under the metal1 minimum area
+    foreach end {-1 1} {
+        set x0 [expr {$x + $end * 2.705}]
+        set x1 [expr {$x + $end * 3.08}]
+        rect m1 [expr {min($x0, $x1)}] [expr {$y - 0.155}] [expr {max($x0, $x1)}] [expr {$y + 0.155}]
+    }
+}
+
+# Run a metal2 riser with a via1 at each height in the list
+proc riser {x y0 y1 vias} {
+    rect m2 [expr {$x - 0.14}] [expr {min($y0, $y1)}] [expr {$x + 0.14}] [expr {max($y0, $y1)}]
+    foreach y $vias {
+        via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# Place the clamps as a cross-coupled quad beside the dummy MIM, main at
+# upper left and lower right, dummy at lower left and upper right. Each
+# upper unit takes its own side's nets, and metal1 lines under the MIM
+# carry them to the lower unit of the far side.
+set cx 12.0
+set upper 12.0
+set lower 2.0
+set lines {in_a 10.3 n2_a 9.1 fb_a 7.9 in_b 6.1 n2_b 4.9 fb_b 3.7}
+foreach side {-1 1} own {a b} far {b a} {
+    clamp mc${own}[expr {$side > 0}] [expr {$side * $cx}] $upper 1
+    clamp mc${far}[expr {$side > 0}] [expr {$side * $cx}] $lower -1
+
+    # Bring n2 down from the second-stage trunk on metal4
+    set x [expr {$side * ($cx + 2.9)}]
+    set yjog [dict get $tracks d2_b]
+    rect m4 [expr {$x - 0.2}] 13.8 [expr {$x + 0.2}] [expr {$yjog + 0.2}]
+    rect m4 [expr {min($x, $side * 13.0)}] [expr {$yjog - 0.2}] [expr {max($x, $side * 13.0)}] [expr {$yjog + 0.2}]
+    via via3 [expr {$x - 0.16}] 13.84 [expr {$x + 0.16}] 14.16
+    rect m3 [expr {$x - 0.2}] 13.15 [expr {$x + 0.2}] 14.2
+    via via2 [expr {$x - 0.14}] 13.21 [expr {$x + 0.14}] 13.49
+
+    # Wire the upper unit: gate at its outer end, drain and source to the
+    # feedback channel and to their lines
+    riser $x 13.35 [dict get $lines n2_$own] [list $upper [dict get $lines n2_$own]]
+    foreach net {in fb} dx {10.6 12.7} strip {-0.32 0.32} {
+        set x [expr {$side * $dx}]
+        set y [dict get $lines ${net}_$own]
+        riser $x $y [expr {$upper + $strip}] [list $y [expr {$upper + $strip}]]
+        stub $x [expr {$upper + $strip}] $feedback ${net}_$own
+    }
+
+    # Wire the lower unit up to the far side's lines, gate at its inner end
+    foreach net {n2 in fb} dx [list [expr {$cx - 2.9}] 13.8 11.65] strip {0 0.32 -0.32} {
+        set y [dict get $lines ${net}_$far]
+        riser [expr {$side * $dx}] [expr {$lower + $strip}] $y [list [expr {$lower + $strip}] $y]
+    }
+}
+
+# Draw the lines from each upper unit to the far lower unit
+foreach net {in fb n2} near {10.6 12.7 14.9} away {13.8 11.65 9.1} {
+    foreach pair {a b} side {-1 1} {
+        set y [dict get $lines ${net}_$pair]
+        set x0 [expr {$side * $near}]
+        set x1 [expr {-$side * $away}]
+        rect m1 [expr {min($x0, $x1) - 0.25}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.25}] [expr {$y + 0.15}]
+    }
 }
 
 # Draw the supply trunks on metal3 and the rails on metal2
