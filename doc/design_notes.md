@@ -205,7 +205,7 @@ upside down so that neighbouring stages share their supply rails.
 
 | Row, bottom to top | Contents |
 |---|---|
-| MIM | dummy_in MIM (8.5 x 8.5), bottom plate on a metal3 vss bar |
+| MIM | dummy_in MIM (8.5 x 8.5), bottom plate on a metal3 vss bar, overload clamp units on either side |
 | Rf | six 1.41 x 3.12 strips D A B B A D, Cf of main and dummy on either side, mirrored |
 | stage 1 | source strips (2.85 x 1.08), xm1 units (nf 6, 2.5 um fingers), load strips (1.41 x 3.42) |
 | stage 2 | load strips (1.41 x 5.77), xm2 units (nf 4), source strips (2.85 x 2.25) |
@@ -221,8 +221,34 @@ Supply rails run on metal2 over the resistor heads, vdd and vss trunks run on me
 and a substrate ring with taps in both vss rails and beside each transistor row surrounds the core.
 Every port is labelled on a metal3 track or trunk. The core is 37.6 um by 118.1 um (4442 um2).
 
-The area beside the dummy MIM, below each Cf (about 7 um by 12 um on each side), is free on every
-layer, which leaves room for a small clamp across Rf in each TIA.
+### Overload clamp
+
+The clamp of each TIA (xmclamp, pfet_01v8_lvt 10/0.35) is drawn as two units of w 5 um, nf 1, so the
+units keep the 5 um finger of the device that was characterised on the schematic. The four units lie
+on their sides beside the dummy MIM, 12 um left and right of the centre line and 2 um and 12 um above
+the bottom of the core. They form a cross-coupled quad about the MIM, with main at upper left and
+lower right and dummy at lower left and upper right. Each unit keeps the generator's n-tap ring in its own n-well, and local
+interconnect joins the source strip to the ring, so each well sits on its own TIA's fb (fb for main,
+fb_ref for dummy).
+
+An upper unit takes the nets of its own side. Its drain and source reach in and fb through metal2
+stubs that cross the whole feedback channel, like every other stub. Its gate takes n2 from a metal4
+line at x = -14.9 um (main) or +14.9 um (dummy), which leaves the n2 trunk at x = -13.0 um or
++13.0 um at the height of the dummy d2 track, so both lines are 55 um long. Six metal1 lines under
+the MIM, shielded by its vss bottom plate, carry in, n2 and fb of each TIA across to the lower unit
+on the far side, and the lower units reach them through metal2 risers.
+
+| Line | Main height (um) | Dummy height (um) |
+|---|---|---|
+| in | 10.3 | 6.1 |
+| n2 | 9.1 | 4.9 |
+| fb | 7.9 | 3.7 |
+
+The n2 line lies between in and fb in each group, because coupling between in and fb adds to Cf.
+Every main line has the length of its dummy line, and the vertical runs of each net add up to the
+same length for both TIAs, because the lines lie between the upper and the lower units. In each
+upper unit the drain stub is the inner one and the source stub the outer one, and in each lower unit
+the other way round, so that no stub crosses a line of the other terminal of its own TIA.
 
 ### Schematic changes for the layout
 
@@ -239,9 +265,11 @@ the wiring.
 | xrs1 | 5.73 x 1.06 | two parallel 2.85 x 1.08 strips (131 ohm) |
 | xrs2, xrs3 | 5.73 x 2.24 | two parallel 2.85 x 2.25 strips (197 ohm) |
 | xrf | 1.41 x 7.47 | two series 1.41 x 3.12 segments (1958 ohm) |
+| xmclamp | w 10, nf 2 | two units of w 5, nf 1 |
 
 Junction areas are those of the generated units (0.33 um inner and 0.31 um outer diffusion, drains
-on the inner strips). The source resistors can't be split in series at 5.73 um, because the head
+on the inner strips). A clamp unit has one 0.29 um diffusion strip on each side of its gate
+(ad = as = 1.45 um2, pd = ps = 10.58 um). The source resistors can't be split in series at 5.73 um, because the head
 resistance alone is more than half of xrs1.
 
 ### Failures met
@@ -273,6 +301,35 @@ moved away from each other. The coupling between paired nets is now 1.1 fF to 2.
 from a substrate tap (LU.2 in Magic's full rules). A tap beside each transistor row, strapped to the
 ring on metal1, fixed it.
 
+**Metal1 area at the clamp gate pads.** The first drawn clamp gave 4 KLayout errors (m1.6) and 12
+Magic errors (met1.6, metal1 area under 0.083 um2) at the gate pads that carry no via. The
+generator's gate pad of a unit with nf 1 has only 0.071 um2. Both gate pads of every unit are now
+widened to 0.375 um by 0.31 um.
+
+**in and fb coupled by the clamp wiring.** In the first drawn clamp the in and fb lines ran side by
+side 0.5 um apart, and the drain and source stubs of each upper unit ran 0.9 um apart. The
+extraction gave 8.5 fF between in and fb (4.8 fF more than before the clamp), which acts with Cf, and
+`signoff sim signoff/rhotik_core.toml core --corner tt,ss_hot` gave 1318 MHz at tt and 1048.9 MHz at
+ss_hot. Copies of the ss_hot deck, with the clamp devices and the wiring of the core before the clamp,
+showed where it came from: 1 fF more between in and fb takes 0.7% from the bandwidth, while 13 fF
+more on n2 raises it by 0.5%. The n2 line now
+separates in from fb, and the stubs of each upper unit are 2.1 um apart. The coupling fell to 6.7 fF
+(main) and 7.1 fF (dummy), and the bandwidth rose to 1336.5 MHz at tt and 1064.0 MHz at ss_hot.
+
+**Clamp units slower than the single clamp.** Each unit with nf 1 has its own drain, so the split
+doubles the drain junction on in (2.9 um2 and 21.16 um for each TIA, against 1.45 um2 and 10.58 um).
+The junction lies between in and the well on fb, where it acts with Cf. Copies of the core deck on
+the schematic gave these figures:
+
+| Clamp on the schematic | bw at tt (MHz) | bw at ss_hot (MHz) |
+|---|---|---|
+| none | 1424.8 | 1107.1 |
+| one device, w 10, nf 2 | 1403.1 | 1088.8 |
+| two units, w 5, nf 1 | 1370.9 | 1060.9 |
+
+Units of w 2.5 um with nf 2 would share their drain between two fingers, but a 2.5 um finger falls
+in another model bin (1 um to 3 um) than the characterised 5 um finger, so they were not used.
+
 ### Loads on the paired nets
 
 Wiring capacitance from the extracted netlist (every coupling counted on both of its nets), and the
@@ -281,16 +338,22 @@ edges and riser.
 
 | Main net | Main (fF) | Dummy net | Dummy (fF) | Between them (fF) |
 |---|---|---|---|---|
-| in | 19.9 | dummy_in | 29.3 | 1.7 |
-| fb | 7.4 | fb_ref | 7.4 | 1.1 |
+| in | 28.1 | dummy_in | 37.3 | 1.9 |
+| fb | 22.0 | fb_ref | 22.0 | 1.5 |
 | out | 10.8 | ref_out | 9.5 | 2.1 |
-| n1 | 24.7 | n1 (dummy) | 23.9 | 2.4 |
-| n2 | 25.9 | n2 (dummy) | 24.8 | 2.3 |
-| s1 | 18.0 | s1 (dummy) | 16.8 | 2.0 |
+| n1 | 24.9 | n1 (dummy) | 24.0 | 2.4 |
+| n2 | 39.0 | n2 (dummy) | 38.2 | 2.4 |
+| s1 | 18.1 | s1 (dummy) | 16.8 | 2.0 |
 | s2 | 12.8 | s2 (dummy) | 11.5 | 2.2 |
 | s3 | 15.3 | s3 (dummy) | 14.1 | 1.9 |
 
-The main nets carry about 1 fF more than the dummy ones. Each main track is the lower one of its
+The clamp adds 8.1 fF on in and 8.0 fF on dummy_in, 14.5 fF on fb and 14.6 fF on fb_ref, and
+13.0 fF and 13.3 fF on the two n2 nets. Most of the fb share is the two n-wells, which carried 6 fF
+in an extraction with the wells left floating. The n2 share is mostly the 55 um metal4 line. Between
+in and fb the clamp adds 3.0 fF in each TIA (6.7 fF and 7.1 fF in all), between in and n2 1.5 fF,
+and between fb and n2 2.3 fF.
+
+Apart from the clamp, the main nets carry about 1 fF more than the dummy ones. Each main track is the lower one of its
 channel, next to the transistor row below, and the main load strips sit next to the vdd dummy strips.
 The difference is about 2% of the node load. Inside each transistor unit the metal2 drain and source
 straps cross the opposite strips, which gives about 6 fF between n1 and s1.
@@ -304,16 +367,33 @@ ports. dummy_in carries only the core's own MIM. Figures from
 
 | Corner | Extracted bw (MHz) | Schematic bw (MHz) | Extracted Zt (dBOhm) | Schematic Zt (dBOhm) |
 |---|---|---|---|---|
-| tt | 1457.0 | 1424.8 | 64.08 | 64.08 |
-| ss_hot | 1151.8 | 1107.1 | 65.21 | 65.21 |
-| ss_cold | 1278.0 | 1244.5 | 65.06 | 65.07 |
-| ff_cold | 1759.0 | 1733.8 | 62.73 | 62.73 |
+| tt | 1336.5 | 1370.9 | 64.08 | 64.08 |
+| ss_hot | 1064.0 | 1060.9 | 65.21 | 65.21 |
+| ss_cold | 1173.4 | 1196.2 | 65.06 | 65.07 |
+| ff_cold | 1610.5 | 1660.6 | 62.73 | 62.73 |
 
-The extracted core is 2% to 4% faster than the schematic, with at most 0.11 dB of peaking
-(ff_cold). The wiring adds about 4 fF between in and fb, which acts with Cf.
+`signoff run signoff/rhotik_core.toml` gives SIGNOFF PASS with these figures (DRC clean in KLayout
+and Magic, LVS 47 devices and 8 ports, 282.7 fF of wiring). Before the clamp the extracted core was
+1457.0 MHz at tt and 1151.8 MHz at ss_hot. With the clamp it lies between 3% slower and 0.3% faster
+than the schematic. The wiring adds about 6.7 fF between in and fb, which acts with Cf.
+
+The extracted response now peaks by 0.41 dB at tt, 0.18 dB at ss_hot, 0.38 dB at ss_cold and
+0.47 dB at ff_cold, against 0.11 dB or less before the clamp and none on the schematic. These figures
+come from copies of the core deck with a `meas ac ... max` of the response added. The clamp devices
+alone, with the wiring of the core before the clamp, give 0.18 dB at tt, and 13 fF more on each n2
+gives 0.34 dB, so the n2 line is the larger part.
 
 The receiver benches were also run on the extracted core with a local configuration that lists the
-drawn rx_core and the schematics of the other blocks. The loop bench gave 73.5 degrees (main) and
-59.6 degrees (dummy) at ff_cold, against 80.4 and 66.1 on the schematic, and 73.6 and 62.1 degrees
-at tt. The ac bench at ss_hot gave 1066 MHz and 320.7 nA of input noise, against 1006.5 MHz and
-291.0 nA on the schematic. The noise rises because the wiring adds about 20 fF on in and on dummy_in.
+drawn rx_core and the schematics of the other blocks.
+
+| Figure | Corner | Extracted, clamp | Schematic, clamp | Extracted, before the clamp |
+|---|---|---|---|---|
+| loop.pm_main_deg (deg) | ff_cold | 72.3 | 81.3 | 73.5 |
+| loop.pm_dummy_deg (deg) | ff_cold | 59.0 | 67.9 | 59.6 |
+| loop.pm_main_deg (deg) | tt | 72.5 | 81.6 | 73.6 |
+| loop.pm_dummy_deg (deg) | tt | 61.4 | 70.9 | 62.1 |
+| ac.bw_mhz (MHz) | ss_hot | 1001.6 | 975.3 | 1066 |
+| ac.inoise_na (nA) | ss_hot | 330.7 | 293.4 | 320.7 |
+
+The noise rises because the wiring adds about 28 fF on in and 37 fF on dummy_in, of which the clamp
+brings 8 fF each.
