@@ -7,7 +7,11 @@ import resource
 import subprocess
 import sys
 
-BENCHES = ["ac", "loop", "startup", "dac", "comparator", "eye", "trim", "trim38", "drift", "receiver", "controller"]
+RECEIVER = "signoff/rhotik.toml"
+CORE = "signoff/rhotik_core.toml"
+BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
+                                           "trim", "trim38", "drift", "receiver", "controller"]]
+BENCHES.append((CORE, "core"))
 
 
 def children_cpu():
@@ -25,8 +29,18 @@ def time_bench(config, bench):
     return seconds
 
 
-def count_runs(runs, bench):
-    folder = os.path.join(runs, bench)
+def time_extraction(config, cell):
+    before = children_cpu()
+    result = subprocess.run(["signoff", "extract", config, cell], capture_output=True, text=True)
+    seconds = children_cpu() - before
+    if result.returncode != 0:
+        raise SystemExit(f"cpu: extraction of {cell} failed:\n{result.stdout}{result.stderr}")
+    return seconds
+
+
+def count_runs(config, bench):
+    name = os.path.splitext(os.path.basename(config))[0]
+    folder = os.path.join("build", "signoff", name, "spec", bench)
     if not os.path.isdir(folder):
         raise SystemExit(f"cpu: no run folders under {folder}; run signoff run first")
     return len([name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))])
@@ -34,19 +48,22 @@ def count_runs(runs, bench):
 
 def main():
     parser = argparse.ArgumentParser(description="Measure the CPU time of one tt run of each bench")
-    parser.add_argument("--config", default="signoff/rhotik.toml")
-    parser.add_argument("--runs", default="build/signoff/rhotik/spec", help="run folders of the last signoff run")
     parser.add_argument("--out", default="doc/cpu_table.md")
     args = parser.parse_args()
 
     rows = []
-    for bench in BENCHES:
-        runs = count_runs(args.runs, bench)
-        seconds = time_bench(args.config, bench)
+    for config, bench in BENCHES:
+        runs = count_runs(config, bench)
+        seconds = time_bench(config, bench)
         # Eye runs at two input levels at each corner, so one tt call is two runs
         per_run = seconds / 2 if bench == "eye" else seconds
         print(f"cpu: {bench}: {per_run:.1f} s a run, {runs} runs in the last signoff run")
         rows.append((bench, runs, per_run))
+
+    # Each signoff run of the core configuration extracts the layout once, and so does the receiver's
+    seconds = time_extraction(CORE, "rx_core")
+    print(f"cpu: extraction of rx_core: {seconds:.1f} s, twice in CI")
+    rows.append(("rx_core extraction", 2, seconds))
 
     total = sum(runs * per_run for _, runs, per_run in rows)
     with open(args.out, "w") as handle:
