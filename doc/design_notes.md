@@ -65,6 +65,56 @@ chip, and the CPU table books the measured time.
 **Sign mirror not held off.** While the DAC sinks (c9 high), the PMOS sign mirror was left floating. A
 small PMOS (xpoff) now pulls its gate to vdd in that state.
 
+**Noise raised by the DAC at full scale.** The noise row is judged at code 0, where the DAC carries no
+current. The noise_trimmed bench sets magnitude 511 in each sign, balances the output with a dark
+current, and integrates the noise as the ac bench does. With the first DAC the noise rose over the ac
+bench's figure at every corner, by more than 10 percent at three of them:
+
+| Corner | ac (nA) | Sourcing (nA) | Sinking (nA) | Rise |
+|---|---|---|---|---|
+| tt | 268.3 | 293.1 | 298.1 | 11.1 % |
+| ss_hot | 291.7 | 313.9 | 317.2 | 8.8 % |
+| ss_cold | 254.8 | 275.4 | 281.2 | 10.4 % |
+| ff_cold | 261.2 | 288.9 | 293.6 | 12.4 % |
+
+The noise summary at tt showed two causes. While sourcing, the sign mirror's PMOS pair (xpout and
+xpdiode, 10/0.35 at about 0.2 V of overdrive) gave 7.4 and 2.2 percent of the output noise power.
+While sinking, the sign device xsink gave as much as the largest binary sink (4.9 percent each). Its
+source node carries the drains of all 511 sink units behind the switches. That capacitance is large
+enough that most of its channel noise reaches the output in the band, so a device with less gm, not
+more, makes less noise there, and it also filters the sinks' own noise.
+
+The attempts, each run with `signoff sim signoff/rhotik.toml noise_trimmed ac --corner tt,ss_hot,ss_cold,ff_cold`:
+
+| Attempt | Worst rise, sourcing | Worst rise, sinking | Result |
+|---|---|---|---|
+| xsink and xsource 6/0.15 | 10.5 % (ff_cold) | 13.8 % (ff_cold) | worse: more gm passes more noise, and the wider drain loads the dummy input |
+| xsink and xsource 1/0.5 | 10.5 % (ff_cold) | 7.5 % (ff_cold) | kept |
+| xsink and xsource 0.5/1 | 9.2 % (ff_cold) | 3.8 % (ff_cold) | rejected: sum fell to 0.08 V at ss_hot, the sinks left saturation and the range at ss_hot fell from 114.1 to 81.8 mV |
+| lvt mirror 10/0.5 over 5.5 kohm of res_high_po | 5.5 % (ff_cold) | 7.5 % (ff_cold) | noise met, but the worst step grew to 0.384 mV at tt, the first step of the sourcing sign, and to 0.399 mV at ss_hot |
+| lvt mirror 16/1, two fingers, over 5.5 kohm | 4.6 % (ff_cold) | 7.5 % (ff_cold) | steps even, but xpout only 54 mV above its saturation voltage at ss_hot |
+| lvt mirror 20/1, two fingers, over 5.5 kohm | 4.9 % (ff_cold) | 7.5 % (ff_cold) | kept, with 81 mV above saturation at ss_hot |
+
+The degeneration drops 0.25 V at full scale and the lvt devices leave room for it at 1.71 V. The
+10/0.5 pair ran in weak inversion at a few LSB, where the difference between the diode's and the
+output's drain voltage moved the output current, so the first step of the sourcing sign was 1.9 times
+the mean step. Lengthening the pair to 1 um brought the worst step back to 0.283 mV at tt. The sign
+devices at 1/0.5 keep sum at 0.37 V or more, and the binary sinks at least 0.21 V above their
+saturation voltage, at every corner and in both signs.
+
+With the final DAC:
+
+| Corner | ac (nA) | noise_trimmed (nA) | Rise | DAC range (mV) | DAC LSB (mV) | Dummy loop margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | 268.3 | 285.3 | 6.3 % | 107.2 | 0.283 | 69.4 |
+| ss_hot | 291.7 | 304.7 | 4.5 % | 117.6 | 0.303 | 75.0 |
+| ss_cold | 254.8 | 270.0 | 6.0 % | 126.7 | 0.311 | 71.9 |
+| ff_cold | 261.2 | 280.7 | 7.5 % | 89.0 | 0.245 | 65.7 |
+
+The trim bench trimmed every one of its 10 samples to 0.526 mV or less at tt and 0.563 mV or less at
+ss_hot, and the kept 38 mV case to 0.013 mV at tt. The receiver bench at tt made no bit errors at
+11.96 mW.
+
 ## Comparator
 
 **Offset sigma of 1.68 mV in the first draft.** A 300 uA switched tail formed the channel of the
