@@ -6,9 +6,10 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/rx_trim_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := signoff/crossings/rhotik_crossings.toml
 PYDEPS := build/python/installed
 
-.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic clean
+.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic clean
 
 all: cosim
 
@@ -27,6 +28,10 @@ check: cosim $(PYDEPS)
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Short benches at the corner crossings, outside CI
+crossings: cosim
+	python3 scripts/crossings.py $(CROSSINGS) --jobs 2 --out doc/crossings.md
 
 test: test-python test-logic
 
