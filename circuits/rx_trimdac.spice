@@ -43,12 +43,12 @@ xoff8 vdd cb8 tail8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * sign: sink straight from out, or source through the mirror
 xsink out c9 sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow, so its low gm and the sum node capacitance filter the sinks' noise, while sum stays above 0.45 V
-xsource mirror c9b sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xsink
-xrdiode vdd sdiode vss sky130_fd_pr__res_high_po w=1.41 l=22.2  $ about 5.5 kohm, 0.25 V at full scale, cuts the mirror's noise current
-xpdiode mirror mirror sdiode vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16  $ lvt leaves room for the degeneration at 1.71 V, L of 1 keeps the first steps even
+xsource mirror c9b sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short, so it drops little below the degenerated mirror and the sinks keep their headroom
+xrdiode vdd sdiode vss sky130_fd_pr__res_high_po w=1.41 l=13.1  $ about 3.3 kohm, 0.15 V at full scale, cuts the mirror's noise current
+xpdiode mirror mirror sdiode vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16  $ regular threshold keeps its drain near xpout's at a few LSB, wide so the degeneration fits at 1.71 V
 xpoff mirror c9b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the mirror off while sinking
-xrout vdd sout vss sky130_fd_pr__res_high_po w=1.41 l=22.2  $ as xrdiode
-xpout out mirror sout vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16  $ 1:1 with xpdiode, two fingers halve the drain on out
+xrout vdd sout vss sky130_fd_pr__res_high_po w=1.41 l=13.1  $ as xrdiode
+xpout out mirror sout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16  $ 1:1 with xpdiode, two fingers halve the drain on out
 
 * complementary drives
 xinvp0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
