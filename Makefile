@@ -6,9 +6,10 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/rx_trim_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := signoff/crossings/rhotik_crossings.toml
 PYDEPS := build/python/installed
 
-.PHONY: all sim check test cosim test-logic test-python lint-logic synth-logic layout layout-plot clean
+.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic layout layout-plot clean
 
 all: cosim
 
@@ -27,6 +28,10 @@ check: cosim layout $(PYDEPS)
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Short benches at the corner crossings, outside CI
+crossings: cosim layout
+	python3 scripts/crossings.py $(CROSSINGS) --jobs 2 --out doc/crossings.md
 
 test: test-python test-logic
 
