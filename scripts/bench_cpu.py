@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-BENCHES = ["ac", "loop", "startup", "dac", "comparator", "eye", "trim", "trim38", "drift", "receiver", "controller"]
+BENCHES = ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye", "trim", "trim38", "drift", "receiver", "controller"]
 
 
 def children_cpu():

@@ -55,11 +55,12 @@ parts not built yet and are listed in signoff/pending.
 
 ## Set-up
 
-You need the tools listed below on the path. Two commands then do everything:
+You need the tools listed below on the path. Two commands then do everything that CI does, and a third runs the corner crossings:
 
 ```
-make sim      # the whole receiver at tt: trim, then two PRBS7 patterns, prints errors and power
-make check    # the project's tests, then signoff run on every configuration, then the open items
+make sim        # the whole receiver at tt: trim, then two PRBS7 patterns, prints errors and power
+make check      # the project's tests, then signoff run on every configuration, then the open items
+make crossings  # the short benches at the corner crossings, outside CI, recorded in doc/crossings.md
 ```
 
 `make check` is what CI runs (`.ci/run`, which first installs the system and Python packages).
@@ -82,5 +83,5 @@ matplotlib and pytest (requirements.txt).
 | rtl/ | the trim controller and its d_cosim wrapper |
 | scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator |
 | tests/ | tests of the measurements, the controller's testbench, kept trim cases |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration |
 | doc/ | datasheet, design notes, design review table |
