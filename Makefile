@@ -7,6 +7,7 @@ LOGIC_RTL := rtl/rx_trim_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/rhotik_crossings.toml
+JOBS ?= 2
 PYDEPS := build/python/installed
 
 .PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic layout layout-plot clean
@@ -31,7 +32,7 @@ check: cosim layout $(PYDEPS)
 
 # Short benches at the corner crossings, outside CI
 crossings: cosim layout
-	python3 scripts/crossings.py $(CROSSINGS) --jobs 2 --out doc/crossings.md
+	python3 scripts/crossings.py $(CROSSINGS) --jobs $(JOBS) --out doc/crossings.md
 
 test: test-python test-logic
 
