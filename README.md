@@ -19,59 +19,72 @@ runs. A bias mirror fed from a bench current sets the post-amplifier tail and th
  rx_bias (50 µA bench current) ──► post-amplifier tail, DAC reference
 ```
 
+The two TIAs, their feedback resistors and the dummy's MIM form rx_core, which is drawn as one
+common-centroid cell by a Magic script (layout/rx_core.tcl) and simulated after extraction. The
+photodiode, pad, coil and protection are bench elements.
+
 ## Results
 
-From `signoff run signoff/rhotik.toml` on the schematic at commit c6661b6 (2026-12-22), copied from
-its spec/table.md. "Worst" is the worst corner or mismatch sample. Rows marked "not measured" belong to
-parts not built yet and are listed in signoff/pending.
+From `signoff run signoff/rhotik.toml` at commit 65821a5 (2026-12-23), copied from its spec/table.md,
+with the last row from `signoff run signoff/rhotik_core.toml` at commit 2c1d750. "Worst" is the worst
+corner or mismatch sample. Every bench that holds the TIA core simulates the netlist extracted from its
+drawn layout (marked "core extracted"), and the other blocks are simulated from their schematics. The
+comparator bench holds no core, and the controller testbench simulates RTL. Rows marked "not measured"
+belong to parts not built yet and are listed in signoff/pending. The drawn core passes its own
+configuration (SIGNOFF PASS: DRC clean, LVS match, core bandwidth met at every corner).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 60 | 66.398 | dBOhm | ff_cold | 66.398 | 70.979 | met on the schematic |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic (stretch) |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 291.65 | nA | ss_hot | 254.76 | 291.65 | met on the schematic |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.247 | mV | ff_cold | 41.247 | 69.179 | met on the schematic |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 |  | % |  |  |  | not measured (stretch) |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.62918 | mV | ss_cold sample 9 | 0.0063467 | 0.62918 | met on the schematic |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.8453 | mV | ss_hot sample 2 | 0.15588 | 1.8453 | met on the schematic |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 85.015 | mV | ff_cold | 85.015 | 120.44 | met on the schematic |
-| Trim DAC LSB at the output | at most 0.5 | 0.2994 | mV | ss_cold | 0.19248 | 0.2994 | met on the schematic |
+| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met, core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted (stretch) |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met, core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met, core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed, core extracted (stretch) |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met, core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met, core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met, core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met, core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power from the supply while receiving | at most 20 | 11.964 | mW | tt | 11.964 | 11.964 | met on the schematic |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 80.024 | deg | ff_cold | 80.024 | 83.921 | met on the schematic |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 65.679 | deg | ff_cold | 65.679 | 74.975 | met on the schematic |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0051018 | mV | tt | 0.0017693 | 0.0051018 | met on the schematic |
+| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met, core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met, core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met, core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met, core extracted |
 | Model midband transimpedance against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
 | Self-checking trim controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.1699 | mV | tt | 0.1699 | 0.1699 | met on the schematic |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met, core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met, core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met, extracted (signoff/rhotik_core.toml) |
 
 ## Set-up
 
-You need the tools listed below on the path. Two commands then do everything that CI does, and a third runs the corner crossings:
+You need the tools listed below on the path. Two commands then do everything:
 
 ```
-make sim        # the whole receiver at tt: trim, then two PRBS7 patterns, prints errors and power
-make check      # the project's tests, then signoff run on every configuration, then the open items
-make crossings  # the short benches at the corner crossings, outside CI, recorded in doc/crossings.md
+make sim      # the whole receiver at tt: trim, then two PRBS7 patterns, prints errors and power
+make check    # the project's tests, then signoff run on every configuration, then the open items
 ```
+
+`make crossings` runs the short benches once at the corner crossings, outside CI, and writes
+doc/crossings.md (`make crossings JOBS=6` spreads each bench's samples over six cores).
 
 `make check` is what CI runs (`.ci/run`, which first installs the system and Python packages).
 
 `signoff` is a tool that this project needs and does not contain. It judges the benches and rows of
-signoff/rhotik.toml against the locked limits in signoff/rhotik.limits.toml. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+signoff/rhotik.toml against the locked limits in signoff/rhotik.limits.toml, and the drawn core (DRC,
+LVS and its own row) in signoff/rhotik_core.toml against signoff/rhotik_core.limits.toml. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending, which `make check` prints.
 
-Other tools used: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Verilator (the trim controller runs
-in ngspice through d_cosim), Icarus Verilog (the controller's testbench), Python 3 with numpy,
+Other tools used: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (the
+drawn core, `make layout`), Verilator (the trim controller runs in ngspice through d_cosim), Icarus Verilog (the controller's testbench), Python 3 with numpy,
 matplotlib and pytest (requirements.txt).
 
 ## Layout of the repository
@@ -84,5 +97,5 @@ matplotlib and pytest (requirements.txt).
 | rtl/ | the trim controller and its d_cosim wrapper |
 | scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator |
 | tests/ | tests of the measurements, the controller's testbench, kept trim cases |
-| signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration |
-| doc/ | datasheet, design notes, design review table |
+| signoff/ | the sign-off configurations, the locked limits, the list of open items and the crossings configuration |
+| doc/ | datasheet, design notes, design review table, crossings record |

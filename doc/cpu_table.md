@@ -2,15 +2,18 @@
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 2.2 | 0.1 |
-| loop | 4 | 10.4 | 0.7 |
-| startup | 4 | 4.8 | 0.3 |
-| dac | 4 | 49.0 | 3.3 |
-| comparator | 120 | 6.7 | 13.4 |
-| eye | 8 | 26.0 | 3.5 |
-| trim | 40 | 10.2 | 6.8 |
-| trim38 | 1 | 9.7 | 0.2 |
-| drift | 30 | 15.9 | 7.9 |
-| receiver | 4 | 97.7 | 6.5 |
-| controller | 1 | 1.3 | 0.0 |
-| all | 220 | | 42.8 |
+| ac | 4 | 3.6 | 0.2 |
+| noise_trimmed | 4 | 5.3 | 0.4 |
+| loop | 4 | 17.9 | 1.2 |
+| startup | 4 | 6.6 | 0.4 |
+| dac | 4 | 59.7 | 4.0 |
+| comparator | 120 | 7.0 | 13.9 |
+| eye | 8 | 37.9 | 5.1 |
+| trim | 40 | 13.5 | 9.0 |
+| trim38 | 1 | 14.6 | 0.2 |
+| drift | 30 | 20.1 | 10.1 |
+| receiver | 4 | 172.4 | 11.5 |
+| controller | 1 | 0.9 | 0.0 |
+| core | 4 | 2.7 | 0.2 |
+| rx_core extraction | 2 | 2.5 | 0.1 |
+| all | 230 | | 56.2 |

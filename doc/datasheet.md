@@ -3,8 +3,10 @@
 Rhotik is a trimmed photodiode receiver front end for a 1.25 Gb/s optical link on SKY130. It turns the
 current of a photodiode behind a π input network into a differential voltage of at least 60 dBΩ for a
 limiting amplifier, and trims its dark output offset with an on-chip successive-approximation loop.
-Every figure on this page comes from the schematic (transistors with junction areas and estimated
-wire loads, no layout extracted), from the signoff run named under each table.
+The two TIAs, their feedback resistors and the dummy's MIM form one drawn common-centroid core. Every
+figure on this page comes from the signoff run named under its table, with the core simulated from
+the netlist extracted from its layout and the other blocks from their schematics (transistors with
+junction areas and estimated wire loads).
 
 ## Operating conditions
 
@@ -32,41 +34,46 @@ wire loads, no layout extracted), from the signoff run named under each table.
 
 ## Electrical characteristics
 
-From `signoff run signoff/rhotik.toml` on the schematic at tt (1.80 V, 27 °C), ss_hot (1.71 V,
-85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high) and ff_cold (1.89 V, 0 °C, low).
-Offsets are over 10 mismatch samples a corner, and the comparator over 30.
-
-From `signoff run signoff/rhotik.toml` on the schematic at commit c6661b6 (2026-12-22), copied from
-its spec/table.md. "Worst" is the worst corner or mismatch sample. Rows marked "not measured" belong to
-parts not built yet and are listed in signoff/pending.
+From `signoff run signoff/rhotik.toml` at commit 65821a5 (2026-12-23), copied from its spec/table.md,
+and, for the last row, `signoff run signoff/rhotik_core.toml` at commit 2c1d750. The corners are tt
+(1.80 V, 27 °C), ss_hot (1.71 V, 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high)
+and ff_cold (1.89 V, 0 °C, low). Offsets are over 10 mismatch samples a corner, and the comparator
+over 30. "Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that holds the
+drawn core. The comparator bench holds no core, and the controller testbench simulates RTL. Rows
+marked "not measured" belong to parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 60 | 66.398 | dBOhm | ff_cold | 66.398 | 70.979 | met on the schematic |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 971 | MHz | ss_hot | 971 | 1576.5 | met on the schematic (stretch) |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 291.65 | nA | ss_hot | 254.76 | 291.65 | met on the schematic |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.247 | mV | ff_cold | 41.247 | 69.179 | met on the schematic |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 |  | % |  |  |  | not measured (stretch) |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.62918 | mV | ss_cold sample 9 | 0.0063467 | 0.62918 | met on the schematic |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.8453 | mV | ss_hot sample 2 | 0.15588 | 1.8453 | met on the schematic |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 85.015 | mV | ff_cold | 85.015 | 120.44 | met on the schematic |
-| Trim DAC LSB at the output | at most 0.5 | 0.2994 | mV | ss_cold | 0.19248 | 0.2994 | met on the schematic |
+| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met, core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted (stretch) |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met, core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met, core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed, core extracted (stretch) |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met, core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met, core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met, core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met, core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Power from the supply while receiving | at most 20 | 11.964 | mW | tt | 11.964 | 11.964 | met on the schematic |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 80.024 | deg | ff_cold | 80.024 | 83.921 | met on the schematic |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 65.679 | deg | ff_cold | 65.679 | 74.975 | met on the schematic |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0051018 | mV | tt | 0.0017693 | 0.0051018 | met on the schematic |
+| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met, core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met, core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met, core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met, core extracted |
 | Model midband transimpedance against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
 | Self-checking trim controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.1699 | mV | tt | 0.1699 | 0.1699 | met on the schematic |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met, core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met, core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met, extracted (signoff/rhotik_core.toml) |
+
+The same short benches were run once at the corner crossings that the supply, temperature and
+process ranges allow (doc/crossings.md, `make crossings`), and no figure was missed there.
 
 ## Offset and trim
 
@@ -82,10 +89,11 @@ rising edge of start runs a new trim, which overrides the fused code until the n
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Offset before trim, largest of 10 samples (mV) | 27.8 | 27.1 | 30.6 | 26.3 |
-| Offset after trim, largest of 10 samples (mV) | 0.62 | 0.51 | 0.63 | 0.51 |
+| Offset before trim, largest of 10 samples (mV) | 22.9 | 21.4 | 24.7 | 22.4 |
+| Offset after trim, largest of 10 samples (mV) | 0.67 | 0.85 | 0.59 | 0.71 |
 
-Over the 40 samples of that run the offset before trim was 14.5 mV rms.
+These figures come from the trim bench's runs in the signoff run at commit 65821a5, with the core
+extracted. Over its 40 samples the offset before trim was 10.9 mV rms.
 
 ### Controller pins (rx_trim_ctrl)
 
@@ -109,29 +117,40 @@ Over the 40 samples of that run the offset before trim was 14.5 mV rms.
 
 ![Trim of a 38 mV dark offset, tt](plots/trim_tt.png)
 
-The plots are made by `scripts/plot_datasheet.py` from the run folders of the signoff run.
+The three plots above are made by `scripts/plot_datasheet.py` from the run folders of the signoff run at
+commit 65821a5, with the core extracted.
+
+![rx_core layout, main (A) and dummy (B) units in A B B A rows](plots/rx_core_layout.png)
+
+The layout plot is made by `make layout-plot` from the GDS that `make layout` writes.
 
 ## Simulation cost
 
-One run of each bench at tt was timed by `scripts/bench_cpu.py` on one core; the run counts are those
-of the whole signoff run.
+One run of each bench at tt was timed by `scripts/bench_cpu.py` on one core, with the core extracted,
+and the run counts are those of the whole signoff runs at commit 65821a5 (receiver) and 2c1d750
+(core). Each bench's time includes the extraction of the core that signoff makes for it. The timing
+ran while the crossings record ran on four other cores of the machine.
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 2.2 | 0.1 |
-| loop | 4 | 10.4 | 0.7 |
-| startup | 4 | 4.8 | 0.3 |
-| dac | 4 | 49.0 | 3.3 |
-| comparator | 120 | 6.7 | 13.4 |
-| eye | 8 | 26.0 | 3.5 |
-| trim | 40 | 10.2 | 6.8 |
-| trim38 | 1 | 9.7 | 0.2 |
-| drift | 30 | 15.9 | 7.9 |
-| receiver | 4 | 97.7 | 6.5 |
-| controller | 1 | 1.3 | 0.0 |
-| all | 220 | | 42.8 |
+| ac | 4 | 3.6 | 0.2 |
+| noise_trimmed | 4 | 5.3 | 0.4 |
+| loop | 4 | 17.9 | 1.2 |
+| startup | 4 | 6.6 | 0.4 |
+| dac | 4 | 59.7 | 4.0 |
+| comparator | 120 | 7.0 | 13.9 |
+| eye | 8 | 37.9 | 5.1 |
+| trim | 40 | 13.5 | 9.0 |
+| trim38 | 1 | 14.6 | 0.2 |
+| drift | 30 | 20.1 | 10.1 |
+| receiver | 4 | 172.4 | 11.5 |
+| controller | 1 | 0.9 | 0.0 |
+| core | 4 | 2.7 | 0.2 |
+| rx_core extraction | 2 | 2.5 | 0.1 |
+| all | 230 | | 56.2 |
 
-Three benches are over the plan's budget for one run: dac (49 s against 20 s), comparator (6.7 s
-against 5 s) and loop (10.4 s against 10 s). The others are within it, the receiver bench at 98 s
-against 120 s. The whole signoff run of commit c6661b6 took 5 min 35 s on 8 cores, 37.5 CPU
-minutes.
+Four benches are over the plan's budget for one run: receiver (172 s against 120 s), dac (60 s
+against 20 s), loop (18 s against 10 s) and comparator (7.0 s against 5 s). The receiver bench grew
+from 98 s on the schematic, because the extracted core has far more nodes and capacitors. The whole
+signoff run of signoff/rhotik.toml at commit 65821a5 took 8 min 28 s on 8 cores and 48.7 CPU minutes
+while other simulations shared the machine.
