@@ -278,21 +278,29 @@ proc row {stage nf y up gatetop drainend sourceend} {
     }
 }
 
-# Build stage 1: source resistors, transistors, drain loads
-set bottom [expr {$ys1 + $body / 2.0 + 2.16 + 0.3}]
-set top [channel $bottom {g1_a s1_a | s1_b g1_b}]
-sourcestubs $ys1 $body 1 {s1_a s1_b s1_b s1_a}
-set yt1 [expr {$top + 0.4 + 1.69}]
-set lower $bottom
-set bottom [expr {$yt1 + 1.69 + 0.4}]
-set upper [channel $bottom {d1_a | d1_b}]
-row 1 6 $yt1 1 $lower $upper $lower
-set top $upper
+# Build an upright stage above its source strips: source channel,
+# transistors, drain channel, drain loads. Returns the load row's centre.
+proc upright {stage nf ys source load} {
+    global top narrow
+    set bottom [expr {$ys + $source / 2.0 + 2.16 + 0.3}]
+    set top [channel $bottom [list g${stage}_a s${stage}_a | s${stage}_b g${stage}_b]]
+    sourcestubs $ys $source 1 [list s${stage}_a s${stage}_b s${stage}_b s${stage}_a]
+    set yt [expr {$top + 0.4 + 1.69}]
+    set lower $bottom
+    set bottom [expr {$yt + 1.69 + 0.4}]
+    set upper [channel $bottom [list d${stage}_a | d${stage}_b]]
+    row $stage $nf $yt 1 $lower $upper $lower
+    set top $upper
+    set yd [expr {$top + 0.3 + $load / 2.0 + 2.16}]
+    resrow sky130_fd_pr__res_high_po_1p41 rd$stage 1.41 $load $yd $narrow
+    set top $bottom
+    drainstubs $yd $load -1 [list d${stage}_a d${stage}_b d${stage}_b d${stage}_a]
+    return $yd
+}
+
+# Build stage 1
+set yd1 [upright 1 6 $ys1 $body 3.26]
 set body 3.26
-set yd1 [expr {$top + 0.3 + $body / 2.0 + 2.16}]
-resrow sky130_fd_pr__res_high_po_1p41 rd1 1.41 $body $yd1 $narrow
-set top $bottom
-drainstubs $yd1 $body -1 {d1_a d1_b d1_b d1_a}
 
 # Share a supply rail between the first and second drain loads
 foreach x $narrow { headvia $x $yd1 $body 1 0.5 }
@@ -332,20 +340,8 @@ lassign [head $ys3 $body -1] - y1
 lappend rails [list vss [expr {$y0 + 0.2}] [expr {$y1 - 0.2}]]
 
 # Build stage 3
-set bottom [expr {$ys3 + $body / 2.0 + 2.16 + 0.3}]
-set top [channel $bottom {g3_a s3_a | s3_b g3_b}]
-sourcestubs $ys3 $body 1 {s3_a s3_b s3_b s3_a}
-set yt3 [expr {$top + 0.4 + 1.69}]
-set lower $bottom
-set bottom [expr {$yt3 + 1.69 + 0.4}]
-set upper [channel $bottom {d3_a | d3_b}]
-row 3 4 $yt3 1 $lower $upper $lower
-set top $upper
+set yd3 [upright 3 4 $ys3 $body 5.61]
 set body 5.61
-set yd3 [expr {$top + 0.3 + $body / 2.0 + 2.16}]
-resrow sky130_fd_pr__res_high_po_1p41 rd3 1.41 $body $yd3 $narrow
-set top $bottom
-drainstubs $yd3 $body -1 {d3_a d3_b d3_b d3_a}
 foreach x $narrow { headvia $x $yd3 $body 1 0.5 }
 lassign [head $yd3 $body 1] y0 y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
