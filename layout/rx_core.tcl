@@ -222,11 +222,11 @@ foreach x $wide { headvia $x $ys1 $body -1 1.0 }
 lassign [head $ys1 $body -1] - y1
 set rails [list [list vss $rail [expr {$y1 - 0.2}]]]
 
-# Take the source strips to their tracks
-proc sourcestubs {y body side names} {
+# Take a row's strips to their tracks, source strips or drain load strips
+proc strips {xs y body side names} {
     global top
     lassign [head $y $body $side] y0 y1
-    foreach x {-5.6 -2.5 2.5 4.395} net $names {
+    foreach x $xs net $names {
         if {$side > 0} {
             via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
             stub $x [expr {$y1 - 0.95}] $top $net
@@ -237,19 +237,12 @@ proc sourcestubs {y body side names} {
     }
 }
 
-# Take the drain load strips to their tracks
+proc sourcestubs {y body side names} {
+    strips {-5.6 -2.5 2.5 4.395} $y $body $side $names
+}
+
 proc drainstubs {y body side names} {
-    global top
-    lassign [head $y $body $side] y0 y1
-    foreach x {-3.335 -0.545 0.545 3.335} net $names {
-        if {$side > 0} {
-            via via1 [expr {$x - 0.14}] [expr {$y1 - 0.9}] [expr {$x + 0.14}] [expr {$y1 - 0.3}]
-            stub $x [expr {$y1 - 0.95}] $top $net
-        } else {
-            via via1 [expr {$x - 0.14}] [expr {$y0 + 0.3}] [expr {$x + 0.14}] [expr {$y0 + 0.9}]
-            stub $x [expr {$y0 + 0.95}] $top $net
-        }
-    }
+    strips {-3.335 -0.545 0.545 3.335} $y $body $side $names
 }
 
 # Draw a transistor row A B B A with its stubs
