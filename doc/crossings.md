@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made on the schematic at commit fd4298c.
+`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made at commit dfabc41. The figures are from the extracted layout of rx_core and the schematics of the other blocks.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -18,51 +18,51 @@ Each figure is held to the limit of the row of signoff/rhotik.toml that holds it
 
 | Bench | Crossing | Figure | Value | Unit | Limit | Status | CPU (s) | Command |
 |---|---|---|---|---|---|---|---|---|
-| ac | ff_hot_low | ac.zt_dbohm | 65.068 | dBOhm | at least 60 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 2 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.bw_mhz | 1339.4 | MHz | at least 700 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 2 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.inoise_na | 304.83 | nA | at most 400 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 2 --out build/crossings/ac_ff_hot_low` |
-| ac | ss_cold_low | ac.zt_dbohm | 65.894 | dBOhm | at least 60 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 2 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.bw_mhz | 1316.1 | MHz | at least 700 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 2 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.inoise_na | 278.53 | nA | at most 400 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 2 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_hot_low | ac.zt_dbohm | 64.607 | dBOhm | at least 60 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 2 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.bw_mhz | 1123.1 | MHz | at least 700 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 2 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.inoise_na | 324.12 | nA | at most 400 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 2 --out build/crossings/ac_ss_hot_low` |
-| ac | ff_cold_high | ac.zt_dbohm | 71.238 | dBOhm | at least 60 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 2 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.bw_mhz | 1293 | MHz | at least 700 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 2 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.inoise_na | 242.45 | nA | at most 400 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 2 --out build/crossings/ac_ff_cold_high` |
-| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 321.67 | nA | at most 400 | met | 2 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 2 --out build/crossings/noise_trimmed_ff_hot_low` |
-| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 293.4 | nA | at most 400 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 2 --out build/crossings/noise_trimmed_ss_cold_low` |
-| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 337.2 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 2 --out build/crossings/noise_trimmed_ss_hot_low` |
-| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 262.72 | nA | at most 400 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 2 --out build/crossings/noise_trimmed_ff_cold_high` |
-| loop | ff_hot_low | loop.pm_main_deg | 83.426 | deg | at least 45 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 2 --out build/crossings/loop_ff_hot_low` |
-| loop | ff_hot_low | loop.pm_dummy_deg | 69.727 | deg | at least 45 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 2 --out build/crossings/loop_ff_hot_low` |
-| loop | ss_cold_low | loop.pm_main_deg | 84.653 | deg | at least 45 | met | 14 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 2 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_cold_low | loop.pm_dummy_deg | 71.125 | deg | at least 45 | met | 14 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 2 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_hot_low | loop.pm_main_deg | 88.215 | deg | at least 45 | met | 15 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 2 --out build/crossings/loop_ss_hot_low` |
-| loop | ss_hot_low | loop.pm_dummy_deg | 75.487 | deg | at least 45 | met | 15 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 2 --out build/crossings/loop_ss_hot_low` |
-| loop | ff_cold_high | loop.pm_main_deg | 77.482 | deg | at least 45 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 2 --out build/crossings/loop_ff_cold_high` |
-| loop | ff_cold_high | loop.pm_dummy_deg | 68.023 | deg | at least 45 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 2 --out build/crossings/loop_ff_cold_high` |
-| startup | ff_hot_low | startup.error_mv | 0.0088866 | mV | at most 5 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 2 --out build/crossings/startup_ff_hot_low` |
-| startup | ss_cold_low | startup.error_mv | 0.003761 | mV | at most 5 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 2 --out build/crossings/startup_ss_cold_low` |
-| startup | ss_hot_low | startup.error_mv | 0.0043707 | mV | at most 5 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 2 --out build/crossings/startup_ss_hot_low` |
-| startup | ff_cold_high | startup.error_mv | 0.0029167 | mV | at most 5 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 2 --out build/crossings/startup_ff_cold_high` |
-| dac | ff_hot_low | dac.range_mv | 76.791 | mV | at least 50 | met | 45 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 2 --out build/crossings/dac_ff_hot_low` |
-| dac | ff_hot_low | dac.lsb_mv | 0.16422 | mV | at most 0.5 | met | 45 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 2 --out build/crossings/dac_ff_hot_low` |
-| dac | ss_cold_low | dac.range_mv | 73.467 | mV | at least 50 | met | 65 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 2 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_cold_low | dac.lsb_mv | 0.16398 | mV | at most 0.5 | met | 65 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 2 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_hot_low | dac.range_mv | 67.198 | mV | at least 50 | met | 53 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 2 --out build/crossings/dac_ss_hot_low` |
-| dac | ss_hot_low | dac.lsb_mv | 0.14445 | mV | at most 0.5 | met | 53 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 2 --out build/crossings/dac_ss_hot_low` |
-| dac | ff_cold_high | dac.range_mv | 145.81 | mV | at least 50 | met | 42 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 2 --out build/crossings/dac_ff_cold_high` |
-| dac | ff_cold_high | dac.lsb_mv | 0.33586 | mV | at most 0.5 | met | 42 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 2 --out build/crossings/dac_ff_cold_high` |
-| comparator | ff_hot_low | comparator.offset_mv | 0.33577 (sigma of 30 samples) | mV | at most 0.4 | met | 173 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 2 --out build/crossings/comparator_ff_hot_low` |
-| comparator | ss_cold_low | comparator.offset_mv | 0.2748 (sigma of 30 samples) | mV | at most 0.4 | met | 173 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 2 --out build/crossings/comparator_ss_cold_low` |
-| comparator | ss_hot_low | comparator.offset_mv | 0.35741 (sigma of 30 samples) | mV | at most 0.4 | met | 183 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 2 --out build/crossings/comparator_ss_hot_low` |
-| comparator | ff_cold_high | comparator.offset_mv | 0.27291 (sigma of 30 samples) | mV | at most 0.4 | met | 182 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 2 --out build/crossings/comparator_ff_cold_high` |
-| trim | ff_hot_low | trim.offset_mv | 0.54047 (sample 2) | mV | at most 3 | met | 85 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 2 --out build/crossings/trim_ff_hot_low` |
-| trim | ss_cold_low | trim.offset_mv | 0.41112 (sample 8) | mV | at most 3 | met | 70 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 2 --out build/crossings/trim_ss_cold_low` |
-| trim | ss_hot_low | trim.offset_mv | 0.49729 (sample 2) | mV | at most 3 | met | 69 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 2 --out build/crossings/trim_ss_hot_low` |
-| trim | ff_cold_high | trim.offset_mv | 0.5238 (sample 8) | mV | at most 3 | met | 97 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 2 --out build/crossings/trim_ff_cold_high` |
+| ac | ff_hot_low | ac.zt_dbohm | 64.974 | dBOhm | at least 60 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 6 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.bw_mhz | 1368.5 | MHz | at least 700 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 6 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.inoise_na | 342.55 | nA | at most 400 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 6 --out build/crossings/ac_ff_hot_low` |
+| ac | ss_cold_low | ac.zt_dbohm | 65.929 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 6 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_cold_low | ac.bw_mhz | 1316 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 6 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_cold_low | ac.inoise_na | 307.06 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 6 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_hot_low | ac.zt_dbohm | 64.633 | dBOhm | at least 60 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 6 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.bw_mhz | 1174 | MHz | at least 700 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 6 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.inoise_na | 357.17 | nA | at most 400 | met | 3 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 6 --out build/crossings/ac_ss_hot_low` |
+| ac | ff_cold_high | ac.zt_dbohm | 71.223 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 6 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.bw_mhz | 1257.7 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 6 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.inoise_na | 279.75 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 6 --out build/crossings/ac_ff_cold_high` |
+| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 371.58 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 6 --out build/crossings/noise_trimmed_ff_hot_low` |
+| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 321.19 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 6 --out build/crossings/noise_trimmed_ss_cold_low` |
+| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 369.82 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 6 --out build/crossings/noise_trimmed_ss_hot_low` |
+| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 301.29 | nA | at most 400 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 6 --out build/crossings/noise_trimmed_ff_cold_high` |
+| loop | ff_hot_low | loop.pm_main_deg | 74.512 | deg | at least 45 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 6 --out build/crossings/loop_ff_hot_low` |
+| loop | ff_hot_low | loop.pm_dummy_deg | 62.798 | deg | at least 45 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 6 --out build/crossings/loop_ff_hot_low` |
+| loop | ss_cold_low | loop.pm_main_deg | 77.617 | deg | at least 45 | met | 19 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 6 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_cold_low | loop.pm_dummy_deg | 64.779 | deg | at least 45 | met | 19 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 6 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_hot_low | loop.pm_main_deg | 80.936 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 6 --out build/crossings/loop_ss_hot_low` |
+| loop | ss_hot_low | loop.pm_dummy_deg | 68.35 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 6 --out build/crossings/loop_ss_hot_low` |
+| loop | ff_cold_high | loop.pm_main_deg | 68.128 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 6 --out build/crossings/loop_ff_cold_high` |
+| loop | ff_cold_high | loop.pm_dummy_deg | 59.17 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 6 --out build/crossings/loop_ff_cold_high` |
+| startup | ff_hot_low | startup.error_mv | 0.017751 | mV | at most 5 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 6 --out build/crossings/startup_ff_hot_low` |
+| startup | ss_cold_low | startup.error_mv | 0.0029569 | mV | at most 5 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 6 --out build/crossings/startup_ss_cold_low` |
+| startup | ss_hot_low | startup.error_mv | 0.00093015 | mV | at most 5 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 6 --out build/crossings/startup_ss_hot_low` |
+| startup | ff_cold_high | startup.error_mv | 0.0038532 | mV | at most 5 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 6 --out build/crossings/startup_ff_cold_high` |
+| dac | ff_hot_low | dac.range_mv | 75.962 | mV | at least 50 | met | 48 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 6 --out build/crossings/dac_ff_hot_low` |
+| dac | ff_hot_low | dac.lsb_mv | 0.16242 | mV | at most 0.5 | met | 48 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 6 --out build/crossings/dac_ff_hot_low` |
+| dac | ss_cold_low | dac.range_mv | 73.721 | mV | at least 50 | met | 61 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 6 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_cold_low | dac.lsb_mv | 0.16464 | mV | at most 0.5 | met | 61 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 6 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_hot_low | dac.range_mv | 67.378 | mV | at least 50 | met | 47 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 6 --out build/crossings/dac_ss_hot_low` |
+| dac | ss_hot_low | dac.lsb_mv | 0.14492 | mV | at most 0.5 | met | 47 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 6 --out build/crossings/dac_ss_hot_low` |
+| dac | ff_cold_high | dac.range_mv | 145.63 | mV | at least 50 | met | 59 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 6 --out build/crossings/dac_ff_cold_high` |
+| dac | ff_cold_high | dac.lsb_mv | 0.33523 | mV | at most 0.5 | met | 59 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 6 --out build/crossings/dac_ff_cold_high` |
+| comparator | ff_hot_low | comparator.offset_mv | 0.33577 (sigma of 30 samples) | mV | at most 0.4 | met | 168 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 6 --out build/crossings/comparator_ff_hot_low` |
+| comparator | ss_cold_low | comparator.offset_mv | 0.2748 (sigma of 30 samples) | mV | at most 0.4 | met | 175 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 6 --out build/crossings/comparator_ss_cold_low` |
+| comparator | ss_hot_low | comparator.offset_mv | 0.35741 (sigma of 30 samples) | mV | at most 0.4 | met | 161 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 6 --out build/crossings/comparator_ss_hot_low` |
+| comparator | ff_cold_high | comparator.offset_mv | 0.27291 (sigma of 30 samples) | mV | at most 0.4 | met | 185 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 6 --out build/crossings/comparator_ff_cold_high` |
+| trim | ff_hot_low | trim.offset_mv | 0.8294 (sample 6) | mV | at most 3 | met | 104 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 6 --out build/crossings/trim_ff_hot_low` |
+| trim | ss_cold_low | trim.offset_mv | 0.64725 (sample 6) | mV | at most 3 | met | 113 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 6 --out build/crossings/trim_ss_cold_low` |
+| trim | ss_hot_low | trim.offset_mv | 0.86702 (sample 6) | mV | at most 3 | met | 98 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 6 --out build/crossings/trim_ss_hot_low` |
+| trim | ff_cold_high | trim.offset_mv | 0.67244 (sample 6) | mV | at most 3 | met | 108 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 6 --out build/crossings/trim_ff_cold_high` |
 
 Every figure met its row at every crossing.
 
-The whole record took 22.2 CPU minutes and 13.5 minutes of wall time, with 2 cores for the sampled benches.
+The whole record took 24.2 CPU minutes and 9.1 minutes of wall time, with 6 cores for the sampled benches.

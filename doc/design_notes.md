@@ -2,7 +2,8 @@
 
 These notes keep each design failure met while building the receiver, with its cause and fix, and the
 reasons where the design moved away from the plan. Figures are from the schematic at the named corner,
-run with `signoff sim signoff/rhotik.toml BENCH --corner CORNER`.
+run with `signoff sim signoff/rhotik.toml BENCH --corner CORNER`, up to the section on the drawn core.
+That section says which of its figures come from the extracted core.
 
 ## Coil value
 
