@@ -73,7 +73,9 @@ marked "not measured" belong to parts not built yet.
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met, extracted (signoff/rhotik_core.toml) |
 
 The same short benches were run once at the corner crossings that the supply, temperature and
-process ranges allow (doc/crossings.md, `make crossings`), and no figure was missed there.
+process ranges allow (doc/crossings.md, `make crossings`, core extracted), and no figure was missed
+there. The tightest was the input-referred noise with the DAC at full scale, 371.6 nA at ff, 85 °C,
+1.71 V with the resistors and capacitors low.
 
 ## Offset and trim
 
