@@ -169,8 +169,8 @@ def main():
     main_rows = {row["name"]: row for row in main_config.get("spec", [])}
     samples = [(row, main_rows[row["name"]].get("samples")) for row in rows if "samples" in row]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "circuits", "benches"]).returncode != 0:
-        commit += " with uncommitted changes to circuits or benches"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "circuits", "benches", "layout"]).returncode != 0:
+        commit += " with uncommitted changes to circuits, benches or layout"
 
     os.makedirs(args.runs, exist_ok=True)
     start = time.monotonic()
