@@ -1,0 +1,352 @@
+// Rhotik receiver real-number model
+`timescale 1ns / 1ps
+
+module rhotik_rx (
+    input  logic       clk,
+    input  logic       sense,
+    input  logic [9:0] code,
+    output logic       cmp
+);
+
+    localparam real PI = 3.14159265358979;
+    localparam int  MAGNITUDE_FULL = 511;
+
+    // Input network (photodiode and pad, coil, protection)
+    real c_pad_f;
+    real l_coil_h;
+    real r_coil_ohm;
+    real c_esd_f;
+
+    // Main TIA: three inverting stages, Rf with Cf across it
+    real c_in_f;
+    real rf_ohm;
+    real cf_f;
+    real stage1_gain;
+    real stage2_gain;
+    real stage3_gain;
+    real stage1_pole_hz;
+    real stage2_pole_hz;
+    real stage3_pole_hz;
+
+    // Post-amplifier
+    real postamp_gain;
+    real postamp_pole_hz;
+
+    // Trim DAC at the output, one line for each sign
+    real dac_source_zero_v;
+    real dac_source_range_v;
+    real dac_sink_zero_v;
+    real dac_sink_range_v;
+
+    // Comparator and the dark state
+    real comparator_offset_v;
+    real comparator_tau_s;
+
+    // Set by a testbench
+    real dark_offset_v;
+    real photo_current_a;
+
+    // Complex numbers as two packed doubles, {re, im}, because Icarus has
+    // no unpacked structs as function results
+    typedef logic [127:0] complex_t;
+
+    function automatic complex_t cx(real re, real im);
+        return {$realtobits(re), $realtobits(im)};
+    endfunction
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    function automatic real re_of(complex_t z);
+        return $bitstoreal(z[127:64]);
+    endfunction
+
+    function automatic real im_of(complex_t z);
+        return $bitstoreal(z[63:0]);
+    endfunction
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    function automatic complex_t cx_add(complex_t a, complex_t b);
+        return cx(re_of(a) + re_of(b), im_of(a) + im_of(b));
+    endfunction
+
+    function automatic complex_t cx_mul(complex_t a, complex_t b);
+        return cx(re_of(a) * re_of(b) - im_of(a) * im_of(b),
+                  re_of(a) * im_of(b) + im_of(a) * re_of(b));
+    endfunction
+
+    function automatic complex_t cx_div(complex_t a, complex_t b);
+        real den;
+        den = re_of(b) * re_of(b) + im_of(b) * im_of(b);
+        return cx((re_of(a) * re_of(b) + im_of(a) * im_of(b)) / den,
+                  (im_of(a) * re_of(b) - re_of(a) * im_of(b)) / den);
+    endfunction
+
+    function automatic real cx_abs(complex_t z);
+        return $sqrt(re_of(z) * re_of(z) + im_of(z) * im_of(z));
+    endfunction
+
+    // A(s) = -a1 a2 a3 / ((1 + s/w1)(1 + s/w2)(1 + s/w3))
+    function automatic complex_t open_loop_gain(real f_hz);
+        complex_t den;
+        den = cx_mul(cx_mul(cx(1.0, f_hz / stage1_pole_hz), cx(1.0, f_hz / stage2_pole_hz)),
+                     cx(1.0, f_hz / stage3_pole_hz));
+        return cx_div(cx(-stage1_gain * stage2_gain * stage3_gain, 0.0), den);
+    endfunction
+
+    // Vout / Iin = A / (s Cin + Yf (1 - A)), Yf = 1/Rf + s Cf
+    function automatic complex_t tia_transimpedance(real f_hz);
+        real w;
+        complex_t a, yf, den;
+        w   = 2.0 * PI * f_hz;
+        a   = open_loop_gain(f_hz);
+        yf  = cx(1.0 / rf_ohm, w * cf_f);
+        den = cx_add(cx(0.0, w * c_in_f), cx_mul(yf, cx(1.0 - re_of(a), -im_of(a))));
+        return cx_div(a, den);
+    endfunction
+
+    // Current into the TIA input for 1 A at the photodiode: the pad
+    // capacitance and the coil divide it ahead of the protection and the
+    // TIA's own input admittance.
+    function automatic complex_t input_network_gain(real f_hz);
+        real w;
+        complex_t y_in, z_coil, z_branch, y_pad;
+        w        = 2.0 * PI * f_hz;
+        y_in     = cx_add(cx(0.0, w * c_esd_f), tia_input_admittance(f_hz));
+        z_coil   = cx(r_coil_ohm, w * l_coil_h);
+        z_branch = cx_add(z_coil, cx_div(cx(1.0, 0.0), y_in));
+        y_pad    = cx(0.0, w * c_pad_f);
+        // share into the coil branch, then into the TIA against the protection
+        return cx_mul(cx_div(cx(1.0, 0.0), cx_add(cx(1.0, 0.0), cx_mul(y_pad, z_branch))),
+                      cx_div(tia_input_admittance(f_hz), y_in));
+    endfunction
+
+    // Yin = s Cin + Yf (1 - A)
+    function automatic complex_t tia_input_admittance(real f_hz);
+        real w;
+        complex_t a, yf;
+        w  = 2.0 * PI * f_hz;
+        a  = open_loop_gain(f_hz);
+        yf = cx(1.0 / rf_ohm, w * cf_f);
+        return cx_add(cx(0.0, w * c_in_f), cx_mul(yf, cx(1.0 - re_of(a), -im_of(a))));
+    endfunction
+
+    // Differential output per ampere of photocurrent
+    function automatic complex_t transimpedance(real f_hz);
+        complex_t postamp;
+        postamp = cx_div(cx(postamp_gain, 0.0), cx(1.0, f_hz / postamp_pole_hz));
+        return cx_mul(cx_mul(input_network_gain(f_hz), tia_transimpedance(f_hz)), postamp);
+    endfunction
+
+    function automatic real transimpedance_dbohm(real f_hz);
+        return 20.0 * $log10(cx_abs(transimpedance(f_hz)));
+    endfunction
+
+    // Midband: 10 MHz, as in the ac bench
+    function automatic real midband_dbohm();
+        return transimpedance_dbohm(10.0e6);
+    endfunction
+
+    // First -3 dB point above midband, on a 1% frequency grid
+    function automatic real bandwidth_hz();
+        real f_hz, edge_db;
+        edge_db = midband_dbohm() - 3.0;
+        f_hz = 10.0e6;
+        while (f_hz < 100.0e9 && transimpedance_dbohm(f_hz) > edge_db)
+            f_hz = f_hz * 1.01;
+        return f_hz;
+    endfunction
+
+    // Output shift of the trim DAC: sign 0 sources and raises the output,
+    // sign 1 sinks and lowers it, each along its own line to full scale
+    function automatic real dac_output_v(logic [9:0] trim_code);
+        real magnitude;
+        magnitude = real'(trim_code[8:0]);
+        if (trim_code[9])
+            return dac_sink_zero_v - dac_sink_range_v * magnitude / real'(MAGNITUDE_FULL);
+        else
+            return dac_source_zero_v + dac_source_range_v * magnitude / real'(MAGNITUDE_FULL);
+    endfunction
+
+    // Mean step of one sign
+    function automatic real dac_lsb_v(logic sign);
+        return (sign ? dac_sink_range_v : dac_source_range_v) / real'(MAGNITUDE_FULL);
+    endfunction
+
+    // Settled differential output in the dark
+    function automatic real output_v(logic [9:0] trim_code);
+        real zt_ohm;
+        zt_ohm = cx_abs(transimpedance(10.0e6));
+        return dark_offset_v + dac_output_v(trim_code) - zt_ohm * photo_current_a;
+    endfunction
+
+    // Parameter names, in the order of the file that the model bench writes
+    localparam int PARAM_COUNT = 21;
+
+    function automatic string param_name(int index);
+        case (index)
+            0:  return "c_pad_f";
+            1:  return "l_coil_h";
+            2:  return "r_coil_ohm";
+            3:  return "c_esd_f";
+            4:  return "c_in_f";
+            5:  return "rf_ohm";
+            6:  return "cf_f";
+            7:  return "stage1_gain";
+            8:  return "stage2_gain";
+            9:  return "stage3_gain";
+            10: return "stage1_pole_hz";
+            11: return "stage2_pole_hz";
+            12: return "stage3_pole_hz";
+            13: return "postamp_gain";
+            14: return "postamp_pole_hz";
+            15: return "dac_source_zero_v";
+            16: return "dac_source_range_v";
+            17: return "dac_sink_zero_v";
+            18: return "dac_sink_range_v";
+            19: return "comparator_offset_v";
+            20: return "comparator_tau_s";
+            default: return "";
+        endcase
+    endfunction
+
+    function automatic int param_index(string name);
+        for (int index = 0; index < PARAM_COUNT; index++)
+            if (param_name(index) == name)
+                return index;
+        return -1;
+    endfunction
+
+    // Strip spaces, tabs and the line end from both sides
+    function automatic string trimmed(string text);
+        int first, last;
+        first = 0;
+        last  = text.len() - 1;
+        while (first <= last && (text[first] == " " || text[first] == "\t"))
+            first++;
+        while (last >= first && (text[last] == " " || text[last] == "\t" ||
+                                 text[last] == "\n" || text[last] == "\r"))
+            last--;
+        if (last < first)
+            return "";
+        return text.substr(first, last);
+    endfunction
+
+    // A plain decimal number such as 1.5e-9, with no unit letters
+    function automatic bit is_number(string text);
+        bit digit_seen;
+        digit_seen = 1'b0;
+        for (int index = 0; index < text.len(); index++) begin
+            if (text[index] >= "0" && text[index] <= "9")
+                digit_seen = 1'b1;
+            else if (text[index] != "." && text[index] != "e" && text[index] != "E" &&
+                     text[index] != "+" && text[index] != "-")
+                return 1'b0;
+        end
+        return digit_seen;
+    endfunction
+
+    // Read "name = value" lines; a missing, repeated, unknown or garbled one is fatal
+    task automatic load_parameters(string path);
+        int    file, index, equals;
+        string line, name, text;
+        real   values [PARAM_COUNT];
+        bit    seen [PARAM_COUNT];
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "rhotik_rx: cannot open parameter file %s", path);
+        for (index = 0; index < PARAM_COUNT; index++)
+            seen[index] = 1'b0;
+        while ($fgets(line, file) != 0) begin
+            line = trimmed(line);
+            if (line.len() == 0 || line[0] == "#")
+                continue;
+            equals = -1;
+            for (int position = 0; position < line.len(); position++)
+                if (equals < 0 && line[position] == "=")
+                    equals = position;
+            if (equals < 1 || equals == line.len() - 1)
+                $fatal(1, "rhotik_rx: unreadable line in %s: %s", path, line);
+            name = trimmed(line.substr(0, equals - 1));
+            text = trimmed(line.substr(equals + 1, line.len() - 1));
+            if (!is_number(text))
+                $fatal(1, "rhotik_rx: %s is not a number for %s in %s", text, name, path);
+            index = param_index(name);
+            if (index < 0)
+                $fatal(1, "rhotik_rx: unknown parameter %s in %s", name, path);
+            if (seen[index])
+                $fatal(1, "rhotik_rx: %s given twice in %s", name, path);
+            seen[index]  = 1'b1;
+            values[index] = text.atoreal();
+        end
+        $fclose(file);
+        for (index = 0; index < PARAM_COUNT; index++)
+            if (!seen[index])
+                $fatal(1, "rhotik_rx: %s missing from %s", param_name(index), path);
+
+        c_pad_f             = values[0];
+        l_coil_h            = values[1];
+        r_coil_ohm          = values[2];
+        c_esd_f             = values[3];
+        c_in_f              = values[4];
+        rf_ohm              = values[5];
+        cf_f                = values[6];
+        stage1_gain         = values[7];
+        stage2_gain         = values[8];
+        stage3_gain         = values[9];
+        stage1_pole_hz      = values[10];
+        stage2_pole_hz      = values[11];
+        stage3_pole_hz      = values[12];
+        postamp_gain        = values[13];
+        postamp_pole_hz     = values[14];
+        dac_source_zero_v   = values[15];
+        dac_source_range_v  = values[16];
+        dac_sink_zero_v     = values[17];
+        dac_sink_range_v    = values[18];
+        comparator_offset_v = values[19];
+        comparator_tau_s    = values[20];
+    endtask
+
+    // Comparator input: settles through the input switches' RC towards the
+    // output, and holds its last value while sense is low
+    real  settle_from_v;
+    real  settle_target_v;
+    real  settle_start_ns;
+    logic connected;
+
+    function automatic real settled_v(real target_v);
+        real elapsed_s;
+        elapsed_s = ($realtime - settle_start_ns) * 1.0e-9;
+        return target_v + (settle_from_v - target_v) * $exp(-elapsed_s / comparator_tau_s);
+    endfunction
+
+    initial begin
+        string path;
+        if (!$value$plusargs("rhotik_params=%s", path))
+            $fatal(1, "rhotik_rx: give the parameter file as +rhotik_params=FILE");
+        load_parameters(path);
+        dark_offset_v   = 0.0;
+        photo_current_a = 0.0;
+        settle_from_v   = 0.0;
+        settle_target_v = 0.0;
+        settle_start_ns = 0.0;
+        connected       = 1'b0;
+        cmp             = 1'b0;
+    end
+
+    // Restart the settling from where the input stands at each change
+    /* verilator lint_off SYNCASYNCNET */
+    always @(code or sense) begin
+        if (connected)
+            settle_from_v = settled_v(settle_target_v);
+        settle_start_ns = $realtime;
+        settle_target_v = output_v(code);
+        connected       = sense;
+    end
+
+    // Decide while clk is low and sense is high
+    always @(negedge clk) begin
+        if (sense)
+            cmp <= (settled_v(output_v(code)) + comparator_offset_v) > 0.0;
+    end
+    /* verilator lint_on SYNCASYNCNET */
+
+endmodule
