@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import linkmeas
+import trim_offsets
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
@@ -26,7 +27,7 @@ def load(path):
 def save(figure, axes, out, name, xlabel, ylabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.set_title(title)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, name), dpi=90)
@@ -73,6 +74,21 @@ def plot_trim(runs, out, source):
          f"Trim of a 38 mV dark offset, tt ({source})")
 
 
+def plot_offsets(runs, out, source):
+    offsets = trim_offsets.collect(os.path.join(runs, "trim"))
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        if corner not in offsets:
+            raise SystemExit(f"plot: no trim runs at {corner}")
+        rows = offsets[corner]
+        axes.scatter([row[1] for row in rows], [row[2] for row in rows], label=corner, s=18)
+    axes.axhline(3.0, color="k", linestyle="--", linewidth=0.8)
+    axes.set_yscale("log")
+    axes.legend()
+    save(figure, axes, out, "offsets.png", "Dark offset before trim (mV)", "Dark offset after trim (mV)",
+         f"Each mismatch sample before and after trim ({source})")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff run folders")
     parser.add_argument("runs", help="folder holding BENCH/CORNER run folders, e.g. build/signoff/rhotik/spec")
@@ -83,6 +99,7 @@ def main():
     plot_response(args.runs, args.out, args.source)
     plot_eye(args.runs, args.out, args.source)
     plot_trim(args.runs, args.out, args.source)
+    plot_offsets(args.runs, args.out, args.source)
     return 0
 
 
