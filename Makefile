@@ -10,7 +10,7 @@ CROSSINGS := signoff/crossings/rhotik_crossings.toml
 JOBS ?= 2
 PYDEPS := build/python/installed
 
-.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic layout layout-plot clean
+.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic flow layout layout-plot clean
 
 all: cosim
 
@@ -73,6 +73,10 @@ synth-logic:
 	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log \
 		-p "read_slang $(LOGIC_RTL); synth -top rx_trim_ctrl; stat"
 
+# Controller through the stock OpenROAD flow, the same script that the flow bench runs
+flow:
+	SIGNOFF_DIR=build/flow sh flow/run.sh
+
 # Drawn core from its Magic script, always from scratch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -90,4 +94,4 @@ layout-plot: layout
 		-r scripts/plot_layout.py
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python build/layout
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python build/layout build/flow
