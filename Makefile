@@ -3,6 +3,7 @@
 COSIM_DIR := build/cosim
 COSIM_SRC := rtl/rx_trim_ctrl_cosim.sv rtl/rx_trim_ctrl.sv
 LOGIC_DIR := build/logic
+LOGIC_MODEL_DIR := build/logic_model
 LOGIC_RTL := rtl/rx_trim_ctrl.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -58,11 +59,15 @@ $(COSIM_DIR)/rx_trim_ctrl.so: $(COSIM_SRC)
 	@test -f $(COSIM_DIR)/vlnggen/.so || { cat $(COSIM_DIR)/vlnggen/build.log; exit 1; }
 	mv $(COSIM_DIR)/vlnggen/.so $@
 
-# Controller testbench, the same script that the controller bench runs
+# Controller testbench and the bench around the model, the same scripts that the
+# controller and logic benches run
 test-logic:
-	mkdir -p $(LOGIC_DIR)
+	mkdir -p $(LOGIC_DIR) $(LOGIC_MODEL_DIR)
 	SIGNOFF_DIR=$(LOGIC_DIR) sh tests/logic/run_tb.sh | tee $(LOGIC_DIR)/run.out
 	@grep -q '^failures = 0$$' $(LOGIC_DIR)/run.out
+	SIGNOFF_DIR=$(LOGIC_MODEL_DIR) sh tests/logic/run_logic.sh | tee $(LOGIC_MODEL_DIR)/run.out
+	@grep -q '^failures = 0$$' $(LOGIC_MODEL_DIR)/run.out
+	@grep -q '^reset_unknowns = 0$$' $(LOGIC_MODEL_DIR)/run.out
 
 lint-logic:
 	verilator --lint-only -Wall $(LOGIC_RTL)
@@ -90,4 +95,4 @@ layout-plot: layout
 		-r scripts/plot_layout.py
 
 clean:
-	rm -rf $(COSIM_DIR) $(LOGIC_DIR) build/python build/layout
+	rm -rf $(COSIM_DIR) $(LOGIC_DIR) $(LOGIC_MODEL_DIR) build/python build/layout
