@@ -84,7 +84,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 in signoff/pending, which `make check` prints.
 
 Other tools used: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (the
-drawn core, `make layout`), Verilator (the trim controller runs in ngspice through d_cosim), Icarus Verilog (the controller's testbench), Python 3 with numpy,
+drawn core, `make layout`), Verilator (the trim controller runs in ngspice through d_cosim, and the bench around the model), Icarus Verilog (the controller's testbenches and the reset test), Python 3 with numpy,
 matplotlib and pytest (requirements.txt).
 
 ## Layout of the repository
@@ -96,6 +96,6 @@ matplotlib and pytest (requirements.txt).
 | layout/ | the Magic script that draws rx_core |
 | rtl/ | the trim controller and its d_cosim wrapper |
 | scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator |
-| tests/ | tests of the measurements, the controller's testbench, kept trim cases |
+| tests/ | tests of the measurements, the controller's testbenches and reset test, kept trim cases |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items and the crossings configuration |
 | doc/ | datasheet, design notes, design review table, crossings record |

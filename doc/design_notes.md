@@ -226,6 +226,57 @@ fuse read does, and the worst held offset at ss_hot fell to 1.85 mV over 10 samp
 
 **vlnggen reorders ports.** The wrapper rx_trim_ctrl_cosim has one input vector and one output vector.
 
+## Trim controller around the model
+
+The logic bench (`sh tests/logic/run_logic.sh`, or `make test-logic`) runs the controller's RTL
+against the real-number model in Icarus and in Verilator, once for each model parameter file in the
+script's list, and then the reset test in Icarus. You can give other parameter files as arguments.
+The model bench (tests/logic/tb_trim_model.sv) drives a dark offset into the model, lets the
+controller trim it, and compares the code with a truncating search that the bench runs itself on
+the model's output and DAC lines. A trim passes when its code is one that the reference accepts and
+its residual, with the comparator offset, lies within one LSB of zero on the side of the starting
+offset.
+
+| Group | Dark offsets or sequence |
+|---|---|
+| Fused code | fused code on the pins after reset and with fuse_valid toggled, then a trim over it |
+| Sign decision | on the zero-code boundary, one step and a quarter step either side |
+| Code boundaries | codes 1, 2, 127, 255, 256, 257, 510 and 511 of both signs, exactly on, one step and half a step either side |
+| Out of range | two LSBs, 20 percent and 300 mV beyond full scale of each sign |
+| Spread | 24 pseudo-random offsets over 1.1 times both ranges |
+| Sequences | start held past done, a repeated trim, start raised during a trim, reset during a trim |
+
+The comparator in the model decides 50 ns after each code change, from an input that settles with
+the time constant comparator_tau_s. A decision whose settled input lies closer to zero than the
+settling left over from the previous code is counted as a tie, and the reference accepts both
+outcomes. The leftover is the step between the two codes' outputs times exp(-50 ns / tau), carried
+from step to step. With the example parameters the ties came from the offsets exactly on a boundary
+or one whole step away (which land on the next boundary), and from one other offset (31 mV) that
+lies 2 uV from a boundary.
+
+**The bench must see an early decision.** With the example parameters (tau 7 ns), moving the
+decision closer to the code change with `+decision_ns=N` gave 76, 60, 37, 31 and 11 failures at 5,
+10, 20, 30 and 40 ns, and none at 50 ns. The script reruns the first parameter file at 5 ns and
+stops with an error if that run has no failure.
+
+**Verilator build of the model bench took 5 min 45 s.** Verilator expands a function at each call,
+and the model's output_v pulls in the whole complex-valued transimpedance, so the first bench with
+output_v called from many places became 60 MB of C++. The bench now reads the model's output through one
+process, and the build takes about 11 s at `-j 2` with the C++ compiled at -O0.
+
+**Residual beyond one LSB where the DAC lines start apart.** The controller takes the sign on the
+sourcing line at zero magnitude. When the sinking line starts below the sourcing line, an offset
+just above the sign decision is trimmed to sinking code 0, on the wrong side. With a hand-made
+parameter file (sourcing zero +0.7 mV, sinking zero -0.5 mV, comparator offset 0.3 mV) a dark
+offset of -1.0 mV ended at -1.2 mV. The bench prints such cases as beyond the DAC's reach rather than
+failing the controller, so look for them in the logs when the corner parameter files change.
+
+**Reset at time zero without an edge.** When rst_n takes its low value in its declaration, Icarus
+raises no negative edge, and sense and done stay unknown until the first clock edge, where the
+reset branch acts synchronously (2 unknown bits at 1 ps). A real flip-flop is held by the level, so
+the RTL was not changed. The reset test (tests/logic/tb_trim_reset.sv) drives rst_n low with a
+nonblocking assignment at time zero and found no unknown output in 109 samples.
+
 ## Bench control code
 
 **A `>` in a `let` expression is a redirection.** `let done_bit = done_level > v(vdd)/2` wrote a file
