@@ -25,10 +25,11 @@ module rx_trim_ctrl (
     logic [2:0] start_pipe;
     logic       start_edge;
 
-    // Synchronise start and find its rising edge
+    // Synchronise start and find its rising edge. The pipe resets high, so a
+    // start already high when reset ends is not taken as an edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            start_pipe <= 3'b000;
+            start_pipe <= 3'b111;
         else
             start_pipe <= {start_pipe[1:0], start};
     end

@@ -488,6 +488,22 @@ module tb_trim_model;
         trim_case(0.052, "after the aborted trim");
         trim_case(-0.0031, "next trim");
 
+        // Start held high through a reset
+        $display("start held high through a reset");
+        start = 1'b1;
+        #13 rst_n = 1'b0;
+        #(2.0 * PERIOD_NS) rst_n = 1'b1;
+        stayed = 1'b1;
+        repeat (20) begin
+            @(posedge clk);
+            #1;
+            if (sense || done)
+                stayed = 1'b0;
+        end
+        check(stayed && code == fuse_code, "no trim when start is high as reset ends");
+        start = 1'b0;
+        trim_case(0.0117, "trim after start falls and rises again");
+
         $display("tb_trim_model: %0d checks, %0d failures", checks, failures);
         $finish;
     end

@@ -277,6 +277,14 @@ reset branch acts synchronously (2 unknown bits at 1 ps). A real flip-flop is he
 the RTL was not changed. The reset test (tests/logic/tb_trim_reset.sv) drives rst_n low with a
 nonblocking assignment at time zero and found no unknown output in 109 samples.
 
+**A start held high through reset began a trim.** The start synchroniser was reset to 000, so a
+start pin already high when rst_n rose looked like a rising edge two clocks later, and the
+controller ran a trim that overrode the fused code. A part with start strapped high would have
+retrimmed at every power-up. The synchroniser now resets to 111, and a trim needs start to fall and
+rise again after reset. The model bench's case "start held high through a reset" failed on the old
+RTL (one failure in Icarus) and passes now. The ngspice benches release rst_n 200 ns before start
+rises, so their timing is unchanged.
+
 ## Bench control code
 
 **A `>` in a `let` expression is a redirection.** `let done_bit = done_level > v(vdd)/2` wrote a file
