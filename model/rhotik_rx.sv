@@ -17,7 +17,8 @@ module rhotik_rx (
     real r_coil_ohm;
     real c_esd_f;
 
-    // Main TIA: three inverting stages, Rf with Cf across it
+    // Main TIA: three inverting stages, Rf with Cf across it, the output
+    // stage's resistance and the feedback node's capacitance
     real c_in_f;
     real rf_ohm;
     real cf_f;
@@ -27,6 +28,8 @@ module rhotik_rx (
     real stage1_pole_hz;
     real stage2_pole_hz;
     real stage3_pole_hz;
+    real stage3_output_ohm;
+    real c_fb_f;
 
     // Post-amplifier
     real postamp_gain;
@@ -84,7 +87,7 @@ module rhotik_rx (
         return $sqrt(re_of(z) * re_of(z) + im_of(z) * im_of(z));
     endfunction
 
-    // A(s) = -a1 a2 a3 / ((1 + s/w1)(1 + s/w2)(1 + s/w3))
+    // Au(s) = -a1 a2 a3 / ((1 + s/w1)(1 + s/w2)(1 + s/w3)), loop open and fb at AC ground
     function automatic complex_t open_loop_gain(real f_hz);
         complex_t den;
         den = cx_mul(cx_mul(cx(1.0, f_hz / stage1_pole_hz), cx(1.0, f_hz / stage2_pole_hz)),
@@ -92,12 +95,27 @@ module rhotik_rx (
         return cx_div(cx(-stage1_gain * stage2_gain * stage3_gain, 0.0), den);
     endfunction
 
+    // Gain from in to out with the loop closed. The output stage drives Rf and Cf and the feedback
+    // node's own capacitance through its output resistance, so A = (Au + Zo Yf) / (1 + Zo (Yf + s Cfb)),
+    // with Zo = Ro / (1 + s/w3).
+    function automatic complex_t loaded_gain(real f_hz);
+        real w;
+        complex_t a_open, z_out, yf, y_load;
+        w      = 2.0 * PI * f_hz;
+        a_open = open_loop_gain(f_hz);
+        z_out  = cx_div(cx(stage3_output_ohm, 0.0), cx(1.0, f_hz / stage3_pole_hz));
+        yf     = cx(1.0 / rf_ohm, w * cf_f);
+        y_load = cx_add(yf, cx(0.0, w * c_fb_f));
+        return cx_div(cx_add(a_open, cx_mul(z_out, yf)),
+                      cx_add(cx(1.0, 0.0), cx_mul(z_out, y_load)));
+    endfunction
+
     // Vout / Iin = A / (s Cin + Yf (1 - A)), Yf = 1/Rf + s Cf
     function automatic complex_t tia_transimpedance(real f_hz);
         real w;
         complex_t a, yf, den;
         w   = 2.0 * PI * f_hz;
-        a   = open_loop_gain(f_hz);
+        a   = loaded_gain(f_hz);
         yf  = cx(1.0 / rf_ohm, w * cf_f);
         den = cx_add(cx(0.0, w * c_in_f), cx_mul(yf, cx(1.0 - re_of(a), -im_of(a))));
         return cx_div(a, den);
@@ -124,7 +142,7 @@ module rhotik_rx (
         real w;
         complex_t a, yf;
         w  = 2.0 * PI * f_hz;
-        a  = open_loop_gain(f_hz);
+        a  = loaded_gain(f_hz);
         yf = cx(1.0 / rf_ohm, w * cf_f);
         return cx_add(cx(0.0, w * c_in_f), cx_mul(yf, cx(1.0 - re_of(a), -im_of(a))));
     endfunction
@@ -179,7 +197,7 @@ module rhotik_rx (
     endfunction
 
     // Parameter names, in the order of the file that the model bench writes
-    localparam int PARAM_COUNT = 21;
+    localparam int PARAM_COUNT = 23;
 
     function automatic string param_name(int index);
         case (index)
@@ -196,14 +214,16 @@ module rhotik_rx (
             10: return "stage1_pole_hz";
             11: return "stage2_pole_hz";
             12: return "stage3_pole_hz";
-            13: return "postamp_gain";
-            14: return "postamp_pole_hz";
-            15: return "dac_source_zero_v";
-            16: return "dac_source_range_v";
-            17: return "dac_sink_zero_v";
-            18: return "dac_sink_range_v";
-            19: return "comparator_offset_v";
-            20: return "comparator_tau_s";
+            13: return "stage3_output_ohm";
+            14: return "c_fb_f";
+            15: return "postamp_gain";
+            16: return "postamp_pole_hz";
+            17: return "dac_source_zero_v";
+            18: return "dac_source_range_v";
+            19: return "dac_sink_zero_v";
+            20: return "dac_sink_range_v";
+            21: return "comparator_offset_v";
+            22: return "comparator_tau_s";
             default: return "";
         endcase
     endfunction
@@ -295,14 +315,16 @@ module rhotik_rx (
         stage1_pole_hz      = values[10];
         stage2_pole_hz      = values[11];
         stage3_pole_hz      = values[12];
-        postamp_gain        = values[13];
-        postamp_pole_hz     = values[14];
-        dac_source_zero_v   = values[15];
-        dac_source_range_v  = values[16];
-        dac_sink_zero_v     = values[17];
-        dac_sink_range_v    = values[18];
-        comparator_offset_v = values[19];
-        comparator_tau_s    = values[20];
+        stage3_output_ohm   = values[13];
+        c_fb_f              = values[14];
+        postamp_gain        = values[15];
+        postamp_pole_hz     = values[16];
+        dac_source_zero_v   = values[17];
+        dac_source_range_v  = values[18];
+        dac_sink_zero_v     = values[19];
+        dac_sink_range_v    = values[20];
+        comparator_offset_v = values[21];
+        comparator_tau_s    = values[22];
     endtask
 
     // Comparator input: settles through the input switches' RC towards the
