@@ -242,6 +242,10 @@ vectors of the first plot can't be named. Values carried across analyses go thro
 point 13 mV away, because signoff runs with ngbehavior=hsa. Scratch folders carry a .spiceinit with
 `set ngbehavior=hsa`.
 
+**An echo can't index a vector.** The first DAC deck of the model bench printed `$&diff[0]`, and
+ngspice answered "no such variable". Each element is now copied into a vector of its own with `let`
+before it is printed.
+
 ## Drawn core
 
 The core is drawn by one Magic script, layout/rx_core.tcl, which places the kit's device generators
@@ -453,3 +457,75 @@ drawn rx_core and the schematics of the other blocks.
 
 The noise rises because the wiring adds about 28 fF on in and 37 fF on dummy_in, of which the clamp
 brings 8 fF each.
+
+## Real-number model
+
+The model (model/rhotik_rx.sv) computes the midband transimpedance and the bandwidth from the pi
+input, the three TIA stages, Rf and Cf, the TIA's input capacitance and the post-amplifier, and the
+trim from one DAC line for each sign and a comparator with an offset and an input time constant. The
+model bench (`signoff sim signoff/rhotik.toml model --corner CORNER`, scripts/model_bench.py) takes
+every parameter from block simulations at the corner, with rx_core extracted, and then compares the
+model's midband transimpedance with that of the whole path on transistors.
+
+| Deck (benches/model/) | What it simulates | Parameters |
+|---|---|---|
+| tia_open.sp | the main TIA in the signal path with its loop opened between out and fb, in three copies that drive in, out and fb in turn | stage gains and poles, Rf, Cf, input capacitance, output resistance, feedback node capacitance, the pi input as simulated |
+| postamp.sp | the post-amplifier with the comparator and limiting amplifier load, driven on inp alone | gain and pole |
+| dac_lines.sp | the dark path at codes 0, 511, 512 and 1023 | zero and range of each sign |
+| comparator.sp | the comparator behind 400 ohm and 100 fF, as in the comparator bench, with no mismatch | offset (14-step search), input time constant (AC, clock and sense high) |
+| path.sp | the whole signal path, as in the ac bench | circuit_zt_dbohm, circuit_bw_mhz |
+
+Each copy of the opened TIA keeps its operating point through a 1 kH coil from out to fb, and 1 F
+capacitors hold the other nodes at AC ground. Stage gains and poles come from the voltages at in, n1,
+n2 and out, which the extracted core names, each fitted with one pole up to its -3 dB point. The gain
+is the response at 1 MHz, and the pole comes from a least-squares fit of the inverse response.
+
+`make model-params` runs the bench at the four corners, one after another, and copies each
+parameter file to model/params/. `make model-records` runs the trim controller's RTL against the
+model at those parameters over the whole input range and writes doc/model_records.md.
+
+With the bench as committed, the model agrees with the transistors as follows.
+
+| Corner | Model (dBohm) | Path (dBohm) | Error (dB) | Model bandwidth (MHz) | Path bandwidth (MHz) |
+|---|---|---|---|---|---|
+| tt | 68.614 | 68.614 | 0.00015 | 1222.4 | 1259.7 |
+| ss_hot | 69.805 | 69.805 | 0.00022 | 962.7 | 1001.4 |
+| ss_cold | 70.984 | 70.984 | 0.00020 | 1084.8 | 1103.7 |
+| ff_cold | 66.410 | 66.410 | 0.00011 | 1462.2 | 1520.9 |
+
+The model's bandwidth is 2% to 4% low. The post-amplifier's response stays flat to about 1 GHz and
+then falls faster than one pole, so the fitted pole lies below its -3 dB point. The bandwidth is not
+judged by a row.
+
+### Failures met
+
+**Model 0.55 dB above the transistors.** The model as first written took the open-loop gain, loop
+opened and fb at AC ground, as the gain from in to out in the closed loop. At tt that gain is 5.90,
+while the closed loop gives 4.08. The output stage has 715 ohm of output resistance, and Rf (1993 ohm)
+loads it, so the model read 69.159 dBohm against 68.614 dBohm on the path (0.545 dB). The other
+corners gave 0.598 dB (ss_hot), 0.543 dB (ss_cold) and 0.535 dB (ff_cold). The model now takes the
+output resistance (stage3_output_ohm) and the feedback node's capacitance to ground (c_fb_f, 44 fF at
+tt), and computes the closed-loop gain as
+A = (Au + Zo Yf) / (1 + Zo (Yf + s Cfb)), with Zo = Ro / (1 + s/w3).
+
+**Cf read 59 fF.** The first opened deck took Yf from the current that leaves fb for its AC ground
+while in is driven. That current also holds what n1 and n2 couple into fb (the clamp's gate lies on
+n2 and its source on fb), and n2 swings 3.3 times as much as in, so Cf came out at 59 fF rather than
+26 fF at tt. Yf is now taken
+from a copy that drives fb while in and out are at AC ground, and the current into in's ground is
+sensed.
+
+**A trim record flagged at the edge of the range.** The first `make model-records` reported one
+offset at ss_hot (-117.8445 mV) as out of range with code 510 rather than 511. The model's comparator
+offset at ss_hot is 65.9 uV, so the search brings the output to -65.9 uV, and that offset lay within
+the range once the offset is counted. The summary now moves the range edges by the comparator offset.
+
+### Planted fault
+
+tests/faults/dac_mirror_width.patch types the DAC's output mirror device xpout 2 um wide in place of
+20 um. The dac bench then gives a range of 40.7 mV at tt, 44.0 mV at ss_hot, 50.5 mV at ss_cold and
+33.3 mV at ff_cold against the dac_range row's 50 mV, and the model bench at tt reads
+dac_source_range_v as 40.7 mV rather than 106.6 mV, so the model's sourcing LSB falls from 0.209 mV to
+0.080 mV. Two slips on the DAC's reference diode were tried first and were not caught: units 4 um long
+in place of 8 um gave 63.3 mV at tt and 53.4 mV at ff_cold, and units 1 um wide in place of 0.5 um
+gave 53.0 mV at ff_cold.
