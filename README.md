@@ -75,6 +75,10 @@ make check    # the project's tests, then signoff run on every configuration, th
 `make crossings` runs the short benches once at the corner crossings, outside CI, and writes
 doc/crossings.md (`make crossings JOBS=6` spreads each bench's samples over six cores).
 
+`make model-params` runs the model bench at the four corners, one after another, and copies the
+model's parameters to model/params/. `make model-records` runs the trim controller against the model
+at those parameters over the whole input range, outside CI, and writes doc/model_records.md.
+
 `make check` is what CI runs (`.ci/run`, which first installs the system and Python packages).
 
 `signoff` is a tool that this project needs and does not contain. It judges the benches and rows of
@@ -92,10 +96,11 @@ matplotlib and pytest (requirements.txt).
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top netlist rhotik_rx |
-| benches/ | ngspice benches, the π input and the harness they share |
+| benches/ | ngspice benches, the π input and the harness they share, and the model bench's block decks (benches/model/) |
 | layout/ | the Magic script that draws rx_core |
 | rtl/ | the trim controller and its d_cosim wrapper |
-| scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator |
-| tests/ | tests of the measurements, the controller's testbench, kept trim cases |
+| model/ | the real-number model of the receiver, a top that prints its figures, and its parameters at each corner |
+| scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator, the model bench and the model's trim records |
+| tests/ | tests of the measurements and the model bench, the controller's testbench, the model's trim testbench, kept trim cases, planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items and the crossings configuration |
-| doc/ | datasheet, design notes, design review table, crossings record |
+| doc/ | datasheet, design notes, design review table, crossings record, model trim records |
