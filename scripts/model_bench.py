@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# Model agreement bench
+
+import math
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import model_fit
+import model_run
+from model_fit import ModelBenchError
+
+ROOT = model_run.ROOT
+DECKS = os.path.join(ROOT, "benches", "model")
+PI_INPUT = os.path.join(ROOT, "benches", "pi_input.inc")
+
+PI_FIGURES = ("photodiode_f", "pad_f", "coil_h", "coil_ohm", "esd_f")
+TIA_VECTORS = ("v_in", "v_n1", "v_n2", "v_out", "i_pi", "z_out", "v_fb", "i_fb_in", "i_fb_out")
+DAC_FIGURES = ("source_zero_v", "source_full_v", "sink_zero_v", "sink_full_v")
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelBenchError(f"{', '.join(missing)} not set; run through signoff sim or signoff run")
+    return {name: os.environ[name] for name in names}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(name, env):
+    """Put the corner's models, the cells and the pi input under the deck's title
+    line, run it in the bench's folder and return its log."""
+    with open(os.path.join(DECKS, name + ".sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    deck = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
+                     f".include {PI_INPUT}\n{body}")
+
+    start = cpu_seconds()
+    result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(env["SIGNOFF_DIR"], name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise ModelBenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    model_fit.check_log(log, name)
+    print(f"model: {name} ran in {cpu_seconds() - start:.1f} s of CPU")
+    return log
+
+
+def output_path(env, name):
+    return os.path.join(env["SIGNOFF_DIR"], name)
+
+
+def block_parameters(env):
+    """Every model parameter, from the block simulations at this corner."""
+    params = {}
+
+    # Main TIA with its loop opened, and the pi input as simulated there
+    log = run_deck("tia_open", env)
+    pi = model_fit.read_figures(log, PI_FIGURES, "tia_open")
+    params.update(c_pad_f=pi["photodiode_f"] + pi["pad_f"], l_coil_h=pi["coil_h"],
+                  r_coil_ohm=pi["coil_ohm"], c_esd_f=pi["esd_f"])
+    freq, vectors = model_fit.read_wrdata(output_path(env, "tia_open.txt"), TIA_VECTORS)
+    params.update(model_fit.tia_parameters(freq, vectors))
+
+    run_deck("postamp", env)
+    freq, vectors = model_fit.read_wrdata(output_path(env, "postamp.txt"), ("v_inp", "v_diff"))
+    params.update(model_fit.postamp_parameters(freq, vectors))
+
+    log = run_deck("dac_lines", env)
+    params.update(model_fit.dac_parameters(model_fit.read_figures(log, DAC_FIGURES, "dac_lines")))
+
+    log = run_deck("comparator", env)
+    freq, vectors = model_fit.read_wrdata(output_path(env, "comparator_ac.txt"), ("v_gate",))
+    figures = model_fit.read_figures(log, ("offset_v",), "comparator")
+    params.update(model_fit.comparator_parameters(freq, vectors, figures))
+    return params
+
+
+def circuit_figures(env):
+    """Midband transimpedance and bandwidth of the whole path on transistors."""
+    run_deck("path", env)
+    freq, vectors = model_fit.read_wrdata(output_path(env, "path.txt"), ("zt",))
+    midband = abs(model_fit.value_at(freq, vectors["zt"], model_fit.MIDBAND_HZ))
+    return 20.0 * math.log10(midband), model_fit.bandwidth_hz(freq, vectors["zt"]) / 1e6
+
+
+def main():
+    try:
+        env = environment()
+        corner = env["SIGNOFF_CORNER"]
+        print(f"model: block simulations at {corner}")
+        params = block_parameters(env)
+
+        param_path = output_path(env, "model_params.txt")
+        model_run.write_parameters(param_path, params,
+                                   [f"Model parameters at {corner} from the block simulations of scripts/model_bench.py"])
+        print(f"model: parameters written to {param_path}")
+        model = model_run.model_figures(param_path, env["SIGNOFF_DIR"])
+
+        print("model: whole signal path on transistors")
+        circuit_zt, circuit_bw = circuit_figures(env)
+    except ModelBenchError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+
+    for name in model_run.PARAMETER_NAMES:
+        print(f"{name} = {params[name]:.6g}")
+    for name in model_run.MODEL_FIGURES:
+        print(f"{name} = {model[name]:.6g}")
+    print(f"circuit_zt_dbohm = {circuit_zt:.6g}")
+    print(f"circuit_bw_mhz = {circuit_bw:.6g}")
+    print(f"zt_error_db = {abs(model['model_zt_dbohm'] - circuit_zt):.6g}")
+    print(f"model: {cpu_seconds():.1f} s of CPU in simulators and the model")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
