@@ -6,8 +6,8 @@ model="model/rhotik_rx.sv"
 bench="tests/logic/tb_trim_model.sv"
 reset_bench="tests/logic/tb_trim_reset.sv"
 
-# Model parameter files, one run each in both simulators (arguments replace the list)
-params="tests/cases/model_params_example.txt"
+# Model parameters at each corner, one run each in both simulators (arguments replace the list)
+params="model/params/tt.txt model/params/ss_hot.txt model/params/ss_cold.txt model/params/ff_cold.txt"
 if [ $# -gt 0 ]; then
     params="$*"
 fi
