@@ -123,3 +123,45 @@ runs named in the datasheet.
      - signoff/rhotik_core.toml (DRC, LVS and core_bandwidth on the extracted core at every corner); every row of
        signoff/rhotik.toml on the extracted core at every corner; the planted fault dummy_rf_to_main_fb must fail
        LVS
+   * - M1
+     - The first model took the TIA's open-loop gain (5.90 at tt) as its gain from in to out with the loop closed.
+       The output stage's 715 Ohm drives Rf, so the real gain is 4.08, and the model read 0.54 to 0.60 dB high at
+       every corner, over the 0.5 dB of the model_agreement row.
+     - blocks model_agreement
+     - The model takes the output stage's resistance (stage3_output_ohm) and the feedback node's capacitance
+       (c_fb_f) from the opened-loop deck, and loads the gain with Rf, Cf and that capacitance.
+     - model bench (row model_agreement) at every corner on the extracted core
+   * - M2
+     - Measured with the loop opened, Cf read 59 fF instead of about 26 fF, because the stage nodes couple into fb.
+     - degrades the model's bandwidth
+     - The feedback admittance is measured by driving fb with in and out held at AC ground.
+     - model bench (cf_f printed at every corner); tests/test_model_fit.py
+   * - M3
+     - The controller takes the sign on the sourcing line at zero magnitude. If the sinking line started apart from
+       it, an offset between the two zero levels would be trimmed to the wrong side (a hand-made parameter file
+       with the lines 1.2 mV apart left -1.2 mV).
+     - none at the measured sign step
+     - No change. The dac bench prints the sign step, below 0.1 uV at every corner, and the model takes both zero
+       levels from the block simulation.
+     - dac bench sign_step_mv; logic bench at each corner's parameters; doc/model_records.md (worst residual
+       within one LSB plus the comparator offset over the whole range at every corner)
+   * - L1
+     - The start synchroniser reset to 000, so a start already high when rst_n rose was taken as a rising edge and
+       ran a trim over the fused code.
+     - blocks the fused code where start is strapped high
+     - The synchroniser resets to 111, and a trim needs start to fall and rise again after reset.
+     - logic bench (row logic_bench), case "start held high through a reset", which fails on the old RTL
+   * - L2
+     - rst_n has no synchroniser, so its release is timed like a tester input. Released close to a rising clk edge,
+       it could leave registers in different states.
+     - degrades the reset where rst_n is asynchronous to clk
+     - No synchroniser. The flow times rst_n as an input 20 ns after the clock edge, and the datasheet asks for
+       rst_n to be released while clk is low, as the benches do.
+     - flow bench (rows flow_setup and flow_hold include recovery and removal), worst recovery 79.7 ns and
+       removal 19.5 ns at the slow corner
+   * - L3
+     - cmp comes from a comparator that decides while clk is low, so it changes half a period before the rising
+       edge that samples it. Timed from the rising edge, the path would be unconstrained in half the period.
+     - degrades the timing check
+     - The flow's constraints time cmp from the falling edge of clk.
+     - flow bench (row flow_setup), worst setup path from cmp at the slow corner

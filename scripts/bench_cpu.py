@@ -10,7 +10,8 @@ import sys
 RECEIVER = "signoff/rhotik.toml"
 CORE = "signoff/rhotik_core.toml"
 BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
-                                           "trim", "trim38", "drift", "receiver", "controller"]]
+                                           "trim", "trim38", "drift", "receiver", "controller",
+                                           "model", "logic", "flow"]]
 BENCHES.append((CORE, "core"))
 
 
@@ -38,27 +39,57 @@ def time_extraction(config, cell):
     return seconds
 
 
-def count_runs(config, bench):
+def count_runs(runs_home, config, bench, fault=None):
+    """Run folders of a bench in a whole signoff run, or in one of its faults."""
     name = os.path.splitext(os.path.basename(config))[0]
-    folder = os.path.join("build", "signoff", name, "spec", bench)
+    folder = os.path.join(runs_home, name)
+    if fault:
+        folder = os.path.join(folder, "faults", fault, "run")
+    folder = os.path.join(folder, "spec", bench)
     if not os.path.isdir(folder):
         raise SystemExit(f"cpu: no run folders under {folder}; run signoff run first")
-    return len([name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name))])
+    return len([entry for entry in os.listdir(folder) if os.path.isdir(os.path.join(folder, entry))])
+
+
+def fault_benches(runs_home, config):
+    """(fault, bench) for every fault of a whole signoff run, from the benches it reran."""
+    name = os.path.splitext(os.path.basename(config))[0]
+    folder = os.path.join(runs_home, name, "faults")
+    if not os.path.isdir(folder):
+        return []
+    found = []
+    for fault in sorted(os.listdir(folder)):
+        spec = os.path.join(folder, fault, "run", "spec")
+        if os.path.isdir(spec):
+            found += [(fault, bench) for bench in sorted(os.listdir(spec))]
+    return found
 
 
 def main():
     parser = argparse.ArgumentParser(description="Measure the CPU time of one tt run of each bench")
     parser.add_argument("--out", default="doc/cpu_table.md")
+    parser.add_argument("--runs", default="build/signoff",
+                        help="folder of a whole signoff run, for the run counts (default build/signoff)")
     args = parser.parse_args()
 
     rows = []
+    per_bench = {}
     for config, bench in BENCHES:
-        runs = count_runs(config, bench)
+        runs = count_runs(args.runs, config, bench)
         seconds = time_bench(config, bench)
         # Eye runs at two input levels at each corner, so one tt call is two runs
         per_run = seconds / 2 if bench == "eye" else seconds
         print(f"cpu: {bench}: {per_run:.1f} s a run, {runs} runs in the last signoff run")
         rows.append((bench, runs, per_run))
+        per_bench[bench] = per_run
+
+    # A fault reruns its row's bench, so its runs cost as much as the bench's own
+    for fault, bench in fault_benches(args.runs, RECEIVER):
+        if bench not in per_bench:
+            raise SystemExit(f"cpu: fault {fault} reran {bench}, which has no timing")
+        runs = count_runs(args.runs, RECEIVER, bench, fault)
+        print(f"cpu: fault {fault}: {runs} runs of {bench}")
+        rows.append((f"fault {fault} ({bench})", runs, per_bench[bench]))
 
     # Each signoff run of the core configuration extracts the layout once, and so does the receiver's
     seconds = time_extraction(CORE, "rx_core")

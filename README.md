@@ -79,6 +79,12 @@ doc/crossings.md (`make crossings JOBS=6` spreads each bench's samples over six 
 model's parameters to model/params/. `make model-records` runs the trim controller against the model
 at those parameters over the whole input range, outside CI, and writes doc/model_records.md.
 
+`make flow` takes the trim controller (rtl/rx_trim_ctrl.sv) through the stock OpenROAD flow on
+sky130_fd_sc_hd into build/flow, at the 10 MHz trim clock with the slow (ss, 100 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V) Liberty corners and a 5% early and late derate, and prints the detailed router's
+violation count and the worst setup and hold slack over both corners from the flow's own reports.
+The same script, flow/run.sh, is the flow bench that signoff runs. It needs the flow at `$FLOW_HOME`.
+
 `make check` is what CI runs (`.ci/run`, which first installs the system and Python packages).
 
 `signoff` is a tool that this project needs and does not contain. It judges the benches and rows of
@@ -88,8 +94,10 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 in signoff/pending, which `make check` prints.
 
 Other tools used: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout (the
-drawn core, `make layout`), Verilator (the trim controller runs in ngspice through d_cosim, and the bench around the model), Icarus Verilog (the controller's testbenches and the reset test), Python 3 with numpy,
-matplotlib and pytest (requirements.txt).
+drawn core, `make layout`), Verilator (the trim controller runs in ngspice through d_cosim, and the
+bench around the model), Icarus Verilog (the controller's testbenches, the model and the reset test),
+Yosys and OpenROAD with the OpenROAD flow scripts (`make flow`), Python 3 with numpy, matplotlib and
+pytest (requirements.txt).
 
 ## Layout of the repository
 
