@@ -130,7 +130,8 @@ runs named in the datasheet.
      - blocks model_agreement
      - The model takes the output stage's resistance (stage3_output_ohm) and the feedback node's capacitance
        (c_fb_f) from the opened-loop deck, and loads the gain with Rf, Cf and that capacitance.
-     - model bench (row model_agreement) at every corner on the extracted core
+     - model bench (row model_agreement) at every corner on the extracted core: 0.00022 dB worst (ss_hot) in CI
+       at commit 63170ea
    * - M2
      - Measured with the loop opened, Cf read 59 fF instead of about 26 fF, because the stage nodes couple into fb.
      - degrades the model's bandwidth
@@ -157,11 +158,11 @@ runs named in the datasheet.
      - degrades the reset where rst_n is asynchronous to clk
      - No synchroniser. The flow times rst_n as an input 20 ns after the clock edge, and the datasheet asks for
        rst_n to be released while clk is low, as the benches do.
-     - flow bench (rows flow_setup and flow_hold include recovery and removal), worst recovery 79.7 ns and
-       removal 19.5 ns at the slow corner
+     - flow bench (rows flow_setup and flow_hold include recovery and removal), worst recovery 79.68 ns and
+       removal 19.47 ns at the slow corner in CI at commit 63170ea
    * - L3
      - cmp comes from a comparator that decides while clk is low, so it changes half a period before the rising
        edge that samples it. Timed from the rising edge, the path would be unconstrained in half the period.
      - degrades the timing check
      - The flow's constraints time cmp from the falling edge of clk.
-     - flow bench (row flow_setup), worst setup path from cmp at the slow corner
+     - flow bench (row flow_setup), 27.73 ns worst setup slack at the slow corner in CI at commit 63170ea

@@ -25,43 +25,45 @@ photodiode, pad, coil and protection are bench elements.
 
 ## Results
 
-From `signoff run signoff/rhotik.toml` at commit 65821a5 (2026-12-23), copied from its spec/table.md,
-with the last row from `signoff run signoff/rhotik_core.toml` at commit 2c1d750. "Worst" is the worst
-corner or mismatch sample. Every bench that holds the TIA core simulates the netlist extracted from its
-drawn layout (marked "core extracted"), and the other blocks are simulated from their schematics. The
-comparator bench holds no core, and the controller testbench simulates RTL. Rows marked "not measured"
-belong to parts not built yet and are listed in signoff/pending. The drawn core passes its own
-configuration (SIGNOFF PASS: DRC clean, LVS match, core bandwidth met at every corner).
+From CI on a clean clone of commit 63170ea (2026-12-23): `signoff run signoff/rhotik.toml` and, for
+the last row, `signoff run signoff/rhotik_core.toml`, both ending in SIGNOFF PASS. "Worst" is the
+worst corner or mismatch sample. "Core extracted" marks a bench that simulates the TIA core from the
+netlist extracted from its drawn layout, with the other blocks from their schematics. The model row
+compares the real-number model with the whole path on transistors, and the logic rows come from the
+controller's RTL and its routed netlist. The one row missed is a stretch row, which gates nothing; its
+three recorded attempts and analysis are in signoff/pending and the design notes. The datasheet
+(doc/datasheet.md) gives the conditions of each figure, the offsets before and after trim, the trim
+sequence and the model's parameters.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met, core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted (stretch) |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met, core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met, core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed, core extracted (stretch) |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met, core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met, core extracted |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met, core extracted |
-| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met, core extracted |
-| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met, core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met, core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met, core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met, core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
-| Self-checking trim controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met, core extracted |
-| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met, core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met, extracted (signoff/rhotik_core.toml) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met | core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
+| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
+| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
+| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
+| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.00022046 | dB | ss_hot | 0.00010657 | 0.00022046 | met | model against the path with the core extracted |
+| Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.73 | ns | slow and fast | 27.73 | 27.73 | met | routed controller |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met | core extracted |
+| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met | core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met | core extracted (rhotik_core) |
 
 ## Set-up
 

@@ -2,18 +2,24 @@
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 3.6 | 0.2 |
-| noise_trimmed | 4 | 5.3 | 0.4 |
-| loop | 4 | 17.9 | 1.2 |
-| startup | 4 | 6.6 | 0.4 |
-| dac | 4 | 59.7 | 4.0 |
-| comparator | 120 | 7.0 | 13.9 |
-| eye | 8 | 37.9 | 5.1 |
-| trim | 40 | 13.5 | 9.0 |
-| trim38 | 1 | 14.6 | 0.2 |
-| drift | 30 | 20.1 | 10.1 |
-| receiver | 4 | 172.4 | 11.5 |
-| controller | 1 | 0.9 | 0.0 |
-| core | 4 | 2.7 | 0.2 |
-| rx_core extraction | 2 | 2.5 | 0.1 |
-| all | 230 | | 56.2 |
+| ac | 4 | 3.7 | 0.2 |
+| noise_trimmed | 4 | 4.5 | 0.3 |
+| loop | 4 | 22.2 | 1.5 |
+| startup | 4 | 9.6 | 0.6 |
+| dac | 4 | 66.4 | 4.4 |
+| comparator | 120 | 7.8 | 15.7 |
+| eye | 8 | 35.0 | 4.7 |
+| trim | 40 | 15.3 | 10.2 |
+| trim38 | 1 | 14.3 | 0.2 |
+| drift | 30 | 22.9 | 11.5 |
+| receiver | 4 | 160.2 | 10.7 |
+| controller | 1 | 1.4 | 0.0 |
+| model | 4 | 13.4 | 0.9 |
+| logic | 1 | 47.0 | 0.8 |
+| flow | 1 | 117.2 | 2.0 |
+| core | 4 | 3.2 | 0.2 |
+| fault dac_mirror_width (dac) | 4 | 66.4 | 4.4 |
+| fault postamp_tail_width (ac) | 4 | 3.7 | 0.2 |
+| fault start_level (controller) | 1 | 1.4 | 0.0 |
+| rx_core extraction | 2 | 2.9 | 0.1 |
+| all | 245 | | 68.6 |

@@ -1,25 +1,30 @@
 # Rhotik datasheet
 
-Rhotik is a trimmed photodiode receiver front end for a 1.25 Gb/s optical link on SKY130. It turns the
-current of a photodiode behind a π input network into a differential voltage of at least 60 dBΩ for a
-limiting amplifier, and trims its dark output offset with an on-chip successive-approximation loop.
-The two TIAs, their feedback resistors and the dummy's MIM form one drawn common-centroid core. Every
-figure on this page comes from the signoff run named under its table, with the core simulated from
-the netlist extracted from its layout and the other blocks from their schematics (transistors with
-junction areas and estimated wire loads).
+Rhotik is the analog front end of a 1.25 Gb/s optical receiver on SKY130. A shunt-feedback TIA
+behind a π input network turns the photodiode current into a voltage, a matched dummy TIA gives the
+reference, and a post-amplifier drives the limiting amplifier that follows with at least 60 dBΩ of
+differential transimpedance. Its dark output offset is trimmed once at test: a successive-approximation
+controller (rx_trim_ctrl) sets a sign-and-magnitude current DAC on the dummy input while a StrongARM
+comparator watches the output, and the code it finds is fused and driven back after every reset. The
+two TIAs, their feedback resistors and the dummy's MIM capacitor form one drawn common-centroid cell
+(rx_core). A real-number model of the signal path and the trim (model/rhotik_rx.sv) comes with the IP.
 
 ## Operating conditions
 
 | Parameter | Value |
 |---|---|
-| Supply | 1.71 V to 1.89 V |
+| Supply vdd | 1.71 V to 1.89 V |
 | Temperature | 0 °C to 85 °C |
-| Bench bias current into ibias | 50 µA |
-| Photodiode | 150 fF, pad 100 fF, coil 1.5 nH with a Q of 10, protection 100 fF |
+| Bias current into ibias | 50 µA |
+| Photodiode | 150 fF |
+| Pad and protection | 100 fF each, one on each side of the coil |
+| Coil | 1.5 nH with a Q of 10, outside the IP |
 | Output load | 100 fF a side |
 | Trim clock | 10 MHz |
 
-## Pins of rhotik_rx
+## Pins
+
+### rhotik_rx
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -27,89 +32,210 @@ junction areas and estimated wire loads).
 | outp, outn | output | differential output to the limiting amplifier |
 | ibias | input | 50 µA bias current |
 | clk | input | trim clock, 10 MHz |
-| sense | input | from the controller, connects the comparator and enables its clock |
-| code0 to code9 | input | trim code from the controller: code9 is the sign, code8 to code0 the magnitude |
+| sense | input | from the controller; connects the comparator and enables its clock |
+| code0 to code9 | input | trim code from the controller; code9 is the sign, code8 to code0 the magnitude |
 | cmp | output | comparator decision, high when outp is above outn |
 | vdd, vss | supply | 1.8 V and ground |
 
+### rx_trim_ctrl
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | trim clock, 10 MHz |
+| rst_n | input | reset, active low; clears the search, sense and done |
+| start | input | a rising edge starts a trim; ignored while a trim runs |
+| cmp | input | from rhotik_rx |
+| fuse_code[9:0] | input | fused code, driven to the DAC after reset |
+| fuse_valid | input | the fused code is valid |
+| code[9:0] | output | sign (bit 9) and magnitude, to the DAC and to the fuse pins |
+| sense | output | high while the trim runs |
+| done | output | the trim has finished and code holds its result |
+
+Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sinks and lowers it.
+
 ## Electrical characteristics
 
-From `signoff run signoff/rhotik.toml` at commit 65821a5 (2026-12-23), copied from its spec/table.md,
-and, for the last row, `signoff run signoff/rhotik_core.toml` at commit 2c1d750. The corners are tt
-(1.80 V, 27 °C), ss_hot (1.71 V, 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high)
-and ff_cold (1.89 V, 0 °C, low). Offsets are over 10 mismatch samples a corner, and the comparator
-over 30. "Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that holds the
-drawn core. The comparator bench holds no core, and the controller testbench simulates RTL. Rows
-marked "not measured" belong to parts not built yet.
+The table comes from CI on a clean clone of commit 63170ea (2026-12-23): `signoff run
+signoff/rhotik.toml` and, for the last row, `signoff run signoff/rhotik_core.toml`, both ending in
+SIGNOFF PASS. It is copied from their spec/table.md, with the last column added. "Core extracted"
+marks a bench that holds rx_core as the netlist extracted from its layout, with the other blocks as
+schematics (transistors with junction areas and estimated wire loads). The corners are tt (1.80 V,
+27 °C), ss_hot (1.71 V, 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high) and
+ff_cold (1.89 V, 0 °C, low). Offsets are judged over 10 mismatch samples a corner and the comparator
+over 30. "Worst" is the worst corner or sample. signoff prints "met on the schematic" for every
+transistor row, because it names the netlist kind of the blocks it did not extract. The core was
+extracted in each of these benches.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met, core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met, core extracted (stretch) |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met, core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met, core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed, core extracted (stretch) |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met, core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met, core extracted |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met, core extracted |
-| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met, core extracted |
-| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met on the schematic |
-| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met, core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met, core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met, core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met, core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 |  | dB |  |  |  | not measured |
-| Self-checking trim controller bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met, core extracted |
-| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met, core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met, extracted (signoff/rhotik_core.toml) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met | core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
+| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
+| Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
+| Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
+| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.00022046 | dB | ss_hot | 0.00010657 | 0.00022046 | met | model against the path with the core extracted |
+| Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
+| Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.73 | ns | slow and fast | 27.73 | 27.73 | met | routed controller |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met | core extracted |
+| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met | core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met | core extracted (rhotik_core) |
 
-The same short benches were run once at the corner crossings that the supply, temperature and
-process ranges allow (doc/crossings.md, `make crossings`, core extracted), and no figure was missed
-there. The tightest was the input-referred noise with the DAC at full scale, 371.6 nA at ff, 85 °C,
-1.71 V with the resistors and capacitors low.
 
-## Offset and trim
+## Offset before and after trim
 
-The trim runs in the dark. After reset, the tester raises start. The controller synchronises start,
-raises sense to connect the comparator, decides the sign at zero magnitude, and then tries the
-magnitude bits from the MSB down, keeping each bit unless the output has crossed zero. Each decision
-is taken while the clock is low, 50 ns after the code changed. The trim ends 13 clock cycles after the
-start edge with done high and the code on the pins for fusing. The search truncates, so the residual
-is up to one LSB plus the comparator offset.
+The trim bench powers the whole receiver in the dark, lets the controller trim it in d_cosim, and
+reads the differential output before start (200 to 300 ns) and after done (1.7 to 1.9 µs). Over
+every corner and mismatch sample of the run above, with the core extracted:
 
-After a reset, the controller drives the DAC with the fused code when fuse_valid is high. A new
-rising edge of start runs a new trim, which overrides the fused code until the next reset.
-
-| Figure | tt | ss_hot | ss_cold | ff_cold |
+| Corner | Samples | Before trim, rms (mV) | Before trim, largest (mV) | After trim, largest (mV) |
 |---|---|---|---|---|
-| Offset before trim, largest of 10 samples (mV) | 22.9 | 21.4 | 24.7 | 22.4 |
-| Offset after trim, largest of 10 samples (mV) | 0.67 | 0.85 | 0.59 | 0.71 |
+| tt | 10 | 10.76 | 22.90 (sample 6) | 0.67 (sample 6) |
+| ss_hot | 10 | 10.61 | 21.35 (sample 6) | 0.85 (sample 6) |
+| ss_cold | 10 | 12.11 | 24.72 (sample 6) | 0.59 (sample 6) |
+| ff_cold | 10 | 10.19 | 22.44 (sample 6) | 0.71 (sample 6) |
+| all | 40 | 10.94 | 24.72 | 0.85 |
 
-These figures come from the trim bench's runs in the signoff run at commit 65821a5, with the core
-extracted. Over its 40 samples the offset before trim was 10.9 mV rms.
+The 38 mV case (tests/cases/trim_offset38.sp, a dark current at the photodiode) ends at 0.013 mV
+at tt. A part trimmed at 27 °C and 1.80 V, with its code driven back through the fused-code path
+at the corner's supply, shows at most 1.99 mV of offset at 0 and 85 °C (drift bench, worst
+ff_cold sample 6).
 
-### Controller pins (rx_trim_ctrl)
+![Offset of each sample before and after trim; the dashed line is the 3 mV limit](plots/offsets.png)
 
-| Port | Direction | Meaning |
-|---|---|---|
-| clk | in | trim clock, 10 MHz |
-| rst_n | in | asynchronous reset, active low; clears the search code and done |
-| start | in | a rising edge starts a trim; ignored while a trim runs |
-| cmp | in | 1 when outp is above outn |
-| fuse_code[9:0] | in | fused code, driven to the DAC after reset |
-| fuse_valid | in | the fused code is valid |
-| code[9:0] | out | sign (bit 9) and magnitude, to the DAC and the fuse pins |
-| sense | out | high while the trim runs |
-| done | out | the trim has finished and code is valid |
+## Trimming the offset
+
+Trim each part once at test, in the dark, at 27 °C and 1.80 V, with the 10 MHz clock running. The
+controller raises sense to connect the comparator, takes the sign at zero magnitude, and then tries
+the nine magnitude bits from the MSB down. It keeps each bit unless the output has crossed zero. The
+comparator decides while clk is low, 50 ns after the code changed at the rising edge. The search
+truncates, so the residual is up to one LSB plus the comparator offset, on the side of the starting
+offset.
+
+| Step | You do | The controller does | When |
+|---|---|---|---|
+| 1 | Power up with rst_n low, start low and the photodiode dark | code is fuse_code if fuse_valid is high, else 0; sense and done are low | until the supply and the fuse lines have settled |
+| 2 | Release rst_n while clk is low, at least 20 ns before a rising edge | nothing yet | |
+| 3 | Raise start | synchronises start through two flops | the rising edge takes start in |
+| 4 | Wait | raises sense and sets code to 0 | third rising edge after start rises |
+| 5 | Wait | decides the sign, then bits 8 to 0, one a clock | ten decisions |
+| 6 | Read code[9:0] and fuse it | raises done and lowers sense; code holds the result | 13th rising edge after start rises (1.3 µs) |
+| 7 | Lower start when convenient | keeps done and code | |
+
+The controller acts only on a rising edge of start. A start held high past done, or held high
+through a reset, starts no new trim, and an edge during a trim is ignored. To trim again, lower start
+and raise it once more. A reset during a trim stops it and puts the fused code back on the pins.
+
+After every reset the controller drives fuse_code to the DAC while fuse_valid is high, and 0 when it
+is low. A trim replaces the fused code until the next reset, and later changes of fuse_code or
+fuse_valid don't disturb the trimmed code.
+
+rst_n is not synchronised inside the controller. The flow times it as a tester input 20 ns after a
+rising clk edge and finds 79.7 ns of recovery slack and 19.5 ns of removal slack at the slow corner,
+so a release while clk is low and at least 20 ns before the next rising edge has margin. The
+testbenches release it 30 ns before a rising edge.
+
+## Model
+
+model/rhotik_rx.sv is a real-number SystemVerilog model of the signal path and the trim, for
+system simulation in Icarus Verilog (`-g2012`) or Verilator (`--binary --timing`). Module
+rhotik_rx has the ports clk, sense, code[9:0] and cmp of the receiver's trim interface and reads
+its parameters from a file given as `+rhotik_params=FILE`. It stops with $fatal on a missing,
+repeated, unknown or unreadable parameter. model/params/ holds the file for each corner.
+
+| Member | Use |
+|---|---|
+| dark_offset_v | set the dark output offset (V, outp − outn) |
+| photo_current_a | set a DC photocurrent (A) |
+| midband_dbohm(), bandwidth_hz() | transimpedance at 10 MHz and its −3 dB frequency |
+| output_v(code), dac_output_v(code), dac_lsb_v(sign) | settled output, DAC shift and mean DAC step |
+
+The TIA is three inverting stages, each a gain and a pole, with Rf and Cf in feedback. The output
+stage's resistance and the feedback node's capacitance load the gain, and the π input divides the
+photocurrent ahead of the TIA's input admittance. The post-amplifier is a gain and a pole, and the
+DAC is one line for each sign from its output at zero magnitude to full scale. The comparator
+decides at the falling edge of clk while sense is high, from an input that settles towards the
+output with its own time constant after each code change.
+
+The parameters come from block simulations at each corner, made by the model bench
+(scripts/model_bench.py, benches/model/): the TIA with its loop opened between out and fb behind the
+π input, the post-amplifier with its real load, the DAC at zero and full magnitude of each sign, and
+the comparator's offset search and input response, with the core extracted in every deck that holds
+it. `make model-params` writes model/params/ from those runs. The bench then compares the model's
+midband transimpedance with the whole path on transistors:
+
+| Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) |
+|---|---|---|---|---|---|
+| tt | 68.614 | 68.614 | 0.00015 | 1222 | 1260 |
+| ss_hot | 69.805 | 69.805 | 0.00022 | 963 | 1001 |
+| ss_cold | 70.984 | 70.984 | 0.00020 | 1085 | 1104 |
+| ff_cold | 66.410 | 66.410 | 0.00011 | 1462 | 1521 |
+
+These figures come from the model bench's runs in the CI run above. The model's bandwidth is 2 to
+4% low, because the post-amplifier rolls off faster than one pole. No row judges the bandwidth of
+the model.
+
+The parameters at each corner are below. The table is generated by `python3
+scripts/model_params_table.py` from model/params/, whose values equal those that the model bench
+wrote at each corner in the CI run above.
+
+| Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Photodiode and pad | fF | 250 | 250 | 250 | 250 |
+| Coil | nH | 1.5 | 1.5 | 1.5 | 1.5 |
+| Coil series resistance | Ω | 0.9425 | 0.9425 | 0.9425 | 0.9425 |
+| Protection | fF | 100 | 100 | 100 | 100 |
+| TIA input capacitance | fF | 58.83 | 57.48 | 57.81 | 59.33 |
+| Feedback resistor Rf | Ω | 1993 | 2304 | 2223 | 1704 |
+| Feedback capacitance Cf | fF | 26.17 | 30.4 | 29.49 | 23.15 |
+| Stage 1 gain |  | 1.802 | 1.764 | 1.814 | 1.797 |
+| Stage 2 gain |  | 1.809 | 1.769 | 1.822 | 1.806 |
+| Stage 3 gain |  | 1.809 | 1.769 | 1.821 | 1.806 |
+| Stage 1 pole | GHz | 4.853 | 4.075 | 4.26 | 5.81 |
+| Stage 2 pole | GHz | 2.617 | 2.202 | 2.302 | 3.141 |
+| Stage 3 pole | GHz | 2.882 | 2.408 | 2.499 | 3.494 |
+| Stage 3 output resistance | Ω | 715.3 | 847.4 | 810.9 | 596.4 |
+| Feedback node capacitance | fF | 44.29 | 41.95 | 45.43 | 43.74 |
+| Post-amplifier gain |  | 1.685 | 1.698 | 1.977 | 1.528 |
+| Post-amplifier pole | GHz | 2.386 | 2.004 | 2.1 | 2.901 |
+| DAC sourcing, output at magnitude 0 | mV | 3.396e-05 | 5.925e-06 | 4.537e-05 | 2.619e-05 |
+| DAC sourcing range | mV | 106.6 | 117.8 | 126.3 | 88.13 |
+| DAC sinking, output at magnitude 0 | mV | -3.386e-05 | -5.585e-05 | -4.455e-05 | -2.65e-05 |
+| DAC sinking range | mV | 109.3 | 120.7 | 130.4 | 90.18 |
+| Comparator offset, no mismatch | mV | 0.006348 | 0.06592 | 0.008301 | 0.0004883 |
+| Comparator input time constant | ns | 3.199 | 3.249 | 3.497 | 3.091 |
+
+`make model-records` trims every dark offset from 5% beyond full scale of one sign to 5% beyond the
+other, in quarter-LSB steps, with the controller's RTL and the model at each corner's parameters.
+It found no non-monotonic step of the code and no failure, a worst residual inside the range of
+1.05 LSB (0.242 mV at ss_hot, at the range edge, within one LSB plus the comparator offset), and
+full magnitude of the right sign beyond the range (doc/model_records.md).
+
+## Trim controller
+
+rtl/rx_trim_ctrl.sv is synthesisable SystemVerilog. Its testbenches run the RTL in Icarus
+(tests/logic/tb_rx_trim_ctrl.sv), and around the model in Icarus and Verilator at each corner's
+parameters (tests/logic/tb_trim_model.sv), and a reset test checks every output for x or z after
+reset at time zero and during a trim (tests/logic/tb_trim_reset.sv). `make flow` takes it through
+the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 °C, 1.60 V) and fast (ff,
+−40 °C, 1.95 V) Liberty corners and a 5% early and late derate. In the CI run above it had 215
+cells (1614 µm², 40% of the core) on a die of 4579 µm², no routing violation, 27.73 ns of worst
+setup slack and 0.22 ns of worst hold slack.
 
 ## Curves
 
@@ -119,8 +245,8 @@ extracted. Over its 40 samples the offset before trim was 10.9 mV rms.
 
 ![Trim of a 38 mV dark offset, tt](plots/trim_tt.png)
 
-The three plots above are made by `scripts/plot_datasheet.py` from the run folders of the signoff run at
-commit 65821a5, with the core extracted.
+These plots and the offset plot above are made by `python3 scripts/plot_datasheet.py
+build/signoff/rhotik/spec --source "core extracted"` from the run folders of the CI run above.
 
 ![rx_core layout, main (A) and dummy (B) units in A B B A rows](plots/rx_core_layout.png)
 
@@ -128,31 +254,40 @@ The layout plot is made by `make layout-plot` from the GDS that `make layout` wr
 
 ## Simulation cost
 
-One run of each bench at tt was timed by `scripts/bench_cpu.py` on one core, with the core extracted,
-and the run counts are those of the whole signoff runs at commit 65821a5 (receiver) and 2c1d750
-(core). Each bench's time includes the extraction of the core that signoff makes for it. The timing
-ran while the crossings record ran on four other cores of the machine.
+One run of each bench at tt was timed by `python3 scripts/bench_cpu.py --runs
+<clone>/build/signoff` on one core, with the core extracted, and the run counts are those of the
+CI run above. A planted fault reruns its row's bench at every corner, so its runs are counted at
+that bench's time. The logic bench's time includes the Verilator build, and the flow's is one
+whole OpenROAD run on one thread. `make test` runs the controller testbenches once more before
+signoff starts (about 50 s), which the table leaves out.
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 3.6 | 0.2 |
-| noise_trimmed | 4 | 5.3 | 0.4 |
-| loop | 4 | 17.9 | 1.2 |
-| startup | 4 | 6.6 | 0.4 |
-| dac | 4 | 59.7 | 4.0 |
-| comparator | 120 | 7.0 | 13.9 |
-| eye | 8 | 37.9 | 5.1 |
-| trim | 40 | 13.5 | 9.0 |
-| trim38 | 1 | 14.6 | 0.2 |
-| drift | 30 | 20.1 | 10.1 |
-| receiver | 4 | 172.4 | 11.5 |
-| controller | 1 | 0.9 | 0.0 |
-| core | 4 | 2.7 | 0.2 |
-| rx_core extraction | 2 | 2.5 | 0.1 |
-| all | 230 | | 56.2 |
+| ac | 4 | 3.7 | 0.2 |
+| noise_trimmed | 4 | 4.5 | 0.3 |
+| loop | 4 | 22.2 | 1.5 |
+| startup | 4 | 9.6 | 0.6 |
+| dac | 4 | 66.4 | 4.4 |
+| comparator | 120 | 7.8 | 15.7 |
+| eye | 8 | 35.0 | 4.7 |
+| trim | 40 | 15.3 | 10.2 |
+| trim38 | 1 | 14.3 | 0.2 |
+| drift | 30 | 22.9 | 11.5 |
+| receiver | 4 | 160.2 | 10.7 |
+| controller | 1 | 1.4 | 0.0 |
+| model | 4 | 13.4 | 0.9 |
+| logic | 1 | 47.0 | 0.8 |
+| flow | 1 | 117.2 | 2.0 |
+| core | 4 | 3.2 | 0.2 |
+| fault dac_mirror_width (dac) | 4 | 66.4 | 4.4 |
+| fault postamp_tail_width (ac) | 4 | 3.7 | 0.2 |
+| fault start_level (controller) | 1 | 1.4 | 0.0 |
+| rx_core extraction | 2 | 2.9 | 0.1 |
+| all | 245 | | 68.6 |
 
-Four benches are over the plan's budget for one run: receiver (172 s against 120 s), dac (60 s
-against 20 s), loop (18 s against 10 s) and comparator (7.0 s against 5 s). The receiver bench grew
-from 98 s on the schematic, because the extracted core has far more nodes and capacitors. The whole
-signoff run of signoff/rhotik.toml at commit 65821a5 took 8 min 28 s on 8 cores and 48.7 CPU minutes
-while other simulations shared the machine.
+CI on the clean clone took 12 min 3 s on 8 cores, from the clone to the last line: the apt
+packages and tests, then 522 s for the rows and 120 s for the faults of signoff/rhotik.toml, then
+signoff/rhotik_core.toml in about 14 s. Four benches are over the plan's budget for one run:
+receiver (160 s against 120 s), dac (66 s against 20 s), loop (22 s against 10 s) and comparator
+(7.8 s against 5 s). The receiver bench grew from 98 s on the schematic, because the extracted core
+has far more nodes and capacitors.

@@ -556,6 +556,13 @@ The model's bandwidth is 2% to 4% low. The post-amplifier's response stays flat 
 then falls faster than one pole, so the fitted pole lies below its -3 dB point. The bandwidth is not
 judged by a row.
 
+**Stage poles below the plan's budget.** The plan put each TIA stage's pole at 10 GHz or more at tt
+and 8 GHz at ss_cold. The model bench reads 4.9, 2.6 and 2.9 GHz at tt and 4.3, 2.3 and 2.5 GHz at
+ss_cold on the extracted core (model/params/), because each stage drives the next stage's gate, its
+drain junctions and, on the core, 25 to 39 fF of wiring on n1 and n2. The loops still hold their
+margins at every corner (72.3 degrees main and 59.1 degrees dummy at ff_cold in the loop bench), so
+the budget that binds is the loop bench's margin, and the plan's pole figure is not used further.
+
 ### Failures met
 
 **Model 0.55 dB above the transistors.** The model as first written took the open-loop gain, loop
