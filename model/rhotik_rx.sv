@@ -110,15 +110,9 @@ module rhotik_rx (
                       cx_add(cx(1.0, 0.0), cx_mul(z_out, y_load)));
     endfunction
 
-    // Vout / Iin = A / (s Cin + Yf (1 - A)), Yf = 1/Rf + s Cf
+    // Vout / Iin = A / Yin
     function automatic complex_t tia_transimpedance(real f_hz);
-        real w;
-        complex_t a, yf, den;
-        w   = 2.0 * PI * f_hz;
-        a   = loaded_gain(f_hz);
-        yf  = cx(1.0 / rf_ohm, w * cf_f);
-        den = cx_add(cx(0.0, w * c_in_f), cx_mul(yf, cx(1.0 - re_of(a), -im_of(a))));
-        return cx_div(a, den);
+        return cx_div(loaded_gain(f_hz), tia_input_admittance(f_hz));
     endfunction
 
     // Current into the TIA input for 1 A at the photodiode: the pad
@@ -126,15 +120,16 @@ module rhotik_rx (
     // TIA's own input admittance.
     function automatic complex_t input_network_gain(real f_hz);
         real w;
-        complex_t y_in, z_coil, z_branch, y_pad;
+        complex_t y_tia, y_in, z_coil, z_branch, y_pad;
         w        = 2.0 * PI * f_hz;
-        y_in     = cx_add(cx(0.0, w * c_esd_f), tia_input_admittance(f_hz));
+        y_tia    = tia_input_admittance(f_hz);
+        y_in     = cx_add(cx(0.0, w * c_esd_f), y_tia);
         z_coil   = cx(r_coil_ohm, w * l_coil_h);
         z_branch = cx_add(z_coil, cx_div(cx(1.0, 0.0), y_in));
         y_pad    = cx(0.0, w * c_pad_f);
         // share into the coil branch, then into the TIA against the protection
         return cx_mul(cx_div(cx(1.0, 0.0), cx_add(cx(1.0, 0.0), cx_mul(y_pad, z_branch))),
-                      cx_div(tia_input_admittance(f_hz), y_in));
+                      cx_div(y_tia, y_in));
     endfunction
 
     // Yin = s Cin + Yf (1 - A)

@@ -41,6 +41,22 @@ count_from() {
 model_summary='^tb_trim_model: [0-9]+ checks, [0-9]+ failures$'
 model_count='s/^tb_trim_model: [0-9]+ checks, ([0-9]+) failures$/\1/p'
 
+# Run one simulator's model bench with every parameter file and add up its failures
+# (arguments: simulator name, then the command that runs the bench)
+run_params() {
+    simulator=$1
+    shift
+    for file in $params; do
+        name=$(basename "$file" .txt)
+        log="$out/${simulator}_$name.log"
+        "$@" "+rhotik_params=$file" > "$log" 2>&1
+        failed=$(count_from "$log" $? "$model_summary" "$model_count") || { echo "$failed"; exit 1; }
+        grep '^FAIL' "$log" | head -n 20
+        echo "$simulator $name: $(grep -E "$model_summary" "$log" | sed 's/^tb_trim_model: //')"
+        total=$((total + failed))
+    done
+}
+
 mkdir -p "$out" || stop "cannot make $out"
 for file in $params; do
     [ -f "$file" ] || stop "no parameter file $file"
@@ -51,15 +67,7 @@ total=0
 echo "icarus: building the model bench"
 iverilog -g2012 -Wall -o "$out/tb_trim_model.vvp" "$rtl" "$model" "$bench" \
     > "$out/icarus_build.log" 2>&1 || { cat "$out/icarus_build.log"; stop "Icarus build failed"; }
-for file in $params; do
-    name=$(basename "$file" .txt)
-    log="$out/icarus_$name.log"
-    vvp -n "$out/tb_trim_model.vvp" "+rhotik_params=$file" > "$log" 2>&1
-    failed=$(count_from "$log" $? "$model_summary" "$model_count") || { echo "$failed"; exit 1; }
-    grep '^FAIL' "$log" | head -n 20
-    echo "icarus $name: $(grep -E "$model_summary" "$log" | sed 's/^tb_trim_model: //')"
-    total=$((total + failed))
-done
+run_params icarus vvp -n "$out/tb_trim_model.vvp"
 
 # Move the decision to 5 ns after the code change: the bench must see wrong bits
 first=$(echo $params | cut -d ' ' -f 1)
@@ -77,15 +85,7 @@ verilator --binary --timing -j 2 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBA
     "$rtl" "$model" "$bench" > "$out/verilator_build.log" 2>&1 \
     || { tail -n 30 "$out/verilator_build.log"; stop "Verilator build failed"; }
 [ -x "$out/verilator/tb_trim_model" ] || stop "Verilator built no executable"
-for file in $params; do
-    name=$(basename "$file" .txt)
-    log="$out/verilator_$name.log"
-    "$out/verilator/tb_trim_model" "+rhotik_params=$file" > "$log" 2>&1
-    failed=$(count_from "$log" $? "$model_summary" "$model_count") || { echo "$failed"; exit 1; }
-    grep '^FAIL' "$log" | head -n 20
-    echo "verilator $name: $(grep -E "$model_summary" "$log" | sed 's/^tb_trim_model: //')"
-    total=$((total + failed))
-done
+run_params verilator "$out/verilator/tb_trim_model"
 
 # Reset test in Icarus
 echo "icarus: reset test"
