@@ -13,6 +13,12 @@ xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
 xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
+
+* canceller held off by sense, as during a trim
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+vsense sense_src 0 {vdd}
+rsense sense_src sense 1k
+rrssi rssi 0 10k
 cloadp outp 0 100f
 cloadn outn 0 100f
 

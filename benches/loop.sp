@@ -12,6 +12,8 @@ xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
 xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+rrssi rssi 0 10k
 rcode code 0 1k
 rsense sense 0 1k
 rclk clk 0 1k

@@ -39,6 +39,14 @@ xbc9 sign_in 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
 
 * comparator with its switches open
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
+
+* canceller held off by its own sense line
+* At balance the output sits below the canceller's built-in offset, so the canceller carries no current
+* there. Held off, it can't null the DAC's offset while the search below looks for the balancing current.
+xdcc outp outn in rssi dcc_sense vbn_post vdd 0 rx_dcc
+vdcc_sense dcc_sense_src 0 {vdd}
+rdcc_sense dcc_sense_src dcc_sense 1k
+rrssi rssi 0 10k
 rsense sense 0 1k
 rclk clk 0 1k
 

@@ -10,9 +10,10 @@ ipd_dark pd 0 {idark}
 xpi pd in pi_input
 
 * receiver and limiting amplifier load
-xrx in outp outn ibias clk_rx sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp vdd 0 rhotik_rx
+xrx in outp outn ibias clk_rx sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 cloadp outp 0 100f
 cloadn outn 0 100f
+rrssi rssi 0 10k
 
 * bench clock, 10 MHz, rising edges at 50 ns + k * 100 ns
 vclk clk_src 0 PULSE(0 {vsupply} 50n 200p 200p 49.8n 100n)

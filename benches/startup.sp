@@ -11,7 +11,7 @@ ibias vdd ibias 50u
 xpi pd in pi_input
 
 * receiver with clock, sense and code held low
-xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp vdd 0 rhotik_rx
+xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 rclk clk 0 1k
 rsense sense 0 1k
 rcode0 code0 0 1k
@@ -28,6 +28,7 @@ rcode9 code9 0 1k
 * limiting amplifier load
 cloadp outp 0 100f
 cloadn outn 0 100f
+rrssi rssi 0 10k
 
 .control
 * take the operating point at the full supply

@@ -1,5 +1,5 @@
 * rhotik_rx receiver top
-.subckt rhotik_rx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp vdd vss
+.subckt rhotik_rx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd vss
 
 * signal path
 xcore in dummy_in tia_out ref_out tia_out ref_out vdd vss rx_core
@@ -9,6 +9,9 @@ xpost tia_out ref_out outp outn vbn_post vdd vss rx_postamp
 xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss rx_trimdac
 xcmp outp outn clk_core sense_core cmp_core vdd vss rx_comparator
 xbias ibias vbn_post ibias_dac vdd vss rx_bias
+
+* average-current canceller
+xdcc outp outn in rssi sense_core vbn_post vdd vss rx_dcc
 
 * logic pin buffers
 xbc0 code0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_2
