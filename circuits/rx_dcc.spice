@@ -12,8 +12,8 @@ xncas1 vbpc vbn ncas vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 xncas2 ncas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ second of the series pair
 
 * pmos reference, a stack like each top source
-xpref1 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two in series act as 8/40, so the top sources match to about 0.4 percent
-xpref2 vbp vbp pref vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second of the stack
+xpref1 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.3 l=20 ad=3.86 as=3.86 pd=27.18 ps=27.18  $ 5/3 of each top source, so the tops carry 0.6 of the tail
+xpref2 vbp vbp pref vdd sky130_fd_pr__pfet_01v8 w=13.3 l=20 ad=3.86 as=3.86 pd=27.18 ps=27.18  $ second of the stack
 
 * cascode bias, four cascodes in series for twice their overdrive
 xpcb1 pcb1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the cascode's W/L, so the top sources keep one overdrive of drain voltage
@@ -28,7 +28,10 @@ xinp fa avp tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps
 xinn fb avn tail vss sky130_fd_pr__nfet_01v8 w=20.3 l=20 ad=5.89 as=5.89 pd=41.18 ps=41.18  $ 1.5 percent wider, nVt ln(1.015) is about 0.5 mV
 
 * top sources, folded at fa and fb
-xtopa1 topa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 0.2 uA, as the tail, so a fully steered pair never starves the cascode
+* The tops carry less than the tail, so at balance the cascodes and the mirror carry only a fifth of a
+* pair device's current and add little offset. A fully steered pair then starves one cascode, which only
+* limits the slew to the tops' current.
+xtopa1 topa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two in series act as 8/40, so the tops match to about 0.3 percent
 xtopa2 fa vbp topa vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second of the stack
 xtopb1 topb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xtopa1
 xtopb2 fb vbp topb vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xtopa2
@@ -38,10 +41,8 @@ xcasa ctl vbpc fa vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 p
 xcasb dm vbpc fb vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xcasa
 
 * output mirror, diode on the avn side
-xmird1 mird dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series act as 2/40, about 0.7 percent matching at 0.1 uA
-xmird2 dm dm mird vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ second of the stack
-xmiro1 miro dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird1
-xmiro2 ctl dm miro vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird2
+xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gates keep its pole near 0.4 MHz at 30 nA, its mismatch counts little at that current
+xmiro ctl dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird
 
 * integrating capacitor, from ctl to vdd so ctl rises with the supply
 xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=8 mult=8 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 1600 um2, about 11 pF once the source conducts, which with the source gates sets the cutoff near 60 kHz at 200 uA
