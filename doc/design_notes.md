@@ -595,3 +595,104 @@ dac_source_range_v as 40.7 mV rather than 106.6 mV, so the model's sourcing LSB 
 0.080 mV. Two slips on the DAC's reference diode were tried first and were not caught: units 4 um long
 in place of 8 um gave 63.3 mV at tt and 53.4 mV at ff_cold, and units 1 um wide in place of 0.5 um
 gave 53.0 mV at ff_cold.
+
+## Average-current canceller
+
+rx_dcc holds the average of outp - outn at a small built-in offset by sourcing the average
+photocurrent back into the main input. Figures in this section come from `signoff sim
+signoff/rhotik.toml BENCH --corner CORNER` with rx_core extracted and the other blocks, rx_dcc
+included, from their schematics.
+
+| Part | Devices | What sets it |
+|---|---|---|
+| Average | 100 kohm of res_high_po from each output into the pair gates | keeps the data off the pair, pole near 1 MHz |
+| Error amplifier | nfet_01v8 pair of 20/20 (avn side 1.5 percent wider), folded cascode, 0.32 uA tail | outp and outn sit only 0.1 V below vdd, so the pair's drains must be folded |
+| Integrator | pfet_01v8 capacitor of 1600 um2 from the gate node ctl to vdd | cutoff near 70 kHz at 200 uA, ctl rises with the supply at power-up |
+| Source | pfet_01v8 400/1 over 750 ohm, with a 40/0.15 device in series on the same gate | 270 uA at ss_cold before ctl reaches the amplifier's floor |
+| RSSI copy | 40/1 over 7.5 kohm with a 4/0.15 device, into rssi | one tenth of the source at its current density |
+| Hold | pfet_01v8 2/0.15 from ctl to vdd while sense is high | clears the capacitor and turns the source off for the trim |
+
+The source is a self-cascode. The lower device has a short channel, and the kit's pfet_01v8 has a
+threshold about 0.25 V lower at L = 0.15 um than at L = 1 um (0.65 V against 0.98 V at 5 uA and tt,
+W/L 80). With one gate line for both, the upper device keeps 0.13 V to 0.27 V of drain voltage, and
+only the lower device's 40 um of drain reaches the main input (14 fF). The copy is built the same
+way, so the two upper devices see the same drain voltage whatever the levels of in and rssi. Each
+of the ten 7.5 kohm strips of the source's degeneration is the copy's resistor, so the ratio holds
+to the resistor heads. On the schematic, without mismatch, 10 x rssi reads 0.04 to 0.1 dB high
+from 5 uA to 200 uA.
+
+| Figure (schematic of rx_dcc) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| dcc_ac.lf_cutoff_5u_khz | 17.9 | 15.1 | 20.9 | 17.8 |
+| dcc_ac.lf_cutoff_200u_khz | 71.4 | 54.8 | 74.1 | 79.6 |
+| dcc_loop.pm_dcc_deg (at 200 uA) | 64.8 | 66.9 | 60.0 | 66.5 |
+| ctl at 200 uA (V) | 0.49 | 0.44 | 0.32 | 0.58 |
+| 10 x rssi at 5 uA (uA) | 4.89 | 4.86 | 4.91 | 4.88 |
+| 10 x rssi at 200 uA (uA) | 200.8 | 201.5 | 201.8 | 200.6 |
+
+The loop has one unity crossing at each current. Its second pole is the output mirror's gate node
+(about 250 kHz), which leaves 60 degrees at ss_cold.
+
+Receiver rows with rx_dcc in place, dark, at the four corners (before it, in brackets, as in the
+README): bandwidth 976.9 MHz at ss_hot (1001.4), noise 333.2 nA at ss_hot (330.9), noise_trimmed
+346.1 nA at ss_hot (345.0), main loop margin 73.0 degrees at ff_cold (72.3), dummy loop margin 59.1
+degrees at ff_cold. The source's drain adds about 14 fF on in, which costs 2.4 percent of bandwidth.
+
+At 10 uA of average current the canceller adds 1.2 pA/rtHz at 10 MHz and 1.6 pA/rtHz at 100 MHz to
+the input-referred noise at tt (from a copy of the ac bench with the photocurrent at 10 uA, against
+the dark run), and the integrated noise from 1 MHz to 1 GHz rises from 305.2 nA to 305.3 nA.
+
+### Failures met
+
+**Copy ratio lost in weak inversion.** The first source was a single 40/0.5 device on in with a
+4/0.5 copy. Below about 20 uA both run in weak inversion, where the current follows the threshold
+difference over nVt, and the 2 um2 copy has 4.1 mV of threshold sigma. That is about 10 percent of
+current sigma, or 0.9 dB, at 10 uA. Degeneration can't help there, because 200 uA allows only about
+0.2 V across it. The source is now 400 um2 against a 40 um2 copy (0.17 dB sigma of the ratio over 40
+samples at 10 uA and tt, from a copy of the source and copy alone), and the self-cascode keeps the
+large device off the input.
+
+**Gate node too low at ss_cold.** With a 200/1 source over 1 kohm, ctl had to fall to 0.19 V at
+200 uA and ss_cold, where the output mirror of the error amplifier leaves saturation. W/L 400 and
+750 ohm raise it to 0.32 V.
+
+**Integrating capacitor with its pins swapped.** The first capacitor had its drain, not its gate, on
+ctl, so only a drain junction loaded the node. The cutoff at 200 uA read 377 kHz at tt against about
+70 kHz by hand. Found by measuring the device's capacitance alone. The planted fault dcc_cap_pins
+keeps this slip.
+
+**Searches caught by the canceller.** The noise_trimmed bench balances the output at full DAC code
+by a dark current, found by a secant search. With the canceller acting, any output above its offset
+was nulled by the canceller, so the search saw a flat response and stopped with 0.62 mV and 0.49 mV
+left. At balance the canceller carries no current, so the bench now holds it off by its own sense
+line. The dac bench holds it off too, as the trim does, because otherwise it cancels every sourcing
+code.
+
+**Error amplifier offset above the plan.** With the folded tops at the tail current the amplifier's
+input offset was 0.59 mV sigma over 30 samples at tt (from an operating point at 50 uA), against the
+plan's 0.3 mV. The tops' current reaches the input as I/gm of the pair, and the pair in weak
+inversion at 0.16 uA gives only 3.8 uS. The tops now carry 0.6 of the tail, so the cascodes and the
+mirror carry about a fifth of a pair device's current at balance, and the offset is 0.43 mV sigma
+with a mean of 0.59 mV (the built-in offset and the mirror's drain voltage). This costs slew rate,
+below.
+
+**Slow settling after a step.** The slew rate of ctl is the tops' current over the capacitor, and
+both the cutoff (gm/C) and the slew rate (I/C) follow the same capacitor. With the pair in weak
+inversion the ratio is fixed near 2nVt, so a large step of average current slews. A step from 10 uA
+to 100 uA (a copy of the receiver with code 0 and sense low, 90 uA edge in 10 ns) brought 10 x rssi
+within 1 percent of the step in 35.5 us at tt, 44.6 us at ss_hot and 28.0 us at ff_cold, of which
+about 28 us, 36 us and 22 us to reach 10 percent. The plan's 20 us is met only by the model's linear
+record. A pair with a wider linear range would slew faster at the same cutoff, but its larger I/gm
+raises the offset from the tops in the same ratio.
+
+### Departures from the plan
+
+The built-in offset is 0.5 mV, not 1 mV. The error amplifier's own offset sigma (0.43 mV) is
+comparable, so 1 mV would not keep the canceller off in every sample, and a canceller that conducts in
+the dark only nulls a positive residual of the trim. That reads at most (0.85 mV + 3 x 0.43 mV) over
+2.1 kohm, about 1 uA, in the dark. Each millivolt of built-in offset costs 0.37 uA of RSSI zero error at
+tt.
+
+The loop bench breaks the loop at the canceller's output, where it meets the main input, rather than
+at its gate. The gate node is inside rx_dcc, and the output is one wire that carries the whole loop,
+so Tian's method there gives the same loop gain.
