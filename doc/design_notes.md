@@ -688,10 +688,10 @@ raises the offset from the tops in the same ratio.
 ### Departures from the plan
 
 The built-in offset is 0.5 mV, not 1 mV. The error amplifier's own offset sigma (0.43 mV) is
-comparable, so 1 mV would not keep the canceller off in every sample, and a canceller that conducts in
-the dark only nulls a positive residual of the trim. That reads at most (0.85 mV + 3 x 0.43 mV) over
-2.1 kohm, about 1 uA, in the dark. Each millivolt of built-in offset costs 0.37 uA of RSSI zero error at
-tt.
+comparable, so 1 mV would not keep the canceller off in every sample either. A canceller that
+conducts in the dark only nulls a positive residual of the trim, and it reads at most the residual
+(0.85 mV) less the offset's mean (0.59 mV) plus three sigma (1.29 mV), over 2.1 kohm at ff_cold, about
+0.75 uA. Each millivolt of built-in offset costs 0.37 uA of RSSI zero error at tt.
 
 The loop bench breaks the loop at the canceller's output, where it meets the main input, rather than
 at its gate. The gate node is inside rx_dcc, and the output is one wire that carries the whole loop,
