@@ -45,7 +45,7 @@ xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=
 xmiro ctl dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird
 
 * integrating capacitor, from ctl to vdd so ctl rises with the supply
-xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=8 mult=8 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 1600 um2, about 11 pF once the source conducts, which with the source gates sets the cutoff near 60 kHz at 200 uA
+xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=10 mult=10 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 2000 um2, about 14 pF once the source conducts, holds the cutoff under 85 kHz at 200 uA at every corner and crossing
 
 * hold off while the trim runs, capacitor cleared
 xsinvp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter

@@ -607,7 +607,7 @@ included, from their schematics.
 |---|---|---|
 | Average | 100 kohm of res_high_po from each output into the pair gates | keeps the data off the pair, pole near 1 MHz |
 | Error amplifier | nfet_01v8 pair of 20/20 (avn side 1.5 percent wider), folded cascode, 0.32 uA tail | outp and outn sit only 0.1 V below vdd, so the pair's drains must be folded |
-| Integrator | pfet_01v8 capacitor of 1600 um2 from the gate node ctl to vdd | cutoff near 70 kHz at 200 uA, ctl rises with the supply at power-up |
+| Integrator | pfet_01v8 capacitor of 2000 um2 from the gate node ctl to vdd | cutoff under 85 kHz at 200 uA, ctl rises with the supply at power-up |
 | Source | pfet_01v8 400/1 over 750 ohm, with a 40/0.15 device in series on the same gate | 270 uA at ss_cold before ctl reaches the amplifier's floor |
 | RSSI copy | 40/1 over 7.5 kohm with a 4/0.15 device, into rssi | one tenth of the source at its current density |
 | Hold | pfet_01v8 2/0.15 from ctl to vdd while sense is high | clears the capacitor and turns the source off for the trim |
@@ -623,15 +623,20 @@ from 5 uA to 200 uA.
 
 | Figure (schematic of rx_dcc) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| dcc_ac.lf_cutoff_5u_khz | 17.9 | 15.1 | 20.9 | 17.8 |
-| dcc_ac.lf_cutoff_200u_khz | 71.4 | 54.8 | 74.1 | 79.6 |
-| dcc_loop.pm_dcc_deg (at 200 uA) | 64.8 | 66.9 | 60.0 | 66.5 |
+| dcc_ac.lf_cutoff_5u_khz | 15.1 | 12.8 | 17.8 | 15.1 |
+| dcc_ac.lf_cutoff_200u_khz | 61.0 | 46.7 | 63.6 | 67.8 |
+| dcc_loop.pm_dcc_deg (at 200 uA) | 69.3 | 71.0 | 65.3 | 70.7 |
 | ctl at 200 uA (V) | 0.49 | 0.44 | 0.32 | 0.58 |
 | 10 x rssi at 5 uA (uA) | 4.89 | 4.86 | 4.91 | 4.88 |
 | 10 x rssi at 200 uA (uA) | 200.8 | 201.5 | 201.8 | 200.6 |
 
 The loop has one unity crossing at each current. Its second pole is the output mirror's gate node
-(about 250 kHz), which leaves 60 degrees at ss_cold.
+(about 250 kHz), which leaves 65 degrees at ss_cold.
+
+**Cutoff at the limit at a crossing.** With 1600 um2 of capacitor the cutoff at 200 uA was 79.6 kHz
+at ff_cold and 99.7 kHz at ff, 0 C, 1.89 V with the resistors high (the crossing ff_cold_high of
+`make crossings`), because the high resistors raise the transimpedance in the loop. 2000 um2 brings
+that crossing to 85.7 kHz and the slowest crossing (ss_hot_low) to 34.5 kHz.
 
 Receiver rows with rx_dcc in place, dark, at the four corners (before it, in brackets, as in the
 README): bandwidth 976.9 MHz at ss_hot (1001.4), noise 333.2 nA at ss_hot (330.9), noise_trimmed
