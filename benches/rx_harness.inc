@@ -15,6 +15,12 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 rrssi rssi 0 10k
 
+* canceller off at the start of every transient, as after power-up
+* Its capacitor holds the gate at the supply while the supply rises. Without this the operating point
+* puts the canceller at its balance with the code pins undriven, and it then takes tens of microseconds
+* to release the current it found there.
+.ic v(xrx.xdcc.ctl)={vsupply}
+
 * bench clock, 10 MHz, rising edges at 50 ns + k * 100 ns
 vclk clk_src 0 PULSE(0 {vsupply} 50n 200p 200p 49.8n 100n)
 rclk clk_src clk 50

@@ -6,17 +6,22 @@ gives the pseudo-differential reference, and a resistively loaded post-amplifier
 amplifier that follows with at least 60 dBΩ of differential transimpedance. In the dark, a
 successive-approximation controller trims the output offset with a sign-and-magnitude current DAC on
 the dummy input, sensing its sign with a StrongARM comparator that is connected only while the trim
-runs. A bias mirror fed from a bench current sets the post-amplifier tail and the DAC reference.
+runs. A bias mirror fed from a bench current sets the post-amplifier tail and the DAC reference. An
+average-current canceller averages the output, sources the average photocurrent back into the input
+so that the signal stays centred on its dark level, and reports a tenth of that current on the rssi
+pin as the received signal strength.
 
 ```
  PD 150 fF + pad 100 fF ── coil 1.5 nH (Q 10) ── ESD 100 fF
                                                   │
                                   in ──► rx_tia (main) ──► tia_out ──┐
-                                                                     ├─► rx_postamp ──► outp/outn ──► limiting amplifier
+                                   ▲                                 ├─► rx_postamp ──► outp/outn ──► limiting amplifier
      rx_trimdac ──► dummy_in (+MIM) ──► rx_tia (dummy) ──► ref_out ─┘        │ switches closed while sense
-          ▲ code[9:0]                                                      rx_comparator ──► cmp
+          ▲ code[9:0]              │                                        rx_comparator ──► cmp
+          │                        └── rx_dcc (average of outp − outn, held off while sense) ◄── outp/outn
+          │                              └── 1/10 copy ──► rssi ──► host's 10 kΩ
           └──────────── rx_trim_ctrl (SAR, SystemVerilog) ◄──── cmp, clk, start, fuse_code ; sense, done
- rx_bias (50 µA bench current) ──► post-amplifier tail, DAC reference
+ rx_bias (50 µA bench current) ──► post-amplifier tail, DAC reference, canceller bias
 ```
 
 The two TIAs, their feedback resistors and the dummy's MIM form rx_core, which is drawn as one

@@ -701,3 +701,15 @@ conducts in the dark only nulls a positive residual of the trim, and it reads at
 The loop bench breaks the loop at the canceller's output, where it meets the main input, rather than
 at its gate. The gate node is inside rx_dcc, and the output is one wire that carries the whole loop,
 so Tian's method there gives the same loop gain.
+
+**Drift bench held the untrimmed offset.** With rx_dcc in the receiver the drift bench missed its
+row: 23.7 mV at ss_hot sample 6, and 12 of 40 samples over 6 mV. Its fused phase starts from an
+operating point in which d_cosim drives no code, so the DAC sat at code 0 and the canceller's
+integrator settled at the balance, sourcing the current that nulls a positive untrimmed offset. Once
+the controller drove the fused code, the canceller's current and the DAC together gave the offset
+back with the other sign, and the canceller needs tens of microseconds to let go. The same start hid
+the positive untrimmed offsets in the trim bench (none above 0.94 mV before the trim). On the chip the
+canceller's capacitor holds its gate at the supply while the supply rises, so it starts off. The
+receiver harness now gives the gate that initial condition for every transient, and the drift bench
+is back to 1.99 mV worst (ff_cold sample 6), the trim bench to 0.85 mV worst with untrimmed offsets up
+to 24.7 mV.
