@@ -45,9 +45,27 @@ module rhotik_rx (
     real comparator_offset_v;
     real comparator_tau_s;
 
+    // Average-current canceller: balance of the averaged output, integrator constant against the
+    // source current, lag above the integrator, off current, and the RSSI copy into its 10 kohm load
+    real dcc_offset_v;
+    real dcc_droop_ohm;
+    real dcc_rate_a_per_vs;
+    real dcc_knee_a;
+    real dcc_lag_hz;
+    real dcc_off_a;
+    real rssi_scale_ohm;
+
     // Set by a testbench
     real dark_offset_v;
     real photo_current_a;
+
+    // Canceller state, and the voltage on the rssi pin for a testbench to read
+    real dcc_current_a;
+    /* verilator lint_off UNUSEDSIGNAL */
+    real rssi_v;
+    /* verilator lint_on UNUSEDSIGNAL */
+    real zt_dc_ohm;
+    bit  loaded = 1'b0;
 
     // Complex numbers as two packed doubles, {re, im}, because Icarus has
     // no unpacked structs as function results
@@ -184,15 +202,47 @@ module rhotik_rx (
         return (sign ? dac_sink_range_v : dac_source_range_v) / real'(MAGNITUDE_FULL);
     endfunction
 
-    // Settled differential output in the dark
+    // Settled differential output with the canceller held off, as the comparator sees it. The
+    // photocurrent is drawn out of the input, which raises the output.
     function automatic real output_v(logic [9:0] trim_code);
-        real zt_ohm;
-        zt_ohm = cx_abs(transimpedance(10.0e6));
-        return dark_offset_v + dac_output_v(trim_code) - zt_ohm * photo_current_a;
+        return dark_offset_v + dac_output_v(trim_code) + zt_dc_ohm * photo_current_a;
+    endfunction
+
+    // Average output with the canceller as it stands
+    function automatic real average_output_v(logic [9:0] trim_code);
+        return output_v(trim_code) - zt_dc_ohm * (sense ? 0.0 : dcc_current_a);
+    endfunction
+
+    // Integrator constant at a source current, which follows the degenerated source's transconductance
+    function automatic real dcc_rate(real current_a);
+        return dcc_rate_a_per_vs * current_a / (current_a + dcc_knee_a);
+    endfunction
+
+    // Low-frequency cutoff of the receiver with the canceller carrying current_a. The loop gain is
+    // w0 / (s (1 + s/wl)) with w0 = Zdc rate, and 1 / (1 + loop) reaches -3 dB at w^2 =
+    // 2 w0^2 / (b + sqrt(b^2 + 4 w0^2 / wl^2)), b = 1 + 2 w0 / wl.
+    function automatic real dcc_cutoff_hz(real current_a);
+        real w0, wl, b, w_squared;
+        w0 = zt_dc_ohm * dcc_rate(current_a);
+        wl = 2.0 * PI * dcc_lag_hz;
+        b  = 1.0 + 2.0 * w0 / wl;
+        w_squared = 2.0 * w0 * w0 / (b + $sqrt(b * b + 4.0 * w0 * w0 / (wl * wl)));
+        return $sqrt(w_squared) / (2.0 * PI);
+    endfunction
+
+    // Canceller current at which the averaged output meets the balance, none below it
+    function automatic real dcc_balance_a(logic [9:0] trim_code);
+        real current_a;
+        current_a = (output_v(trim_code) - dcc_offset_v) / (zt_dc_ohm + dcc_droop_ohm);
+        return current_a > 0.0 ? current_a : 0.0;
+    endfunction
+
+    function automatic real rssi_of_v(real current_a);
+        return rssi_scale_ohm * current_a;
     endfunction
 
     // Parameter names, in the order of the file that the model bench writes
-    localparam int PARAM_COUNT = 23;
+    localparam int PARAM_COUNT = 30;
 
     function automatic string param_name(int index);
         case (index)
@@ -219,6 +269,13 @@ module rhotik_rx (
             20: return "dac_sink_range_v";
             21: return "comparator_offset_v";
             22: return "comparator_tau_s";
+            23: return "dcc_offset_v";
+            24: return "dcc_droop_ohm";
+            25: return "dcc_rate_a_per_vs";
+            26: return "dcc_knee_a";
+            27: return "dcc_lag_hz";
+            28: return "dcc_off_a";
+            29: return "rssi_scale_ohm";
             default: return "";
         endcase
     endfunction
@@ -320,6 +377,13 @@ module rhotik_rx (
         dac_sink_range_v    = values[20];
         comparator_offset_v = values[21];
         comparator_tau_s    = values[22];
+        dcc_offset_v        = values[23];
+        dcc_droop_ohm       = values[24];
+        dcc_rate_a_per_vs   = values[25];
+        dcc_knee_a          = values[26];
+        dcc_lag_hz          = values[27];
+        dcc_off_a           = values[28];
+        rssi_scale_ohm      = values[29];
     endtask
 
     // Comparator input: settles through the input switches' RC towards the
@@ -340,13 +404,17 @@ module rhotik_rx (
         if (!$value$plusargs("rhotik_params=%s", path))
             $fatal(1, "rhotik_rx: give the parameter file as +rhotik_params=FILE");
         load_parameters(path);
+        zt_dc_ohm       = cx_abs(transimpedance(0.0));
         dark_offset_v   = 0.0;
         photo_current_a = 0.0;
+        dcc_current_a   = 0.0;
+        rssi_v          = 0.0;
         settle_from_v   = 0.0;
         settle_target_v = 0.0;
         settle_start_ns = 0.0;
         connected       = 1'b0;
         cmp             = 1'b0;
+        loaded          = 1'b1;
     end
 
     // Restart the settling from where the input stands at each change
@@ -365,5 +433,41 @@ module rhotik_rx (
             cmp <= (settled_v(output_v(code)) + comparator_offset_v) > 0.0;
     end
     /* verilator lint_on SYNCASYNCNET */
+
+    // Canceller loop, a first-order average at the cutoff of its present current
+    // The current steps towards its balance and rests once there until an input changes. The rate
+    // is taken at no less than the off current, from which the real loop starts, because the cutoff
+    // vanishes with the current. While sense is high the canceller is held off and cleared.
+    localparam real DCC_STEP_NS = 10.0;
+    localparam real DCC_SETTLED_A = 1.0e-12;
+
+    always begin
+        real target_a, rate_a, cutoff_hz;
+        if (!loaded)
+            wait (loaded);
+        if (sense) begin
+            dcc_current_a = 0.0;
+            rssi_v = rssi_of_v(0.0);
+            wait (!sense);
+        end else begin
+            target_a = dcc_balance_a(code);
+            if (target_a - dcc_current_a <= DCC_SETTLED_A &&
+                dcc_current_a - target_a <= DCC_SETTLED_A) begin
+                dcc_current_a = target_a;
+                rssi_v = rssi_of_v(dcc_current_a);
+                @(sense or code or photo_current_a or dark_offset_v);
+            end else begin
+                #(DCC_STEP_NS);
+                if (!sense) begin
+                    target_a = dcc_balance_a(code);
+                    rate_a = dcc_current_a > dcc_off_a ? dcc_current_a : dcc_off_a;
+                    cutoff_hz = dcc_cutoff_hz(rate_a);
+                    dcc_current_a = target_a + (dcc_current_a - target_a) *
+                                    $exp(-2.0 * PI * cutoff_hz * DCC_STEP_NS * 1.0e-9);
+                    rssi_v = rssi_of_v(dcc_current_a);
+                end
+            end
+        end
+    end
 
 endmodule

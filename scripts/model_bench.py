@@ -17,7 +17,7 @@ ROOT = model_run.ROOT
 DECKS = os.path.join(ROOT, "benches", "model")
 PI_INPUT = os.path.join(ROOT, "benches", "pi_input.inc")
 
-PI_FIGURES = ("photodiode_f", "pad_f", "coil_h", "coil_ohm", "esd_f")
+PI_FIGURES = ("photodiode_f", "pad_f", "coil_h", "coil_ohm", "esd_f", "input_v")
 TIA_VECTORS = ("v_in", "v_n1", "v_n2", "v_out", "i_pi", "z_out", "v_fb", "i_fb_in", "i_fb_out")
 DAC_FIGURES = ("source_zero_v", "source_full_v", "sink_zero_v", "sink_full_v")
 
@@ -35,15 +35,18 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(name, env):
-    """Put the corner's models, the cells and the pi input under the deck's title
-    line, run it in the bench's folder and return its log."""
+def run_deck(name, env, levels=None, control=None):
+    """Put the corner's models, the cells, the pi input, any levels as .param lines and any
+    control values as .csparam lines under the deck's title line, run it in the bench's folder
+    and return its log."""
     with open(os.path.join(DECKS, name + ".sp")) as handle:
         title, body = handle.read().split("\n", 1)
     deck = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
+    params = "".join(f".param {key}={value:.9g}\n" for key, value in (levels or {}).items())
+    params += "".join(f".csparam {key}={value:.9g}\n" for key, value in (control or {}).items())
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                     f".include {PI_INPUT}\n{body}")
+                     f".include {PI_INPUT}\n{params}{body}")
 
     start = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
@@ -73,7 +76,8 @@ def block_parameters(env):
     freq, vectors = model_fit.read_wrdata(output_path(env, "tia_open.txt"), TIA_VECTORS)
     params.update(model_fit.tia_parameters(freq, vectors))
 
-    run_deck("postamp", env)
+    log = run_deck("postamp", env)
+    outputs = model_fit.read_figures(log, ("outp_v", "outn_v"), "postamp")
     freq, vectors = model_fit.read_wrdata(output_path(env, "postamp.txt"), ("v_inp", "v_diff"))
     params.update(model_fit.postamp_parameters(freq, vectors))
 
@@ -84,15 +88,35 @@ def block_parameters(env):
     freq, vectors = model_fit.read_wrdata(output_path(env, "comparator_ac.txt"), ("v_gate",))
     figures = model_fit.read_figures(log, ("offset_v",), "comparator")
     params.update(model_fit.comparator_parameters(freq, vectors, figures))
+
+    # Canceller alone, its output at the TIA's input level and its inputs about the outputs' level
+    output_level = (outputs["outp_v"] + outputs["outn_v"]) / 2.0
+    log = run_deck("dcc", env, {"vin_tia": pi["input_v"], "vout_cm": output_level})
+    levels = model_fit.dcc_levels(log)
+    figures = model_fit.read_figures(log, model_fit.dcc_figure_names(levels), "dcc")
+    responses = {}
+    for level in levels:
+        freq, vectors = model_fit.read_wrdata(output_path(env, f"dcc_{level}.txt"), ("h",))
+        responses[level] = (freq, vectors["h"])
+    dcc, deviations = model_fit.dcc_parameters(figures, responses)
+    params.update(dcc)
+    print(f"model: canceller laws from {len(responses)} currents: balance within "
+          f"{deviations['balance_v'] * 1e6:.1f} uV, integrator constant within "
+          f"{deviations['rate_fraction'] * 100:.1f}%, lag spread {deviations['lag_fraction'] * 100:.1f}%, "
+          f"RSSI scale within {deviations['rssi_fraction'] * 100:.2f}%")
     return params
 
 
 def circuit_figures(env):
-    """Midband transimpedance and bandwidth of the whole path on transistors."""
-    run_deck("path", env)
+    """Midband transimpedance, bandwidth and RSSI reading of the whole path on transistors."""
+    log = run_deck("path", env, control={"rssi_photo_a": model_run.RSSI_PHOTO_A})
     freq, vectors = model_fit.read_wrdata(output_path(env, "path.txt"), ("zt",))
     midband = abs(model_fit.value_at(freq, vectors["zt"], model_fit.MIDBAND_HZ))
-    return 20.0 * math.log10(midband), model_fit.bandwidth_hz(freq, vectors["zt"]) / 1e6
+    rssi_v = model_fit.read_figures(log, ("rssi_v",), "path")["rssi_v"]
+    if rssi_v <= 0:
+        raise ModelBenchError(f"path: RSSI of {rssi_v:.4g} V at {model_run.RSSI_PHOTO_A * 1e6:.0f} uA is not positive")
+    return (20.0 * math.log10(midband), model_fit.bandwidth_hz(freq, vectors["zt"]) / 1e6,
+            model_run.rssi_reading_a(rssi_v) * 1e6)
 
 
 def main():
@@ -109,18 +133,22 @@ def main():
         model = model_run.model_figures(param_path, env["SIGNOFF_DIR"])
 
         print("model: whole signal path on transistors")
-        circuit_zt, circuit_bw = circuit_figures(env)
+        circuit_zt, circuit_bw, circuit_rssi = circuit_figures(env)
+        if model["model_rssi_ua"] <= 0:
+            raise ModelBenchError(f"model RSSI reading of {model['model_rssi_ua']:.4g} uA is not positive")
     except ModelBenchError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
     for name in model_run.PARAMETER_NAMES:
         print(f"{name} = {params[name]:.6g}")
-    for name in model_run.MODEL_FIGURES:
+    for name in model_run.MODEL_FIGURES + ("model_rssi_ua",):
         print(f"{name} = {model[name]:.6g}")
     print(f"circuit_zt_dbohm = {circuit_zt:.6g}")
     print(f"circuit_bw_mhz = {circuit_bw:.6g}")
+    print(f"circuit_rssi_ua = {circuit_rssi:.6g}")
     print(f"zt_error_db = {abs(model['model_zt_dbohm'] - circuit_zt):.6g}")
+    print(f"rssi_error_db = {abs(20.0 * math.log10(model['model_rssi_ua'] / circuit_rssi)):.6g}")
     print(f"model: {cpu_seconds():.1f} s of CPU in simulators and the model")
     return 0
 

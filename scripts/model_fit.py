@@ -217,7 +217,10 @@ def tia_parameters(freq, vectors):
 
 
 def postamp_parameters(freq, vectors):
-    gain, pole = single_pole(freq, vectors["v_diff"] / vectors["v_inp"])
+    """Gain and pole of the post-amplifier from midband up. The canceller's averaging network
+    loads the outputs less below its pole near 1 MHz, which would otherwise raise the gain."""
+    keep = freq >= MIDBAND_HZ
+    gain, pole = single_pole(freq[keep], vectors["v_diff"][keep] / vectors["v_inp"][keep])
     if gain <= 0:
         raise ModelBenchError(f"post-amplifier gain {gain:.4g} has the wrong sign")
     return {"postamp_gain": gain, "postamp_pole_hz": pole}
@@ -250,3 +253,96 @@ def comparator_parameters(freq, vectors, figures):
         "comparator_offset_v": -figures["offset_v"],
         "comparator_tau_s": 1.0 / (2.0 * math.pi * pole),
     }
+
+
+DCC_RATE_HZ = 10.0e3
+DCC_LAG_BAND_HZ = (20.0e3, 100.0e3)
+DCC_LEVEL_LINE = re.compile(r"^\s*current_(\w+?)_a\s*=", re.MULTILINE)
+
+
+def dcc_levels(text):
+    """Names of the source currents that the canceller deck ran, in its order."""
+    levels = DCC_LEVEL_LINE.findall(text)
+    if len(set(levels)) != len(levels):
+        raise ModelBenchError("dcc: a source current is printed twice")
+    return tuple(levels)
+
+
+def dcc_figure_names(levels):
+    names = ["off_a"]
+    for level in levels:
+        names += [f"balance_{level}_v", f"current_{level}_a", f"rssi_{level}_v"]
+    return tuple(names)
+
+
+def dcc_rate(freq, response):
+    """Integrator constant (A/(V s)) of the canceller: |i / v| times the angular frequency,
+    read where the response integrates, between its DC pole and its lag."""
+    return abs(value_at(freq, response, DCC_RATE_HZ)) * 2.0 * math.pi * DCC_RATE_HZ
+
+
+def dcc_lag_hz(freq, response, rate):
+    """Equivalent lag pole of i / v = rate / (s (1 + s/wl)), from the real part of v / i,
+    which falls as w^2 / (rate wl) across the band where the loop crosses."""
+    keep = (freq >= DCC_LAG_BAND_HZ[0]) & (freq <= DCC_LAG_BAND_HZ[1])
+    if np.count_nonzero(keep) < 3:
+        raise ModelBenchError("the canceller's response has too few points in the lag band")
+    omega = 2.0 * math.pi * freq[keep]
+    matrix = np.column_stack([np.ones_like(omega), -omega ** 2])
+    (_, falling), *_ = np.linalg.lstsq(matrix, (1.0 / response[keep]).real, rcond=None)
+    if falling <= 0:
+        raise ModelBenchError("the canceller's response shows no lag above its integrator")
+    return 1.0 / (rate * falling) / (2.0 * math.pi)
+
+
+def dcc_parameters(figures, responses):
+    """Canceller and RSSI parameters from rx_dcc alone, with its output held at the TIA's input
+    level, at several source currents. Returns the parameters and the worst deviation of each
+    law from the points it was fitted to."""
+    levels = sorted(responses, key=lambda level: figures[f"current_{level}_a"])
+    if len(levels) < 3:
+        raise ModelBenchError(f"{len(levels)} canceller currents can't fit a law")
+    current = np.array([figures[f"current_{level}_a"] for level in levels])
+    balance = np.array([figures[f"balance_{level}_v"] for level in levels])
+    rssi = np.array([figures[f"rssi_{level}_v"] for level in levels])
+    if np.any(current <= 0):
+        raise ModelBenchError("the canceller does not source at every balance")
+
+    # Balance of the averages: the offset, raised by the error amplifier's finite gain
+    droop, offset = np.polyfit(current, balance, 1)
+
+    # Integrator constant against current, rate = rate_max I / (I + knee)
+    rates = np.array([dcc_rate(*responses[level]) for level in levels])
+    matrix = np.column_stack([np.ones_like(current), 1.0 / current])
+    (inverse_max, slope), *_ = np.linalg.lstsq(matrix, 1.0 / rates, rcond=None)
+    if inverse_max <= 0 or slope <= 0:
+        raise ModelBenchError("the integrator constant does not rise and level off with the current: "
+                              + ", ".join(f"{rate:.4g}" for rate in rates))
+    rate_max = 1.0 / inverse_max
+    knee = slope / inverse_max
+    lags = [dcc_lag_hz(*responses[level], rate) for level, rate in zip(levels, rates)]
+
+    # The model starts the loop from the off current, where its rate would otherwise vanish
+    if figures["off_a"] <= 0:
+        raise ModelBenchError(f"off current {figures['off_a']:.4g} A is not positive")
+
+    scale = float(np.mean(rssi / current))
+    if scale <= 0:
+        raise ModelBenchError(f"RSSI scale {scale:.4g} ohm is not positive")
+
+    params = {
+        "dcc_offset_v": float(offset),
+        "dcc_droop_ohm": float(droop),
+        "dcc_rate_a_per_vs": float(rate_max),
+        "dcc_knee_a": float(knee),
+        "dcc_lag_hz": float(np.mean(lags)),
+        "dcc_off_a": float(figures["off_a"]),
+        "rssi_scale_ohm": scale,
+    }
+    deviations = {
+        "balance_v": float(np.max(np.abs(offset + droop * current - balance))),
+        "rate_fraction": float(np.max(np.abs(rate_max * current / (current + knee) / rates - 1.0))),
+        "lag_fraction": float((max(lags) - min(lags)) / np.mean(lags)),
+        "rssi_fraction": float(np.max(np.abs(scale * current / rssi - 1.0))),
+    }
+    return params, deviations

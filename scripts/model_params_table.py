@@ -35,6 +35,13 @@ ROWS = (
     ("dac_sink_range_v", "DAC sinking range", "mV", 1e3),
     ("comparator_offset_v", "Comparator offset, no mismatch", "mV", 1e3),
     ("comparator_tau_s", "Comparator input time constant", "ns", 1e9),
+    ("dcc_offset_v", "Canceller balance at zero current", "mV", 1e3),
+    ("dcc_droop_ohm", "Canceller balance rise per current", "mV/mA", 1.0),
+    ("dcc_rate_a_per_vs", "Canceller integrator constant, high current", "A/(V s)", 1.0),
+    ("dcc_knee_a", "Canceller current at half that constant", "µA", 1e6),
+    ("dcc_lag_hz", "Canceller lag pole", "kHz", 1e-3),
+    ("dcc_off_a", "Canceller off current", "nA", 1e9),
+    ("rssi_scale_ohm", "RSSI pin voltage per canceller current", "kΩ", 1e-3),
 )
 
 

@@ -36,9 +36,26 @@ PARAMETER_NAMES = (
     "dac_sink_range_v",
     "comparator_offset_v",
     "comparator_tau_s",
+    "dcc_offset_v",
+    "dcc_droop_ohm",
+    "dcc_rate_a_per_vs",
+    "dcc_knee_a",
+    "dcc_lag_hz",
+    "dcc_off_a",
+    "rssi_scale_ohm",
 )
 
-MODEL_FIGURES = ("model_zt_dbohm", "model_bw_mhz", "model_dac_source_lsb_mv", "model_dac_sink_lsb_mv")
+# RSSI check, read by the host as ten times the pin current into 10 kohm
+RSSI_PHOTO_A = 50e-6
+RSSI_LOAD_OHM = 10.0e3
+RSSI_RATIO = 10.0
+
+MODEL_FIGURES = ("model_zt_dbohm", "model_bw_mhz", "model_dac_source_lsb_mv", "model_dac_sink_lsb_mv",
+                 "model_zt_dc_ohm", "model_dcc_cutoff_5ua_khz", "model_dcc_cutoff_200ua_khz", "model_rssi_v")
+
+
+def rssi_reading_a(rssi_v):
+    return RSSI_RATIO * rssi_v / RSSI_LOAD_OHM
 
 
 def write_parameters(path, params, comments=()):
@@ -97,7 +114,11 @@ def run_image(image, param_path, log_path, plusargs=()):
 
 
 def model_figures(param_path, work_dir):
-    """The model's midband transimpedance, bandwidth and DAC steps for one parameter file."""
+    """The model's midband transimpedance, bandwidth, DAC steps, canceller cutoffs and RSSI
+    reading for one parameter file."""
     image = compile_model(work_dir, [FIGURES_SOURCE], "rhotik_rx_figures", "rhotik_rx_figures")
-    output = run_image(image, param_path, os.path.join(work_dir, "rhotik_rx_figures.log"))
-    return read_figures(output, MODEL_FIGURES, "model run")
+    output = run_image(image, param_path, os.path.join(work_dir, "rhotik_rx_figures.log"),
+                       [f"+rssi_photo_a={RSSI_PHOTO_A:.9g}"])
+    figures = read_figures(output, MODEL_FIGURES, "model run")
+    figures["model_rssi_ua"] = rssi_reading_a(figures["model_rssi_v"]) * 1e6
+    return figures

@@ -1,5 +1,6 @@
 # Model run and parameter file tests
 
+import math
 import os
 import re
 import subprocess
@@ -37,6 +38,36 @@ def test_model_figures_from_the_example(tmp_path):
     assert 60 < figures["model_zt_dbohm"] < 75
     assert 500 < figures["model_bw_mhz"] < 3000
     assert figures["model_dac_source_lsb_mv"] == pytest.approx(90 / 511, rel=1e-5)
+
+
+def test_canceller_figures_from_the_example(tmp_path):
+    print("RSSI reading at the check's photocurrent and the cutoff at 200 uA, against hand sums")
+    figures = model_run.model_figures(EXAMPLE, str(tmp_path))
+    zt_ohm = figures["model_zt_dc_ohm"]
+    assert 20 * math.log10(zt_ohm) == pytest.approx(figures["model_zt_dbohm"], abs=0.05)
+    balance_a = (model_run.RSSI_PHOTO_A * zt_ohm - 0.5e-3) / (zt_ohm + 1.7)
+    assert figures["model_rssi_ua"] == pytest.approx(1000 * balance_a * 10 / 10e3 * 1e6, rel=1e-6)
+
+    w0 = zt_ohm * 240 * 200e-6 / (200e-6 + 22e-6)
+    wl = 2 * math.pi * 200e3
+    b = 1 + 2 * w0 / wl
+    w = math.sqrt((-b + math.sqrt(b * b + 4 * w0 * w0 / (wl * wl))) * wl * wl / 2)
+    assert figures["model_dcc_cutoff_200ua_khz"] == pytest.approx(w / (2 * math.pi) / 1e3, rel=1e-6)
+    assert figures["model_dcc_cutoff_5ua_khz"] < figures["model_dcc_cutoff_200ua_khz"] / 3
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("rssi_scale_ohm = 1000\n", ""), "rssi_scale_ohm missing"),
+    (lambda text: text + "dcc_knee_a = 22e-6\n", "dcc_knee_a given twice"),
+    (lambda text: text + "dcc_gain = 3\n", "unknown parameter dcc_gain"),
+])
+def test_model_run_fails_on_a_broken_canceller_parameter(tmp_path, change, message):
+    print(f"a parameter file that must stop the model: {message}")
+    path = tmp_path / "broken.txt"
+    with open(EXAMPLE) as handle:
+        path.write_text(change(handle.read()))
+    with pytest.raises(ModelBenchError, match=message):
+        model_run.model_figures(str(path), str(tmp_path))
 
 
 def test_model_run_fails_on_a_missing_parameter_file(tmp_path):

@@ -13,6 +13,12 @@ xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* canceller held off by sense, as during a trim
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+vsense sense_src 0 {vdd}
+rsense sense_src sense 1k
+rrssi rssi 0 10k
+
 * code pins at the rails, bit k of the swept value
 vcode code 0 0
 bc0 c0 0 v={vdd}*(floor(v(code)/1+0.5)-2*floor(v(code)/2+0.25))

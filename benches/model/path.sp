@@ -1,5 +1,6 @@
 Model bench: whole signal path transimpedance
-* The model bench puts the corner's models, the cells and the pi input after this title line.
+* The model bench puts the corner's models, the cells and the pi input after this title line, then
+* the average photocurrent of the RSSI check as the .csparam rssi_photo_a.
 
 .options sparse
 
@@ -16,9 +17,11 @@ xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
 xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 
-* trim DAC at zero code and comparator with its switches open
+* trim DAC at zero code, comparator with its switches open, canceller acting
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+rrssi rssi 0 10k
 rcode code 0 1k
 rsense sense 0 1k
 rclk clk 0 1k
@@ -33,7 +36,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(rssi) v(xdcc.ctl)
 op
 echo "path: outputs $&v(outp) V and $&v(outn) V"
 ac dec 40 1meg 20g
@@ -41,5 +44,12 @@ let zt = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata path.txt zt
+
+* operating point with the average photocurrent, which the canceller balances
+alter iph dc = $&rssi_photo_a
+op
+let balance_v = v(outp) - v(outn)
+echo "path: at $&rssi_photo_a A the outputs are $&balance_v V apart, ctl at $&v(xdcc.ctl) V"
+echo "rssi_v = $&v(rssi)"
 .endc
 .end

@@ -12,9 +12,11 @@ vdrive tia_out inp dc 0 ac 1
 xpost inp ref_out outp outn vbn_post vdd 0 rx_postamp
 xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+rrssi rssi 0 10k
 rcode code 0 1k
 
-* load: comparator with its switches open, limiting amplifier, wiring
+* load: comparator with its switches open, canceller, limiting amplifier, wiring
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
 rsense sense 0 1k
 rclk clk 0 1k
@@ -30,6 +32,8 @@ cloadn outn 0 100f
 save v(inp) v(ref_out) v(outp) v(outn)
 op
 echo "postamp: inputs $&v(inp) V and $&v(ref_out) V, outputs $&v(outp) V and $&v(outn) V"
+echo "outp_v = $&v(outp)"
+echo "outn_v = $&v(outn)"
 ac dec 40 1meg 20g
 let v_inp = v(inp)
 let v_diff = v(outp) - v(outn)

@@ -12,6 +12,8 @@ xpost out ref_out outp outn vbn_post vdd 0 rx_postamp
 xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
+xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+rrssi rssi 0 10k
 rcode code 0 1k
 rsense sense 0 1k
 rclk clk 0 1k
@@ -58,6 +60,7 @@ ifbc 0 fbc dc 0 ac 1
 save v(ina) v(xtia.xcore.xmain_n1) v(xtia.xcore.xmain_n2) v(outa) i(vpia) v(outb) v(fbc) i(vinc) i(voutc)
 op
 echo "tia_open: in $&v(ina) V, out $&v(outa) V"
+echo "input_v = $&v(ina)"
 
 * pi input as simulated
 echo "photodiode_f = $&@c.xpia.cpd[capacitance]"
