@@ -80,6 +80,8 @@ doc/crossings.md (`make crossings JOBS=6` spreads each bench's samples over six 
 `make model-params` runs the model bench at the four corners, one after another, and copies the
 model's parameters to model/params/. `make model-records` runs the trim controller against the model
 at those parameters over the whole input range, outside CI, and writes doc/model_records.md.
+`make model-settling` steps the model's average photocurrent from 10 µA to 100 µA at each corner's
+parameters, outside CI, and writes the canceller's settling time to doc/model_settling.md.
 
 `make flow` takes the trim controller (rtl/rx_trim_ctrl.sv) through the stock OpenROAD flow on
 sky130_fd_sc_hd into build/flow, at the 10 MHz trim clock with the slow (ss, 100 °C, 1.60 V) and fast
@@ -111,7 +113,7 @@ pytest (requirements.txt).
 | rtl/ | the trim controller and its d_cosim wrapper |
 | model/ | the real-number model of the receiver, a top that prints its figures, and its parameters at each corner |
 | flow/ | the OpenROAD flow configuration and script for the trim controller |
-| scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator, the model bench, the model's trim records, the flow report reader |
-| tests/ | tests of the measurements, the model bench and the flow reader, the controller's testbenches around the model and the reset test, kept trim cases, planted faults |
+| scripts/ | eye, pulse-width and bit-error measurements, the PRBS7 source generator, the model bench, the model's trim and settling records, the flow report reader |
+| tests/ | tests of the measurements, the model bench and the flow reader, the controller's testbenches around the model and the reset test, the model's settling testbench, kept trim cases, planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items and the crossings configuration |
-| doc/ | datasheet, design notes, design review table, crossings record, model trim records |
+| doc/ | datasheet, design notes, design review table, crossings record, model trim and settling records |

@@ -520,8 +520,9 @@ brings 8 fF each.
 ## Real-number model
 
 The model (model/rhotik_rx.sv) computes the midband transimpedance and the bandwidth from the pi
-input, the three TIA stages, Rf and Cf, the TIA's input capacitance and the post-amplifier, and the
-trim from one DAC line for each sign and a comparator with an offset and an input time constant. The
+input, the three TIA stages, Rf and Cf, the TIA's input capacitance and the post-amplifier, the
+trim from one DAC line for each sign and a comparator with an offset and an input time constant, and
+the average-current canceller with its RSSI output (see Canceller and RSSI below). The
 model bench (`signoff sim signoff/rhotik.toml model --corner CORNER`, scripts/model_bench.py) takes
 every parameter from block simulations at the corner, with rx_core extracted, and then compares the
 model's midband transimpedance with that of the whole path on transistors.
@@ -532,7 +533,12 @@ model's midband transimpedance with that of the whole path on transistors.
 | postamp.sp | the post-amplifier with the comparator and limiting amplifier load, driven on inp alone | gain and pole |
 | dac_lines.sp | the dark path at codes 0, 511, 512 and 1023 | zero and range of each sign |
 | comparator.sp | the comparator behind 400 ohm and 100 fF, as in the comparator bench, with no mismatch | offset (14-step search), input time constant (AC, clock and sense high) |
-| path.sp | the whole signal path, as in the ac bench | circuit_zt_dbohm, circuit_bw_mhz |
+| dcc.sp | rx_dcc alone with its bias from rx_bias, its output held at the TIA's input level and its inputs about the post-amplifier's output level, at 5, 20, 50, 100 and 200 uA of source current | balance, integrator constant and lag of the canceller, its off current, RSSI scale |
+| path.sp | the whole signal path, as in the ac bench, then an operating point with 50 uA of average photocurrent | circuit_zt_dbohm, circuit_bw_mhz, circuit_rssi_ua |
+
+Every deck that holds the signal path also holds rx_dcc with the host's 10 kohm on rssi. It acts
+(sense low) in all of them except dac_lines.sp, where sense holds it off as during a trim. The
+levels that dcc.sp needs come from the operating points of tia_open.sp and postamp.sp.
 
 Each copy of the opened TIA keeps its operating point through a 1 kH coil from out to fb, and 1 F
 capacitors hold the other nodes at AC ground. Stage gains and poles come from the voltages at in, n1,
@@ -547,17 +553,17 @@ With the bench as committed, the model agrees with the transistors as follows.
 
 | Corner | Model (dBohm) | Path (dBohm) | Error (dB) | Model bandwidth (MHz) | Path bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | 68.614 | 68.614 | 0.00015 | 1222.4 | 1259.7 |
-| ss_hot | 69.805 | 69.805 | 0.00022 | 962.7 | 1001.4 |
-| ss_cold | 70.984 | 70.984 | 0.00020 | 1084.8 | 1103.7 |
-| ff_cold | 66.410 | 66.410 | 0.00011 | 1462.2 | 1520.9 |
+| tt | 68.585 | 68.585 | 0.00012 | 1186.5 | 1224.9 |
+| ss_hot | 69.775 | 69.775 | 0.00012 | 943.8 | 975.9 |
+| ss_cold | 70.954 | 70.954 | 0.00016 | 1042.5 | 1073.6 |
+| ff_cold | 66.383 | 66.383 | 0.00008 | 1419.2 | 1482.9 |
 
-The model's bandwidth is 2% to 4% low. The post-amplifier's response stays flat to about 1 GHz and
+The model's bandwidth is 3% to 4% low. The post-amplifier's response stays flat to about 1 GHz and
 then falls faster than one pole, so the fitted pole lies below its -3 dB point. The bandwidth is not
 judged by a row.
 
 **Stage poles below the plan's budget.** The plan put each TIA stage's pole at 10 GHz or more at tt
-and 8 GHz at ss_cold. The model bench reads 4.9, 2.6 and 2.9 GHz at tt and 4.3, 2.3 and 2.5 GHz at
+and 8 GHz at ss_cold. The model bench reads 4.8, 2.6 and 2.9 GHz at tt and 4.3, 2.3 and 2.5 GHz at
 ss_cold on the extracted core (model/params/), because each stage drives the next stage's gate, its
 drain junctions and, on the core, 25 to 39 fF of wiring on n1 and n2. The loops still hold their
 margins at every corner (72.3 degrees main and 59.1 degrees dummy at ff_cold in the loop bench), so
@@ -595,3 +601,105 @@ dac_source_range_v as 40.7 mV rather than 106.6 mV, so the model's sourcing LSB 
 0.080 mV. Two slips on the DAC's reference diode were tried first and were not caught: units 4 um long
 in place of 8 um gave 63.3 mV at tt and 53.4 mV at ff_cold, and units 1 um wide in place of 0.5 um
 gave 53.0 mV at ff_cold.
+
+### Canceller and RSSI
+
+The model treats rx_dcc as a first-order average. The canceller current moves towards its balance
+at the receiver's low-frequency cutoff for the current it carries, and the rssi pin carries a fixed
+scale of that current. At balance the averaged output stands at the canceller's balance voltage,
+which is the built-in offset raised a little by the error amplifier's finite gain (about 1200 at tt),
+so the current is
+
+i = (v_out - dcc_offset_v) / (Zdc + dcc_droop_ohm), and never below zero,
+
+where v_out is the output with the canceller held off (dark offset, DAC shift and Zdc times the
+photocurrent) and Zdc is the model's own transimpedance at DC. The loop gain is
+Zdc K(i) / (s (1 + s/wl)), with the integrator constant K(i) = K_max i / (i + I_knee) from the
+canceller's input voltage to its output current, and wl the lag above it. The model solves the
+-3 dB point of 1 / (1 + loop) in closed form (dcc_cutoff_hz) and steps the current every 10 ns at that
+cutoff. K follows the source device, whose degenerated transconductance gm / (1 + gm Rs), with gm
+proportional to the current in weak inversion, has exactly this form. While sense is high the
+current is zero, as the circuit clears its capacitor. Starting from zero, the rate is taken at the
+off current, because K vanishes with the current.
+
+| Parameter | Meaning | Taken from dcc.sp |
+|---|---|---|
+| dcc_offset_v | balance of outp - outn at zero current | straight line through the balances at the five currents |
+| dcc_droop_ohm | rise of the balance per ampere of canceller current | slope of that line |
+| dcc_rate_a_per_vs | integrator constant K_max at high current, A/(V s) | abs(i/v) times 2 pi f at 10 kHz at each current, fitted as 1/K = 1/K_max + I_knee/(K_max i) |
+| dcc_knee_a | current I_knee at which K is half of K_max | the same fit |
+| dcc_lag_hz | lag pole above the integrator | real part of v/i from 20 kHz to 100 kHz, which falls as w^2 / (K wl), mean over the currents |
+| dcc_off_a | source current with both averages equal | operating point at zero difference |
+| rssi_scale_ohm | rssi pin voltage per ampere of canceller current, into 10 kohm | mean ratio at the five currents |
+
+The fits hold the five points as follows at every corner: the balance line within 50 uV, the law of
+K within 3.1%, the lag within 0.7% of its mean, and the RSSI scale within 0.41%.
+
+output_v(code), which the comparator and the trim testbenches read, is the output with the
+canceller held off, because the comparator only decides while sense holds it off. average_output_v
+adds the canceller. The trim benches therefore stay exact when a positive dark offset beyond the
+DAC's range lets the model's canceller act between trims. photo_current_a is the average
+photocurrent drawn from the photodiode, and dcc_current_a and rssi_v give the canceller current and
+the rssi pin voltage as the model runs.
+
+| Corner | dcc_offset_v (mV) | dcc_droop_ohm | K_max (A/(V s)) | I_knee (uA) | Lag (kHz) | Off current (nA) | rssi_scale_ohm |
+|---|---|---|---|---|---|---|---|
+| tt | 0.519 | 1.67 | 248.1 | 22.6 | 211.6 | 0.157 | 1006.6 |
+| ss_hot | 0.651 | 2.45 | 162.5 | 19.5 | 181.2 | 6.19 | 1006.9 |
+| ss_cold | 0.594 | 1.83 | 207.6 | 20.3 | 193.5 | 0.0032 | 1007.9 |
+| ff_cold | 0.459 | 1.53 | 352.1 | 25.9 | 242.0 | 0.042 | 1007.8 |
+
+The model bench compares the RSSI reading (ten times the pin current into 10 kohm) at 50 uA of
+average photocurrent with an operating point of the whole path on transistors (row model_rssi, at
+most 0.5 dB). The path cutoffs below come from separate .ac runs of the model bench's path deck
+at 5 and 200 uA (100 points a decade from 100 Hz to 10 MHz), made once at each corner outside the
+bench.
+
+| Corner | Model RSSI (uA) | Path RSSI (uA) | rssi_error_db | Model cutoff at 5 / 200 uA (kHz) | Path cutoff at 5 / 200 uA (kHz) | Path peaking at 200 uA (dB) |
+|---|---|---|---|---|---|---|
+| tt | 50.104 | 50.068 | 0.0062 | 17.64 / 67.37 | 17.27 / 69.04 | 2.95 |
+| ss_hot | 50.094 | 50.033 | 0.0105 | 14.93 / 52.87 | 14.60 / 53.42 | 2.62 |
+| ss_cold | 50.199 | 50.129 | 0.0121 | 20.61 / 70.92 | 20.22 / 71.75 | 3.51 |
+| ff_cold | 50.131 | 50.097 | 0.0058 | 17.57 / 74.12 | 17.14 / 76.37 | 2.82 |
+
+The model reads 0.07% to 0.14% high, mostly because its scale is the mean over 5 to 200 uA while
+the copy's ratio falls by about 0.4% across that range. Its cutoffs lie within 3% of the path's.
+The model bench takes about 17 s of CPU at tt, against 11 s before the canceller.
+
+`make model-settling` steps the model's photocurrent from 10 uA to 100 uA at each corner and writes
+doc/model_settling.md. The canceller settles to 1% of the step in 11.6 us to 15.7 us, within the
+20 us of the plan. For comparison, the path deck was run once at each corner as a transient with the
+same step at 5 us (65 us long, steps of at most 50 ns), which settles to 1% in 9.8 us (tt),
+12.8 us (ss_hot), 12.6 us (ss_cold) and 8.4 us (ff_cold). On transistors the post-amplifier limits
+the output to about 173 mV at the step and the error amplifier slews, yet the loop settles sooner
+than the model, whose cutoff lies below the loop's crossover. The exception is ss_cold, where the lag
+gives the transistors 1.7% of overshoot, which a first-order model can't show. The model is 0.9 us
+short there.
+
+#### Failures met
+
+**Transimpedance error rose to 0.012 dB.** With rx_dcc in the decks, zt_error_db at tt rose from
+0.00015 dB to 0.0119 dB (model 68.5967 dBohm, path 68.5849 dBohm). The 100 kohm averaging
+resistors and the pair's gates load the post-amplifier's outputs less below their pole near 1 MHz,
+so the post-amplifier's gain was 1.68139 at 1 MHz, where the fit took it, and 1.67906 at 10 MHz. The
+post-amplifier is now fitted from 10 MHz up, and the error is 0.00012 dB.
+
+**Cutoff 38% high as a pure integrator.** Taken as Zdc K / (2 pi), the model's cutoff at 200 uA would
+be 95.3 kHz at tt against 69.0 kHz on the path, and 105.9 kHz at ss_cold against 71.8 kHz. The
+canceller's own response lags a further 27 degrees at 100 kHz at tt, which the loop sees as a pole
+near 210 kHz. It crosses unity near 94 kHz with about 65 degrees of margin (60 degrees at ss_cold,
+from the block's response and the model's Zdc), and the receiver's response peaks by up to 3.5 dB
+before it reaches midband. The model now takes the lag from dcc.sp and solves the -3 dB point with
+it.
+
+**Photocurrent of the wrong sign.** output_v subtracted Zdc times photo_current_a. On the path the
+canceller, which only sources into in, balances 50 uA of photocurrent with outp - outn at +0.63 mV
+at tt, so a photocurrent drawn out of in raises the output. With the old sign the model's canceller
+would never have conducted and the RSSI would have read zero. No bench had set a photocurrent
+before. The photocurrent now raises the output.
+
+**Canceller deck took 16 s.** The first dcc.sp found the balances from a sweep in 0.5 uV steps
+(6001 points). Under the HSPICE compatibility that signoff sets (ngbehavior=hsa) each point took
+about 2.6 ms and 30 of them needed gmin stepping, so the deck took 15.9 s of CPU, against 1.5 s
+without that setting. The sweep only places the operating points, and the balances are read at
+those points, so it now takes 10 uV steps and the deck runs in 1.0 s.
