@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
 * photodiode current, two PRBS7 patterns from 0 to iin_pp
-xpat pat 0 prbs7_pattern tstart={tstart}
+* The source idles at the patterns' mean (127 ones in 254 bits), so the operating point holds the
+* canceller at its settled current, as on a link that has run a while.
+xpat pat 0 prbs7_pattern tstart={tstart} idle=0.5
 gpd pd 0 pat 0 {iin_pp}
 xpi pd in pi_input
 

@@ -70,6 +70,46 @@ def test_pwl_edges_centred_on_boundaries():
     assert points[3] == pytest.approx((3 * UI - 30e-12, 1.0))
 
 
+def read_include(path):
+    """Times in seconds and levels of the pattern source, with the value of idle left as None, and its delay."""
+    times, levels, delay = [], [], None
+    for line in open(path).read().splitlines():
+        fields = line[1:].split() if line.startswith("+") else []
+        if len(fields) == 2 and fields[0].endswith("p"):
+            times.append(float(fields[0][:-1]) * 1e-12)
+            levels.append(None if fields[1] == "{idle}" else float(fields[1]))
+        elif line.startswith("+ ) td={tstart-") and line.endswith("p}"):
+            delay = -float(line[len("+ ) td={tstart-"):-2]) * 1e-12
+    return np.array(times), levels, delay
+
+
+def pattern_at(path, idle, tstart, grid):
+    times, levels, delay = read_include(path)
+    values = [idle if level is None else level for level in levels]
+    return np.interp(grid - tstart - delay, times, values)
+
+
+def test_idle_source_matches_pattern_after_its_edge(tmp_path):
+    path = tmp_path / "pattern.inc"
+    prbs.write_include(str(path), BITS)
+    grid = np.arange(0.0, START + UI * len(BITS), 1e-12)
+    expected = np.interp(grid - START, *zip(*prbs.pwl_points(BITS)))
+    for idle in (0.0, 0.5, 1.0):
+        value = pattern_at(str(path), idle, START, grid)
+        after = grid >= START + 30e-12
+        assert np.max(np.abs(value[after] - expected[after])) < 1e-6
+        assert np.all(value[grid <= START - 30e-12] == idle)
+    # The idle edge is centred on tstart, halfway between idle and bit 0
+    assert pattern_at(str(path), 0.5, START, np.array([START]))[0] == pytest.approx(0.25)
+
+
+def test_committed_pattern_is_generated(tmp_path):
+    path = tmp_path / "pattern.inc"
+    prbs.write_include(str(path), BITS)
+    committed = os.path.join(HERE, "..", "benches", "prbs7_pattern.inc")
+    assert path.read_text() == open(committed).read()
+
+
 # Eye opening
 
 def test_eye_of_clean_signal_is_its_swing():
