@@ -11,14 +11,17 @@ import prbs
 
 
 def main():
-    args = linkmeas.run_arguments("Bit errors of a PRBS7 run sliced at its mean", "rx_wave.txt", "rx_meta.txt")
+    args = linkmeas.run_arguments("Bit errors of a PRBS7 run sliced at its mean", "rx_wave.txt", "rx_meta.txt",
+                                  [("--no-trim", "the deck holds code 0 and runs no trim, so it writes no done")])
 
     try:
         bits = prbs.two_patterns()
         meta = linkmeas.read_pattern_run(args.dir, args.meta, bits)
 
         # Count every bit as wrong when the trim did not finish, because the code on the pins is not valid
-        if meta["done"] < 0.5:
+        if args.no_trim:
+            print("bits: no trim, code 0 held by the deck")
+        elif meta["done"] < 0.5:
             print("bits: trim did not finish before the pattern")
             print(f"errors = {len(bits)}")
             return 0

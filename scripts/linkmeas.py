@@ -68,12 +68,15 @@ def read_pattern_run(folder, meta_name, bits):
     return meta
 
 
-def run_arguments(description, wave, meta):
-    """Command line of a post script: the run folder and the names of the files that the deck wrote."""
+def run_arguments(description, wave, meta, flags=()):
+    """Command line of a post script: the run folder, the names of the files that the deck wrote,
+    and any (flag, help) switches of the script's own."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--wave", default=wave)
     parser.add_argument("--meta", default=meta)
+    for flag, text in flags:
+        parser.add_argument(flag, action="store_true", help=text)
     return parser.parse_args()
 
 

@@ -235,8 +235,9 @@ def test_pattern_run_without_ui_fails(tmp_path):
 
 # Command lines
 
-def run_script(name, folder):
-    return subprocess.run([sys.executable, os.path.join(SCRIPTS, name), "--dir", str(folder)],
+def run_script(name, folder, *options):
+    print(f"{name} in {folder} {' '.join(options)}")
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, name), "--dir", str(folder), *options],
                           capture_output=True, text=True)
 
 
@@ -278,3 +279,16 @@ def test_bits_command_reads_clean_run(tmp_path):
     result = run_script("bits.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "errors = 0" in result.stdout
+
+
+def test_bits_command_without_trim_needs_no_done(tmp_path):
+    time, value = synthetic(BITS, low=-0.2, high=0.2)
+    write_wave(tmp_path / "rx_wave.txt", time, value)
+    (tmp_path / "rx_meta.txt").write_text(f"start {START}\nui {UI}\nbits {len(BITS)}\n")
+    result = run_script("bits.py", tmp_path, "--no-trim")
+    assert result.returncode == 0, result.stderr
+    assert "errors = 0" in result.stdout
+    result = run_script("bits.py", tmp_path)
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
+
