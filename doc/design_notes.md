@@ -595,3 +595,75 @@ dac_source_range_v as 40.7 mV rather than 106.6 mV, so the model's sourcing LSB 
 0.080 mV. Two slips on the DAC's reference diode were tried first and were not caught: units 4 um long
 in place of 8 um gave 63.3 mV at tt and 53.4 mV at ff_cold, and units 1 um wide in place of 0.5 um
 gave 53.0 mV at ff_cold.
+
+## Average-current canceller benches
+
+The canceller's integrator puts the operating point at the loop's balance, so every bench with
+photocurrent takes its operating point with the average photocurrent present, as a link that has run
+a while does. A pattern source idles at the pattern's mean before tstart (`idle=0.5` on
+prbs7_pattern, because two_patterns() has 127 ones in 254 bits), and a DC bench sets the photocurrent
+source and takes an op. The receiver bench keeps the default idle level of 0, because it trims in the
+dark first. Figures in this section come from `signoff sim signoff/rhotik.toml BENCH --corner CORNER`
+with rx_core extracted and the other blocks from their schematics.
+
+| Bench | Deck and script | What it runs | Figures |
+|---|---|---|---|
+| eye | benches/eye.sp, scripts/eye.py | two PRBS7 patterns at iin_pp, idling at the mean | eye_mv, pwd_pct |
+| rssi | benches/rssi.sp, scripts/rssi.py | trim in the dark through d_cosim, then an op at 0, 5, 10, 20, 50, 100 and 200 uA with the code held and sense low | rssi_error_db, rssi_5u_db, rssi_dark_ua |
+| rssi_pattern | benches/rssi_pattern.sp | an op at 100 uA, then two patterns of 200 uA pk-pk, code 0 | rssi_pattern_db |
+| overload_high | benches/overload_high.sp, scripts/bits.py --no-trim | two patterns at iin_pp sliced at their mean, code 0 | errors |
+
+In the rssi bench the controller's code and sense lines reach the receiver through behavioural sources
+that copy the controller while v(hold) is 0. d_cosim drives no outputs in an operating point, so after
+the trim the deck sets hold to 1 and each vfix source to the level left on its line. A run keeps its
+mismatch across `alter`, which is why the trim and the points are one deck. scripts/rssi.py stops
+without a figure when the trim did not finish or a level is missing.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| eye.eye_mv at 20 uA (mV) | 53.31 | 60.61 | 69.60 | 41.38 |
+| eye.pwd_pct at 400 uA (%) | 2.63 | 3.07 | 1.65 | 1.98 |
+| rssi.rssi_error_db (dB) | 0.095 | 0.127 | 0.077 | 0.098 |
+| rssi.rssi_5u_db (dB) | -0.240 | -0.290 | -0.207 | -0.259 |
+| rssi.rssi_dark_ua (uA) | 0.00018 | 0.0059 | 0.000026 | 0.000073 |
+| rssi_pattern.rssi_pattern_db (dB) | 0.00015 | 0.00035 | 0.000009 | 0.00055 |
+| overload_high.errors at 400 uA | 0 | 0 | 0 | 0 |
+| overload_high.errors at 1 mA | 0 | 0 | 0 | 0 |
+| canceller current at 1 mA pk-pk (uA) | 508 | 498 | 441 | 501 |
+
+The canceller current at 1 mA is ten times the RSSI reading averaged over the patterns. On 10
+mismatch samples at tt (`--samples 10`) the trim left -0.37 mV to +0.66 mV, rssi_error_db was 0.053
+to 0.562 dB (sample 2), rssi_5u_db -1.19 to +0.78 dB and rssi_dark_ua 0.00003 to 0.361 uA. In sample
+9 the canceller is on in the dark: the trim residual (-0.19 mV) and the error amplifier's offset
+outweigh the built-in offset of about 0.5 mV, and the points read 0.36 uA (dark) to 2.6 uA (200 uA)
+high.
+
+**Eye bench started in the dark.** The pattern source started at 0, so the operating point had the
+canceller off. The canceller can't reach the average current within the 232 ns run, so the TIA
+carried the whole average photocurrent and overloaded at 400 uA pk-pk as it did before the canceller.
+The pattern source now idles at the mean (first column before, second after).
+
+| Corner | eye_mv at 20 uA, dark start | settled | pwd_pct at 400 uA, dark start | settled |
+|---|---|---|---|---|
+| tt | 52.84 | 53.31 | 20.80 | 2.63 |
+| ss_hot | 60.16 | 60.61 | 36.48 | 3.07 |
+| ss_cold | 68.79 | 69.60 | 39.67 | 1.65 |
+| ff_cold | 41.15 | 41.38 | 16.06 | 1.98 |
+
+**RSSI points read no vector.** In the first rssi run every op after the trim failed with
+`v(rssi) ... invalid`, because the save list of the trim transient also limits what an op keeps, and
+rssi was not on it. rssi is now saved from the start. Each op runs after `destroy all`, so that an op
+that fails leaves nothing to read and the run stops with an error.
+
+**RSSI under a pattern still moving after the bench's window.** The rssi_pattern figure covers only the
+two patterns (203 ns), while the canceller settles over microseconds, so the figure is tiny at every
+corner. The output averaged over the patterns lies 5.9 mV (tt), 6.3 mV (ss_hot), 8.9 mV (ss_cold)
+and 4.1 mV (ff_cold) above its DC value, and the canceller goes on integrating that difference. The
+canceller senses outp - outn after the post-amplifier, whose swing at 200 uA pk-pk is not symmetric
+about its DC level. A copy of the tt deck with the two patterns repeated 20 times (4.06 us, 538 s of
+CPU) read 10.024 uA at DC and 10.344 uA over the 20th repetition (+0.27 dB), still rising by about
+0.15 uA a repetition with a time constant of about 5.6 us. Extrapolated, that settles near +0.6 dB,
+above the row's 0.2 dB. At 400 uA pk-pk the output averaged over the patterns in overload_high is
+10.6 mV above its DC value at tt, 10.0 mV at ss_hot, 16.2 mV at ss_cold and 8.4 mV at ff_cold. The
+settled state under a pattern, and the eye and bit errors in that state, are not covered by these
+benches.
