@@ -893,3 +893,31 @@ above the row's 0.2 dB. At 400 uA pk-pk the output averaged over the patterns in
 10.6 mV above its DC value at tt, 10.0 mV at ss_hot, 16.2 mV at ss_cold and 8.4 mV at ff_cold. The
 settled state under a pattern, and the eye and bit errors in that state, are not covered by these
 benches.
+
+**RSSI under a pattern, three attempts.** The rssi_pattern bench now finds the settled state by
+search instead of waiting for it. Each trial takes the operating point with the canceller settled at a
+trial current, runs both patterns, and measures the output averaged over them against the canceller's
+own balance at that current (the canceller goes on integrating that difference). Secant steps from
+100 uA and 105 uA find the current where it vanishes in three or four trials, and the figure is the
+reading there against the DC reading at 100 uA. The row's limit is 0.2 dB. Attempts 2 and 3 were run
+on scratch copies of rx_dcc and rhotik_rx, with the bench's criterion moved to the node the canceller
+senses.
+
+| Attempt | Canceller senses | rssi_pattern_db tt / ss_hot / ss_cold / ff_cold | rssi_error_db, worst of 10 samples at tt | rssi_dark_ua, worst of 10 samples at tt |
+|---|---|---|---|---|
+| 1, as built | outp - outn | 0.60 / 0.52 / 0.87 / 0.48 | 0.56 (before the search, with the tops at the tail current) | 0.36 |
+| 2 | tia_out - ref_out | 0.07 / 0.16 / 0.03 / 0.06 | 5.60, 7 samples over 1 dB | 1.49 |
+| 3 | half of each, through four 200 kohm resistors | 0.17 / 0.10 / 0.27 / 0.13 | 1.72, 2 samples over 1 dB | 0.73 |
+
+At 200 uA pk-pk the post-amplifier clips, and its output spends slightly longer high than low. The
+trial at 100 uA (tt) averages 5.97 mV above the balance at outp - outn but only 1.25 mV below it at
+tia_out - ref_out. Nulling the clipped average, the canceller moves the centre of the TIA's swing
+until the slicing is even, and it needs about 7 uA more for that, because a shift of the centre
+changes the average of a clipped signal only through its edges. Below the post-amplifier the swing is
+nearly linear, so the average tracks the photocurrent (attempt 2), but there the canceller sees the
+post-amplifier's input offset (about 2.9 mV sigma for its 48/0.15 lvt pair), which the trim does not
+null. After the trim that offset either turns the canceller on in the dark or shifts its zero by
+about 1.5 uA sigma. Attempt 3 halves both errors and meets neither row. The design keeps attempt 1,
+which meets every DC row of the RSSI, and rssi_pattern stays open with its best figure. Meeting it
+needs an RSSI taken where the signal is linear and the offset is trimmed, for example the photodiode's
+bias current, or a post-amplifier that stays linear to 200 uA pk-pk.
