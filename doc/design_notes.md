@@ -905,7 +905,7 @@ senses.
 
 | Attempt | Canceller senses | rssi_pattern_db tt / ss_hot / ss_cold / ff_cold | rssi_error_db, worst of 10 samples at tt | rssi_dark_ua, worst of 10 samples at tt |
 |---|---|---|---|---|
-| 1, as built | outp - outn | 0.60 / 0.52 / 0.87 / 0.48 | 0.56 (before the search, with the tops at the tail current) | 0.36 |
+| 1, as built | outp - outn | 0.60 / 0.52 / 0.87 / 0.48 | 0.50 | 0.17 |
 | 2 | tia_out - ref_out | 0.07 / 0.16 / 0.03 / 0.06 | 5.60, 7 samples over 1 dB | 1.49 |
 | 3 | half of each, through four 200 kohm resistors | 0.17 / 0.10 / 0.27 / 0.13 | 1.72, 2 samples over 1 dB | 0.73 |
 
