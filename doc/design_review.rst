@@ -110,7 +110,8 @@ runs named in the datasheet.
        tried first and cost bandwidth. The row is still missed after three attempts, and its pending line gives
        the analysis and the best figures.
      - eye bench at iin_pp = 400 uA (row pwd_stretch, printed, gates nothing): 15.6 to 38.6 percent on the
-       extracted core; design notes, pulse-width distortion at 400 uA
+       extracted core; design notes, pulse-width distortion at 400 uA. With the average-current canceller
+       settled (R13) the row is met, 1.67 to 3.08 percent.
    * - R12
      - Drawn as one common-centroid cell, the core carries about 28 fF of wiring on in, 37 fF on dummy_in and
        25 to 39 fF on n1 and n2, against a few fF of estimated wire load on the schematic. On the extracted core
@@ -166,3 +167,93 @@ runs named in the datasheet.
      - degrades the timing check
      - The flow's constraints time cmp from the falling edge of clk.
      - flow bench (row flow_setup), 27.73 ns worst setup slack at the slow corner in CI at commit 63170ea
+   * - R13
+     - At 1 mA pk-pk (tt) the ones sat near +200 mV with slow droops to mid-level after long runs, and at 2 mA
+       the output fell to about -190 mV during runs of ones, so the data inverted. The eye bench found no
+       crossing on the first edge at either level.
+     - blocks the product's input range
+     - rx_dcc sources the average photocurrent back into the main input, so the TIA and the post-amplifier
+       swing about their dark levels. The low range for 80 uA to 2 mA pk-pk is not built yet, so that part
+       stays open.
+     - overload_high bench at 400 uA (row overload_400u) and 1 mA pk-pk (row overload_1m, printed), no bit error
+       at every corner; eye bench at 400 uA settled (row pwd_stretch, met). Open: the overload bench of the
+       low range.
+   * - R14
+     - The range switch can't close at ss, 0 C, 1.71 V, and lowering the loop gain by paralleling stage 1's load
+       moves in, fb and dummy_in by about 0.5 V.
+     - blocks the low range
+     - Open until the second gain range is built (signoff/pending, gain-range).
+     - open: ac_low and loop_low at every corner and at the crossings
+   * - R15
+     - In the low range at 1 and 2 mA pk-pk the clamp conducts and the post-amplifier clips one side only, so the
+       pulse-width distortion misses 15 percent.
+     - blocks the low range's overload row
+     - The canceller now centres the signal on its dark level in the high range (R13). The clamp's onset and
+       the low range are open until the second gain range is built.
+     - open: overload bench in the low range, pwd_pct at 400 uA, 1 mA and 2 mA at every corner
+   * - R16
+     - An RSSI taken as the average of tia_out - ref_out keeps the post-amplifier's untrimmed offset (about 3 mV
+       sigma), and a negative offset is clipped to zero by the sourcing mirror.
+     - blocks the RSSI rows
+     - The RSSI is the canceller's own current copied at 1/10, and the canceller senses outp - outn, which the
+       trim nulls. A scratch copy that sensed tia_out - ref_out read 5.6 dB of error and 1.49 uA in the dark on
+       10 samples at tt (design notes, RSSI under a pattern, attempt 2).
+     - rssi bench at every corner (rows rssi_error, 0.11 dB worst, and rssi_dark) and on 10 samples at tt (rows
+       rssi_error_mismatch, 0.50 dB worst, and rssi_dark_mismatch, 0.17 uA worst)
+   * - R17
+     - No pair of host thresholds worked with the RSSI valid only down to 25 uA in the low range and an eye of
+       9.5 mV at 50 uA pk-pk.
+     - degrades the product in the field
+     - The RSSI is valid over the whole high range, 10 to 200 uA average. The low range's end and the host's
+       thresholds are open until the second gain range is built.
+     - rssi bench from 10 to 200 uA at every corner; overload_high at 400 uA. Open: rssi in the low range,
+       overload at 80 uA.
+   * - R18
+     - The new benches had no runs or CPU figures, and at the first release's costs the models run would have
+       reached about 170 CPU-minutes.
+     - degrades the 30-minute aim
+     - Runs as planned: rssi without mismatch at every corner and on 10 samples at tt, DC points instead of
+       transients for the RSSI, the settling record on the model. rssi_pattern searches with about four short
+       transients instead of one run of tens of microseconds.
+     - doc/cpu_table.md, each new bench timed at tt; the whole CI timed once
+   * - D1
+     - A canceller source of 40/0.5 on the main input with a 4/0.5 copy runs in weak inversion below about
+       20 uA, where the copy's 4.1 mV of threshold sigma gives about 10 percent of current error at 10 uA.
+     - blocks rssi_error on mismatch samples
+     - A self-cascode source: a 400/1 device over 750 ohm with a 40/0.15 device on the same gate, and a copy of
+       one tenth built the same way. Only the short device's 40 um of drain reaches the input (14 fF).
+     - rssi bench on 10 samples at tt (row rssi_error_mismatch); ac and loop benches at every corner with
+       rx_dcc in place
+   * - D2
+     - A canceller that reaches its balance in the operating point holds the untrimmed offset there when the
+       code pins are undriven. The drift bench read 23.7 mV at ss_hot sample 6, and the trim bench saw no
+       positive untrimmed offset above 0.94 mV.
+     - blocks offset_drift, falsifies the untrimmed figures
+     - The receiver harness starts every transient with the canceller's gate at the supply, as its capacitor
+       holds it while the supply rises.
+     - drift bench (row offset_drift, 1.99 mV worst) and trim bench (row offset_trimmed, 0.85 mV worst, untrimmed
+       offsets up to 24.7 mV) at every corner; dcc_startup bench, which ramps the supply with light present
+   * - D3
+     - At 200 uA pk-pk the post-amplifier clips unevenly, so the canceller's balance under data sits about 7 uA
+       above the average photocurrent (0.48 to 0.87 dB against the 0.2 dB row).
+     - degrades the RSSI under strong data
+     - None found within this architecture after three attempts (design notes, RSSI under a pattern). The row
+       stays open with its best figure.
+     - rssi_pattern bench at every corner, which searches for the settled state (row rssi_pattern, out of reach,
+       signoff/pending)
+   * - D4
+     - The error amplifier's offset is 0.43 mV sigma against the plan's 0.3 mV, so a built-in offset of 1 mV
+       would not keep the canceller off in every sample and would add 0.37 uA of RSSI zero error at tt.
+     - degrades the RSSI at 5 and 10 uA
+     - A built-in offset of 0.5 mV. Where the trim's residual exceeds it, the canceller nulls that residual,
+       which reads at most about 0.75 uA in the dark at ff_cold.
+     - rssi bench on 10 samples at tt (row rssi_dark_mismatch, 0.17 uA worst; rssi_5u_db printed)
+   * - D5
+     - The canceller's cutoff (gm over C) and its slew rate (I over C) follow the same capacitor, and with the pair
+       in weak inversion a step from 10 to 100 uA slews. On transistors it settles to 1 percent in 33 to 54 us,
+       against the plan's 20 us.
+     - degrades acquisition after a step of light
+     - No change. A wider linear range would raise the offset in the same ratio. The model records the linear
+       settling, and the datasheet gives both.
+     - doc/model_settling.md (make model-settling); a transistor step at each corner, design notes, slow
+       settling after a step

@@ -11,8 +11,12 @@ RECEIVER = "signoff/rhotik.toml"
 CORE = "signoff/rhotik_core.toml"
 BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
                                            "trim", "trim38", "drift", "receiver", "controller",
-                                           "model", "logic", "flow"]]
+                                           "model", "logic", "flow", "dcc_ac", "dcc_loop", "dcc_startup",
+                                           "rssi", "rssi_pattern", "overload_high"]]
 BENCHES.append((CORE, "core"))
+
+# Benches whose rows hold them at several input levels, so one tt call makes that many runs
+LEVELS = {"eye": 2, "overload_high": 2}
 
 
 def children_cpu():
@@ -77,8 +81,7 @@ def main():
     for config, bench in BENCHES:
         runs = count_runs(args.runs, config, bench)
         seconds = time_bench(config, bench)
-        # Eye runs at two input levels at each corner, so one tt call is two runs
-        per_run = seconds / 2 if bench == "eye" else seconds
+        per_run = seconds / LEVELS.get(bench, 1)
         print(f"cpu: {bench}: {per_run:.1f} s a run, {runs} runs in the last signoff run")
         rows.append((bench, runs, per_run))
         per_bench[bench] = per_run

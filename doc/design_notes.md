@@ -793,9 +793,9 @@ below.
 both the cutoff (gm/C) and the slew rate (I/C) follow the same capacitor. With the pair in weak
 inversion the ratio is fixed near 2nVt, so a large step of average current slews. A step from 10 uA
 to 100 uA (a copy of the receiver with code 0 and sense low, 90 uA edge in 10 ns) brought 10 x rssi
-within 1 percent of the step in 35.5 us at tt, 44.6 us at ss_hot and 28.0 us at ff_cold, of which
-about 28 us, 36 us and 22 us to reach 10 percent. The plan's 20 us is met only by the model's linear
-record. A pair with a wider linear range would slew faster at the same cutoff, but its larger I/gm
+within 1 percent of the step in 42.2 us at tt, 52.8 us at ss_hot, 54.0 us at ss_cold and 33.1 us at
+ff_cold, of which 34.8, 44.0, 44.4 and 27.2 us to reach 10 percent, with about 2 percent of overshoot.
+The plan's 20 us is met only by the model's linear record. A pair with a wider linear range would slew faster at the same cutoff, but its larger I/gm
 raises the offset from the tops in the same ratio.
 
 **Drift bench held the untrimmed offset.** With rx_dcc in the receiver the drift bench missed its
