@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import linkmeas
+import rssi
 import trim_offsets
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -89,6 +90,37 @@ def plot_offsets(runs, out, source):
          f"Each mismatch sample before and after trim ({source})")
 
 
+def plot_rssi(runs, out, source):
+    folder = os.path.join(runs, "rssi")
+    names = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
+    if not names:
+        raise SystemExit(f"plot: no rssi runs under {folder}")
+    levels = [level for level in rssi.LEVELS_UA if level > 0]
+    errors = []
+    figure, (reading_axes, error_axes) = plt.subplots(2, 1, figsize=(6, 5.4), sharex=True)
+    for name in names:
+        points = rssi.read_points(os.path.join(folder, name, "rssi_points.txt"))
+        readings = [rssi.SCALE * points[level] * 1e6 for level in levels]
+        errors.append([rssi.error_db(level, points[level]) for level in levels])
+        corner = name in CORNERS
+        reading_axes.loglog(levels, readings, marker="o" if corner else None, markersize=3,
+                            color="C0" if corner else "C1", alpha=1.0 if corner else 0.4, linewidth=0.8)
+    errors = np.array(errors)
+    reading_axes.loglog(levels, levels, color="k", linestyle="--", linewidth=0.8)
+    reading_axes.set_ylabel("10 × RSSI current (µA)")
+    reading_axes.grid(True, which="both", alpha=0.3)
+    error_axes.fill_between(levels, errors.min(axis=0), errors.max(axis=0), color="C0", alpha=0.3)
+    error_axes.plot(levels, errors.min(axis=0), color="C0", linewidth=0.8)
+    error_axes.plot(levels, errors.max(axis=0), color="C0", linewidth=0.8)
+    for limit in (-1.0, 1.0):
+        error_axes.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    error_axes.axvline(10, color="k", linestyle=":", linewidth=0.8)
+    reading_axes.set_title(f"RSSI after the trim: {len(names)} runs, corners blue, mismatch samples orange ({source})",
+                           fontsize=8)
+    save(figure, error_axes, out, "rssi.png", "Average photocurrent (µA)", "Error (dB)",
+         "Error band over every run; dashed, the ±1 dB limit from 10 µA")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff run folders")
     parser.add_argument("runs", help="folder holding BENCH/CORNER run folders, e.g. build/signoff/rhotik/spec")
@@ -100,6 +132,7 @@ def main():
     plot_eye(args.runs, args.out, args.source)
     plot_trim(args.runs, args.out, args.source)
     plot_offsets(args.runs, args.out, args.source)
+    plot_rssi(args.runs, args.out, args.source)
     return 0
 
 
