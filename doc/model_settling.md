@@ -11,10 +11,10 @@ reading is ten times the rssi pin current into the host's 10 kΩ. The limit is 2
 
 | Corner | Canceller before (µA) | Canceller after (µA) | RSSI reading after (µA) | Cutoff before (kHz) | Cutoff after (kHz) | Settling to 1% (µs) | Within the limit |
 |---|---|---|---|---|---|---|---|
-| tt | 9.801 | 99.745 | 100.402 | 27.94 | 62.67 | 12.51 | yes |
-| ss_hot | 9.781 | 99.710 | 100.399 | 23.25 | 49.54 | 15.73 | yes |
-| ss_cold | 9.827 | 99.780 | 100.568 | 31.91 | 66.56 | 11.69 | yes |
-| ff_cold | 9.773 | 99.706 | 100.483 | 28.34 | 68.28 | 11.58 | yes |
+| tt | 9.829 | 99.787 | 100.444 | 24.56 | 55.47 | 14.14 | yes |
+| ss_hot | 9.807 | 99.753 | 100.443 | 20.37 | 43.48 | 17.92 | yes |
+| ss_cold | 9.854 | 99.823 | 100.612 | 28.13 | 59.08 | 13.17 | yes |
+| ff_cold | 9.805 | 99.752 | 100.530 | 24.95 | 60.70 | 13.04 | yes |
 
 ## Failures
 
