@@ -644,37 +644,32 @@ the rssi pin voltage as the model runs.
 
 | Corner | dcc_offset_v (mV) | dcc_droop_ohm | K_max (A/(V s)) | I_knee (uA) | Lag (kHz) | Off current (nA) | rssi_scale_ohm |
 |---|---|---|---|---|---|---|---|
-| tt | 0.519 | 1.67 | 248.1 | 22.6 | 211.6 | 0.157 | 1006.6 |
-| ss_hot | 0.651 | 2.45 | 162.5 | 19.5 | 181.2 | 6.19 | 1006.9 |
-| ss_cold | 0.594 | 1.83 | 207.6 | 20.3 | 193.5 | 0.0032 | 1007.9 |
-| ff_cold | 0.459 | 1.53 | 352.1 | 25.9 | 242.0 | 0.042 | 1007.8 |
+| tt | 0.447 | 1.27 | 206.4 | 21.7 | 224.0 | 0.045 | 1006.6 |
+| ss_hot | 0.575 | 1.86 | 135.5 | 18.7 | 186.0 | 1.57 | 1006.9 |
+| ss_cold | 0.503 | 1.22 | 172.3 | 19.5 | 203.6 | 0.0016 | 1007.9 |
+| ff_cold | 0.394 | 1.23 | 293.4 | 24.8 | 261.8 | 0.013 | 1007.8 |
 
 The model bench compares the RSSI reading (ten times the pin current into 10 kohm) at 50 uA of
 average photocurrent with an operating point of the whole path on transistors (row model_rssi, at
-most 0.5 dB). The path cutoffs below come from separate .ac runs of the model bench's path deck
-at 5 and 200 uA (100 points a decade from 100 Hz to 10 MHz), made once at each corner outside the
-bench.
+most 0.5 dB). The path cutoffs come from the dcc_ac bench at the same corner.
 
-| Corner | Model RSSI (uA) | Path RSSI (uA) | rssi_error_db | Model cutoff at 5 / 200 uA (kHz) | Path cutoff at 5 / 200 uA (kHz) | Path peaking at 200 uA (dB) |
-|---|---|---|---|---|---|---|
-| tt | 50.104 | 50.068 | 0.0062 | 17.64 / 67.37 | 17.27 / 69.04 | 2.95 |
-| ss_hot | 50.094 | 50.033 | 0.0105 | 14.93 / 52.87 | 14.60 / 53.42 | 2.62 |
-| ss_cold | 50.199 | 50.129 | 0.0121 | 20.61 / 70.92 | 20.22 / 71.75 | 3.51 |
-| ff_cold | 50.131 | 50.097 | 0.0058 | 17.57 / 74.12 | 17.14 / 76.37 | 2.82 |
+| Corner | Model RSSI (uA) | Path RSSI (uA) | rssi_error_db | Model cutoff at 5 / 200 uA (kHz) | dcc_ac cutoff at 5 / 200 uA (kHz) |
+|---|---|---|---|---|---|
+| tt | 50.138 | 50.105 | 0.0058 | 15.41 / 59.65 | 15.14 / 60.97 |
+| ss_hot | 50.128 | 50.069 | 0.0101 | 13.03 / 46.39 | 12.78 / 46.71 |
+| ss_cold | 50.234 | 50.165 | 0.0119 | 18.05 / 62.98 | 17.76 / 63.55 |
+| ff_cold | 50.170 | 50.139 | 0.0054 | 15.36 / 65.95 | 15.05 / 67.81 |
 
 The model reads 0.07% to 0.14% high, mostly because its scale is the mean over 5 to 200 uA while
 the copy's ratio falls by about 0.4% across that range. Its cutoffs lie within 3% of the path's.
-The model bench takes about 17 s of CPU at tt, against 11 s before the canceller.
+The model bench takes 16 s to 21 s of CPU a corner, against 11 s before the canceller.
 
 `make model-settling` steps the model's photocurrent from 10 uA to 100 uA at each corner and writes
-doc/model_settling.md. The canceller settles to 1% of the step in 11.6 us to 15.7 us, within the
-20 us of the plan. For comparison, the path deck was run once at each corner as a transient with the
-same step at 5 us (65 us long, steps of at most 50 ns), which settles to 1% in 9.8 us (tt),
-12.8 us (ss_hot), 12.6 us (ss_cold) and 8.4 us (ff_cold). On transistors the post-amplifier limits
-the output to about 173 mV at the step and the error amplifier slews, yet the loop settles sooner
-than the model, whose cutoff lies below the loop's crossover. The exception is ss_cold, where the lag
-gives the transistors 1.7% of overshoot, which a first-order model can't show. The model is 0.9 us
-short there.
+doc/model_settling.md. The model's canceller settles to 1% of the step in 13.0 us to 17.9 us, within
+the 20 us of the plan. The model is linear, so it shows the settling at the loop's cutoff alone. On
+transistors the same step slews first, because the error amplifier's output current is limited to
+its tops' current (about 0.19 uA), and settles in 33 to 54 us (section on the canceller, slow
+settling after a step).
 
 #### Failures met
 
