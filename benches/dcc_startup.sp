@@ -59,9 +59,9 @@ while which < 2
   set op5 = "$&op_ctl"
   set op6 = "$&op_rssi"
 
-  * ramp the supply and wait 140 us, which the canceller needs to come up from off at 5 uA
+  * ramp the supply and wait 290 us, which the canceller needs to slew up from off at 200 uA and ss
   save v(xrx.tia_out) v(xrx.ref_out) v(outp) v(outn) v(xrx.xdcc.ctl) v(rssi)
-  tran 50n 150u 0 200n
+  tran 50n 300u 0 200n
   let last = length(time) - 1
   let e1 = abs(v(xrx.tia_out)[last] - $op1)
   let e2 = abs(v(xrx.ref_out)[last] - $op2)

@@ -50,7 +50,7 @@ xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=10 mult=10 ad=2.9
 * hold off while the trim runs, capacitor cleared
 xsinvp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 xsinvn senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
-xhold ctl senseb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shorts the capacitor and turns the source off within 1 us of sense
+xhold ctl senseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel, so it leaks nothing into ctl at ff and 85 C, and still clears the capacitor within 1 us of sense
 
 * canceller source into the main input, ten degeneration strips in parallel
 xrs0 vdd ssrc vss sky130_fd_pr__res_high_po w=1.41 l=32.5  $ 7.5 kohm strip, ten make the 750 ohm degeneration and one the copy's

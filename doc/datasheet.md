@@ -7,7 +7,10 @@ differential transimpedance. Its dark output offset is trimmed once at test: a s
 controller (rx_trim_ctrl) sets a sign-and-magnitude current DAC on the dummy input while a StrongARM
 comparator watches the output, and the code it finds is fused and driven back after every reset. The
 two TIAs, their feedback resistors and the dummy's MIM capacitor form one drawn common-centroid cell
-(rx_core). A real-number model of the signal path and the trim (model/rhotik_rx.sv) comes with the IP.
+(rx_core). An average-current canceller (rx_dcc) sources the average photocurrent back into the
+input, so that the signal stays centred on its dark level up to 400 µA pk-pk, and reports a tenth of
+that current on the rssi pin as the received signal strength. A real-number model of the signal path,
+the trim and the canceller (model/rhotik_rx.sv) comes with the IP.
 
 ## Operating conditions
 
@@ -20,6 +23,7 @@ two TIAs, their feedback resistors and the dummy's MIM capacitor form one drawn 
 | Pad and protection | 100 fF each, one on each side of the coil |
 | Coil | 1.5 nH with a Q of 10, outside the IP |
 | Output load | 100 fF a side |
+| RSSI load | 10 kΩ to vss, at the host |
 | Trim clock | 10 MHz |
 
 ## Pins
@@ -35,6 +39,7 @@ two TIAs, their feedback resistors and the dummy's MIM capacitor form one drawn 
 | sense | input | from the controller; connects the comparator and enables its clock |
 | code0 to code9 | input | trim code from the controller; code9 is the sign, code8 to code0 the magnitude |
 | cmp | output | comparator decision, high when outp is above outn |
+| rssi | output | a tenth of the canceller's current, into the host's 10 kΩ; 0.2 V at 200 µA of average photocurrent |
 | vdd, vss | supply | 1.8 V and ground |
 
 ### rx_trim_ctrl
@@ -150,6 +155,63 @@ rising clk edge and finds 79.7 ns of recovery slack and 19.5 ns of removal slack
 so a release while clk is low and at least 20 ns before the next rising edge has margin. The
 testbenches release it 30 ns before a rising edge.
 
+## Average-current canceller and RSSI
+
+rx_dcc averages outp − outn through 100 kΩ into its error amplifier, integrates the difference from a
+built-in offset of about 0.5 mV on a 14 pF capacitor, and drives a PMOS source on the main input. In
+the dark the output sits below that offset and the source is off. With light the source carries the
+average photocurrent, so the TIA sees only the signal and swings about its dark level, which keeps
+the clipping even at large inputs. A copy of the source at one tenth of its current flows into the
+rssi pin. Read the average photocurrent as 10 × V(rssi) / 10 kΩ. While sense is high the canceller
+is held off and its capacitor cleared, so a trim sees the true dark offset, and after the trim it
+starts from off. rx_dcc draws about 1 µA of bias from vdd besides the current it sources.
+
+| Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|---|
+| Low-frequency cutoff of the receiver at 5 µA average | dcc_ac | 15.1 | 12.8 | 17.8 | 15.1 | kHz |
+| Low-frequency cutoff at 200 µA average (row dcc_cutoff, at most 100) | dcc_ac | 61.0 | 46.7 | 63.6 | 67.8 | kHz |
+| Loop phase margin, smaller of 5 µA and 200 µA (row dcc_stability, at least 45) | dcc_loop | 69.3 | 71.0 | 65.3 | 70.7 | deg |
+| RSSI error, worst from 10 µA to 200 µA (row rssi_error, at most 1) | rssi | 0.07 | 0.11 | 0.08 | 0.07 | dB |
+| RSSI error at 5 µA, printed | rssi | −0.20 | −0.25 | −0.16 | −0.21 | dB |
+| RSSI dark reading (row rssi_dark, at most 1) | rssi | 0.00007 | 0.0016 | 0.00002 | 0.00004 | µA |
+| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.60 | 0.52 | 0.87 | 0.48 | dB |
+| Bit errors at 400 µA pk-pk, sliced at the mean (row overload_400u) | overload_high | 0 | 0 | 0 | 0 | |
+| Bit errors at 1 mA pk-pk (row overload_1m, printed) | overload_high | 0 | 0 | 0 | 0 | |
+| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch) | eye | 2.64 | 3.08 | 1.67 | 1.99 | % |
+| Settling of 10 × rssi to 1% after a step from 10 µA to 100 µA, model | make model-settling | 14.1 | 17.9 | 13.2 | 13.0 | µs |
+| The same step on transistors | one transient | 42.2 | 52.8 | 54.0 | 33.1 | µs |
+
+The rssi bench trims the part in the dark and then takes operating points from dark to 200 µA. On
+10 mismatch samples at tt the worst RSSI error from 10 µA to 200 µA is 0.50 dB, the dark reading at
+most 0.17 µA, and the error at 5 µA between −0.86 dB and +0.40 dB. The RSSI reads low at small
+currents by the canceller's offset over the transimpedance, about 0.2 µA, which the trim's residual
+and the error amplifier's own offset (0.43 mV sigma) move up or down.
+
+![RSSI reading and its error band over the corners and mismatch samples](plots/rssi.png)
+
+With the canceller the receiver takes 20 µA to 400 µA pk-pk without a bit error, with an eye of at
+least 41.4 mV at 20 µA and a pulse-width distortion of at most 3.1% at 400 µA. The RSSI holds ±1 dB
+from 10 µA to 200 µA of average photocurrent. At 1 mA pk-pk the four corners also showed no bit
+error, but the source runs out of drive near 500 µA at ss, where the operating point at that average
+no longer balances, so 1 mA lies outside the range stated here. The second gain range for larger
+inputs is not built yet.
+
+Under strong data the RSSI reads high. At 200 µA pk-pk the post-amplifier clips and its output
+spends slightly longer high than low, and the canceller moves its current by about 7 µA until the
+slicing is even again. The rssi_pattern bench finds that settled state by search, and its row is
+open (signoff/pending). Smaller signals were not measured.
+
+A step of average photocurrent is followed at the loop's cutoff on the model. On transistors a large
+step first slews, because the error amplifier's output current is limited to about 0.19 µA, so allow
+about 55 µs after a step from 10 µA to 100 µA at the slow corners. After a supply ramp with light
+present the canceller comes up from off, and at 200 µA it needs about 190 µs at ss_cold to slew to
+its operating point. Every node lies within 0.005 mV of its operating point 290 µs after the ramp, at
+5 µA and at 200 µA (dcc_startup bench).
+
+At 10 µA of average photocurrent the canceller adds 1.2 pA/√Hz at 10 MHz and 1.6 pA/√Hz at 100 MHz
+to the input-referred noise at tt, and the noise from 1 MHz to 1 GHz rises from 305.2 nA to 305.3 nA.
+In the dark it carries no current and adds none.
+
 ## Model
 
 model/rhotik_rx.sv is a real-number SystemVerilog model of the signal path and the trim, for
@@ -161,32 +223,40 @@ repeated, unknown or unreadable parameter. model/params/ holds the file for each
 | Member | Use |
 |---|---|
 | dark_offset_v | set the dark output offset (V, outp − outn) |
-| photo_current_a | set a DC photocurrent (A) |
+| photo_current_a | set the average photocurrent drawn from the photodiode (A) |
 | midband_dbohm(), bandwidth_hz() | transimpedance at 10 MHz and its −3 dB frequency |
-| output_v(code), dac_output_v(code), dac_lsb_v(sign) | settled output, DAC shift and mean DAC step |
+| output_v(code), dac_output_v(code), dac_lsb_v(sign) | settled output with the canceller held off, DAC shift and mean DAC step |
+| average_output_v(code) | settled output with the canceller's current |
+| dcc_current_a, rssi_v | canceller current and rssi pin voltage as the model runs |
 
 The TIA is three inverting stages, each a gain and a pole, with Rf and Cf in feedback. The output
 stage's resistance and the feedback node's capacitance load the gain, and the π input divides the
 photocurrent ahead of the TIA's input admittance. The post-amplifier is a gain and a pole, and the
 DAC is one line for each sign from its output at zero magnitude to full scale. The comparator
 decides at the falling edge of clk while sense is high, from an input that settles towards the
-output with its own time constant after each code change.
+output with its own time constant after each code change. The canceller is a first-order average:
+its current moves towards the balance at which the averaged output equals its built-in offset, at the
+receiver's low-frequency cutoff for the current it carries, and the rssi pin carries a fixed scale of
+it. The cutoff follows the source's transconductance, which the model takes as an integrator constant
+K(i) = K_max i / (i + I_knee) with a lag pole above it. The canceller is off while sense is high.
 
 The parameters come from block simulations at each corner, made by the model bench
 (scripts/model_bench.py, benches/model/): the TIA with its loop opened between out and fb behind the
 π input, the post-amplifier with its real load, the DAC at zero and full magnitude of each sign, and
-the comparator's offset search and input response, with the core extracted in every deck that holds
-it. `make model-params` writes model/params/ from those runs. The bench then compares the model's
-midband transimpedance with the whole path on transistors:
+the comparator's offset search and input response, and rx_dcc alone at five currents with its
+output held at the TIA's input level, with the core extracted in every deck that holds it. `make
+model-params` writes model/params/ from those runs. The bench then compares the model's midband
+transimpedance with the whole path on transistors, and the model's RSSI reading at 50 µA of average
+photocurrent with an operating point of the whole path:
 
-| Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) |
-|---|---|---|---|---|---|
-| tt | 68.614 | 68.614 | 0.00015 | 1222 | 1260 |
-| ss_hot | 69.805 | 69.805 | 0.00022 | 963 | 1001 |
-| ss_cold | 70.984 | 70.984 | 0.00020 | 1085 | 1104 |
-| ff_cold | 66.410 | 66.410 | 0.00011 | 1462 | 1521 |
+| Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) | Model RSSI (µA) | Transistor RSSI (µA) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 68.585 | 68.585 | 0.00012 | 1186 | 1225 | 50.138 | 50.105 | 0.0058 |
+| ss_hot | 69.775 | 69.775 | 0.00016 | 944 | 976 | 50.128 | 50.069 | 0.0101 |
+| ss_cold | 70.954 | 70.954 | 0.00016 | 1043 | 1074 | 50.234 | 50.165 | 0.0119 |
+| ff_cold | 66.383 | 66.383 | 0.00009 | 1419 | 1483 | 50.170 | 50.139 | 0.0054 |
 
-These figures come from the model bench's runs in the CI run above. The model's bandwidth is 2 to
+These figures come from the model bench's runs in the CI run above. The model's bandwidth is 3 to
 4% low, because the post-amplifier rolls off faster than one pole. No row judges the bandwidth of
 the model.
 
@@ -200,25 +270,32 @@ wrote at each corner in the CI run above.
 | Coil | nH | 1.5 | 1.5 | 1.5 | 1.5 |
 | Coil series resistance | Ω | 0.9425 | 0.9425 | 0.9425 | 0.9425 |
 | Protection | fF | 100 | 100 | 100 | 100 |
-| TIA input capacitance | fF | 58.83 | 57.48 | 57.81 | 59.33 |
+| TIA input capacitance | fF | 74.47 | 74.48 | 74.75 | 74.41 |
 | Feedback resistor Rf | Ω | 1993 | 2304 | 2223 | 1704 |
-| Feedback capacitance Cf | fF | 26.17 | 30.4 | 29.49 | 23.15 |
+| Feedback capacitance Cf | fF | 26.17 | 29.39 | 29.45 | 23.15 |
 | Stage 1 gain |  | 1.802 | 1.764 | 1.814 | 1.797 |
 | Stage 2 gain |  | 1.809 | 1.769 | 1.822 | 1.806 |
 | Stage 3 gain |  | 1.809 | 1.769 | 1.821 | 1.806 |
-| Stage 1 pole | GHz | 4.853 | 4.075 | 4.26 | 5.81 |
-| Stage 2 pole | GHz | 2.617 | 2.202 | 2.302 | 3.141 |
-| Stage 3 pole | GHz | 2.882 | 2.408 | 2.499 | 3.494 |
+| Stage 1 pole | GHz | 4.823 | 4.076 | 4.26 | 5.81 |
+| Stage 2 pole | GHz | 2.614 | 2.196 | 2.302 | 3.141 |
+| Stage 3 pole | GHz | 2.884 | 2.41 | 2.502 | 3.496 |
 | Stage 3 output resistance | Ω | 715.3 | 847.4 | 810.9 | 596.4 |
-| Feedback node capacitance | fF | 44.29 | 41.95 | 45.43 | 43.74 |
-| Post-amplifier gain |  | 1.685 | 1.698 | 1.977 | 1.528 |
-| Post-amplifier pole | GHz | 2.386 | 2.004 | 2.1 | 2.901 |
-| DAC sourcing, output at magnitude 0 | mV | 3.396e-05 | 5.925e-06 | 4.537e-05 | 2.619e-05 |
+| Feedback node capacitance | fF | 44.29 | 44.98 | 45.5 | 43.74 |
+| Post-amplifier gain |  | 1.679 | 1.692 | 1.971 | 1.523 |
+| Post-amplifier pole | GHz | 2.368 | 1.985 | 2.078 | 2.882 |
+| DAC sourcing, output at magnitude 0 | mV | 3.117e-05 | -2.542e-05 | 4.295e-05 | 2.385e-05 |
 | DAC sourcing range | mV | 106.6 | 117.8 | 126.3 | 88.13 |
-| DAC sinking, output at magnitude 0 | mV | -3.386e-05 | -5.585e-05 | -4.455e-05 | -2.65e-05 |
+| DAC sinking, output at magnitude 0 | mV | -3.664e-05 | -8.72e-05 | -4.697e-05 | -2.884e-05 |
 | DAC sinking range | mV | 109.3 | 120.7 | 130.4 | 90.18 |
 | Comparator offset, no mismatch | mV | 0.006348 | 0.06592 | 0.008301 | 0.0004883 |
 | Comparator input time constant | ns | 3.199 | 3.249 | 3.497 | 3.091 |
+| Canceller balance at zero current | mV | 0.4471 | 0.5754 | 0.5029 | 0.3936 |
+| Canceller balance rise per current | mV/mA | 1.267 | 1.855 | 1.22 | 1.228 |
+| Canceller integrator constant, high current | A/(V s) | 206.4 | 135.5 | 172.3 | 293.4 |
+| Canceller current at half that constant | µA | 21.66 | 18.71 | 19.45 | 24.84 |
+| Canceller lag pole | kHz | 224 | 186 | 203.6 | 261.8 |
+| Canceller off current | nA | 0.04467 | 1.574 | 0.001558 | 0.013 |
+| RSSI pin voltage per canceller current | kΩ | 1.007 | 1.007 | 1.008 | 1.008 |
 
 `make model-records` trims every dark offset from 5% beyond full scale of one sign to 5% beyond the
 other, in quarter-LSB steps, with the controller's RTL and the model at each corner's parameters.

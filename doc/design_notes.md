@@ -793,6 +793,21 @@ ff_cold, of which 34.8, 44.0, 44.4 and 27.2 us to reach 10 percent, with about 2
 The plan's 20 us is met only by the model's linear record. A pair with a wider linear range would slew faster at the same cutoff, but its larger I/gm
 raises the offset from the tops in the same ratio.
 
+**RSSI low at the fast and hot crossing.** `make crossings` read the RSSI 1.4 uA low at every point
+at ff, 85 C, 1.71 V (1.31 dB at 10 uA, against 0.07 dB at ff_cold). The hold switch was a 2/0.15
+pfet_01v8, whose off current at that crossing runs into ctl, and the error amplifier can only sink it
+with an input error of a few millivolts at its 3.8 uS. It is now 1/1, whose threshold near 1 V leaks
+nothing there, and the crossing reads 0.16 dB. It still turns the source off within 0.36 us of sense
+at ss_cold (200 uA to 1 percent).
+
+**Start-up not settled at ss with light.** The dcc_startup bench first waited 140 us after the supply
+ramp. Once the capacitor grew to 2000 um2, the 200 uA case at ss_cold and ss_hot was still 110 mV and
+26 mV from its operating point there. The canceller starts from off with its gate at the supply and
+slews about 1.4 V at the tops' 0.19 uA, which took about 190 us at ss_cold (the output stays clipped
+until about 150 us). Tops at the tail current slew 1.7 times faster and met 140 us, but with the
+small output mirror the amplifier's offset rose to 0.93 mV sigma (30 samples at tt). The tops stay at
+0.6 of the tail, and the bench waits 290 us, which every corner meets within 0.005 mV.
+
 **Drift bench held the untrimmed offset.** With rx_dcc in the receiver the drift bench missed its
 row: 23.7 mV at ss_hot sample 6, and 12 of 40 samples over 6 mV. Its fused phase starts from an
 operating point in which d_cosim drives no code, so the DAC sat at code 0 and the canceller's
