@@ -6,7 +6,7 @@ xravp outp avp vss sky130_fd_pr__res_high_po w=0.35 l=106  $ about 100 kohm, wit
 xravn outn avn vss sky130_fd_pr__res_high_po w=0.35 l=106  $ as xravp
 
 * bias currents from the post-amplifier tail reference
-xnref vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.2 uA into the pmos reference
+xnref vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.3 uA into the pmos reference
 xntail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref, the pair tail
 xncas1 vbpc vbn ncas vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ two in series, half the current for the cascode bias
 xncas2 ncas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ second of the series pair
@@ -15,8 +15,8 @@ xncas2 ncas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 xpref1 pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.3 l=20 ad=3.86 as=3.86 pd=27.18 ps=27.18  $ 5/3 of each top source, so the tops carry 0.6 of the tail
 xpref2 vbp vbp pref vdd sky130_fd_pr__pfet_01v8 w=13.3 l=20 ad=3.86 as=3.86 pd=27.18 ps=27.18  $ second of the stack
 
-* cascode bias, four cascodes in series for twice their overdrive
-xpcb1 pcb1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the cascode's W/L, so the top sources keep one overdrive of drain voltage
+* cascode bias, four cascodes in series
+xpcb1 pcb1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the cascode's W/L at five times its current, so fa and fb sit 0.35 to 0.4 V below vdd
 xpcb2 pcb2 vbpc pcb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xpcb1
 xpcb3 pcb3 vbpc pcb2 vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xpcb1
 xpcb4 vbpc vbpc pcb3 vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xpcb1
@@ -24,7 +24,7 @@ xpcb4 vbpc vbpc pcb3 vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.5
 * input pair, the avn side wider by 1.5 percent
 * The width step is the built-in offset: with equal inputs the avn side takes more current and the
 * output rises, so the canceller stays off until outp - outn averages about 0.5 mV.
-xinp fa avp tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 400 um2, 0.17 mV sigma, weak inversion at 0.1 uA
+xinp fa avp tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 400 um2, 0.17 mV sigma, weak inversion at 0.16 uA
 xinn fb avn tail vss sky130_fd_pr__nfet_01v8 w=20.3 l=20 ad=5.89 as=5.89 pd=41.18 ps=41.18  $ 1.5 percent wider, nVt ln(1.015) is about 0.5 mV
 
 * top sources, folded at fa and fb
@@ -37,15 +37,15 @@ xtopb1 topb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 xtopb2 fb vbp topb vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xtopa2
 
 * cascodes
-xcasa ctl vbpc fa vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.2 V of overdrive at 0.1 uA, which sets the top sources' drain room
+xcasa ctl vbpc fa vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long channel, in strong inversion at its 30 nA
 xcasb dm vbpc fb vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xcasa
 
 * output mirror, diode on the avn side
-xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gates keep its pole near 0.4 MHz at 30 nA, its mismatch counts little at that current
+xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gates keep its pole near 0.2 MHz at 30 nA, and its mismatch counts little at that current
 xmiro ctl dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird
 
 * integrating capacitor, from ctl to vdd so ctl rises with the supply
-xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=10 mult=10 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 2000 um2, about 14 pF once the source conducts, holds the cutoff under 85 kHz at 200 uA at every corner and crossing
+xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=10 mult=10 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 2000 um2, about 14 pF once the source conducts, holds the cutoff at 200 uA under 86 kHz at every corner and crossing
 
 * hold off while the trim runs, capacitor cleared
 xsinvp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
