@@ -111,7 +111,7 @@ runs named in the datasheet.
        the analysis and the best figures.
      - eye bench at iin_pp = 400 uA (row pwd_stretch, printed, gates nothing): 15.6 to 38.6 percent on the
        extracted core; design notes, pulse-width distortion at 400 uA. With the average-current canceller
-       settled (R13) the row is met, 1.67 to 3.08 percent.
+       settled (R13) the row is met, 1.67 to 3.09 percent.
    * - R12
      - Drawn as one common-centroid cell, the core carries about 28 fF of wiring on in, 37 fF on dummy_in and
        25 to 39 fF on n1 and n2, against a few fF of estimated wire load on the schematic. On the extracted core
@@ -198,8 +198,8 @@ runs named in the datasheet.
      - The RSSI is the canceller's own current copied at 1/10, and the canceller senses outp - outn, which the
        trim nulls. A scratch copy that sensed tia_out - ref_out read 5.6 dB of error and 1.49 uA in the dark on
        10 samples at tt (design notes, RSSI under a pattern, attempt 2).
-     - rssi bench at every corner (rows rssi_error, 0.11 dB worst, and rssi_dark) and on 10 samples at tt (rows
-       rssi_error_mismatch, 0.50 dB worst, and rssi_dark_mismatch, 0.17 uA worst)
+     - rssi bench at every corner (rows rssi_error, 0.08 dB worst, and rssi_dark) and on 10 samples at tt (rows
+       rssi_error_mismatch, 0.49 dB worst, and rssi_dark_mismatch, 0.17 uA worst)
    * - R17
      - No pair of host thresholds worked with the RSSI valid only down to 25 uA in the low range and an eye of
        9.5 mV at 50 uA pk-pk.

@@ -29,8 +29,15 @@ def time_bench(config, bench):
     result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"],
                             capture_output=True, text=True)
     seconds = children_cpu() - before
-    if result.returncode != 0:
+
+    # A row that is missed also ends the call with an error, and its run still counts, so only a run
+    # that printed no figure is a failure
+    ran = any(line.startswith(f"{bench} tt") and "=" in line and "error" not in line
+              for line in result.stdout.splitlines())
+    if result.returncode != 0 and not ran:
         raise SystemExit(f"cpu: {bench} failed:\n{result.stdout}{result.stderr}")
+    if result.returncode != 0:
+        print(f"cpu: {bench}: a row missed at tt, the run is timed all the same")
     return seconds
 
 

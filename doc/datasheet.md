@@ -60,47 +60,58 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit 63170ea (2026-12-23): `signoff run
-signoff/rhotik.toml` and, for the last row, `signoff run signoff/rhotik_core.toml`, both ending in
-SIGNOFF PASS. It is copied from their spec/table.md, with the last column added. "Core extracted"
-marks a bench that holds rx_core as the netlist extracted from its layout, with the other blocks as
+The table comes from CI on a clean clone of commit fad0bc2 (2026-12-23): `signoff run
+signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
+for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
+from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
+rx_core as the netlist extracted from its layout, with the other blocks, rx_dcc included, as
 schematics (transistors with junction areas and estimated wire loads). The corners are tt (1.80 V,
 27 °C), ss_hot (1.71 V, 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high) and
-ff_cold (1.89 V, 0 °C, low). Offsets are judged over 10 mismatch samples a corner and the comparator
-over 30. "Worst" is the worst corner or sample. signoff prints "met on the schematic" for every
-transistor row, because it names the netlist kind of the blocks it did not extract. The core was
-extracted in each of these benches.
+ff_cold (1.89 V, 0 °C, low). Offsets are judged over 10 mismatch samples a corner, the comparator
+over 30 and the RSSI over 10 at tt. "Worst" is the worst corner or sample. signoff prints "met on
+the schematic" for every transistor row, because it names the netlist kind of the blocks it did not
+extract. The core was extracted in each of these benches.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 60 | 66.41 | dBOhm | ff_cold | 66.41 | 70.984 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 1001.4 | MHz | ss_hot | 1001.4 | 1522 | met (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 330.87 | nA | ss_hot | 288.88 | 330.87 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.294 | mV | ff_cold | 41.294 | 69.107 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 38.584 | % | ss_cold iin_pp=0.0004 | 15.648 | 38.584 | missed (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.8466 | mV | ss_hot sample 6 | 0.018601 | 0.8466 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9891 | mV | ff_cold sample 6 | 0.091505 | 1.9891 | met | core extracted |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.954 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 976.88 | MHz | ss_hot | 976.88 | 1483.8 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 976.88 | MHz | ss_hot | 976.88 | 1483.8 | met (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 333.15 | nA | ss_hot | 291.23 | 333.15 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.384 | mV | ff_cold | 41.384 | 69.604 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 3.0925 | % | ss_hot iin_pp=0.0004 | 1.6652 | 3.0925 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.84651 | mV | ss_hot sample 6 | 0.01635 | 0.84651 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9917 | mV | ff_cold sample 6 | 0.087256 | 1.9917 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
-| Power from the supply while receiving | at most 20 | 11.999 | mW | tt | 11.999 | 11.999 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 72.28 | deg | ff_cold | 72.28 | 75.25 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.094 | deg | ff_cold | 59.094 | 65.968 | met | core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.0046628 | mV | ss_hot | 0.0042802 | 0.0046628 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.00022046 | dB | ss_hot | 0.00010657 | 0.00022046 | met | model against the path with the core extracted |
+| Power from the supply while receiving | at most 20 | 12.001 | mW | tt | 12.001 | 12.001 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.995 | deg | ff_cold | 72.995 | 75.699 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.096 | deg | ff_cold | 59.096 | 65.993 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.028308 | mV | ss_hot | 0.01728 | 0.028308 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.00015505 | dB | ss_cold | 8.5367e-05 | 0.00015505 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.73 | ns | slow and fast | 27.73 | 27.73 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012556 | mV | tt | 0.012556 | 0.012556 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012524 | mV | tt | 0.012524 | 0.012524 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 345.02 | nA | ss_hot | 304.82 | 345.02 | met | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 346.15 | nA | ss_hot | 306.21 | 346.15 | met | core extracted |
+| Low-frequency cutoff of the receiver with the canceller acting, the higher of 5 uA and 200 uA of average current | at most 100 | 67.801 | kHz | ff_cold | 46.689 | 67.801 | met | core extracted |
+| Phase margin of the canceller loop at 5 uA and 200 uA of average current, smallest over every unity crossing | at least 45 | 65.285 | deg | ss_cold | 65.285 | 70.98 | met | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.0045982 | mV | ff_cold | 0.0038427 | 0.0045982 | met | core extracted |
+| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011905 | dB | ss_cold | 0.0053646 | 0.011905 | met | model against the path with the core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.08351 | dB | ss_hot | 0.06219 | 0.08351 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.49224 | dB | tt sample 2 | 0.03848 | 0.49224 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0019214 | uA | ss_hot | 2.3878e-05 | 0.0019214 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.1696 | uA | tt sample 4 | 2.8526e-05 | 0.1696 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.8651 | dB | ss_cold | 0.47844 | 0.8651 | missed | core extracted |
+| Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
+| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met (stretch) | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met | core extracted (rhotik_core) |
-
 
 ## Offset before and after trim
 
@@ -110,7 +121,7 @@ every corner and mismatch sample of the run above, with the core extracted:
 
 | Corner | Samples | Before trim, rms (mV) | Before trim, largest (mV) | After trim, largest (mV) |
 |---|---|---|---|---|
-| tt | 10 | 10.76 | 22.90 (sample 6) | 0.67 (sample 6) |
+| tt | 10 | 10.76 | 22.91 (sample 6) | 0.67 (sample 6) |
 | ss_hot | 10 | 10.61 | 21.35 (sample 6) | 0.85 (sample 6) |
 | ss_cold | 10 | 12.11 | 24.72 (sample 6) | 0.59 (sample 6) |
 | ff_cold | 10 | 10.19 | 22.44 (sample 6) | 0.71 (sample 6) |
@@ -166,24 +177,28 @@ rssi pin. Read the average photocurrent as 10 × V(rssi) / 10 kΩ. While sense i
 is held off and its capacitor cleared, so a trim sees the true dark offset, and after the trim it
 starts from off. rx_dcc draws about 1 µA of bias from vdd besides the current it sources.
 
+The figures below come from the CI run above, with the core extracted and rx_dcc as its schematic,
+except the two settling rows: the model's from `make model-settling`, and the transistors' from one
+transient of the receiver at each corner outside CI (design notes, slow settling after a step).
+
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|---|
 | Low-frequency cutoff of the receiver at 5 µA average | dcc_ac | 15.1 | 12.8 | 17.8 | 15.1 | kHz |
 | Low-frequency cutoff at 200 µA average (row dcc_cutoff, at most 100) | dcc_ac | 61.0 | 46.7 | 63.6 | 67.8 | kHz |
 | Loop phase margin, smaller of 5 µA and 200 µA (row dcc_stability, at least 45) | dcc_loop | 69.3 | 71.0 | 65.3 | 70.7 | deg |
-| RSSI error, worst from 10 µA to 200 µA (row rssi_error, at most 1) | rssi | 0.07 | 0.11 | 0.08 | 0.07 | dB |
-| RSSI error at 5 µA, printed | rssi | −0.20 | −0.25 | −0.16 | −0.21 | dB |
-| RSSI dark reading (row rssi_dark, at most 1) | rssi | 0.00007 | 0.0016 | 0.00002 | 0.00004 | µA |
-| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.60 | 0.52 | 0.87 | 0.48 | dB |
+| RSSI error, worst from 10 µA to 200 µA (row rssi_error, at most 1) | rssi | 0.07 | 0.08 | 0.08 | 0.06 | dB |
+| RSSI error at 5 µA, printed | rssi | −0.19 | −0.21 | −0.16 | −0.20 | dB |
+| RSSI dark reading (row rssi_dark, at most 1) | rssi | 0.00007 | 0.0019 | 0.00002 | 0.00004 | µA |
+| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.60 | 0.53 | 0.87 | 0.48 | dB |
 | Bit errors at 400 µA pk-pk, sliced at the mean (row overload_400u) | overload_high | 0 | 0 | 0 | 0 | |
 | Bit errors at 1 mA pk-pk (row overload_1m, printed) | overload_high | 0 | 0 | 0 | 0 | |
-| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch) | eye | 2.64 | 3.08 | 1.67 | 1.99 | % |
+| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch) | eye | 2.64 | 3.09 | 1.67 | 2.00 | % |
 | Settling of 10 × rssi to 1% after a step from 10 µA to 100 µA, model | make model-settling | 14.1 | 17.9 | 13.2 | 13.0 | µs |
 | The same step on transistors | one transient | 42.2 | 52.8 | 54.0 | 33.1 | µs |
 
 The rssi bench trims the part in the dark and then takes operating points from dark to 200 µA. On
-10 mismatch samples at tt the worst RSSI error from 10 µA to 200 µA is 0.50 dB, the dark reading at
-most 0.17 µA, and the error at 5 µA between −0.86 dB and +0.40 dB. The RSSI reads low at small
+10 mismatch samples at tt the worst RSSI error from 10 µA to 200 µA is 0.49 dB, the dark reading at
+most 0.17 µA, and the error at 5 µA between −0.85 dB and +0.40 dB. The RSSI reads low at small
 currents by the canceller's offset over the transimpedance, about 0.2 µA, which the trim's residual
 and the error amplifier's own offset (0.43 mV sigma) move up or down.
 
@@ -251,10 +266,10 @@ photocurrent with an operating point of the whole path:
 
 | Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) | Model RSSI (µA) | Transistor RSSI (µA) | Error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 68.585 | 68.585 | 0.00012 | 1186 | 1225 | 50.138 | 50.105 | 0.0058 |
-| ss_hot | 69.775 | 69.775 | 0.00016 | 944 | 976 | 50.128 | 50.069 | 0.0101 |
+| tt | 68.585 | 68.585 | 0.00012 | 1186 | 1225 | 50.144 | 50.111 | 0.0058 |
+| ss_hot | 69.775 | 69.775 | 0.00015 | 944 | 976 | 50.159 | 50.102 | 0.0099 |
 | ss_cold | 70.954 | 70.954 | 0.00016 | 1043 | 1074 | 50.234 | 50.165 | 0.0119 |
-| ff_cold | 66.383 | 66.383 | 0.00009 | 1419 | 1483 | 50.170 | 50.139 | 0.0054 |
+| ff_cold | 66.383 | 66.383 | 0.00009 | 1419 | 1483 | 50.183 | 50.152 | 0.0054 |
 
 These figures come from the model bench's runs in the CI run above. The model's bandwidth is 3 to
 4% low, because the post-amplifier rolls off faster than one pole. No row judges the bandwidth of
@@ -270,7 +285,7 @@ wrote at each corner in the CI run above.
 | Coil | nH | 1.5 | 1.5 | 1.5 | 1.5 |
 | Coil series resistance | Ω | 0.9425 | 0.9425 | 0.9425 | 0.9425 |
 | Protection | fF | 100 | 100 | 100 | 100 |
-| TIA input capacitance | fF | 74.47 | 74.48 | 74.75 | 74.41 |
+| TIA input capacitance | fF | 74.47 | 74.48 | 74.75 | 74.42 |
 | Feedback resistor Rf | Ω | 1993 | 2304 | 2223 | 1704 |
 | Feedback capacitance Cf | fF | 26.17 | 29.39 | 29.45 | 23.15 |
 | Stage 1 gain |  | 1.802 | 1.764 | 1.814 | 1.797 |
@@ -283,18 +298,18 @@ wrote at each corner in the CI run above.
 | Feedback node capacitance | fF | 44.29 | 44.98 | 45.5 | 43.74 |
 | Post-amplifier gain |  | 1.679 | 1.692 | 1.971 | 1.523 |
 | Post-amplifier pole | GHz | 2.368 | 1.985 | 2.078 | 2.882 |
-| DAC sourcing, output at magnitude 0 | mV | 3.117e-05 | -2.542e-05 | 4.295e-05 | 2.385e-05 |
+| DAC sourcing, output at magnitude 0 | mV | 3.117e-05 | -2.547e-05 | 4.294e-05 | 2.385e-05 |
 | DAC sourcing range | mV | 106.6 | 117.8 | 126.3 | 88.13 |
-| DAC sinking, output at magnitude 0 | mV | -3.664e-05 | -8.72e-05 | -4.697e-05 | -2.884e-05 |
+| DAC sinking, output at magnitude 0 | mV | -3.665e-05 | -8.724e-05 | -4.698e-05 | -2.884e-05 |
 | DAC sinking range | mV | 109.3 | 120.7 | 130.4 | 90.18 |
 | Comparator offset, no mismatch | mV | 0.006348 | 0.06592 | 0.008301 | 0.0004883 |
 | Comparator input time constant | ns | 3.199 | 3.249 | 3.497 | 3.091 |
-| Canceller balance at zero current | mV | 0.4471 | 0.5754 | 0.5029 | 0.3936 |
-| Canceller balance rise per current | mV/mA | 1.267 | 1.855 | 1.22 | 1.228 |
-| Canceller integrator constant, high current | A/(V s) | 206.4 | 135.5 | 172.3 | 293.4 |
-| Canceller current at half that constant | µA | 21.66 | 18.71 | 19.45 | 24.84 |
-| Canceller lag pole | kHz | 224 | 186 | 203.6 | 261.8 |
-| Canceller off current | nA | 0.04467 | 1.574 | 0.001558 | 0.013 |
+| Canceller balance at zero current | mV | 0.4372 | 0.5027 | 0.5028 | 0.3771 |
+| Canceller balance rise per current | mV/mA | 1.157 | 1.36 | 1.22 | 1.023 |
+| Canceller integrator constant, high current | A/(V s) | 206.3 | 135.5 | 172.3 | 293.2 |
+| Canceller current at half that constant | µA | 21.65 | 18.7 | 19.46 | 24.8 |
+| Canceller lag pole | kHz | 223.9 | 185.8 | 203.6 | 261.7 |
+| Canceller off current | nA | 0.04558 | 1.935 | 0.001558 | 0.01331 |
 | RSSI pin voltage per canceller current | kΩ | 1.007 | 1.007 | 1.008 | 1.008 |
 
 `make model-records` trims every dark offset from 5% beyond full scale of one sign to 5% beyond the
@@ -322,7 +337,7 @@ setup slack and 0.22 ns of worst hold slack.
 
 ![Trim of a 38 mV dark offset, tt](plots/trim_tt.png)
 
-These plots and the offset plot above are made by `python3 scripts/plot_datasheet.py
+These plots and the offset and RSSI plots above are made by `python3 scripts/plot_datasheet.py
 build/signoff/rhotik/spec --source "core extracted"` from the run folders of the CI run above.
 
 ![rx_core layout, main (A) and dummy (B) units in A B B A rows](plots/rx_core_layout.png)

@@ -651,14 +651,15 @@ the rssi pin voltage as the model runs.
 
 The model bench compares the RSSI reading (ten times the pin current into 10 kohm) at 50 uA of
 average photocurrent with an operating point of the whole path on transistors (row model_rssi, at
-most 0.5 dB). The path cutoffs come from the dcc_ac bench at the same corner.
+most 0.5 dB). The figures come from the CI run at commit fad0bc2, the path cutoffs from its dcc_ac
+bench at the same corner.
 
 | Corner | Model RSSI (uA) | Path RSSI (uA) | rssi_error_db | Model cutoff at 5 / 200 uA (kHz) | dcc_ac cutoff at 5 / 200 uA (kHz) |
 |---|---|---|---|---|---|
-| tt | 50.138 | 50.105 | 0.0058 | 15.41 / 59.65 | 15.14 / 60.97 |
-| ss_hot | 50.128 | 50.069 | 0.0101 | 13.03 / 46.39 | 12.78 / 46.71 |
+| tt | 50.144 | 50.111 | 0.0058 | 15.42 / 59.64 | 15.15 / 60.96 |
+| ss_hot | 50.159 | 50.102 | 0.0099 | 13.04 / 46.38 | 12.81 / 46.69 |
 | ss_cold | 50.234 | 50.165 | 0.0119 | 18.05 / 62.98 | 17.76 / 63.55 |
-| ff_cold | 50.170 | 50.139 | 0.0054 | 15.36 / 65.95 | 15.05 / 67.81 |
+| ff_cold | 50.183 | 50.152 | 0.0054 | 15.37 / 65.92 | 15.07 / 67.80 |
 
 The model reads 0.07% to 0.14% high, mostly because its scale is the mean over 5 to 200 uA while
 the copy's ratio falls by about 0.4% across that range. Its cutoffs lie within 3% of the path's.
@@ -846,7 +847,7 @@ with rx_core extracted and the other blocks from their schematics.
 |---|---|---|---|
 | eye | benches/eye.sp, scripts/eye.py | two PRBS7 patterns at iin_pp, idling at the mean | eye_mv, pwd_pct |
 | rssi | benches/rssi.sp, scripts/rssi.py | trim in the dark through d_cosim, then an op at 0, 5, 10, 20, 50, 100 and 200 uA with the code held and sense low | rssi_error_db, rssi_5u_db, rssi_dark_ua |
-| rssi_pattern | benches/rssi_pattern.sp | an op at 100 uA, then two patterns of 200 uA pk-pk, code 0 | rssi_pattern_db |
+| rssi_pattern | benches/rssi_pattern.sp | an op at 100 uA, then secant trials, each an op with the canceller settled at a trial current and two patterns of 200 uA pk-pk, code 0 | rssi_pattern_db |
 | overload_high | benches/overload_high.sp, scripts/bits.py --no-trim | two patterns at iin_pp sliced at their mean, code 0 | errors |
 
 In the rssi bench the controller's code and sense lines reach the receiver through behavioural sources
@@ -858,21 +859,23 @@ without a figure when the trim did not finish or a level is missing.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | eye.eye_mv at 20 uA (mV) | 53.31 | 60.61 | 69.60 | 41.38 |
-| eye.pwd_pct at 400 uA (%) | 2.63 | 3.07 | 1.65 | 1.98 |
-| rssi.rssi_error_db (dB) | 0.095 | 0.127 | 0.077 | 0.098 |
-| rssi.rssi_5u_db (dB) | -0.240 | -0.290 | -0.207 | -0.259 |
-| rssi.rssi_dark_ua (uA) | 0.00018 | 0.0059 | 0.000026 | 0.000073 |
-| rssi_pattern.rssi_pattern_db (dB) | 0.00015 | 0.00035 | 0.000009 | 0.00055 |
+| eye.pwd_pct at 400 uA (%) | 2.64 | 3.09 | 1.67 | 2.00 |
+| rssi.rssi_error_db (dB) | 0.068 | 0.084 | 0.076 | 0.062 |
+| rssi.rssi_5u_db (dB) | -0.191 | -0.212 | -0.163 | -0.195 |
+| rssi.rssi_dark_ua (uA) | 0.00007 | 0.0019 | 0.00002 | 0.00004 |
+| rssi_pattern.rssi_pattern_db (dB), settled by search | 0.604 | 0.530 | 0.865 | 0.478 |
 | overload_high.errors at 400 uA | 0 | 0 | 0 | 0 |
 | overload_high.errors at 1 mA | 0 | 0 | 0 | 0 |
-| canceller current at 1 mA pk-pk (uA) | 508 | 498 | 441 | 501 |
+| canceller current at 1 mA pk-pk (uA) | 511 | 504 | 441 | 502 |
 
-The canceller current at 1 mA is ten times the RSSI reading averaged over the patterns. On 10
-mismatch samples at tt (`--samples 10`) the trim left -0.37 mV to +0.66 mV, rssi_error_db was 0.053
-to 0.562 dB (sample 2), rssi_5u_db -1.19 to +0.78 dB and rssi_dark_ua 0.00003 to 0.361 uA. In sample
-9 the canceller is on in the dark: the trim residual (-0.19 mV) and the error amplifier's offset
-outweigh the built-in offset of about 0.5 mV, and the points read 0.36 uA (dark) to 2.6 uA (200 uA)
-high.
+These figures are from the CI run at commit fad0bc2, with the final canceller. The canceller current
+at 1 mA is ten times the RSSI reading averaged over the patterns. On 10 mismatch samples at tt the
+trim left -0.37 mV to +0.66 mV, rssi_error_db was 0.038 to 0.492 dB (sample 2), rssi_5u_db -0.85 to
++0.40 dB and rssi_dark_ua up to 0.17 uA (sample 4). In samples 4, 9 and 10 the canceller is on in the
+dark: the trim's residual and the error amplifier's offset outweigh the built-in offset of about
+0.5 mV, and the dark reading is 0.06 to 0.17 uA. The first version of the benches, run on the
+canceller before its error amplifier's tops were reduced to 0.6 of the tail, read 0.562 dB and
+0.361 uA at worst on these samples.
 
 **Eye bench started in the dark.** The pattern source started at 0, so the operating point had the
 canceller off. The canceller can't reach the average current within the 232 ns run, so the TIA
@@ -915,7 +918,7 @@ senses.
 
 | Attempt | Canceller senses | rssi_pattern_db tt / ss_hot / ss_cold / ff_cold | rssi_error_db, worst of 10 samples at tt | rssi_dark_ua, worst of 10 samples at tt |
 |---|---|---|---|---|
-| 1, as built | outp - outn | 0.60 / 0.52 / 0.87 / 0.48 | 0.50 | 0.17 |
+| 1, as built | outp - outn | 0.60 / 0.53 / 0.87 / 0.48 | 0.49 | 0.17 |
 | 2 | tia_out - ref_out | 0.07 / 0.16 / 0.03 / 0.06 | 5.60, 7 samples over 1 dB | 1.49 |
 | 3 | half of each, through four 200 kohm resistors | 0.17 / 0.10 / 0.27 / 0.13 | 1.72, 2 samples over 1 dB | 0.73 |
 

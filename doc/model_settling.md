@@ -11,10 +11,10 @@ reading is ten times the rssi pin current into the host's 10 kΩ. The limit is 2
 
 | Corner | Canceller before (µA) | Canceller after (µA) | RSSI reading after (µA) | Cutoff before (kHz) | Cutoff after (kHz) | Settling to 1% (µs) | Within the limit |
 |---|---|---|---|---|---|---|---|
-| tt | 9.829 | 99.787 | 100.444 | 24.56 | 55.47 | 14.14 | yes |
-| ss_hot | 9.807 | 99.753 | 100.443 | 20.37 | 43.48 | 17.92 | yes |
+| tt | 9.833 | 99.794 | 100.452 | 24.57 | 55.46 | 14.14 | yes |
+| ss_hot | 9.833 | 99.793 | 100.483 | 20.41 | 43.47 | 17.92 | yes |
 | ss_cold | 9.854 | 99.823 | 100.612 | 28.13 | 59.08 | 13.17 | yes |
-| ff_cold | 9.805 | 99.752 | 100.530 | 24.95 | 60.70 | 13.04 | yes |
+| ff_cold | 9.814 | 99.770 | 100.548 | 24.98 | 60.69 | 13.04 | yes |
 
 ## Failures
 
