@@ -2,24 +2,31 @@
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 3.7 | 0.2 |
-| noise_trimmed | 4 | 4.5 | 0.3 |
-| loop | 4 | 22.2 | 1.5 |
-| startup | 4 | 9.6 | 0.6 |
-| dac | 4 | 66.4 | 4.4 |
-| comparator | 120 | 7.8 | 15.7 |
-| eye | 8 | 35.0 | 4.7 |
-| trim | 40 | 15.3 | 10.2 |
-| trim38 | 1 | 14.3 | 0.2 |
-| drift | 30 | 22.9 | 11.5 |
-| receiver | 4 | 160.2 | 10.7 |
-| controller | 1 | 1.4 | 0.0 |
-| model | 4 | 13.4 | 0.9 |
-| logic | 1 | 47.0 | 0.8 |
-| flow | 1 | 117.2 | 2.0 |
-| core | 4 | 3.2 | 0.2 |
-| fault dac_mirror_width (dac) | 4 | 66.4 | 4.4 |
-| fault postamp_tail_width (ac) | 4 | 3.7 | 0.2 |
-| fault start_level (controller) | 1 | 1.4 | 0.0 |
-| rx_core extraction | 2 | 2.9 | 0.1 |
-| all | 245 | | 68.6 |
+| ac | 4 | 4.9 | 0.3 |
+| noise_trimmed | 4 | 6.8 | 0.5 |
+| loop | 4 | 22.5 | 1.5 |
+| startup | 4 | 8.4 | 0.6 |
+| dac | 4 | 134.4 | 9.0 |
+| comparator | 120 | 6.6 | 13.1 |
+| eye | 8 | 40.7 | 5.4 |
+| trim | 40 | 16.0 | 10.7 |
+| trim38 | 1 | 16.3 | 0.3 |
+| drift | 30 | 24.4 | 12.2 |
+| receiver | 4 | 175.6 | 11.7 |
+| controller | 1 | 1.3 | 0.0 |
+| model | 4 | 17.5 | 1.2 |
+| logic | 1 | 21.2 | 0.4 |
+| flow | 1 | 84.1 | 1.4 |
+| dcc_ac | 4 | 3.7 | 0.2 |
+| dcc_loop | 4 | 16.4 | 1.1 |
+| dcc_startup | 4 | 7.1 | 0.5 |
+| rssi | 14 | 16.0 | 3.7 |
+| rssi_pattern | 4 | 67.2 | 4.5 |
+| overload_high | 8 | 27.6 | 3.7 |
+| core | 4 | 2.7 | 0.2 |
+| fault dac_mirror_width (dac) | 4 | 134.4 | 9.0 |
+| fault dcc_cap_pins (dcc_ac) | 4 | 3.7 | 0.2 |
+| fault postamp_tail_width (ac) | 4 | 4.9 | 0.3 |
+| fault start_level (controller) | 1 | 1.3 | 0.0 |
+| rx_core extraction | 2 | 2.3 | 0.1 |
+| all | 287 | | 91.7 |

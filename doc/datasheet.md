@@ -355,31 +355,41 @@ signoff starts (about 50 s), which the table leaves out.
 
 | Bench | Runs in CI | CPU a run at tt (s) | CPU in CI (min) |
 |---|---|---|---|
-| ac | 4 | 3.7 | 0.2 |
-| noise_trimmed | 4 | 4.5 | 0.3 |
-| loop | 4 | 22.2 | 1.5 |
-| startup | 4 | 9.6 | 0.6 |
-| dac | 4 | 66.4 | 4.4 |
-| comparator | 120 | 7.8 | 15.7 |
-| eye | 8 | 35.0 | 4.7 |
-| trim | 40 | 15.3 | 10.2 |
-| trim38 | 1 | 14.3 | 0.2 |
-| drift | 30 | 22.9 | 11.5 |
-| receiver | 4 | 160.2 | 10.7 |
-| controller | 1 | 1.4 | 0.0 |
-| model | 4 | 13.4 | 0.9 |
-| logic | 1 | 47.0 | 0.8 |
-| flow | 1 | 117.2 | 2.0 |
-| core | 4 | 3.2 | 0.2 |
-| fault dac_mirror_width (dac) | 4 | 66.4 | 4.4 |
-| fault postamp_tail_width (ac) | 4 | 3.7 | 0.2 |
-| fault start_level (controller) | 1 | 1.4 | 0.0 |
-| rx_core extraction | 2 | 2.9 | 0.1 |
-| all | 245 | | 68.6 |
+| ac | 4 | 4.9 | 0.3 |
+| noise_trimmed | 4 | 6.8 | 0.5 |
+| loop | 4 | 22.5 | 1.5 |
+| startup | 4 | 8.4 | 0.6 |
+| dac | 4 | 134.4 | 9.0 |
+| comparator | 120 | 6.6 | 13.1 |
+| eye | 8 | 40.7 | 5.4 |
+| trim | 40 | 16.0 | 10.7 |
+| trim38 | 1 | 16.3 | 0.3 |
+| drift | 30 | 24.4 | 12.2 |
+| receiver | 4 | 175.6 | 11.7 |
+| controller | 1 | 1.3 | 0.0 |
+| model | 4 | 17.5 | 1.2 |
+| logic | 1 | 21.2 | 0.4 |
+| flow | 1 | 84.1 | 1.4 |
+| dcc_ac | 4 | 3.7 | 0.2 |
+| dcc_loop | 4 | 16.4 | 1.1 |
+| dcc_startup | 4 | 7.1 | 0.5 |
+| rssi | 14 | 16.0 | 3.7 |
+| rssi_pattern | 4 | 67.2 | 4.5 |
+| overload_high | 8 | 27.6 | 3.7 |
+| core | 4 | 2.7 | 0.2 |
+| fault dac_mirror_width (dac) | 4 | 134.4 | 9.0 |
+| fault dcc_cap_pins (dcc_ac) | 4 | 3.7 | 0.2 |
+| fault postamp_tail_width (ac) | 4 | 4.9 | 0.3 |
+| fault start_level (controller) | 1 | 1.3 | 0.0 |
+| rx_core extraction | 2 | 2.3 | 0.1 |
+| all | 287 | | 91.7 |
 
-CI on the clean clone took 12 min 3 s on 8 cores, from the clone to the last line: the apt
-packages and tests, then 522 s for the rows and 120 s for the faults of signoff/rhotik.toml, then
-signoff/rhotik_core.toml in about 14 s. Four benches are over the plan's budget for one run:
-receiver (160 s against 120 s), dac (66 s against 20 s), loop (22 s against 10 s) and comparator
-(7.8 s against 5 s). The receiver bench grew from 98 s on the schematic, because the extracted core
-has far more nodes and capacitors.
+CI on the clean clone took 15 min 9 s on 8 cores, from the start of .ci/run to its last line: the apt
+packages and tests, then 602 s for the rows and 264 s for the faults of signoff/rhotik.toml, then
+signoff/rhotik_core.toml in about 14 s. Against the plan's budget for one run, the receiver (176 s
+against 120 s), dac (134 s against 20 s), loop (23 s against 10 s), comparator (6.6 s against 5 s),
+dcc_loop (16 s against 10 s) and rssi_pattern (67 s against 40 s) are over. The dac bench took 66 s
+before the canceller joined it. Held off, rx_dcc carries no current there, but its high-impedance
+nodes make each of the 1024 DC points slower to solve. rssi_pattern runs three or four short
+transients in its search. The receiver bench grew from 98 s on the schematic, because the extracted
+core has far more nodes and capacitors.
