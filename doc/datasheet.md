@@ -389,7 +389,8 @@ packages and tests, then 602 s for the rows and 264 s for the faults of signoff/
 signoff/rhotik_core.toml in about 14 s. Against the plan's budget for one run, the receiver (176 s
 against 120 s), dac (134 s against 20 s), loop (23 s against 10 s), comparator (6.6 s against 5 s),
 dcc_loop (16 s against 10 s) and rssi_pattern (67 s against 40 s) are over. The dac bench took 66 s
-before the canceller joined it. Held off, rx_dcc carries no current there, but its high-impedance
-nodes make each of the 1024 DC points slower to solve. rssi_pattern runs three or four short
+before the canceller joined it. Held off, rx_dcc carries no current there, but a copy of the bench
+without it took 54 s at tt against 123 s with it, and its log shows gmin stepping about half as
+often (1160 notes against 2036). rssi_pattern runs three or four short
 transients in its search. The receiver bench grew from 98 s on the schematic, because the extracted
 core has far more nodes and capacitors.
