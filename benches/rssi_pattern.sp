@@ -43,17 +43,12 @@ let i_old = 0
 let e_old = 0
 let r_new = 0
 
-* reading at the patterns' mean
-op
-let dc_ua = v(rssi) / 10e3 * 1e6
-echo "rssi_pattern: DC reading at the mean $&dc_ua uA"
-set dc_value = "$&dc_ua"
-
 * find the canceller current that a pattern holds
 * The canceller settles over microseconds, far longer than the patterns, so it can't be run into its
 * settled state. Each trial starts it settled at a trial current, runs both patterns, and measures the
 * output averaged over them against the canceller's own balance at that current. The canceller goes on
-* integrating that difference, so the settled current is where it is zero. Secant steps, at most six.
+* integrating that difference, so the settled current is where it is zero. Secant steps, at most six,
+* from a first trial at the patterns' mean.
 while trial < 6
   if settled = 0
     set i_text = "$&i_new"
@@ -64,6 +59,12 @@ while trial < 6
     let reading = v(rssi) / 10e3 * 1e6
     set balance_text = "$&balance"
     set reading_text = "$&reading"
+
+    * take the DC reading from the first trial, which sits at the patterns' mean
+    if trial = 0
+      set dc_value = "$&reading"
+      echo "rssi_pattern: DC reading at the mean $&reading uA"
+    end
     save v(outp) v(outn)
     tran 10p 224n 0 20p
     let vdiff = v(outp) - v(outn)
