@@ -12,7 +12,7 @@ JOBS ?= 2
 PYDEPS := build/python/installed
 
 .PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic flow layout layout-plot \
-	model-params model-records model-settling clean
+	model-params model-records model-settling strong-data clean
 
 all: cosim
 
@@ -57,6 +57,11 @@ model-records: $(PYDEPS)
 # Canceller settling after a step of photocurrent on the model at each corner's parameters, outside CI
 model-settling: $(PYDEPS)
 	python3 scripts/model_settling.py
+
+# Eye bench at tt and ss_cold from 20 uA to 400 uA pk-pk, searching the canceller's current from
+# 200 uA, outside CI
+strong-data: cosim layout $(PYDEPS)
+	python3 scripts/strong_data.py --jobs $(JOBS) --out doc/strong_data.md
 
 test: test-python test-logic
 

@@ -3,16 +3,17 @@
 .include pi_input.inc
 .include prbs7_pattern.inc
 
-.param iin_pp=400u tstart=20n
+.param iin_pp=1m tstart=20n idle_level=0.5
 
 * supply and bench current
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* photodiode current, two PRBS7 patterns from 0 to iin_pp, idling at their mean
-xpat pat 0 prbs7_pattern tstart={tstart} idle=0.5
+* photodiode current, two PRBS7 patterns from 0 to iin_pp, idling at the canceller's start current
+xpat pat 0 prbs7_pattern tstart={tstart} idle={idle_level}
 gpd pd 0 pat 0 {iin_pp}
 xpi pd in pi_input
+vcopy copy 0 {iin_pp}
 
 * receiver with the trim idle, limiting amplifier and host loads
 xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
@@ -35,21 +36,18 @@ rc8 code8 0 1k
 rc9 code9 0 1k
 
 .control
-save v(outp) v(outn) v(rssi)
-tran 10p 232n 0 20p
-
-* canceller current while the pattern runs
-meas tran rssi_avg avg v(rssi) from=20n to=223.2n
-let canceller_ua = rssi_avg / 10e3 * 10 * 1e6
-echo "overload_high: canceller carries $&canceller_ua uA over the patterns"
+set final_step = 10p
+set final_max = 20p
+.include canceller_search.inc
 
 * write the differential output and the pattern timing for the slicer script
-let vdiff = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata overload_wave.txt vdiff
-echo "start 20e-9" > overload_meta.txt
-echo "ui 800e-12" >> overload_meta.txt
-echo "bits 254" >> overload_meta.txt
+if ready = 1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata overload_wave.txt vdiff
+  echo "start 20e-9" > overload_meta.txt
+  echo "ui 800e-12" >> overload_meta.txt
+  echo "bits 254" >> overload_meta.txt
+end
 .endc
 .end

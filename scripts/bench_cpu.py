@@ -16,7 +16,7 @@ BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "start
 BENCHES.append((CORE, "core"))
 
 # Benches whose rows hold them at several input levels, so one tt call makes that many runs
-LEVELS = {"eye": 2, "overload_high": 2}
+LEVELS = {"eye": 2}
 
 
 def children_cpu():

@@ -837,18 +837,53 @@ so Tian's method there gives the same loop gain.
 
 The canceller's integrator puts the operating point at the loop's balance, so every bench with
 photocurrent takes its operating point with the average photocurrent present, as a link that has run
-a while does. A pattern source idles at the pattern's mean before tstart (`idle=0.5` on
-prbs7_pattern, because two_patterns() has 127 ones in 254 bits), and a DC bench sets the photocurrent
-source and takes an op. The receiver bench keeps the default idle level of 0, because it trims in the
-dark first. Figures in this section come from `signoff sim signoff/rhotik.toml BENCH --corner CORNER`
+a while does. A DC bench sets the photocurrent source and takes an op. Below 200 uA pk-pk a pattern
+source idles at the pattern's mean before tstart (`idle=0.5` on prbs7_pattern, because
+two_patterns() has 127 ones in 254 bits). From 200 uA pk-pk the path compresses and the loop
+settles above the mean, so the eye, rssi_pattern and overload_high decks find the current that the
+patterns hold by a search (see below) and judge the run at that current. The receiver bench keeps the
+default idle level of 0, because it trims in the dark first. Figures in this section come from `signoff sim signoff/rhotik.toml BENCH --corner CORNER`
 with rx_core extracted and the other blocks from their schematics.
 
 | Bench | Deck and script | What it runs | Figures |
 |---|---|---|---|
-| eye | benches/eye.sp, scripts/eye.py | two PRBS7 patterns at iin_pp, idling at the mean | eye_mv, pwd_pct |
+| eye | benches/eye.sp, scripts/eye.py | two PRBS7 patterns at iin_pp, the canceller searched from 200 uA pk-pk, code 0 | eye_mv, pwd_pct, errors |
 | rssi | benches/rssi.sp, scripts/rssi.py | trim in the dark through d_cosim, then an op at 0, 5, 10, 20, 50, 100 and 200 uA with the code held and sense low | rssi_error_db, rssi_5u_db, rssi_dark_ua |
-| rssi_pattern | benches/rssi_pattern.sp | an op at 100 uA, then secant trials, each an op with the canceller settled at a trial current and two patterns of 200 uA pk-pk, code 0 | rssi_pattern_db |
-| overload_high | benches/overload_high.sp, scripts/bits.py --no-trim | two patterns at iin_pp sliced at their mean, code 0 | errors |
+| rssi_pattern | benches/rssi_pattern.sp | the canceller searched under two patterns of 200 uA pk-pk, its RSSI over the patterns against the DC reading at their mean, code 0 | rssi_pattern_db |
+| overload_high | benches/overload_high.sp, scripts/bits.py --no-trim | two patterns at 1 mA pk-pk, the canceller searched, sliced at their mean, code 0 | errors |
+
+The three decks share the search in benches/canceller_search.inc, which each includes inside its
+.control block and which prints settled_ua (the settled current in uA), trials and rssi_shift_db (the
+RSSI over the patterns against its DC reading at the mean). The eye bench's run at 400 uA pk-pk is the
+one searching run for both pwd_stretch and overload_400u.
+
+| Setting | Value | Why |
+|---|---|---|
+| First trial | the patterns' mean, iin_pp/2 | the DC reading of the RSSI is taken there |
+| First step | the error over 400 ohm | the compressed path shows 850 ohm at 200 uA and 240 ohm at 1 mA pk-pk |
+| Later steps | secant | |
+| Step bound | iin_pp/4 | |
+| Floor | 20 uV between two trials' errors | below it the step is bisection inside the bracket, or the bound while the error has kept its sign |
+| Tolerance | 0.2 mV | under 1 uA of canceller current from 200 uA to 1 mA pk-pk |
+| Trial limit | 8 | a search that does not settle prints an error, so its rows fail |
+
+Each trial idles the source at the trial current, so the op holds the canceller there, and runs the
+first pattern to 123.2 ns. Its error is the output's average over bits 0 to 125 (63 ones, with the
+runs of six zeros and six of the seven ones) against its value at t = 0, which is the balance that the
+canceller integrates towards. The window is moved by the path's delay, taken where the output first
+rises through its middle after bit 6, because the output idles at the balance before bit 0 and would
+otherwise count about 0.7 mV too low at 400 uA pk-pk. A window of bits 6 to 113 with no long run was
+tried first: at the settled current it read 0.36 mV (tt, 400 uA), 0.53 mV (ss_cold, 400 uA) and
+1.29 mV (tt, 1 mA) below the average over both patterns, because the long runs of ones settle
+further from the balance than those of zeros, so the search stopped 0.8 uA (tt) and 1.0 uA (ss_cold)
+low at 400 uA and 4.9 uA low at 1 mA (tt). The shifted window of bits 0 to 125 reads within 0.5 mV of
+both patterns at every corner, at 200 uA, 400 uA and 1 mA pk-pk.
+
+A trial current beyond the canceller's reach shows as an RSSI reading (times 10) more than 10% below
+it, and there the output at t = 0 is not the balance. At ss_cold the canceller reaches 442 uA, so the
+mean of 1 mA pk-pk is beyond it. Such a trial is not measured, the next one is placed at 97% of the
+reach (or halfway to it inside the bracket), and the search goes on from there. Only the settled
+trial runs both patterns, at the deck's own time step.
 
 In the rssi bench the controller's code and sense lines reach the receiver through behavioural sources
 that copy the controller while v(hold) is 0. d_cosim drives no outputs in an operating point, so after
