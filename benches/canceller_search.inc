@@ -1,13 +1,13 @@
 * Canceller start under a pattern
 * Control lines for a deck's .control block. The deck holds the two-pattern source with
-* idle={idle_level} and the source vcopy at {iin_pp}, and sets final_step and final_max. The
-* waveform to judge is left in vdiff when ready is 1.
+* idle={idle_level} and the source vcopy at {iin_pp}, and sets final_step, final_max and the vector
+* search_from, the amplitude from which it searches. The waveform to judge is left in vdiff when
+* ready is 1.
 
 * search settings
 * The tolerance of 0.2 mV on the output's average is under 1 uA of canceller current from 200 uA
 * to 1 mA pk-pk. The first step assumes 400 ohm from canceller current to that average, between
 * the 850 ohm and 240 ohm that the compressed path shows at 200 uA and 1 mA pk-pk.
-let search_from = 200e-6
 let tolerance = 0.2e-3
 let floor = 20e-6
 let step_bound = 0.25

@@ -38,6 +38,7 @@ rc9 code9 0 1k
 .control
 set final_step = 10p
 set final_max = 20p
+let search_from = 200e-6
 .include canceller_search.inc
 
 * write the differential output and the pattern timing for the slicer script

@@ -38,6 +38,8 @@ rc9 code9 0 1k
 .control
 set final_step = 10p
 set final_max = 20p
+* search at every amplitude, so that the strong-data record reads the RSSI shift below 200 uA too
+let search_from = 0
 .include canceller_search.inc
 
 * compare the RSSI under the patterns with its DC reading at their mean

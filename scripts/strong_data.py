@@ -10,11 +10,14 @@ import sys
 
 CONFIG = "signoff/rhotik.toml"
 BENCH = "eye"
+RSSI_BENCH = "rssi_pattern"
 CORNERS = ["tt", "ss_cold"]
 AMPLITUDES = [20e-6, 40e-6, 100e-6, 200e-6, 400e-6]
+RSSI_AMPLITUDES = [40e-6, 100e-6, 200e-6, 400e-6]
 SEARCH_FROM = 200e-6
 RUNS = "build/strong_data"
 UNSETTLED = "ngspice: error: the canceller search did not settle"
+RSSI_FIGURES = ("settled_ua", "trials", "rssi_shift_db")
 REQUIRED = ("eye_mv", "pwd_pct")
 SEARCHED = ("settled_ua", "trials", "rssi_shift_db")
 
@@ -26,10 +29,10 @@ class StrongDataError(Exception):
     pass
 
 
-def sim_command(jobs):
-    sweep = ",".join(f"{amplitude:g}" for amplitude in AMPLITUDES)
-    return ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(CORNERS), "--at", f"iin_pp={sweep}",
-            "-j", str(jobs), "--out", RUNS]
+def sim_command(jobs, bench=BENCH, amplitudes=AMPLITUDES):
+    sweep = ",".join(f"{amplitude:g}" for amplitude in amplitudes)
+    return ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--at", f"iin_pp={sweep}",
+            "-j", str(jobs), "--out", os.path.join(RUNS, bench)]
 
 
 def _number(text, where):
@@ -81,19 +84,44 @@ def _single(figures, name, where):
     return value
 
 
-def build_rows(runs, corners=CORNERS, amplitudes=AMPLITUDES):
-    """One row a corner and amplitude, in that order; a missing run fails."""
+def _find_run(runs, corner, amplitude):
+    return next((key for key in runs if key[0] == corner and abs(key[1] - amplitude) <= 1e-9 * amplitude), None)
+
+
+def _rssi_figures(rssi_runs, corner, amplitude, where):
+    """Settled current, trials and RSSI shift of the searching RSSI run at this point, if it has one."""
+    if rssi_runs is None or not any(abs(amplitude - level) <= 1e-9 * level for level in RSSI_AMPLITUDES):
+        return {}
+    key = _find_run(rssi_runs, corner, amplitude)
+    if key is None:
+        raise StrongDataError(f"{where}: no {RSSI_BENCH} run")
+    figures = rssi_runs[key]
+    if figures is None:
+        return {"rssi_run": "did not settle"}
+    found = {"rssi_run": "searched"}
+    for name in RSSI_FIGURES:
+        found["rssi_run_" + name] = _single(figures, name, f"{where}, {RSSI_BENCH}")
+    found["rssi_run_above_mean_pct"] = (found["rssi_run_settled_ua"] * 1e-6 / (amplitude / 2) - 1) * 100
+    return found
+
+
+def build_rows(runs, rssi_runs=None, corners=CORNERS, amplitudes=AMPLITUDES):
+    """One row a corner and amplitude, in that order; a missing run fails.
+
+    rssi_runs, where given, are searching RSSI runs whose settled current and RSSI shift are
+    added to the rows at RSSI_AMPLITUDES.
+    """
     rows = []
     for corner in corners:
         for amplitude in amplitudes:
             where = f"{corner}, {amplitude * 1e6:g} uA pk-pk"
-            key = next((key for key in runs if key[0] == corner and abs(key[1] - amplitude) <= 1e-9 * amplitude),
-                       None)
+            key = _find_run(runs, corner, amplitude)
             if key is None:
                 raise StrongDataError(f"{where}: no run")
             figures = runs[key]
             mean = amplitude / 2
             row = {"corner": corner, "amplitude": amplitude, "mean": mean}
+            row.update(_rssi_figures(rssi_runs, corner, amplitude, where))
             if figures is None:
                 row["start"] = "did not settle"
                 rows.append(row)
@@ -131,38 +159,60 @@ def render(rows, command, commit):
         "",
         "# Receiver under strong data",
         "",
-        "`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below "
-        "and writes this record. CI does not run it. From 200 uA pk-pk the deck searches the current that "
-        "the canceller holds under the patterns (benches/canceller_search.inc) and judges the run at that "
-        "current. Below, it starts the canceller at the patterns' mean, where the path is linear. "
-        f"This record was made at commit {commit}, with rx_core extracted and the other blocks from their "
-        "schematics.",
+        "`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below, "
+        "and the rssi_pattern bench (benches/rssi_pattern.sp) from 40 uA pk-pk, and writes this record. CI "
+        "does not run it. From 200 uA pk-pk the eye deck searches the current that the canceller holds under "
+        "the patterns (benches/canceller_search.inc) and judges the run at that current. Below, it starts the "
+        "canceller at the patterns' mean, where the path is nearly linear. The rssi_pattern deck searches at "
+        f"every amplitude. This record was made at commit {commit}, with rx_core extracted and the other "
+        "blocks from their schematics.",
         "",
-        "The canceller current of a searched run is the settled one. The RSSI column is 20 log10 of the "
-        "reading averaged over the patterns against the DC reading at the patterns' mean, which is twice "
-        "the optical dB. A run whose search did not settle has no figures.",
+        "The RSSI column is 20 log10 of the reading averaged over the patterns at the settled current against "
+        "the DC reading at the patterns' mean, which is twice the optical dB. A run whose search did not "
+        "settle has no figures.",
         "",
     ]
-    header = ["Corner", "Amplitude (uA pk-pk)", "Start", "Trials", "Canceller current (uA)",
-              "Above the mean (%)", "RSSI against DC (dB)", "eye_mv (mV)", "pwd_pct (%)"]
+    header = ["Corner", "Amplitude (uA pk-pk)", "Eye run start", "Trials", "Canceller current (uA)",
+              "Above the mean (%)", "eye_mv (mV)", "pwd_pct (%)"]
     if jitter:
         header.append("jitter_ps (ps)")
+    header += ["RSSI run current (uA)", "Above the mean (%)", "RSSI against DC (dB)"]
     lines.append("| " + " | ".join(header) + " |")
     lines.append("|" + "---|" * len(header))
     for row in rows:
         cells = [row["corner"], f"{row['amplitude'] * 1e6:g}", row["start"]]
         if row["start"] == "did not settle":
-            cells += ["-"] * (len(header) - len(cells))
+            cells += ["-"] * (5 + jitter)
         else:
             cells += [_cell(row, "trials", "{:.0f}"), f"{row['current'] * 1e6:.1f}",
-                      f"{row['above_mean_pct']:+.1f}", _cell(row, "rssi_shift_db", "{:+.2f}"),
-                      _cell(row, "eye_mv", "{:.1f}"), _cell(row, "pwd_pct", "{:.2f}")]
+                      f"{row['above_mean_pct']:+.1f}", _cell(row, "eye_mv", "{:.1f}"), _cell(row, "pwd_pct", "{:.2f}")]
             if jitter:
                 cells.append(_cell(row, "jitter_ps", "{:.1f}"))
+        if row.get("rssi_run") == "did not settle":
+            cells += ["did not settle", "-", "-"]
+        else:
+            cells += [_cell(row, "rssi_run_settled_ua", "{:.1f}"), _cell(row, "rssi_run_above_mean_pct", "{:+.1f}"),
+                      _cell(row, "rssi_run_rssi_shift_db", "{:+.2f}")]
         lines.append("| " + " | ".join(cells) + " |")
     if not jitter:
         lines += ["", "The eye script printed no jitter_ps in these runs."]
     return "\n".join(lines) + "\n"
+
+
+def read_or_run(log, command):
+    """Output of signoff sim, from a saved log or from a run written to the run folder."""
+    if log:
+        print(f"strong data: reading {log}")
+        with open(log) as handle:
+            return handle.read()
+    print(f"strong data: {shlex.join(command)}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    folder = command[command.index("--out") + 1]
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "sim.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    print(f"strong data: signoff sim ended with {result.returncode}, output in {folder}/sim.log")
+    return result.stdout
 
 
 def commit_id():
@@ -176,28 +226,18 @@ def main():
     parser = argparse.ArgumentParser(description="Run the eye bench under strong data and write its record")
     parser.add_argument("--out", default="doc/strong_data.md")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--log", help="read this output of an earlier signoff sim instead of running it")
+    parser.add_argument("--log", help="read this output of an earlier eye run instead of running it")
+    parser.add_argument("--rssi-log", help="read this output of an earlier rssi_pattern run instead of running it")
     args = parser.parse_args()
 
-    command = sim_command(args.jobs)
+    commands = [sim_command(args.jobs), sim_command(args.jobs, RSSI_BENCH, RSSI_AMPLITUDES)]
     try:
-        if args.log:
-            print(f"strong data: reading {args.log}")
-            with open(args.log) as handle:
-                text = handle.read()
-        else:
-            print(f"strong data: {shlex.join(command)}")
-            result = subprocess.run(command, capture_output=True, text=True)
-            text = result.stdout
-            os.makedirs(RUNS, exist_ok=True)
-            with open(os.path.join(RUNS, "sim.log"), "w") as handle:
-                handle.write(text + result.stderr)
-            print(f"strong data: signoff sim ended with {result.returncode}, output in {RUNS}/sim.log")
-
-        runs = parse_runs(text)
-        print(f"strong data: {len(runs)} runs read")
-        rows = build_rows(runs)
-        record = render(rows, shlex.join(command), commit_id())
+        texts = [read_or_run(log, command) for log, command in zip([args.log, args.rssi_log], commands)]
+        runs = parse_runs(texts[0])
+        rssi_runs = parse_runs(texts[1], RSSI_BENCH)
+        print(f"strong data: {len(runs)} eye runs and {len(rssi_runs)} rssi_pattern runs read")
+        rows = build_rows(runs, rssi_runs)
+        record = render(rows, "; ".join(shlex.join(command) for command in commands), commit_id())
     except (OSError, StrongDataError) as error:
         print(f"strong data: error: {error}", file=sys.stderr)
         return 1
