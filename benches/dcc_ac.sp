@@ -39,13 +39,18 @@ cloadn outn 0 100f
 let which = 0
 let worst = 0
 let found = 1
-while which < 2
+while which < 3
   if which = 0
     set label = low
     alter iph dc = 5u
-  else
+  end
+  if which = 1
     set label = high
     alter iph dc = 200u
+  end
+  if which = 2
+    set label = settled
+    alter iph dc = 260u
   end
 
   * settle the canceller on the average current
@@ -78,8 +83,12 @@ while which < 2
   end
   if which = 0
     set low_text = "$&cutoff"
-  else
+  end
+  if which = 1
     set high_text = "$&cutoff"
+  end
+  if which = 2
+    set settled_text = "$&cutoff"
   end
   if cutoff > worst
     let worst = cutoff
@@ -89,8 +98,9 @@ while which < 2
 end
 echo "lf_cutoff_5u_khz = $low_text"
 echo "lf_cutoff_200u_khz = $high_text"
+echo "lf_cutoff_260u_khz = $settled_text"
 
-* leave the figure out, so the row fails, when either search failed
+* leave the figure out, so the row fails, when any search failed
 if found = 1
   echo "lf_cutoff_khz = $&worst"
 end

@@ -45,11 +45,19 @@ xhi yhi xhi vdd dccpath iavg=200u
 vhi xhi yhi dc 0 ac 0
 ihi 0 yhi dc 0 ac 1
 
+* 260 uA, the highest current that strong data settles the canceller to, voltage and current injection
+xsv ysv xsv vdd dccpath iavg=260u
+vsv xsv ysv dc 0 ac 1
+xsi ysi xsi vdd dccpath iavg=260u
+vsi xsi ysi dc 0 ac 0
+isi 0 ysi dc 0 ac 1
+
 .control
 op
 let ctl_low = v(xlv.xdcc.ctl)
 let ctl_high = v(xhv.xdcc.ctl)
-echo "dcc_loop: canceller gate $&ctl_low V at 5 uA and $&ctl_high V at 200 uA"
+let ctl_settled = v(xsv.xdcc.ctl)
+echo "dcc_loop: canceller gate $&ctl_low V at 5 uA, $&ctl_high V at 200 uA and $&ctl_settled V at 260 uA"
 ac dec 100 10 1g
 
 * combine the two injections
@@ -59,17 +67,24 @@ let tlow = (tvl*til - 1)/(tvl + til + 2)
 let tvh = -v(yhv)/v(xhv)
 let tih = (1 + i(vhi))/(0 - i(vhi))
 let thigh = (tvh*tih - 1)/(tvh + tih + 2)
+let tvs = -v(ysv)/v(xsv)
+let tis = (1 + i(vsi))/(0 - i(vsi))
+let tsettled = (tvs*tis - 1)/(tvs + tis + 2)
 let np = length(frequency)
 
-* scan both loops for every unity crossing
+* scan every loop for every unity crossing
 let which = 0
 let worst = 1000
 let found = 1
-while which < 2
+while which < 3
   if which = 0
     let t = tlow
-  else
+  end
+  if which = 1
     let t = thigh
+  end
+  if which = 2
+    let t = tsettled
   end
   let tmag = mag(t)
   let tph = cph(t)*180/pi
@@ -108,10 +123,16 @@ while which < 2
     echo "dcc_loop, 5 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
     echo "pm_dcc_5u_deg = $&pm"
     echo "f_dcc_5u_khz = $&fpm_khz"
-  else
+  end
+  if which = 1
     echo "dcc_loop, 200 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
     echo "pm_dcc_200u_deg = $&pm"
     echo "f_dcc_200u_khz = $&fpm_khz"
+  end
+  if which = 2
+    echo "dcc_loop, 260 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
+    echo "pm_dcc_260u_deg = $&pm"
+    echo "f_dcc_260u_khz = $&fpm_khz"
   end
   if count = 0
     echo "error: no unity crossing"
