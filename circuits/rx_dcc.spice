@@ -6,8 +6,18 @@ xravp outp avp vss sky130_fd_pr__res_high_po w=0.35 l=106  $ about 100 kohm, wit
 xravn outn avn vss sky130_fd_pr__res_high_po w=0.35 l=106  $ as xravp
 
 * bias currents from the post-amplifier tail reference
-xnref vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.3 uA into the pmos reference
-xntail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref, the pair tail
+* The tail and the reference of the tops are stacks of many devices, because the slew of the fully
+* steered pair is 2 x 0.6 - 1 = 0.2 of the tail, and a few percent of mismatch between two small
+* devices takes it near zero. The 0.5 um width keeps their corner spread that of the post-amplifier's
+* own bias devices, and the shorter length makes up for the stack.
+xnref1 vbp vbn nref1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 0.3 uA into the pmos reference, four in series of four, the current of one 0.5/4 device at 14 times its area
+xnref2 nref1 vbn nref2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref1
+xnref3 nref2 vbn nref3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref1
+xnref4 nref3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref1
+xntail1 tail vbn ntail1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnref1, the pair tail
+xntail2 ntail1 vbn ntail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xntail1
+xntail3 ntail2 vbn ntail3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xntail1
+xntail4 ntail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xntail1
 xncas1 vbpc vbn ncas vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ two in series, half the current for the cascode bias
 xncas2 ncas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ second of the series pair
 
@@ -43,6 +53,35 @@ xcasb dm vbpc fb vdd sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps
 * output mirror, diode on the avn side
 xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gates keep its pole near 0.2 MHz at 30 nA, and its mismatch counts little at that current
 xmiro ctl dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmird
+
+* slew boost, a second pair that switches a current into ctl or into the mirror
+* The tops carry only 0.6 of the tail, so a fully steered pair slews ctl at 2 x 0.6 - 1 = 0.2 of the
+* tail current. Each side of this pair is copied and compared with a quarter of its tail, and the side
+* whose copy falls below it closes a switch on a current twelve times a top. The switches stay open
+* until avp - avn passes 49 to 62 mV (corners), well outside the averaged ripple of strong data
+* (under 22 mV at 400 uA pk-pk), so the small-signal loop is unchanged.
+xnbt btail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the unit of the sinks below, so the threshold follows their ratio alone
+xbp bd1 avp btail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2, so the threshold's spread comes mostly from the copies, adds 8 percent to the average's capacitance
+xbn bd2 avn btail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xbp
+xbd1 bd1 bd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold keeps bd1 above the tail at ss_cold, 16 um2 for the copy's match
+xbd2 bd2 bd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xbd1
+xbc1 bc1 bd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy of the avp side
+xbc2 bc2 bd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy of the avn side
+xbk1a bc1 vbn bk1a vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four in series sink a quarter of the tail, which sets the threshold
+xbk1b bk1a vbn bk1b vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second of the series
+xbk1c bk1b vbn bk1c vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ third of the series
+xbk1d bk1c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fourth of the series
+xbk2a bc2 vbn bk2a vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbk1a
+xbk2b bk2a vbn bk2b vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbk1b
+xbk2c bk2b vbn bk2c vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbk1c
+xbk2d bk2c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbk1d
+
+* boost switches and currents
+* The switches are standard devices whose gates sit at vdd while open, so they leak nothing into ctl.
+xbsu bsu bc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ closes when the avp side falls, light lost
+xbiu ctl vbp bsu vdd sky130_fd_pr__pfet_01v8 w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 2 uA, twelve times a top, raises ctl at about 0.14 V/us
+xbsd bsd bc2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ closes when the avn side falls, light gained
+xbid dm vbp bsd vdd sky130_fd_pr__pfet_01v8 w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ as xbiu, into the mirror, which sinks it from ctl
 
 * integrating capacitor, from ctl to vdd so ctl rises with the supply
 xcint vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 m=10 mult=10 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 2000 um2, about 14 pF once the source conducts, holds the cutoff at 200 uA under 86 kHz at every corner and crossing
@@ -88,4 +127,11 @@ cw_vbp vbp vss 3f  $ wire
 cw_vbpc vbpc vss 3f  $ wire
 cw_dm dm vss 2f  $ wire
 cw_senseb senseb vss 1f  $ wire
+cw_btail btail vss 2f  $ wire
+cw_bd1 bd1 vss 2f  $ wire
+cw_bd2 bd2 vss 2f  $ wire
+cw_bc1 bc1 vss 2f  $ wire, to the switch
+cw_bc2 bc2 vss 2f  $ wire, to the switch
+cw_bsu bsu vss 1f  $ wire
+cw_bsd bsd vss 1f  $ wire
 .ends rx_dcc
