@@ -29,63 +29,51 @@ cloadn outn 0 100f
 
 vdd vdd 0 {vdd}
 
-* 5 uA, voltage and current injection
+* voltage and current injection
 * The loop is broken where the canceller's output meets the main input, a single wire that carries
 * the whole loop. The canceller's gate node lies inside rx_dcc, where a bench can't reach.
-xlv ylv xlv vdd dccpath iavg=5u
-vlv xlv ylv dc 0 ac 1
-xli yli xli vdd dccpath iavg=5u
-vli xli yli dc 0 ac 0
-ili 0 yli dc 0 ac 1
-
-* 200 uA, voltage and current injection
-xhv yhv xhv vdd dccpath iavg=200u
-vhv xhv yhv dc 0 ac 1
-xhi yhi xhi vdd dccpath iavg=200u
-vhi xhi yhi dc 0 ac 0
-ihi 0 yhi dc 0 ac 1
-
-* 260 uA, the highest current that strong data settles the canceller to, voltage and current injection
-xsv ysv xsv vdd dccpath iavg=260u
-vsv xsv ysv dc 0 ac 1
-xsi ysi xsi vdd dccpath iavg=260u
-vsi xsi ysi dc 0 ac 0
-isi 0 ysi dc 0 ac 1
+xv yv xv vdd dccpath iavg=5u
+vv xv yv dc 0 ac 1
+xi yi xi vdd dccpath iavg=5u
+vi xi yi dc 0 ac 0
+ii 0 yi dc 0 ac 1
 
 .control
-op
-let ctl_low = v(xlv.xdcc.ctl)
-let ctl_high = v(xhv.xdcc.ctl)
-let ctl_settled = v(xsv.xdcc.ctl)
-echo "dcc_loop: canceller gate $&ctl_low V at 5 uA, $&ctl_high V at 200 uA and $&ctl_settled V at 260 uA"
-ac dec 100 10 1g
-
-* combine the two injections
-let tvl = -v(ylv)/v(xlv)
-let til = (1 + i(vli))/(0 - i(vli))
-let tlow = (tvl*til - 1)/(tvl + til + 2)
-let tvh = -v(yhv)/v(xhv)
-let tih = (1 + i(vhi))/(0 - i(vhi))
-let thigh = (tvh*tih - 1)/(tvh + tih + 2)
-let tvs = -v(ysv)/v(xsv)
-let tis = (1 + i(vsi))/(0 - i(vsi))
-let tsettled = (tvs*tis - 1)/(tvs + tis + 2)
-let np = length(frequency)
-
-* scan every loop for every unity crossing
+* Define the loop variables before any analysis, so that they live in the constant plot.
 let which = 0
 let worst = 1000
 let found = 1
+
+* run 5 uA, 200 uA and 260 uA, the highest current that strong data settles the canceller to
 while which < 3
+  destroy all
   if which = 0
-    let t = tlow
+    set label = "5 uA"
+    alter i.xv.iph dc = 5u
+    alter i.xi.iph dc = 5u
   end
   if which = 1
-    let t = thigh
+    set label = "200 uA"
+    alter i.xv.iph dc = 200u
+    alter i.xi.iph dc = 200u
   end
   if which = 2
-    let t = tsettled
+    set label = "260 uA"
+    alter i.xv.iph dc = 260u
+    alter i.xi.iph dc = 260u
   end
+  op
+  let ctl = v(xv.xdcc.ctl)
+  echo "dcc_loop, $label: canceller gate $&ctl V"
+  ac dec 100 10 1g
+
+  * combine the two injections
+  let tv = -v(yv)/v(xv)
+  let ti = (1 + i(vi))/(0 - i(vi))
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let np = length(frequency)
+
+  * scan the loop for every unity crossing
   let tmag = mag(t)
   let tph = cph(t)*180/pi
   let pm = 1000
@@ -119,18 +107,16 @@ while which < 3
   end
   let t0 = tmag[0]
   let fpm_khz = fpm/1e3
+  echo "dcc_loop, $label: loop gain $&t0 at 10 Hz, $&count unity crossings"
   if which = 0
-    echo "dcc_loop, 5 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
     echo "pm_dcc_5u_deg = $&pm"
     echo "f_dcc_5u_khz = $&fpm_khz"
   end
   if which = 1
-    echo "dcc_loop, 200 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
     echo "pm_dcc_200u_deg = $&pm"
     echo "f_dcc_200u_khz = $&fpm_khz"
   end
   if which = 2
-    echo "dcc_loop, 260 uA: loop gain $&t0 at 10 Hz, $&count unity crossings"
     echo "pm_dcc_260u_deg = $&pm"
     echo "f_dcc_260u_khz = $&fpm_khz"
   end
