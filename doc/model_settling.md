@@ -11,10 +11,10 @@ reading is ten times the rssi pin current into the host's 10 kΩ. The limit is 2
 
 | Corner | Canceller before (µA) | Canceller after (µA) | RSSI reading after (µA) | Cutoff before (kHz) | Cutoff after (kHz) | Settling to 1% (µs) | Within the limit |
 |---|---|---|---|---|---|---|---|
-| tt | 9.833 | 99.794 | 100.452 | 24.57 | 55.46 | 14.14 | yes |
-| ss_hot | 9.833 | 99.793 | 100.483 | 20.41 | 43.47 | 17.92 | yes |
-| ss_cold | 9.854 | 99.823 | 100.612 | 28.13 | 59.08 | 13.17 | yes |
-| ff_cold | 9.814 | 99.770 | 100.548 | 24.98 | 60.69 | 13.04 | yes |
+| tt | 9.837 | 99.796 | 100.453 | 24.31 | 55.04 | 14.26 | yes |
+| ss_hot | 9.837 | 99.795 | 100.485 | 19.84 | 42.39 | 18.38 | yes |
+| ss_cold | 9.856 | 99.822 | 100.611 | 27.97 | 58.91 | 13.21 | yes |
+| ff_cold | 9.820 | 99.773 | 100.550 | 25.03 | 60.95 | 12.99 | yes |
 
 ## Failures
 
