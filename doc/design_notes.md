@@ -715,6 +715,7 @@ included, from their schematics.
 | Source | pfet_01v8 400/1 over 750 ohm, with a 40/0.15 device in series on the same gate | 270 uA at ss_cold before ctl reaches the amplifier's floor |
 | RSSI copy | 40/1 over 7.5 kohm with a 4/0.15 device, into rssi | one tenth of the source at its current density |
 | Hold | pfet_01v8 2/0.15 from ctl to vdd while sense is high | clears the capacitor and turns the source off for the trim |
+| Slew boost | nfet_01v8 4/4 detector pair on avp and avn, lvt diode loads and 1:1 copies against a quarter of its tail, pfet 1/0.5 switches on a 12/5 source | about 2 uA into ctl or into the mirror once avp - avn passes 49 to 62 mV |
 
 The source is a self-cascode. The lower device has a short channel, and the kit's pfet_01v8 has a
 threshold about 0.25 V lower at L = 0.15 um than at L = 1 um (0.65 V against 0.98 V at 5 uA and tt,
@@ -820,6 +821,83 @@ canceller's capacitor holds its gate at the supply while the supply rises, so it
 receiver harness now gives the gate that initial condition for every transient, and the drift bench
 is back to 1.99 mV worst (ff_cold sample 6), the trim bench to 0.85 mV worst with untrimmed offsets up
 to 24.7 mV.
+
+### Slew boost and release
+
+A fully steered pair drives ctl with only 2 x 0.6 - 1 = 0.2 of its tail, because the tops carry 0.6
+of the tail (about 48 nA into 14 pF at ss_cold). When 200 uA of light was lost the canceller went on
+sourcing into the dark input for up to 114 us. A second pair of nfet_01v8 4/4 on avp and avn, with
+its own tail of a third of the error amplifier's, now detects a large averaged error. Each side loads
+into a pfet_01v8_lvt diode of 4/4, and a 1:1 copy of each side is compared against a quarter of the
+detector's tail (four 1/8 sinks in series). Where one side's copy falls below its sink, that node
+drops to ground and closes a pfet_01v8 switch of 1/0.5, which feeds a 12/5 source biased from vbp.
+For a lost output (avp low) the current goes into ctl, and for a gained one (avn low) into dm, where
+the existing mirror sinks it from ctl. The boost carries 1.6 uA at ss_cold and ss_hot, 1.9 uA at tt
+and 2.26 uA at ff_cold.
+
+The switches open at an averaged error of 53.6 mV (tt), 62.2 mV (ss_hot), 49.0 mV (ss_cold) and
+50.2 mV (ff_cold). Over 30 samples at tt the threshold has 3.0 to 3.9 mV of sigma, and the smallest
+was 45.9 mV. Under PRBS7 at 400 uA pk-pk the averaged error peaks at 18.0 to 21.2 mV at the four
+corners, and the switch gates stay within 40 mV of vdd, so the boost is off under data, in the dark
+and at balance. Off, the switches leak 1 to 5 pA against the cascodes' 25 to 30 nA. The pair's loads
+are unchanged, and over 30 samples at tt (op at 50 uA) the error amplifier's offset moved from a mean
+of 0.57 mV and 0.44 mV sigma to 0.49 mV and 0.40 mV. The detector pair adds about 8 percent to the
+capacitance of the averaging nodes.
+
+The release bench (benches/dcc_release.sp) takes the balance from an op at the final current,
+because the end of the run would let an unsettled output pass against itself. It then steps the
+light at 2 us with a 10 ns edge and runs 150 us with steps of at most 50 ns. The figure is the time
+until outp - outn stays within 5 mV of that balance, the worse of the two releases. A case still
+outside the band within 20 us of the end prints no figure. The step up from 10 uA to 100 uA runs in
+the same deck and is printed (step_up_us, and step_up_rssi_us for 10 x rssi within 1 percent of the
+step), with no row. Figures from `signoff sim signoff/rhotik.toml dcc_release --corner CORNER` (us):
+
+| Corner | 200 to 20 uA, before | after | 200 uA to dark, before | after | 10 to 100 uA (5 mV / RSSI 1%), before | after |
+|---|---|---|---|---|---|---|
+| tt | 63.8 | 11.5 | 87.9 | 5.6 | 38.4 / 42.2 | 8.9 / 10.8 |
+| ss_hot | 82.4 | 13.7 | 113.6 | 10.8 | 48.6 / 52.5 | 13.7 / 14.9 |
+| ss_cold | 83.7 | 14.5 | 113.6 | 4.1 | 53.3 / 54.0 | 13.5 / 14.1 |
+| ff_cold | 48.5 | 9.7 | 67.0 | 2.4 | 29.7 / 33.2 | 7.3 / 8.5 |
+
+The step up now meets the plan's 20 us on transistors as well as on the model. On scratch copies with
+mismatch, 12 samples at ss_cold took 12.9 to 16.6 us from 200 uA to 20 uA, and 10 samples at ss_hot
+took 3.7 to 11.5 us from 200 uA to dark. The release overshoots by 27 to 41 mV of output over those
+12 samples, below the opposite threshold. The model has no boost, so doc/model_settling.md still
+records the linear settling.
+
+With the boost the canceller rows are (kHz, deg, mV, dB, uA, at tt / ss_hot / ss_cold / ff_cold):
+dcc_cutoff at 260 uA 61.5 / 45.3 / 63.6 / 69.6, dcc_stability 69.3 / 71.4 / 65.7 / 70.4 (smallest
+of 5, 200 and 260 uA), dcc_startup 0.0075 / 0.0048 / 0.0048 / 0.0107, rssi_error 0.064 / 0.080 /
+0.076 / 0.057 and rssi_dark 0.00009 / 0.0022 / 0.00002 / 0.00005. On 10 samples at tt
+rssi_error_mismatch is 0.356 dB worst (0.49 before) and rssi_dark_mismatch 0.213 uA (0.17 before).
+At 260 uA and ss_cold ctl sits at 0.237 V, clear of the mirror's 48 mV saturation voltage, and the
+balance holds to 340 uA (ctl at 0.125 V).
+
+#### Failures met
+
+**Boost with no slew left on a mismatch sample.** With the boost alone, sample 6 took 41.3 us at
+ss_cold and 23.8 us at tt from 200 uA to 20 uA. The error amplifier's single 2 um2 tail and its
+reference mismatched so that the cascodes carried 7 nA instead of 24 nA, and once the boost opened,
+the pair drove ctl with only about 14 nA. The tail and the top reference are now each four in series
+of four 0.5/3.5 devices, 14 times the area, and all 12 samples at ss_cold take 12.9 to 16.6 us.
+
+**Wide tail devices off by half.** A first replacement tail of w=2 l=12.5 nf=4 matched the 0.5/4
+device in scratch decks run without signoff's ngspice settings, but under them carried 53 percent
+more current, which raised dcc_cutoff at ss_cold from 63.6 to 88.7 kHz and cut its margin to 60.5
+degrees. Stacks of the same 0.5 um wide device stay within 1.5 percent of the old tail at tt, ss_cold
+and ff_cold. Scratch decks now run with signoff's settings.
+
+**Boost too weak near dark.** At 1 uA of boost the release to 20 uA improved, but the release to dark
+took 24.9 us at ss_hot, because near dark the source runs in weak inversion, the loop is slow, and
+more of the approach is left to the pair. 1.5 uA gave 17.5 us and 2 uA (kept) 14.5 us worst.
+
+**Threshold spread into the data's ripple.** The first detector (a third of the tail as the sink, a
+2/2 pair and 1/2 copies) switched at 36 to 47 mV with 8 to 9 mV of sigma, and one sample at 17 mV,
+inside the 21 mV of averaged ripple under strong data. A quarter of the tail as the sink and 16 um2
+pair and copies give 49 to 62 mV with 3.0 to 3.9 mV of sigma.
+
+**dcc_loop slow with a third current.** Six receiver copies in one matrix cost 43.9 s at tt. One
+pair of copies run three times by `alter` costs 15.3 s with the same figures to 0.001 degree.
 
 ### Departures from the plan
 
