@@ -1047,3 +1047,61 @@ about 1.5 uA sigma. Attempt 3 halves both errors and meets neither row. The desi
 which meets every DC row of the RSSI, and rssi_pattern stays open with its best figure. Meeting it
 needs an RSSI taken where the signal is linear and the offset is trimmed, for example the photodiode's
 bias current, or a post-amplifier that stays linear to 200 uA pk-pk.
+
+## Receiver under strong data
+
+Once the TIA and the post-amplifier compress, the canceller no longer settles at the patterns' mean
+current. It settles where the output averaged over the patterns meets its balance, and the output
+limits unevenly (about +213 mV and -186 mV differential at 400 uA pk-pk and tt), so the canceller
+moves the centre of the swing until the clipped average is even. The eye, rssi_pattern and
+overload_high decks therefore search that current from 200 uA pk-pk (benches/canceller_search.inc)
+and judge the settled trial. The figures below are from `signoff sim signoff/rhotik.toml BENCH
+--corner CORNER --at iin_pp=...` at commit b0584d8, before the slew boost, with rx_core extracted.
+
+| Corner | Canceller at 400 uA pk-pk (uA, mean 200) | eye_mv at 400 uA | pwd_pct at 400 uA, settled | pwd_pct at 400 uA, started at the mean | Canceller at 1 mA pk-pk (uA) | Errors at 400 uA and 1 mA |
+|---|---|---|---|---|---|---|
+| tt | 242.0 | 376.8 | 9.35 | 2.64 | 542.5 | 0, 0 |
+| ss_hot | 228.8 | 435.8 | 9.05 | 3.09 | 464.6 | 0, 0 |
+| ss_cold | 248.6 | 421.6 | 11.66 | 1.67 | 431.8 | 0, 0 |
+| ff_cold | 242.1 | 321.9 | 7.68 | 2.00 | 573.4 | 0, 0 |
+
+Every settled figure meets its row, so the design was not changed for it. At ss_cold and 1 mA pk-pk
+the mean (500 uA) lies beyond the canceller's reach of 442 uA, and the search settles at 431.8 uA
+without a bit error. The pulse-width distortion at 400 uA is three to seven times the figure that
+the plain start gave, and that row now has 3.3 points of margin at ss_cold.
+
+Below 200 uA pk-pk the decks start the canceller at the mean. The difference was measured once at tt
+by forcing the search:
+
+| Amplitude | Settled current against the mean | RSSI shift | eye_mv, plain and settled | pwd_pct, plain and settled |
+|---|---|---|---|---|
+| 100 uA | 50.97 against 50 uA (+1.9%) | +0.17 dB | 237.63, 237.55 | 0.50, 0.69 |
+| 150 uA | 77.89 against 75 uA (+3.9%) | +0.33 dB | 310.25, 309.90 | 0.75, 1.46 |
+
+The 20 uA eye row is not moved by the start (53.31 mV either way at tt). Note that the RSSI shift at
+100 uA pk-pk is already 0.17 dB, so the plain start is a fair state for the eye but not for an RSSI
+figure, which is why rssi_pattern searches at every amplitude.
+
+### Drift and the low range's sizing
+
+The drift grows with the TIA's swing, not with the current, so the high range's record against
+amplitude (doc/strong_data.md, `make strong-data`) sizes the low range once its step is known. At tt
+and ss_cold the canceller settles 0% and 0% above the mean at 100 uA pk-pk (plain start), 6.9% and
+10.1% at 200 uA, and 21.0% and 24.3% at 400 uA. The pulse-width distortion goes with it: 2.7% and
+4.1% at 200 uA, 9.4% and 11.7% at 400 uA. At a step of S dB the low range's 2 mA pk-pk swings the TIA
+as the high range does at 2 mA / 10^(S/20):
+
+| Step | High-range amplitude with the same swing | Canceller at 2 mA pk-pk (mean 1 mA) | Pulse-width distortion at 2 mA |
+|---|---|---|---|
+| 20 dB | 200 uA | 1.07 to 1.10 mA | 2.7 to 4.1% |
+| 18 dB | 252 uA | about 1.10 to 1.15 mA | about 4 to 6% |
+| 16 dB | 317 uA | about 1.15 to 1.20 mA | about 6 to 9% |
+
+The values at 18 and 16 dB are interpolated between the 200 uA and 400 uA runs. The low range's
+second source leg must therefore reach at least 1.2 mA at ss, 0 C and 1.71 V with its gate above the
+error amplifier's floor, and dcc_loop and dcc_ac must be judged there. A step near 20 dB keeps the
+RSSI shift under data near the high range's +0.6 to +0.8 dB at 200 uA, which is most of the ±1 dB
+band, so the low range's RSSI under data will read high by about that much at 2 mA. The eye at
+80 uA pk-pk, the low range's lower end, scales as the high range's at 80 uA / 10^(S/20): with the
+worst eye of 41.4 mV at 20 uA (ff_cold) that is about 16.6 mV at 20 dB and 20.9 mV at 18 dB, both
+above the 12 mV row. A step of 18 to 20 dB is therefore preferred over 16 dB.
