@@ -1085,9 +1085,9 @@ figure, which is why rssi_pattern searches at every amplitude.
 ### Drift and the low range's sizing
 
 The drift grows with the TIA's swing, not with the current, so the high range's record against
-amplitude (doc/strong_data.md, `make strong-data`) sizes the low range once its step is known. At tt
-and ss_cold the canceller settles 0% and 0% above the mean at 100 uA pk-pk (plain start), 6.9% and
-10.1% at 200 uA, and 21.0% and 24.3% at 400 uA. The pulse-width distortion goes with it: 2.7% and
+amplitude (doc/strong_data.md, `make strong-data`) sizes the low range once its step is known. The
+canceller settles 1.9% above the mean at 100 uA pk-pk (tt, forced search), and at tt and ss_cold
+6.9% and 10.1% at 200 uA and 21.0% and 24.3% at 400 uA. The pulse-width distortion goes with it: 2.7% and
 4.1% at 200 uA, 9.4% and 11.7% at 400 uA. At a step of S dB the low range's 2 mA pk-pk swings the TIA
 as the high range does at 2 mA / 10^(S/20):
 
