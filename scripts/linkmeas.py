@@ -154,17 +154,26 @@ def crossings(time, value, threshold):
     return times, directions
 
 
-def pulse_width_distortion(time, value, bits, ui, start, delay):
-    """Signed distortion in UI: mean falling-edge shift minus mean rising-edge shift.
+def edge_shifts(time, value, bits, ui, start, delay):
+    """Shift from its bit boundary and direction (+1 rising, -1 falling) of every edge of the patterns.
 
-    Positive when ones are wider than nominal. delay is the centre sampling delay of bit 0,
-    so bit boundaries are expected at start + delay - ui/2 + k * ui. Threshold is the mean.
+    delay is the centre sampling delay of bit 0, so bit boundaries are expected at
+    start + delay - ui/2 + k * ui. Each edge is crossed at the mean over the patterns, and must be
+    crossed exactly once in its own direction within half a UI of its boundary.
     """
     bits = np.asarray(bits, dtype=int)
     first = start + delay - ui / 2
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasurementError(f"{len(time)} times against {len(value)} values")
+    if time[0] > first or time[-1] < first + ui * len(bits):
+        raise MeasurementError(
+            f"waveform spans {time[0]:.3e} s to {time[-1]:.3e} s, "
+            f"the edges need {first:.3e} s to {first + ui * len(bits):.3e} s")
     threshold = mean_level(time, value, first, first + ui * len(bits))
     times, directions = crossings(time, value, threshold)
-    shifts = {1: [], -1: []}
+
+    # Match each edge of the pattern to its one crossing
+    shifts, kinds = [], []
     for index in range(1, len(bits)):
         step = bits[index] - bits[index - 1]
         if step == 0:
@@ -174,7 +183,28 @@ def pulse_width_distortion(time, value, bits, ui, start, delay):
         if len(near) != 1:
             raise MeasurementError(
                 f"{'rising' if step > 0 else 'falling'} edge at {expected:.4e} s has {len(near)} crossings")
-        shifts[step].append(times[near[0]] - expected)
-    if not shifts[1] or not shifts[-1]:
+        shifts.append(times[near[0]] - expected)
+        kinds.append(step)
+    shifts, kinds = np.array(shifts), np.array(kinds)
+    if not np.any(kinds == 1) or not np.any(kinds == -1):
         raise MeasurementError("pattern has no rising or no falling edge")
-    return (np.mean(shifts[-1]) - np.mean(shifts[1])) / ui
+    return shifts, kinds
+
+
+def pulse_width_distortion(time, value, bits, ui, start, delay):
+    """Signed distortion in UI: mean falling-edge shift minus mean rising-edge shift.
+
+    Positive when ones are wider than nominal. delay is as for edge_shifts.
+    """
+    shifts, kinds = edge_shifts(time, value, bits, ui, start, delay)
+    return (shifts[kinds == -1].mean() - shifts[kinds == 1].mean()) / ui
+
+
+def deterministic_jitter(time, value, bits, ui, start, delay):
+    """Peak-to-peak spread in seconds of every edge's crossing about its bit boundary.
+
+    Rising and falling edges are pooled, so pulse-width distortion counts in it. delay is as for
+    edge_shifts.
+    """
+    shifts, _ = edge_shifts(time, value, bits, ui, start, delay)
+    return float(shifts.max() - shifts.min())

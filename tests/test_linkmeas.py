@@ -20,8 +20,9 @@ BITS = prbs.two_patterns()
 
 
 def synthetic(bits, low=-0.01, high=0.01, latency=250e-12, rise_shift=0.0, fall_shift=0.0,
-              edge=60e-12, step=5e-12, tail=6):
-    """Square wave with linear edges; rise_shift and fall_shift move each kind of edge."""
+              edge=60e-12, step=5e-12, tail=6, moved=None):
+    """Square wave with linear edges; rise_shift and fall_shift move each kind of edge, and moved
+    maps a bit index to a further shift of the edge at its start."""
     time = np.arange(0.0, START + UI * (len(bits) + tail), step)
     level = np.full_like(time, float(bits[0]))
     for index in range(1, len(bits)):
@@ -29,6 +30,7 @@ def synthetic(bits, low=-0.01, high=0.01, latency=250e-12, rise_shift=0.0, fall_
         if change == 0:
             continue
         centre = START + latency + index * UI + (rise_shift if change > 0 else fall_shift)
+        centre += (moved or {}).get(index, 0.0)
         ramp = np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
         level += change * ramp
     return time, low + (high - low) * level
@@ -168,6 +170,82 @@ def test_pulse_width_distortion_fails_on_missing_edge():
         linkmeas.pulse_width_distortion(time, value, BITS, UI, START, 650e-12)
 
 
+# Deterministic jitter
+
+def jitter_of(time, value, bits=BITS):
+    _, delay = linkmeas.eye_opening(time, value, bits, UI, START)
+    return linkmeas.deterministic_jitter(time, value, bits, UI, START, delay)
+
+
+def edge_index(direction, after=0):
+    """Index of the first bit after a given one that starts a rising (+1) or falling (-1) edge."""
+    return next(index for index in range(after + 1, len(BITS)) if BITS[index] - BITS[index - 1] == direction)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    (30e-12, -10e-12, 40e-12),
+    (-10e-12, 30e-12, 40e-12),
+    (0.0, 25e-12, 25e-12),
+    (20e-12, 20e-12, 0.0),
+])
+def test_jitter_pools_rising_and_falling_edges(rise, fall, expected):
+    time, value = synthetic(BITS, rise_shift=rise, fall_shift=fall)
+    assert jitter_of(time, value) == pytest.approx(expected, abs=2e-12)
+
+
+def test_jitter_of_clean_signal_is_zero():
+    time, value = synthetic(BITS, low=0.3, high=0.5)
+    assert jitter_of(time, value) < 1e-12
+
+
+def test_jitter_takes_latest_and_earliest_edge():
+    # One rising edge and one falling edge move against each other, in both orders
+    rising = edge_index(1, 40)
+    falling = edge_index(-1, 150)
+    for late, early in ((rising, falling), (falling, rising)):
+        time, value = synthetic(BITS, moved={late: 50e-12, early: -30e-12})
+        assert jitter_of(time, value) == pytest.approx(80e-12, abs=2e-12)
+    time, value = synthetic(BITS, moved={rising: 50e-12})
+    assert jitter_of(time, value) == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_jitter_shares_edges_with_pulse_width_distortion():
+    time, value = synthetic(BITS, rise_shift=-20e-12, fall_shift=20e-12)
+    _, delay = linkmeas.eye_opening(time, value, BITS, UI, START)
+    shifts, kinds = linkmeas.edge_shifts(time, value, BITS, UI, START, delay)
+    assert len(shifts) == np.count_nonzero(np.diff(BITS))
+    assert np.count_nonzero(kinds == 1) == np.count_nonzero(np.diff(BITS) == 1)
+    assert shifts[kinds == -1].mean() - shifts[kinds == 1].mean() == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_jitter_fails_on_missing_edge():
+    time, value = synthetic(BITS)
+    value[(time > START + 40 * UI) & (time < START + 60 * UI)] = 0.01
+    with pytest.raises(linkmeas.MeasurementError, match="crossings"):
+        linkmeas.deterministic_jitter(time, value, BITS, UI, START, 650e-12)
+
+
+def test_jitter_fails_on_ringing_edge():
+    # Ringing back across the mean just after a rising edge gives that edge three crossings
+    time, value = synthetic(BITS)
+    centre = START + 250e-12 + edge_index(1, 40) * UI
+    value[(time > centre + 100e-12) & (time < centre + 160e-12)] = -0.01
+    with pytest.raises(linkmeas.MeasurementError, match="rising edge"):
+        linkmeas.deterministic_jitter(time, value, BITS, UI, START, 650e-12)
+
+
+def test_jitter_fails_on_garbled_input():
+    time, value = synthetic(BITS)
+    with pytest.raises(linkmeas.MeasurementError):
+        linkmeas.deterministic_jitter(time, value[:-10], BITS, UI, START, 650e-12)
+    with pytest.raises(linkmeas.MeasurementError, match="spans"):
+        linkmeas.deterministic_jitter(time[:len(time) // 2], value[:len(time) // 2], BITS, UI, START, 650e-12)
+    flat = [1] * len(BITS)
+    time, value = synthetic(flat)
+    with pytest.raises(linkmeas.MeasurementError):
+        linkmeas.deterministic_jitter(time, value, flat, UI, START, 650e-12)
+
+
 # Bit errors
 
 def test_clean_signal_has_no_errors_at_any_offset():
@@ -250,6 +328,23 @@ def test_eye_command_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["eye_mv"]) == pytest.approx(15.0, rel=0.01)
     assert float(figures["pwd_pct"]) == pytest.approx(2.0, abs=0.2)
+    assert float(figures["jitter_ps"]) == pytest.approx(16.0, abs=2.0)
+    assert figures["errors"] == "0"
+
+
+def test_eye_command_prints_what_it_can_when_edges_fail(tmp_path):
+    # Ringing after one edge leaves the eye and the bit count measurable but not the edges
+    time, value = synthetic(BITS, low=0.0, high=0.015)
+    centre = START + 250e-12 + next(index for index in range(41, len(BITS)) if BITS[index] > BITS[index - 1]) * UI
+    value[(time > centre + 100e-12) & (time < centre + 160e-12)] = 0.0
+    write_wave(tmp_path / "eye_wave.txt", time, value)
+    (tmp_path / "eye_meta.txt").write_text(f"start {START}\nui {UI}\nbits {len(BITS)}\n")
+    result = run_script("eye.py", tmp_path)
+    assert result.returncode != 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"eye_mv", "errors"}
+    assert figures["errors"] == "0"
+    assert "jitter_ps" in result.stderr
 
 
 def test_eye_command_fails_without_wave(tmp_path):
