@@ -22,6 +22,12 @@ rrssi rssi 0 10k
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* solver limits for the sweep
+* Almost no code converges from the previous code's solution, because the held canceller leaves
+* nodes that only leakage defines, so each code is solved afresh by gmin stepping. The direct
+* iteration is skipped and the per-code limit cut to 25, which cost about 150 wasted iterations a code.
+.options noopiter itl2=25
+
 * code pins, bit k of the swept tester value through the kit buffers
 vcode code 0 0
 bc0 code0 0 v={vdd}*(floor(v(code)/1+0.5)-2*floor(v(code)/2+0.25))
