@@ -23,10 +23,12 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * solver limits for the sweep
-* Almost no code converges from the previous code's solution, because the held canceller leaves
-* nodes that only leakage defines, so each code is solved afresh by gmin stepping. The direct
-* iteration is skipped and the per-code limit cut to 25, which cost about 150 wasted iterations a code.
-.options noopiter itl2=25
+* Almost no code converges from the previous code's solution while the canceller is held (its
+* slew-boost branch stops it, and so does the kit buffer on the sign bit), so every code is solved
+* afresh by gmin stepping. The direct iteration is skipped and the per-code limit cut to 20, which
+* saves about 130 wasted iterations a code. The limit also bounds each gmin step, and 20 was the
+* fastest at tt and ss_cold, so change it only after timing both.
+.options noopiter itl2=20
 
 * code pins, bit k of the swept tester value through the kit buffers
 vcode code 0 0
