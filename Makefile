@@ -61,7 +61,7 @@ model-settling: $(PYDEPS)
 # Eye bench at tt and ss_cold from 20 uA to 400 uA pk-pk, searching the canceller's current from
 # 200 uA, outside CI
 strong-data: cosim layout $(PYDEPS)
-	python3 scripts/strong_data.py --jobs $(JOBS) --out doc/strong_data.md
+	python3 scripts/strong_data.py --jobs $(JOBS) --out doc/strong_data.md --plot doc/plots/strong_data.png
 
 test: test-python test-logic
 

@@ -199,6 +199,43 @@ def render(rows, command, commit):
     return "\n".join(lines) + "\n"
 
 
+def plot(rows, path, commit):
+    """RSSI shift, pulse-width distortion and jitter against amplitude, one line a corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import matplotlib.ticker
+
+    figure, (rssi_axes, edge_axes) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner in sorted({row["corner"] for row in rows}, key=CORNERS.index):
+        mine = [row for row in rows if row["corner"] == corner]
+        shift = [(row["amplitude"] * 1e6, row["rssi_run_rssi_shift_db"]) for row in mine
+                 if "rssi_run_rssi_shift_db" in row]
+        if shift:
+            rssi_axes.plot(*zip(*shift), marker="o", label=corner)
+        distortion = [(row["amplitude"] * 1e6, row["pwd_pct"] / 100 * 800) for row in mine if "pwd_pct" in row]
+        jitter = [(row["amplitude"] * 1e6, row["jitter_ps"]) for row in mine if "jitter_ps" in row]
+        if distortion:
+            edge_axes.plot(*zip(*distortion), marker="o", linestyle="--", label=f"{corner} pulse-width distortion")
+        if jitter:
+            edge_axes.plot(*zip(*jitter), marker="s", label=f"{corner} jitter")
+    rssi_axes.axhspan(-1, 1, color="0.9", label="DC error band")
+    rssi_axes.set(xscale="log", xlabel="PRBS7 amplitude (uA pk-pk)", ylabel="RSSI under data against DC (dB)",
+                  title="RSSI at the settled current")
+    edge_axes.set(xscale="log", xlabel="PRBS7 amplitude (uA pk-pk)", ylabel="ps",
+                  title="Edge timing at the slicing level")
+    for axes in (rssi_axes, edge_axes):
+        axes.set_xticks([amplitude * 1e6 for amplitude in AMPLITUDES])
+        axes.set_xticklabels([f"{amplitude * 1e6:g}" for amplitude in AMPLITUDES])
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.grid(True, which="major", alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"make strong-data at {commit}, core extracted", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def read_or_run(log, command):
     """Output of signoff sim, from a saved log or from a run written to the run folder."""
     if log:
@@ -228,6 +265,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--log", help="read this output of an earlier eye run instead of running it")
     parser.add_argument("--rssi-log", help="read this output of an earlier rssi_pattern run instead of running it")
+    parser.add_argument("--plot", help="also draw the RSSI shift and the edge timing against amplitude into this PNG")
     args = parser.parse_args()
 
     commands = [sim_command(args.jobs), sim_command(args.jobs, RSSI_BENCH, RSSI_AMPLITUDES)]
@@ -237,7 +275,8 @@ def main():
         rssi_runs = parse_runs(texts[1], RSSI_BENCH)
         print(f"strong data: {len(runs)} eye runs and {len(rssi_runs)} rssi_pattern runs read")
         rows = build_rows(runs, rssi_runs)
-        record = render(rows, "; ".join(shlex.join(command) for command in commands), commit_id())
+        commit = commit_id()
+        record = render(rows, "; ".join(shlex.join(command) for command in commands), commit)
     except (OSError, StrongDataError) as error:
         print(f"strong data: error: {error}", file=sys.stderr)
         return 1
@@ -245,6 +284,9 @@ def main():
     with open(args.out, "w") as handle:
         handle.write(record)
     print(f"strong data: wrote {args.out}")
+    if args.plot:
+        plot(rows, args.plot, commit)
+        print(f"strong data: drew {args.plot}")
     return 0
 
 
