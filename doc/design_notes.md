@@ -1105,3 +1105,38 @@ band, so the low range's RSSI under data will read high by about that much at 2 
 80 uA pk-pk, the low range's lower end, scales as the high range's at 80 uA / 10^(S/20): with the
 worst eye of 41.4 mV at 20 uA (ff_cold) that is about 16.6 mV at 20 dB and 20.9 mV at 18 dB, both
 above the 12 mV row. A step of 18 to 20 dB is therefore preferred over 16 dB.
+
+## Cost of the dac bench
+
+The dac bench sweeps the 1024 codes as one DC sweep with the canceller held off by sense. With rx_dcc
+in it, the run cost 134 s at tt against 54 s for a copy without it. ngspice first tries each code
+by Newton from the previous code's solution, and when that fails it solves the point afresh: a
+direct try of up to itl1 iterations from junction defaults, then dynamic gmin stepping. That fallback
+ran at 1020 of the 1024 codes (1017 at ss_cold), and about 580 times even without rx_dcc. It is a
+stuck cycle rather than slow convergence, because with itl2 = 500 no code converged from its
+neighbour either, and a sweep of a dummy source that changes nothing restarted at every point too.
+
+Two parts of the circuit cause it, each on its own, which was found by cutting the bench down on
+scratch copies. The sign bit c9 reaching the DAC through its kit buffer makes every point restart,
+and driving c9 from a source converges. With the bits from sources, the held canceller still makes
+every point restart, and without its slew-boost branch nearly every point converges. An earlier cut
+of the same kind, before the boost, pointed at the held output stack on in together with the 1/1
+hold switch. Nodesets, a 1 Gohm path on the nodes that carry only leakage, and looser reltol,
+abstol, vntol, gmin, rshunt, pivrel or KLU did not help. Removing the boost in a copy made the
+sweep fail gmin stepping at every code, so no circuit change came of it.
+
+The bench now sets `.options noopiter itl2=20`. The direct try never converged here and cost about
+100 iterations a code, and the per-code Newton try drops from 50 to 20. itl2 also bounds each gmin
+step, and the effect is not monotonic: on the first 128 codes at tt, 15, 20, 25 and 35 took 16.8,
+14.6, 14.3 and 19.2 s, and at ss_cold 20 took 16.0 s against 21.8 s for 25. Every figure is
+unchanged to 5 digits at tt and ss_cold (range_mv 106.574 and 126.315, lsb_mv 0.236117 and
+0.293975). The planted fault dac_mirror_width still applies and reads 40.72 mV at tt. Options that
+made the sweep slower: itl2 = 5 (gmin steps fail), spice3 gmin stepping, source stepping alone, a
+larger gminfactor, and nodesets on rx_dcc's nodes. A transient op was faster but leaves the end state
+of a transient, which is not safe for figures read to four digits.
+
+With sense high the canceller's source stays off, but its slew boost can still switch: once
+avp - avn passes about 50 mV during a DAC code or a large untrimmed offset, the boost current pulls
+ctl about 40 mV below vdd against the hold switch (code 300 at tt). The source's gate then sits
+40 mV from off, so nothing reaches the input, and ctl starts from there when sense falls. The held
+output stack leaks about 9.4 nA into in at tt, which is part of the dark state the trim nulls.
