@@ -66,7 +66,8 @@ runs named in the datasheet.
      - The CI time was under-counted by a factor of three.
      - blocks the 30-minute aim
      - Per-bench CPU budgets, and planted circuit faults aimed at the short benches.
-     - the CPU table in the datasheet, from one timed run of each bench at tt by scripts/bench_cpu.py
+     - the CPU table in the datasheet, from one timed run of each bench by scripts/bench_cpu.py (at tt, and each
+       searching bench at its slowest corner)
    * - F1
      - The fused code had no way back to the DAC, so a part trimmed at test came up untrimmed in the field.
      - blocks the purpose of the trim
@@ -110,8 +111,9 @@ runs named in the datasheet.
        tried first and cost bandwidth. The row is still missed after three attempts, and its pending line gives
        the analysis and the best figures.
      - eye bench at iin_pp = 400 uA (row pwd_stretch, printed, gates nothing): 15.6 to 38.6 percent on the
-       extracted core; design notes, pulse-width distortion at 400 uA. With the average-current canceller
-       settled (R13) the row is met, 1.67 to 3.09 percent.
+       extracted core; design notes, pulse-width distortion at 400 uA. With the average-current canceller at
+       the current that the pattern holds (R13, R19) the row is met, 6.83 to 10.48 percent in CI at commit
+       bd4224b.
    * - R12
      - Drawn as one common-centroid cell, the core carries about 28 fF of wiring on in, 37 fF on dummy_in and
        25 to 39 fF on n1 and n2, against a few fF of estimated wire load on the schematic. On the extracted core
@@ -175,9 +177,9 @@ runs named in the datasheet.
      - rx_dcc sources the average photocurrent back into the main input, so the TIA and the post-amplifier
        swing about their dark levels. The low range for 80 uA to 2 mA pk-pk is not built yet, so that part
        stays open.
-     - overload_high bench at 400 uA (row overload_400u) and 1 mA pk-pk (row overload_1m, printed), no bit error
-       at every corner; eye bench at 400 uA settled (row pwd_stretch, met). Open: the overload bench of the
-       low range.
+     - eye bench at 400 uA (rows overload_400u and pwd_stretch) and overload_high at 1 mA pk-pk (row overload_1m,
+       printed), both at the settled state, no bit error at every corner. Open: the overload bench of the low
+       range.
    * - R14
      - The range switch can't close at ss, 0 C, 1.71 V, and lowering the loop gain by paralleling stage 1's load
        moves in, fb and dummy_in by about 0.5 V.
@@ -240,7 +242,7 @@ runs named in the datasheet.
      - None found within this architecture after three attempts (design notes, RSSI under a pattern). The row
        stays open with its best figure.
      - rssi_pattern bench at every corner, which searches for the settled state (row rssi_pattern, out of reach,
-       signoff/pending)
+       signoff/pending): 0.40 to 0.75 dB in CI at commit bd4224b with the mended search (R22)
    * - D4
      - The error amplifier's offset is 0.43 mV sigma against the plan's 0.3 mV, so a built-in offset of 1 mV
        would not keep the canceller off in every sample and would add 0.37 uA of RSSI zero error at tt.
@@ -253,7 +255,65 @@ runs named in the datasheet.
        in weak inversion a step from 10 to 100 uA slews. On transistors it settles to 1 percent in 33 to 54 us,
        against the plan's 20 us.
      - degrades acquisition after a step of light
-     - No change. A wider linear range would raise the offset in the same ratio. The model records the linear
-       settling, and the datasheet gives both.
-     - doc/model_settling.md (make model-settling); a transistor step at each corner, design notes, slow
-       settling after a step
+     - A wider linear range would raise the offset in the same ratio, so the pair was kept and a slew boost
+       added (R21). The step now takes 7.3 to 13.7 us to within 5 mV of balance on transistors. The model
+       records the linear settling without the boost, and the datasheet gives both.
+     - doc/model_settling.md (make model-settling); dcc_release bench, step_up_us printed at every corner
+   * - R19
+     - Under strong data the canceller settles above the pattern's mean, where the output averaged over the
+       pattern meets its balance, so benches started at the mean judged a state that the loop leaves. At 400 uA
+       pk-pk the pulse-width distortion started at the mean was 1.67 to 3.09 percent.
+     - falsifies the strong-signal figures
+     - The eye, rssi_pattern and overload_high decks share one search (benches/canceller_search.inc) from
+       200 uA pk-pk and judge the settled trial. One searching eye run at 400 uA prints both pwd_pct and the
+       bit errors of overload_400u. Below 200 uA the plain start stays; at 100 uA (tt) it moves the eye by
+       0.08 mV and the pulse-width distortion by 0.19 points.
+     - eye bench at 400 uA in CI at commit bd4224b: canceller at 224.6 to 244.0 uA, pulse-width distortion 6.83
+       to 10.48 percent (row pwd_stretch met), no bit error; overload_high at 1 mA: 431.3 to 559.9 uA, no bit
+       error; doc/strong_data.md for the RSSI under data from 40 to 400 uA pk-pk
+   * - R20
+     - The CPU table stood at 91.7 CPU-minutes, and the dac bench cost 134 s a run with the canceller held off
+       in it against 54 s without. CI runs on a machine that may have only 2 cores.
+     - blocks landing on a small machine
+     - The dac sweep solved nearly every code afresh by gmin stepping. The bench skips the direct iteration
+       and limits each code to 20 iterations (design notes, cost of the dac bench), with every figure
+       unchanged to 5 digits. The searching trials run one pattern each, and pwd_stretch and overload_400u
+       share one run.
+     - doc/cpu_table.md from scripts/bench_cpu.py with the run counts of CI at commit bd4224b; CI took
+       14 min 46 s on 8 cores
+   * - R21
+     - After 200 uA of light is lost, the fully steered error amplifier slews the integrator at 4 to 5 mV/us,
+       and the output stayed outside 5 mV of its balance for 48.5 to 113.6 us.
+     - degrades acquisition after a change of light
+     - A slew boost of about 2 uA into the integrator or the mirror, switched by a second pair once the averaged
+       error passes 49 to 62 mV, above the 18 to 21 mV of averaged ripple under strong data. The loop's cutoff,
+       margin and offset are unchanged.
+     - dcc_release bench (row dcc_release, at most 30 us): 9.7 to 14.5 us in CI at commit bd4224b; the step up
+       from 10 to 100 uA 7.3 to 13.7 us
+   * - R22
+     - rssi_pattern's search started at a fixed 100 uA with a fixed first step and unbounded secant steps, which
+       would mislead at other amplitudes.
+     - falsifies the records and any searching row
+     - The search starts at the pattern's mean and takes the DC reading there, bounds every step to iin_pp/4,
+       bisects where two errors differ by under 20 uV, stops at 0.2 mV, and prints no figure after 8 trials.
+       A trial beyond the canceller's reach is not measured.
+     - rssi_pattern, eye at 400 uA and overload_high at 1 mA at every corner, 3 to 7 trials in CI at commit
+       bd4224b; make strong-data from 40 uA pk-pk
+   * - R23
+     - In the low range the RSSI's zero error is divided by a transimpedance about ten times smaller.
+     - blocks the low range's RSSI row unless designed for
+     - Open until the second gain range is built (signoff/pending, gain-range). The datasheet states that the
+       RSSI errors are 20 log10 of the current ratio.
+     - open: rssi bench in the low range
+   * - R24
+     - The settled currents lie above the ranges the canceller was judged over.
+     - degrades the loop's margin where no row looks
+     - dcc_loop and dcc_ac gained a point at 260 uA in the high range. At 260 uA and ss_cold the gate node
+       sits at 0.237 V, and the balance holds to 340 uA. The low range's leg (1.2 mA) is open.
+     - dcc_loop (65.7 degrees worst) and dcc_ac (69.6 kHz worst) in CI at commit bd4224b. Open: the low range
+   * - R25
+     - A second source leg switched in on the same gate node would step the canceller's current at a change of
+       range.
+     - hides a failure of the range change
+     - Open until the second gain range is built.
+     - open: range_switch

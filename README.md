@@ -29,57 +29,61 @@ photodiode, pad, coil and protection are bench elements.
 
 ## Results
 
-From CI on a clean clone of commit fad0bc2 (2026-12-23): `signoff run signoff/rhotik.toml` ends in
+From CI on a clean clone of commit bd4224b (2026-12-23): `signoff run signoff/rhotik.toml` ends in
 SIGNOFF OPEN with one row open, and `signoff run signoff/rhotik_core.toml`, for the last row, in
 SIGNOFF PASS. "Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that
 simulates the TIA core from the netlist extracted from its drawn layout, with the other blocks, the
 average-current canceller included, from their schematics. The model rows compare the real-number
 model with the whole path on transistors, and the logic rows come from the controller's RTL and its
-routed netlist. The open row is the RSSI under a strong pattern, missed after three recorded
-attempts; signoff/pending gives its best figure and analysis, and the design notes the attempts.
-signoff/pending also lists what is not built yet: the second gain range and the drawn blocks other
-than the core. The datasheet (doc/datasheet.md) gives the conditions of each figure, the canceller
-and its RSSI, the offsets before and after trim, the trim sequence and the model's parameters.
+routed netlist. From 200 uA pk-pk the benches judge the canceller at the current that the pattern
+holds, found by search, so the pulse-width distortion and the bit errors at 400 uA and 1 mA pk-pk,
+and the RSSI under a pattern, are settled figures. The open row is the RSSI under a strong pattern,
+missed after three recorded attempts; signoff/pending gives its best figure and analysis, and the
+design notes the attempts. signoff/pending also lists what is not built yet: the second gain range
+and the drawn blocks other than the core. The datasheet (doc/datasheet.md) gives the conditions of
+each figure, the canceller and its RSSI, the receiver under strong data, the offsets before and
+after trim, the trim sequence and the model's parameters.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.954 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 976.88 | MHz | ss_hot | 976.88 | 1483.8 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 976.88 | MHz | ss_hot | 976.88 | 1483.8 | met (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 333.15 | nA | ss_hot | 291.23 | 333.15 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.384 | mV | ff_cold | 41.384 | 69.604 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 3.0925 | % | ss_hot iin_pp=0.0004 | 1.6652 | 3.0925 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.84651 | mV | ss_hot sample 6 | 0.01635 | 0.84651 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9917 | mV | ff_cold sample 6 | 0.087256 | 1.9917 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 977 | MHz | ss_hot | 977 | 1484 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 977 | MHz | ss_hot | 977 | 1484 | met (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 333.16 | nA | ss_hot | 291.23 | 333.16 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.392 | mV | ff_cold | 41.392 | 69.625 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.48 | % | ss_cold iin_pp=0.0004 | 6.8331 | 10.48 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.84643 | mV | ss_hot sample 6 | 0.016122 | 0.84643 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9919 | mV | ff_cold sample 6 | 0.089553 | 1.9919 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
-| Power from the supply while receiving | at most 20 | 12.001 | mW | tt | 12.001 | 12.001 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 72.995 | deg | ff_cold | 72.995 | 75.699 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.096 | deg | ff_cold | 59.096 | 65.993 | met | core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.028308 | mV | ss_hot | 0.01728 | 0.028308 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.00015505 | dB | ss_cold | 8.5367e-05 | 0.00015505 | met | model against the path with the core extracted |
+| Power from the supply while receiving | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 72.998 | deg | ff_cold | 72.998 | 75.704 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.093 | deg | ff_cold | 59.093 | 65.994 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.028935 | mV | ff_cold | 0.0096628 | 0.028935 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.00015177 | dB | ss_cold | 8.3764e-05 | 0.00015177 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.73 | ns | slow and fast | 27.73 | 27.73 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012524 | mV | tt | 0.012524 | 0.012524 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012549 | mV | tt | 0.012549 | 0.012549 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 346.15 | nA | ss_hot | 306.21 | 346.15 | met | core extracted |
-| Low-frequency cutoff of the receiver with the canceller acting, the higher of 5 uA and 200 uA of average current | at most 100 | 67.801 | kHz | ff_cold | 46.689 | 67.801 | met | core extracted |
-| Phase margin of the canceller loop at 5 uA and 200 uA of average current, smallest over every unity crossing | at least 45 | 65.285 | deg | ss_cold | 65.285 | 70.98 | met | core extracted |
-| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.0045982 | mV | ff_cold | 0.0038427 | 0.0045982 | met | core extracted |
-| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011905 | dB | ss_cold | 0.0053646 | 0.011905 | met | model against the path with the core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.08351 | dB | ss_hot | 0.06219 | 0.08351 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.49224 | dB | tt sample 2 | 0.03848 | 0.49224 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0019214 | uA | ss_hot | 2.3878e-05 | 0.0019214 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.1696 | uA | tt sample 4 | 2.8526e-05 | 0.1696 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.8651 | dB | ss_cold | 0.47844 | 0.8651 | missed | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 346.15 | nA | ss_hot | 306.2 | 346.15 | met | core extracted |
+| Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current | at most 100 | 69.641 | kHz | ff_cold | 45.513 | 69.641 | met | core extracted |
+| Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current, smallest over every unity crossing | at least 45 | 65.692 | deg | ss_cold | 65.692 | 71.415 | met | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010706 | mV | ff_cold | 0.0047647 | 0.010706 | met | core extracted |
+| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011968 | dB | ss_cold | 0.0054367 | 0.011968 | met | model against the path with the core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07954 | dB | ss_hot | 0.05676 | 0.07954 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.35627 | dB | tt sample 3 | 0.05239 | 0.35627 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0022487 | uA | ss_hot | 2.4143e-05 | 0.0022487 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.21327 | uA | tt sample 4 | 2.8825e-05 | 0.21327 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.75171 | dB | ss_cold | 0.39969 | 0.75171 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met (stretch) | core extracted |
+| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.481 | us | ss_cold | 9.7033 | 14.481 | met | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met | core extracted (rhotik_core) |
 
 ## Set-up
@@ -99,6 +103,11 @@ model's parameters to model/params/. `make model-records` runs the trim controll
 at those parameters over the whole input range, outside CI, and writes doc/model_records.md.
 `make model-settling` steps the model's average photocurrent from 10 µA to 100 µA at each corner's
 parameters, outside CI, and writes the canceller's settling time to doc/model_settling.md.
+
+`make strong-data` runs the eye bench at tt and ss_cold from 20 µA to 400 µA pk-pk and the
+rssi_pattern bench from 40 µA, outside CI, and writes the canceller's settled current, the RSSI under
+the pattern, the eye, the pulse-width distortion and the jitter against amplitude to
+doc/strong_data.md and doc/plots/strong_data.png.
 
 `make flow` takes the trim controller (rtl/rx_trim_ctrl.sv) through the stock OpenROAD flow on
 sky130_fd_sc_hd into build/flow, at the 10 MHz trim clock with the slow (ss, 100 °C, 1.60 V) and fast

@@ -981,7 +981,9 @@ without a figure when the trim did not finish or a level is missing.
 | overload_high.errors at 1 mA | 0 | 0 | 0 | 0 |
 | canceller current at 1 mA pk-pk (uA) | 511 | 504 | 441 | 502 |
 
-These figures are from the CI run at commit fad0bc2, with the final canceller. The canceller current
+These figures are from the CI run at commit fad0bc2, before the slew boost. The rows at 400 uA and 1 mA
+pk-pk there were started at the mean, and the settled figures that replace them are under Receiver
+under strong data. The canceller current
 at 1 mA is ten times the RSSI reading averaged over the patterns. On 10 mismatch samples at tt the
 trim left -0.37 mV to +0.66 mV, rssi_error_db was 0.038 to 0.492 dB (sample 2), rssi_5u_db -0.85 to
 +0.40 dB and rssi_dark_ua up to 0.17 uA (sample 4). In samples 4, 9 and 10 the canceller is on in the
@@ -1055,20 +1057,26 @@ current. It settles where the output averaged over the patterns meets its balanc
 limits unevenly (about +213 mV and -186 mV differential at 400 uA pk-pk and tt), so the canceller
 moves the centre of the swing until the clipped average is even. The eye, rssi_pattern and
 overload_high decks therefore search that current from 200 uA pk-pk (benches/canceller_search.inc)
-and judge the settled trial. The figures below are from `signoff sim signoff/rhotik.toml BENCH
---corner CORNER --at iin_pp=...` at commit b0584d8, before the slew boost, with rx_core extracted.
+and judge the settled trial. The figures below are from the CI run at commit bd4224b, with rx_core
+extracted and the slew boost in rx_dcc. The column started at the mean is from the CI run at commit
+fad0bc2, before the search.
 
-| Corner | Canceller at 400 uA pk-pk (uA, mean 200) | eye_mv at 400 uA | pwd_pct at 400 uA, settled | pwd_pct at 400 uA, started at the mean | Canceller at 1 mA pk-pk (uA) | Errors at 400 uA and 1 mA |
-|---|---|---|---|---|---|---|
-| tt | 242.0 | 376.8 | 9.35 | 2.64 | 542.5 | 0, 0 |
-| ss_hot | 228.8 | 435.8 | 9.05 | 3.09 | 464.6 | 0, 0 |
-| ss_cold | 248.6 | 421.6 | 11.66 | 1.67 | 431.8 | 0, 0 |
-| ff_cold | 242.1 | 321.9 | 7.68 | 2.00 | 573.4 | 0, 0 |
+| Corner | Canceller at 400 uA pk-pk (uA, mean 200) | eye_mv at 400 uA | pwd_pct at 400 uA, settled | pwd_pct at 400 uA, started at the mean | jitter_ps at 400 uA | Canceller at 1 mA pk-pk (uA) | Errors at 400 uA and 1 mA |
+|---|---|---|---|---|---|---|---|
+| tt | 236.7 | 379.4 | 8.34 | 2.64 | 69.8 | 535.7 | 0, 0 |
+| ss_hot | 224.6 | 438.6 | 7.98 | 3.09 | 66.8 | 463.0 | 0, 0 |
+| ss_cold | 244.0 | 424.3 | 10.48 | 1.67 | 88.7 | 431.3 | 0, 0 |
+| ff_cold | 236.9 | 324.2 | 6.83 | 2.00 | 57.0 | 559.9 | 0, 0 |
 
 Every settled figure meets its row, so the design was not changed for it. At ss_cold and 1 mA pk-pk
-the mean (500 uA) lies beyond the canceller's reach of 442 uA, and the search settles at 431.8 uA
-without a bit error. The pulse-width distortion at 400 uA is three to seven times the figure that
-the plain start gave, and that row now has 3.3 points of margin at ss_cold.
+the mean (500 uA) lies beyond the canceller's reach of about 440 uA, and the search settles at
+431.3 uA without a bit error. The pulse-width distortion at 400 uA is three to six times the figure
+that the plain start gave, and that row now has 4.5 points of margin at ss_cold. Before the slew
+boost (commit b0584d8, the same benches by `signoff sim`) the settled currents were 242.0, 228.8,
+248.6 and 242.1 uA and the distortion 9.35, 9.05, 11.66 and 7.68 percent. The boost stays off under
+data, so the 4 to 5 uA shift of the settled current comes from the other changes to rx_dcc (the
+detector pair on the averaging nodes, the error amplifier's tail and reference as stacks). Which of
+them moves it was not traced.
 
 Below 200 uA pk-pk the decks start the canceller at the mean. The difference was measured once at tt
 by forcing the search:
