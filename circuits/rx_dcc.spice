@@ -77,7 +77,7 @@ xbk2c bk2b vbn bk2c vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 xbk2d bk2c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xbk1d
 
 * boost switches and currents
-* The switches are standard devices whose gates sit at vdd while open, so they leak nothing into ctl.
+* The switches are standard devices whose gates sit within 40 mV of vdd while open, so they leak only picoamperes into ctl.
 xbsu bsu bc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ closes when the avp side falls, light lost
 xbiu ctl vbp bsu vdd sky130_fd_pr__pfet_01v8 w=12 l=5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 1.6 to 2.3 uA (corners), twelve times a top, raises ctl at 0.11 to 0.16 V/us
 xbsd bsd bc2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ closes when the avn side falls, light gained
