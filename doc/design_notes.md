@@ -1143,6 +1143,11 @@ made the sweep slower: itl2 = 5 (gmin steps fail), spice3 gmin stepping, source 
 larger gminfactor, and nodesets on rx_dcc's nodes. A transient op was faster but leaves the end state
 of a transient, which is not safe for figures read to four digits.
 
+Timed by scripts/bench_cpu.py after the CI run at commit bd4224b, the bench took 106.4 s at tt,
+against 134.4 s in the previous table. That is still about twice the 54 s of the copy without
+rx_dcc, which was timed before the slew boost joined the canceller. The rest of the cost is the gmin
+stepping at each code, which neither the options above nor nodesets removed.
+
 With sense high the canceller's source stays off, but its slew boost can still switch: once
 avp - avn passes about 50 mV during a DAC code or a large untrimmed offset, the boost current pulls
 ctl about 40 mV below vdd against the hold switch (code 300 at tt). The source's gate then sits
