@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made at commit 1525b97. The figures are from the extracted layout of rx_core and the schematics of the other blocks.
+`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made at commit d1682f2. The figures are from the extracted layout of rx_core and the schematics of the other blocks.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -18,67 +18,71 @@ Each figure is held to the limit of the row of signoff/rhotik.toml that holds it
 
 | Bench | Crossing | Figure | Value | Unit | Limit | Status | CPU (s) | Command |
 |---|---|---|---|---|---|---|---|---|
-| ac | ff_hot_low | ac.zt_dbohm | 64.946 | dBOhm | at least 60 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 8 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.bw_mhz | 1331 | MHz | at least 700 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 8 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.inoise_na | 344.89 | nA | at most 400 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 8 --out build/crossings/ac_ff_hot_low` |
-| ac | ss_cold_low | ac.zt_dbohm | 65.898 | dBOhm | at least 60 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 8 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.bw_mhz | 1274.6 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 8 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.inoise_na | 309.25 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 8 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_hot_low | ac.zt_dbohm | 64.602 | dBOhm | at least 60 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 8 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.bw_mhz | 1134 | MHz | at least 700 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 8 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.inoise_na | 359.15 | nA | at most 400 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 8 --out build/crossings/ac_ss_hot_low` |
-| ac | ff_cold_high | ac.zt_dbohm | 71.197 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 8 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.bw_mhz | 1229.1 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 8 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.inoise_na | 281.7 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 8 --out build/crossings/ac_ff_cold_high` |
-| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 373.95 | nA | at most 400 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 8 --out build/crossings/noise_trimmed_ff_hot_low` |
-| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 323.2 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 8 --out build/crossings/noise_trimmed_ss_cold_low` |
-| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 371.66 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 8 --out build/crossings/noise_trimmed_ss_hot_low` |
-| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 303.1 | nA | at most 400 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 8 --out build/crossings/noise_trimmed_ff_cold_high` |
-| loop | ff_hot_low | loop.pm_main_deg | 75.254 | deg | at least 45 | met | 25 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 8 --out build/crossings/loop_ff_hot_low` |
-| loop | ff_hot_low | loop.pm_dummy_deg | 62.798 | deg | at least 45 | met | 25 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 8 --out build/crossings/loop_ff_hot_low` |
-| loop | ss_cold_low | loop.pm_main_deg | 78.371 | deg | at least 45 | met | 23 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 8 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_cold_low | loop.pm_dummy_deg | 64.784 | deg | at least 45 | met | 23 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 8 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_hot_low | loop.pm_main_deg | 81.658 | deg | at least 45 | met | 21 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 8 --out build/crossings/loop_ss_hot_low` |
-| loop | ss_hot_low | loop.pm_dummy_deg | 68.355 | deg | at least 45 | met | 21 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 8 --out build/crossings/loop_ss_hot_low` |
-| loop | ff_cold_high | loop.pm_main_deg | 68.835 | deg | at least 45 | met | 27 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 8 --out build/crossings/loop_ff_cold_high` |
-| loop | ff_cold_high | loop.pm_dummy_deg | 59.187 | deg | at least 45 | met | 27 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 8 --out build/crossings/loop_ff_cold_high` |
-| startup | ff_hot_low | startup.error_mv | 0.019164 | mV | at most 5 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 8 --out build/crossings/startup_ff_hot_low` |
-| startup | ss_cold_low | startup.error_mv | 0.016767 | mV | at most 5 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 8 --out build/crossings/startup_ss_cold_low` |
-| startup | ss_hot_low | startup.error_mv | 0.019683 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 8 --out build/crossings/startup_ss_hot_low` |
-| startup | ff_cold_high | startup.error_mv | 0.029352 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 8 --out build/crossings/startup_ff_cold_high` |
-| dac | ff_hot_low | dac.range_mv | 75.962 | mV | at least 50 | met | 118 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 8 --out build/crossings/dac_ff_hot_low` |
-| dac | ff_hot_low | dac.lsb_mv | 0.16242 | mV | at most 0.5 | met | 118 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 8 --out build/crossings/dac_ff_hot_low` |
-| dac | ss_cold_low | dac.range_mv | 73.721 | mV | at least 50 | met | 175 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 8 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_cold_low | dac.lsb_mv | 0.16464 | mV | at most 0.5 | met | 175 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 8 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_hot_low | dac.range_mv | 67.378 | mV | at least 50 | met | 134 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 8 --out build/crossings/dac_ss_hot_low` |
-| dac | ss_hot_low | dac.lsb_mv | 0.14486 | mV | at most 0.5 | met | 134 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 8 --out build/crossings/dac_ss_hot_low` |
-| dac | ff_cold_high | dac.range_mv | 145.63 | mV | at least 50 | met | 191 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 8 --out build/crossings/dac_ff_cold_high` |
-| dac | ff_cold_high | dac.lsb_mv | 0.33523 | mV | at most 0.5 | met | 191 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 8 --out build/crossings/dac_ff_cold_high` |
-| comparator | ff_hot_low | comparator.offset_mv | 0.33577 (sigma of 30 samples) | mV | at most 0.4 | met | 180 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 8 --out build/crossings/comparator_ff_hot_low` |
-| comparator | ss_cold_low | comparator.offset_mv | 0.2748 (sigma of 30 samples) | mV | at most 0.4 | met | 159 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 8 --out build/crossings/comparator_ss_cold_low` |
-| comparator | ss_hot_low | comparator.offset_mv | 0.35741 (sigma of 30 samples) | mV | at most 0.4 | met | 149 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 8 --out build/crossings/comparator_ss_hot_low` |
-| comparator | ff_cold_high | comparator.offset_mv | 0.27291 (sigma of 30 samples) | mV | at most 0.4 | met | 167 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 8 --out build/crossings/comparator_ff_cold_high` |
-| trim | ff_hot_low | trim.offset_mv | 0.82973 (sample 6) | mV | at most 3 | met | 115 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 8 --out build/crossings/trim_ff_hot_low` |
-| trim | ss_cold_low | trim.offset_mv | 0.64762 (sample 6) | mV | at most 3 | met | 109 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 8 --out build/crossings/trim_ss_cold_low` |
-| trim | ss_hot_low | trim.offset_mv | 0.86728 (sample 6) | mV | at most 3 | met | 111 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 8 --out build/crossings/trim_ss_hot_low` |
-| trim | ff_cold_high | trim.offset_mv | 0.67254 (sample 6) | mV | at most 3 | met | 135 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 8 --out build/crossings/trim_ff_cold_high` |
-| dcc_ac | ff_hot_low | dcc_ac.lf_cutoff_khz | 45.978 | kHz | at most 100 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_hot_low -j 8 --out build/crossings/dcc_ac_ff_hot_low` |
-| dcc_ac | ss_cold_low | dcc_ac.lf_cutoff_khz | 48.213 | kHz | at most 100 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_cold_low -j 8 --out build/crossings/dcc_ac_ss_cold_low` |
-| dcc_ac | ss_hot_low | dcc_ac.lf_cutoff_khz | 34.499 | kHz | at most 100 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_hot_low -j 8 --out build/crossings/dcc_ac_ss_hot_low` |
-| dcc_ac | ff_cold_high | dcc_ac.lf_cutoff_khz | 85.71 | kHz | at most 100 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_cold_high -j 8 --out build/crossings/dcc_ac_ff_cold_high` |
-| dcc_loop | ff_hot_low | dcc_loop.pm_dcc_deg | 75.239 | deg | at least 45 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_hot_low -j 8 --out build/crossings/dcc_loop_ff_hot_low` |
-| dcc_loop | ss_cold_low | dcc_loop.pm_dcc_deg | 73.727 | deg | at least 45 | met | 19 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_cold_low -j 8 --out build/crossings/dcc_loop_ss_cold_low` |
-| dcc_loop | ss_hot_low | dcc_loop.pm_dcc_deg | 77.565 | deg | at least 45 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_hot_low -j 8 --out build/crossings/dcc_loop_ss_hot_low` |
-| dcc_loop | ff_cold_high | dcc_loop.pm_dcc_deg | 61.237 | deg | at least 45 | met | 21 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_cold_high -j 8 --out build/crossings/dcc_loop_ff_cold_high` |
-| rssi | ff_hot_low | rssi.rssi_error_db | 0.15628 | dB | at most 1 | met | 15 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 8 --out build/crossings/rssi_ff_hot_low` |
-| rssi | ff_hot_low | rssi.rssi_dark_ua | 0.0072971 | uA | at most 1 | met | 15 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 8 --out build/crossings/rssi_ff_hot_low` |
-| rssi | ss_cold_low | rssi.rssi_error_db | 0.14641 | dB | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 8 --out build/crossings/rssi_ss_cold_low` |
-| rssi | ss_cold_low | rssi.rssi_dark_ua | 2.3863e-05 | uA | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 8 --out build/crossings/rssi_ss_cold_low` |
-| rssi | ss_hot_low | rssi.rssi_error_db | 0.19606 | dB | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 8 --out build/crossings/rssi_ss_hot_low` |
-| rssi | ss_hot_low | rssi.rssi_dark_ua | 0.0019683 | uA | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 8 --out build/crossings/rssi_ss_hot_low` |
-| rssi | ff_cold_high | rssi.rssi_error_db | 0.0326 | dB | at most 1 | met | 22 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 8 --out build/crossings/rssi_ff_cold_high` |
-| rssi | ff_cold_high | rssi.rssi_dark_ua | 4.3975e-05 | uA | at most 1 | met | 22 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 8 --out build/crossings/rssi_ff_cold_high` |
+| ac | ff_hot_low | ac.zt_dbohm | 64.946 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 7 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.bw_mhz | 1331.2 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 7 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.inoise_na | 344.89 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 7 --out build/crossings/ac_ff_hot_low` |
+| ac | ss_cold_low | ac.zt_dbohm | 65.898 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 7 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_cold_low | ac.bw_mhz | 1274.8 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 7 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_cold_low | ac.inoise_na | 309.26 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 7 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_hot_low | ac.zt_dbohm | 64.602 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 7 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.bw_mhz | 1134.1 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 7 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.inoise_na | 359.16 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 7 --out build/crossings/ac_ss_hot_low` |
+| ac | ff_cold_high | ac.zt_dbohm | 71.197 | dBOhm | at least 60 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 7 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.bw_mhz | 1229.3 | MHz | at least 700 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 7 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.inoise_na | 281.71 | nA | at most 400 | met | 4 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 7 --out build/crossings/ac_ff_cold_high` |
+| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 373.94 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 7 --out build/crossings/noise_trimmed_ff_hot_low` |
+| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 323.2 | nA | at most 400 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 7 --out build/crossings/noise_trimmed_ss_cold_low` |
+| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 371.66 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 7 --out build/crossings/noise_trimmed_ss_hot_low` |
+| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 303.1 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 7 --out build/crossings/noise_trimmed_ff_cold_high` |
+| loop | ff_hot_low | loop.pm_main_deg | 75.258 | deg | at least 45 | met | 25 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 7 --out build/crossings/loop_ff_hot_low` |
+| loop | ff_hot_low | loop.pm_dummy_deg | 62.794 | deg | at least 45 | met | 25 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 7 --out build/crossings/loop_ff_hot_low` |
+| loop | ss_cold_low | loop.pm_main_deg | 78.375 | deg | at least 45 | met | 26 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 7 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_cold_low | loop.pm_dummy_deg | 64.781 | deg | at least 45 | met | 26 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 7 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_hot_low | loop.pm_main_deg | 81.662 | deg | at least 45 | met | 26 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 7 --out build/crossings/loop_ss_hot_low` |
+| loop | ss_hot_low | loop.pm_dummy_deg | 68.352 | deg | at least 45 | met | 26 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 7 --out build/crossings/loop_ss_hot_low` |
+| loop | ff_cold_high | loop.pm_main_deg | 68.839 | deg | at least 45 | met | 27 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 7 --out build/crossings/loop_ff_cold_high` |
+| loop | ff_cold_high | loop.pm_dummy_deg | 59.189 | deg | at least 45 | met | 27 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 7 --out build/crossings/loop_ff_cold_high` |
+| startup | ff_hot_low | startup.error_mv | 0.017786 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 7 --out build/crossings/startup_ff_hot_low` |
+| startup | ss_cold_low | startup.error_mv | 0.011037 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 7 --out build/crossings/startup_ss_cold_low` |
+| startup | ss_hot_low | startup.error_mv | 0.016598 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 7 --out build/crossings/startup_ss_hot_low` |
+| startup | ff_cold_high | startup.error_mv | 0.031515 | mV | at most 5 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 7 --out build/crossings/startup_ff_cold_high` |
+| dac | ff_hot_low | dac.range_mv | 75.962 | mV | at least 50 | met | 174 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 7 --out build/crossings/dac_ff_hot_low` |
+| dac | ff_hot_low | dac.lsb_mv | 0.16242 | mV | at most 0.5 | met | 174 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 7 --out build/crossings/dac_ff_hot_low` |
+| dac | ss_cold_low | dac.range_mv | 73.721 | mV | at least 50 | met | 121 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 7 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_cold_low | dac.lsb_mv | 0.16464 | mV | at most 0.5 | met | 121 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 7 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_hot_low | dac.range_mv | 67.378 | mV | at least 50 | met | 92 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 7 --out build/crossings/dac_ss_hot_low` |
+| dac | ss_hot_low | dac.lsb_mv | 0.14486 | mV | at most 0.5 | met | 92 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 7 --out build/crossings/dac_ss_hot_low` |
+| dac | ff_cold_high | dac.range_mv | 145.63 | mV | at least 50 | met | 145 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 7 --out build/crossings/dac_ff_cold_high` |
+| dac | ff_cold_high | dac.lsb_mv | 0.33523 | mV | at most 0.5 | met | 145 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 7 --out build/crossings/dac_ff_cold_high` |
+| comparator | ff_hot_low | comparator.offset_mv | 0.33577 (sigma of 30 samples) | mV | at most 0.4 | met | 142 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 7 --out build/crossings/comparator_ff_hot_low` |
+| comparator | ss_cold_low | comparator.offset_mv | 0.2748 (sigma of 30 samples) | mV | at most 0.4 | met | 150 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 7 --out build/crossings/comparator_ss_cold_low` |
+| comparator | ss_hot_low | comparator.offset_mv | 0.35741 (sigma of 30 samples) | mV | at most 0.4 | met | 151 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 7 --out build/crossings/comparator_ss_hot_low` |
+| comparator | ff_cold_high | comparator.offset_mv | 0.27291 (sigma of 30 samples) | mV | at most 0.4 | met | 165 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 7 --out build/crossings/comparator_ff_cold_high` |
+| trim | ff_hot_low | trim.offset_mv | 0.82966 (sample 6) | mV | at most 3 | met | 127 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 7 --out build/crossings/trim_ff_hot_low` |
+| trim | ss_cold_low | trim.offset_mv | 0.64764 (sample 6) | mV | at most 3 | met | 123 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 7 --out build/crossings/trim_ss_cold_low` |
+| trim | ss_hot_low | trim.offset_mv | 0.86723 (sample 6) | mV | at most 3 | met | 118 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 7 --out build/crossings/trim_ss_hot_low` |
+| trim | ff_cold_high | trim.offset_mv | 0.67256 (sample 6) | mV | at most 3 | met | 135 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 7 --out build/crossings/trim_ff_cold_high` |
+| dcc_ac | ff_hot_low | dcc_ac.lf_cutoff_khz | 46.211 | kHz | at most 100 | met | 5 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_hot_low -j 7 --out build/crossings/dcc_ac_ff_hot_low` |
+| dcc_ac | ss_cold_low | dcc_ac.lf_cutoff_khz | 48.446 | kHz | at most 100 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_cold_low -j 7 --out build/crossings/dcc_ac_ss_cold_low` |
+| dcc_ac | ss_hot_low | dcc_ac.lf_cutoff_khz | 33.7 | kHz | at most 100 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_hot_low -j 7 --out build/crossings/dcc_ac_ss_hot_low` |
+| dcc_ac | ff_cold_high | dcc_ac.lf_cutoff_khz | 87.529 | kHz | at most 100 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_cold_high -j 7 --out build/crossings/dcc_ac_ff_cold_high` |
+| dcc_loop | ff_hot_low | dcc_loop.pm_dcc_deg | 75.255 | deg | at least 45 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_hot_low -j 7 --out build/crossings/dcc_loop_ff_hot_low` |
+| dcc_loop | ss_cold_low | dcc_loop.pm_dcc_deg | 74.026 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_cold_low -j 7 --out build/crossings/dcc_loop_ss_cold_low` |
+| dcc_loop | ss_hot_low | dcc_loop.pm_dcc_deg | 77.874 | deg | at least 45 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_hot_low -j 7 --out build/crossings/dcc_loop_ss_hot_low` |
+| dcc_loop | ff_cold_high | dcc_loop.pm_dcc_deg | 60.796 | deg | at least 45 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_cold_high -j 7 --out build/crossings/dcc_loop_ff_cold_high` |
+| dcc_release | ff_hot_low | dcc_release.release_us | 10.281 | us | at most 30 | met | 19 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_hot_low -j 7 --out build/crossings/dcc_release_ff_hot_low` |
+| dcc_release | ss_cold_low | dcc_release.release_us | 14.489 | us | at most 30 | met | 22 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_cold_low -j 7 --out build/crossings/dcc_release_ss_cold_low` |
+| dcc_release | ss_hot_low | dcc_release.release_us | 22.716 | us | at most 30 | met | 19 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_hot_low -j 7 --out build/crossings/dcc_release_ss_hot_low` |
+| dcc_release | ff_cold_high | dcc_release.release_us | 14.138 | us | at most 30 | met | 22 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_cold_high -j 7 --out build/crossings/dcc_release_ff_cold_high` |
+| rssi | ff_hot_low | rssi.rssi_error_db | 0.14899 | dB | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 7 --out build/crossings/rssi_ff_hot_low` |
+| rssi | ff_hot_low | rssi.rssi_dark_ua | 0.0082899 | uA | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 7 --out build/crossings/rssi_ff_hot_low` |
+| rssi | ss_cold_low | rssi.rssi_error_db | 0.14364 | dB | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 7 --out build/crossings/rssi_ss_cold_low` |
+| rssi | ss_cold_low | rssi.rssi_dark_ua | 2.4136e-05 | uA | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 7 --out build/crossings/rssi_ss_cold_low` |
+| rssi | ss_hot_low | rssi.rssi_error_db | 0.18831 | dB | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 7 --out build/crossings/rssi_ss_hot_low` |
+| rssi | ss_hot_low | rssi.rssi_dark_ua | 0.0023248 | uA | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 7 --out build/crossings/rssi_ss_hot_low` |
+| rssi | ff_cold_high | rssi.rssi_error_db | 0.03293 | dB | at most 1 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 7 --out build/crossings/rssi_ff_cold_high` |
+| rssi | ff_cold_high | rssi.rssi_dark_ua | 5.068e-05 | uA | at most 1 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 7 --out build/crossings/rssi_ff_cold_high` |
 
 Every figure met its row at every crossing.
 
-The whole record took 34.8 CPU minutes and 18.8 minutes of wall time, with 8 cores for the sampled benches.
+The whole record took 34.5 CPU minutes and 19.0 minutes of wall time, with 7 cores for the sampled benches.
