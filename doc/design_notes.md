@@ -865,6 +865,10 @@ took 3.7 to 11.5 us from 200 uA to dark. The release overshoots by 27 to 41 mV o
 12 samples, below the opposite threshold. The model has no boost, so doc/model_settling.md still
 records the linear settling.
 
+At the corner crossings (`make crossings`, doc/crossings.md, commit d1682f2) the release takes
+10.3 to 22.7 us. The tightest is ss, 85 C, 1.71 V with the resistors low (22.7 us against 30 us),
+where the boost's current is lowest and the loop near dark slowest.
+
 With the boost the canceller rows are (kHz, deg, mV, dB, uA, at tt / ss_hot / ss_cold / ff_cold):
 dcc_cutoff at 260 uA 61.5 / 45.3 / 63.6 / 69.6, dcc_stability 69.3 / 71.4 / 65.7 / 70.4 (smallest
 of 5, 200 and 260 uA), dcc_startup 0.0075 / 0.0048 / 0.0048 / 0.0107, rssi_error 0.064 / 0.080 /
