@@ -17,7 +17,6 @@ RSSI_AMPLITUDES = [40e-6, 100e-6, 200e-6, 400e-6]
 SEARCH_FROM = 200e-6
 RUNS = "build/strong_data"
 UNSETTLED = "ngspice: error: the canceller search did not settle"
-RSSI_FIGURES = ("settled_ua", "trials", "rssi_shift_db")
 REQUIRED = ("eye_mv", "pwd_pct")
 SEARCHED = ("settled_ua", "trials", "rssi_shift_db")
 
@@ -99,7 +98,7 @@ def _rssi_figures(rssi_runs, corner, amplitude, where):
     if figures is None:
         return {"rssi_run": "did not settle"}
     found = {"rssi_run": "searched"}
-    for name in RSSI_FIGURES:
+    for name in SEARCHED:
         found["rssi_run_" + name] = _single(figures, name, f"{where}, {RSSI_BENCH}")
     found["rssi_run_above_mean_pct"] = (found["rssi_run_settled_ua"] * 1e-6 / (amplitude / 2) - 1) * 100
     return found
