@@ -11,15 +11,19 @@ ibias vdd ibias 50u
 * photocurrent, drawn out of the photodiode node
 iph pd 0 dc 0 ac 1
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * core with both loops closed at its ports
 * dummy_in carries only the core's own MIM: the trim DAC is left out of this bench.
 xpi pd in pi_input
-xcore in dummy_in out ref_out out ref_out vdd 0 rx_core
+xcore in dummy_in out ref_out out ref_out gl glb vdd 0 rx_core
 
 * next stage and its bias, with the limiting amplifier load
 * The DAC reference output of rx_bias goes to vdd, as a sink with no DAC behind it.
 xpost out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post vdd vdd 0 rx_bias
+xbias ibias vbn_post vdd gl glb vdd 0 rx_bias
 cloadp outp 0 100f
 cloadn outn 0 100f
 

@@ -3,17 +3,21 @@ Loop gain of the average-current canceller by Tian's method
 .include pi_input.inc
 .options sparse
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * receiver with the canceller's output brought out apart from the main input
 .subckt dccpath dccout in vdd iavg=0
 ibias vdd ibias 50u
 iph pd 0 dc {iavg}
 xpi pd in pi_input
-xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
+xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
-xdcc outp outn dccout rssi sense vbn_post vdd 0 rx_dcc
+xdcc outp outn dccout rssi sense gl glb vbn_post vdd 0 rx_dcc
 rcode code 0 1k
 rsense sense 0 1k
 rclk clk 0 1k

@@ -13,9 +13,12 @@ ibias vdd ibias 50u
 iph pd 0 dc 20u
 istep pd 0 dc 0 pwl(0 180u 2u 180u 2.01u 0)
 
+* high range
+rgain_low gain_low 0 1k
+
 * pi input and receiver with clock, sense and code held low
 xpi pd in pi_input
-xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
+xrx in outp outn ibias clk sense gain_low code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 rclk clk 0 1k
 rsense sense 0 1k
 rcode0 code0 0 1k

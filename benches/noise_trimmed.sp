@@ -14,11 +14,15 @@ ibias vdd ibias 50u
 * corrects. The source is noiseless because it stands for an offset, not for a signal.
 iph pd 0 dc 0 ac 1
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * signal path
 xpi pd in pi_input
-xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
+xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 
 * trim DAC at magnitude 511, sign bit from the parameter, through the kit buffers
 xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
@@ -43,7 +47,7 @@ xcmp outp outn clk sense cmp vdd 0 rx_comparator
 * canceller held off by its own sense line
 * At balance the output sits below the canceller's built-in offset, so the canceller carries no current
 * there. Held off, it can't null the DAC's offset while the search below looks for the balancing current.
-xdcc outp outn in rssi dcc_sense vbn_post vdd 0 rx_dcc
+xdcc outp outn in rssi dcc_sense gl glb vbn_post vdd 0 rx_dcc
 vdcc_sense dcc_sense_src 0 {vdd}
 rdcc_sense dcc_sense_src dcc_sense 1k
 rrssi rssi 0 10k

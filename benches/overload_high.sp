@@ -15,8 +15,11 @@ gpd pd 0 pat 0 {iin_pp}
 xpi pd in pi_input
 vcopy copy 0 {iin_pp}
 
+* high range
+rgain_low gain_low 0 1k
+
 * receiver with the trim idle, limiting amplifier and host loads
-xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
+xrx in outp outn ibias clk sense gain_low code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 cloadp outp 0 100f
 cloadn outn 0 100f
 rrssi rssi 0 10k

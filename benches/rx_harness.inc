@@ -9,8 +9,11 @@ ibias vdd ibias 50u
 ipd_dark pd 0 {idark}
 xpi pd in pi_input
 
+* high range
+rgain_low gain_low 0 1k
+
 * receiver and limiting amplifier load
-xrx in outp outn ibias clk_rx sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
+xrx in outp outn ibias clk_rx sense gain_low code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 cloadp outp 0 100f
 cloadn outn 0 100f
 rrssi rssi 0 10k

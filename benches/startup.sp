@@ -10,8 +10,11 @@ ibias vdd ibias 50u
 * dark photodiode and pi input
 xpi pd in pi_input
 
+* high range
+rgain_low gain_low 0 1k
+
 * receiver with clock, sense and code held low
-xrx in outp outn ibias clk sense code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
+xrx in outp outn ibias clk sense gain_low code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
 rclk clk 0 1k
 rsense sense 0 1k
 rcode0 code0 0 1k

@@ -1,5 +1,5 @@
 * rx_bias reference mirror
-.subckt rx_bias ibias vbn_post ibias_dac vdd vss
+.subckt rx_bias ibias vbn_post ibias_dac gl glb vdd vss
 
 * reference diode
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7  $ takes the 50 uA bench current, one tenth of the post-amplifier tail

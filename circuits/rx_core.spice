@@ -1,9 +1,9 @@
 * rx_core main and dummy TIA
-.subckt rx_core in dummy_in out ref_out fb fb_ref vdd vss
+.subckt rx_core in dummy_in out ref_out fb fb_ref gl glb vdd vss
 
 * amplifiers
-xmain in out fb vdd vss rx_tia
-xdummy dummy_in ref_out fb_ref vdd vss rx_tia
+xmain in out fb gl glb vdd vss rx_tia
+xdummy dummy_in ref_out fb_ref gl glb vdd vss rx_tia
 
 * dummy input load
 xcmim dummy_in vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF, within the main input load range, keeps the dummy loop margin near the main one at less noise than 250 fF

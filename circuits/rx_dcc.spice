@@ -1,5 +1,5 @@
 * rx_dcc average-current canceller and RSSI
-.subckt rx_dcc outp outn out rssi sense vbn vdd vss
+.subckt rx_dcc outp outn out rssi sense gl glb vbn vdd vss
 
 * output average
 xravp outp avp vss sky130_fd_pr__res_high_po w=0.35 l=106  $ about 100 kohm, with the pair gates a pole near 1 MHz keeps the data off the pair

@@ -1,5 +1,5 @@
 * rx_tia shunt-feedback TIA
-.subckt rx_tia in out fb vdd vss
+.subckt rx_tia in out fb gl glb vdd vss
 
 * gain stages, two units each for the common-centroid core
 xm1a n1 in s1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.475 as=3.2 pd=1.98 ps=7.56  $ 1.5 times xm2 at 1.5 times its current, lowers the input noise for 7 fF more gate

@@ -5,8 +5,12 @@ Model bench: canceller and RSSI copy alone
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * tail bias from the reference mirror, its DAC sink loaded by a resistor
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 rdac ibias_dac vdd 100k
 cw_vbn vbn_post 0 5f
 
@@ -18,7 +22,7 @@ boutn outn 0 v={vout_cm}-v(diff)/2
 * canceller output held at the TIA's input level through a current sense, sense low, host load on rssi
 vhold hold 0 {vin_tia}
 vsense out hold 0
-xdcc outp outn out rssi sense vbn_post vdd 0 rx_dcc
+xdcc outp outn out rssi sense gl glb vbn_post vdd 0 rx_dcc
 rrssi rssi 0 10k
 rsense sense 0 1k
 

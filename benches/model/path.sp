@@ -11,16 +11,20 @@ ibias vdd ibias 50u
 * photocurrent, drawn out of the photodiode node
 iph pd 0 dc 0 ac 1
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * signal path, as in the ac bench
 xpi pd in pi_input
-xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
+xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 
 * trim DAC at zero code, comparator with its switches open, canceller acting
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
-xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc
 rrssi rssi 0 10k
 rcode code 0 1k
 rsense sense 0 1k

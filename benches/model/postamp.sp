@@ -5,14 +5,18 @@ Model bench: post-amplifier gain with its load
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * the core sets the input levels, and a series source drives inp alone, as the main TIA does
 xpi pd in pi_input
-xcore in dummy_in tia_out ref_out tia_out ref_out vdd 0 rx_core
+xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 vdrive tia_out inp dc 0 ac 1
 xpost inp ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
-xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc
 rrssi rssi 0 10k
 rcode code 0 1k
 

@@ -4,15 +4,19 @@ Model bench: main TIA with its loop opened between out and fb
 .options sparse
 vdd vdd 0 {vdd}
 
+* high range
+rgl gl 0 1k
+rglb glb vdd 1k
+
 * main TIA in the receiver's signal path, fb brought out
 .subckt tia_path in out fb vdd
 ibias vdd ibias 50u
-xcore in dummy_in out ref_out fb ref_out vdd 0 rx_core
+xcore in dummy_in out ref_out fb ref_out gl glb vdd 0 rx_core
 xpost out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
-xdcc outp outn in rssi sense vbn_post vdd 0 rx_dcc
+xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc
 rrssi rssi 0 10k
 rcode code 0 1k
 rsense sense 0 1k
