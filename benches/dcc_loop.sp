@@ -3,12 +3,10 @@ Loop gain of the average-current canceller by Tian's method
 .include pi_input.inc
 .options sparse
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
-
 * receiver with the canceller's output brought out apart from the main input
 .subckt dccpath dccout in vdd iavg=0
+rgl gl 0 1k  $ high range
+rglb glb vdd 1k
 ibias vdd ibias 50u
 iph pd 0 dc {iavg}
 xpi pd in pi_input

@@ -3,12 +3,10 @@ Loop gain of the main and dummy TIA by Tian's method
 .include pi_input.inc
 .options sparse
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
-
 * signal path with both feedback nodes brought out
 .subckt sigpath tia_out fb ref_out fb_ref vdd
+rgl gl 0 1k  $ high range
+rglb glb vdd 1k
 ibias vdd ibias 50u
 xpi pd in pi_input
 xcore in dummy_in tia_out ref_out fb fb_ref gl glb vdd 0 rx_core

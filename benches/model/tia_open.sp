@@ -4,12 +4,10 @@ Model bench: main TIA with its loop opened between out and fb
 .options sparse
 vdd vdd 0 {vdd}
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
-
 * main TIA in the receiver's signal path, fb brought out
 .subckt tia_path in out fb vdd
+rgl gl 0 1k  $ high range
+rglb glb vdd 1k
 ibias vdd ibias 50u
 xcore in dummy_in out ref_out fb ref_out gl glb vdd 0 rx_core
 xpost out ref_out outp outn vbn_post vdd 0 rx_postamp
