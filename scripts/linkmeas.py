@@ -144,6 +144,25 @@ def bit_errors(time, value, bits, ui, start, latency_ui=4.0, steps_per_ui=64):
     return best
 
 
+
+def errors_from_bit(time, value, bits, ui, start, threshold, first, latency_ui=4.0, steps_per_ui=64):
+    """Errors over bits first onward, sliced at a fixed threshold, at the best latency and phase.
+
+    Returns the errors, the sampling delay and the number of bits counted.
+    """
+    bits = np.asarray(bits, dtype=bool)
+    if not 0 <= first < len(bits):
+        raise MeasurementError(f"first bit {first} is outside the {len(bits)} bits sent")
+    _check_span(time, start, ui, len(bits), latency_ui)
+    counted = bits[first:]
+    best = None
+    for delay in _delays(ui, latency_ui, steps_per_ui):
+        samples = np.interp(_sample_times(start, ui, len(bits), delay)[first:], time, value)
+        errors = int(np.count_nonzero((samples > threshold) != counted))
+        if best is None or errors < best[0]:
+            best = (errors, delay)
+    return best[0], best[1], len(counted)
+
 def crossings(time, value, threshold):
     """Interpolated crossing times and directions (+1 rising, -1 falling)."""
     above = value > threshold
