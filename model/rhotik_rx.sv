@@ -4,6 +4,7 @@
 module rhotik_rx (
     input  logic       clk,
     input  logic       sense,
+    input  logic       gain_low,
     input  logic [9:0] code,
     output logic       cmp
 );
@@ -18,7 +19,7 @@ module rhotik_rx (
     real c_esd_f;
 
     // Main TIA: three inverting stages, Rf with Cf across it, the output
-    // stage's resistance and the feedback node's capacitance
+    // stage's resistance and the feedback node's capacitance, as in the range selected
     real c_in_f;
     real rf_ohm;
     real cf_f;
@@ -35,7 +36,7 @@ module rhotik_rx (
     real postamp_gain;
     real postamp_pole_hz;
 
-    // Trim DAC at the output, one line for each sign
+    // Trim DAC at the output, one line for each sign, as in the range selected
     real dac_source_zero_v;
     real dac_source_range_v;
     real dac_sink_zero_v;
@@ -66,6 +67,9 @@ module rhotik_rx (
     /* verilator lint_on UNUSEDSIGNAL */
     real zt_dc_ohm;
     bit  loaded = 1'b0;
+
+    // TIA and DAC parameters of each range: c_in_f to c_fb_f, then the DAC's four
+    real range_values [2][15];
 
     // Complex numbers as two packed doubles, {re, im}, because Icarus has
     // no unpacked structs as function results
@@ -242,7 +246,7 @@ module rhotik_rx (
     endfunction
 
     // Parameter names, in the order of the file that the model bench writes
-    localparam int PARAM_COUNT = 30;
+    localparam int PARAM_COUNT = 45;
 
     function automatic string param_name(int index);
         case (index)
@@ -276,6 +280,21 @@ module rhotik_rx (
             27: return "dcc_lag_hz";
             28: return "dcc_off_a";
             29: return "rssi_scale_ohm";
+            30: return "low_c_in_f";
+            31: return "low_rf_ohm";
+            32: return "low_cf_f";
+            33: return "low_stage1_gain";
+            34: return "low_stage2_gain";
+            35: return "low_stage3_gain";
+            36: return "low_stage1_pole_hz";
+            37: return "low_stage2_pole_hz";
+            38: return "low_stage3_pole_hz";
+            39: return "low_stage3_output_ohm";
+            40: return "low_c_fb_f";
+            41: return "low_dac_source_zero_v";
+            42: return "low_dac_source_range_v";
+            43: return "low_dac_sink_zero_v";
+            44: return "low_dac_sink_range_v";
             default: return "";
         endcase
     endfunction
@@ -358,23 +377,8 @@ module rhotik_rx (
         l_coil_h            = values[1];
         r_coil_ohm          = values[2];
         c_esd_f             = values[3];
-        c_in_f              = values[4];
-        rf_ohm              = values[5];
-        cf_f                = values[6];
-        stage1_gain         = values[7];
-        stage2_gain         = values[8];
-        stage3_gain         = values[9];
-        stage1_pole_hz      = values[10];
-        stage2_pole_hz      = values[11];
-        stage3_pole_hz      = values[12];
-        stage3_output_ohm   = values[13];
-        c_fb_f              = values[14];
         postamp_gain        = values[15];
         postamp_pole_hz     = values[16];
-        dac_source_zero_v   = values[17];
-        dac_source_range_v  = values[18];
-        dac_sink_zero_v     = values[19];
-        dac_sink_range_v    = values[20];
         comparator_offset_v = values[21];
         comparator_tau_s    = values[22];
         dcc_offset_v        = values[23];
@@ -384,6 +388,39 @@ module rhotik_rx (
         dcc_lag_hz          = values[27];
         dcc_off_a           = values[28];
         rssi_scale_ohm      = values[29];
+
+        // Keep both ranges. The file holds the high range's TIA at 4 to 14 and its DAC at 17 to 20,
+        // and the low range's, in the same order, from 30.
+        for (index = 0; index < 11; index++) begin
+            range_values[0][index] = values[4 + index];
+            range_values[1][index] = values[30 + index];
+        end
+        for (index = 0; index < 4; index++) begin
+            range_values[0][11 + index] = values[17 + index];
+            range_values[1][11 + index] = values[41 + index];
+        end
+    endtask
+
+    // Make one range's TIA and DAC the model's, and take its DC transimpedance
+    task automatic use_range(bit low);
+        int r;
+        r = low ? 1 : 0;
+        c_in_f             = range_values[r][0];
+        rf_ohm             = range_values[r][1];
+        cf_f               = range_values[r][2];
+        stage1_gain        = range_values[r][3];
+        stage2_gain        = range_values[r][4];
+        stage3_gain        = range_values[r][5];
+        stage1_pole_hz     = range_values[r][6];
+        stage2_pole_hz     = range_values[r][7];
+        stage3_pole_hz     = range_values[r][8];
+        stage3_output_ohm  = range_values[r][9];
+        c_fb_f             = range_values[r][10];
+        dac_source_zero_v  = range_values[r][11];
+        dac_source_range_v = range_values[r][12];
+        dac_sink_zero_v    = range_values[r][13];
+        dac_sink_range_v   = range_values[r][14];
+        zt_dc_ohm          = cx_abs(transimpedance(0.0));
     endtask
 
     // Comparator input: settles through the input switches' RC towards the
@@ -404,7 +441,7 @@ module rhotik_rx (
         if (!$value$plusargs("rhotik_params=%s", path))
             $fatal(1, "rhotik_rx: give the parameter file as +rhotik_params=FILE");
         load_parameters(path);
-        zt_dc_ohm       = cx_abs(transimpedance(0.0));
+        use_range(gain_low === 1'b1);
         dark_offset_v   = 0.0;
         photo_current_a = 0.0;
         dcc_current_a   = 0.0;
@@ -417,11 +454,15 @@ module rhotik_rx (
         loaded          = 1'b1;
     end
 
-    // Restart the settling from where the input stands at each change
+    // Restart the settling from where the input stands at each change. A change of range takes
+    // effect at once, as the switches close within the comparator's settling.
     /* verilator lint_off SYNCASYNCNET */
-    always @(code or sense) begin
+    always @(code or sense or gain_low) begin
+        if (!loaded)
+            wait (loaded);
         if (connected)
             settle_from_v = settled_v(settle_target_v);
+        use_range(gain_low === 1'b1);
         settle_start_ns = $realtime;
         settle_target_v = output_v(code);
         connected       = sense;
@@ -455,7 +496,7 @@ module rhotik_rx (
                 dcc_current_a - target_a <= DCC_SETTLED_A) begin
                 dcc_current_a = target_a;
                 rssi_v = rssi_of_v(dcc_current_a);
-                @(sense or code or photo_current_a or dark_offset_v);
+                @(sense or code or gain_low or photo_current_a or dark_offset_v);
             end else begin
                 #(DCC_STEP_NS);
                 if (!sense) begin

@@ -5,6 +5,7 @@ module rhotik_rx_figures;
 
     logic       clk = 1'b0;
     logic       sense = 1'b0;
+    logic       gain_low = 1'b0;
     logic [9:0] code = 10'd0;
     /* verilator lint_off UNUSEDSIGNAL */
     logic       cmp;
@@ -13,6 +14,7 @@ module rhotik_rx_figures;
     rhotik_rx model (
         .clk(clk),
         .sense(sense),
+        .gain_low(gain_low),
         .code(code),
         .cmp(cmp)
     );
@@ -34,6 +36,15 @@ module rhotik_rx_figures;
             $fatal(1, "rhotik_rx_figures: give the RSSI's photocurrent as +rssi_photo_a=AMPERES");
         model.photo_current_a = photo_a;
         $display("model_rssi_v = %.9e", model.rssi_of_v(model.dcc_balance_a(code)));
+
+        // Low range
+        model.photo_current_a = 0.0;
+        gain_low = 1'b1;
+        #1;
+        $display("model_zt_low_dbohm = %.6f", model.midband_dbohm());
+        $display("model_bw_low_mhz = %.4f", model.bandwidth_hz() / 1.0e6);
+        $display("model_dac_source_lsb_low_mv = %.6f", model.dac_lsb_v(1'b0) * 1.0e3);
+        $display("model_dac_sink_lsb_low_mv = %.6f", model.dac_lsb_v(1'b1) * 1.0e3);
         $finish;
     end
 

@@ -43,7 +43,23 @@ PARAMETER_NAMES = (
     "dcc_lag_hz",
     "dcc_off_a",
     "rssi_scale_ohm",
-)
+) + tuple("low_" + name for name in (
+    "c_in_f",
+    "rf_ohm",
+    "cf_f",
+    "stage1_gain",
+    "stage2_gain",
+    "stage3_gain",
+    "stage1_pole_hz",
+    "stage2_pole_hz",
+    "stage3_pole_hz",
+    "stage3_output_ohm",
+    "c_fb_f",
+    "dac_source_zero_v",
+    "dac_source_range_v",
+    "dac_sink_zero_v",
+    "dac_sink_range_v",
+))
 
 # RSSI check, read by the host as ten times the pin current into 10 kohm
 RSSI_PHOTO_A = 50e-6
@@ -51,7 +67,9 @@ RSSI_LOAD_OHM = 10.0e3
 RSSI_RATIO = 10.0
 
 MODEL_FIGURES = ("model_zt_dbohm", "model_bw_mhz", "model_dac_source_lsb_mv", "model_dac_sink_lsb_mv",
-                 "model_zt_dc_ohm", "model_dcc_cutoff_5ua_khz", "model_dcc_cutoff_200ua_khz", "model_rssi_v")
+                 "model_zt_dc_ohm", "model_dcc_cutoff_5ua_khz", "model_dcc_cutoff_200ua_khz", "model_rssi_v",
+                 "model_zt_low_dbohm", "model_bw_low_mhz", "model_dac_source_lsb_low_mv",
+                 "model_dac_sink_lsb_low_mv")
 
 
 def rssi_reading_a(rssi_v):

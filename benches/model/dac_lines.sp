@@ -1,12 +1,15 @@
 Model bench: trim DAC at the ends of each sign
-* The model bench puts the corner's models, the cells and the pi input after this title line.
+* The model bench puts the corner's models, the cells, the pi input and the gain range as the .param
+* range_low after this title line.
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
+* gain range, the low one when the model bench sets range_low to 1
+vrange range 0 {range_low*vdd}
+rgl range gl 1k
+vrangeb rangeb 0 {(1-range_low)*vdd}
+rglb rangeb glb 1k
 
 * dark photodiode and the signal path with the DAC on the dummy input
 xpi pd in pi_input

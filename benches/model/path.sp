@@ -1,6 +1,7 @@
 Model bench: whole signal path transimpedance
-* The model bench puts the corner's models, the cells and the pi input after this title line, then
-* the average photocurrent of the RSSI check as the .csparam rssi_photo_a.
+* The model bench puts the corner's models, the cells, the pi input and the gain range as the .param
+* range_low after this title line, then the average photocurrent of the RSSI check as the .csparam
+* rssi_photo_a.
 
 .options sparse
 
@@ -11,9 +12,11 @@ ibias vdd ibias 50u
 * photocurrent, drawn out of the photodiode node
 iph pd 0 dc 0 ac 1
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
+* gain range, the low one when the model bench sets range_low to 1
+vrange range 0 {range_low*vdd}
+rgl range gl 1k
+vrangeb rangeb 0 {(1-range_low)*vdd}
+rglb rangeb glb 1k
 
 * signal path, as in the ac bench
 xpi pd in pi_input

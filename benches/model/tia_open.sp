@@ -1,13 +1,16 @@
 Model bench: main TIA with its loop opened between out and fb
-* The model bench puts the corner's models, the cells and the pi input after this title line.
+* The model bench puts the corner's models, the cells, the pi input and the gain range as the .param
+* range_low after this title line.
 
 .options sparse
 vdd vdd 0 {vdd}
 
 * main TIA in the receiver's signal path, fb brought out
 .subckt tia_path in out fb vdd
-rgl gl 0 1k  $ high range
-rglb glb vdd 1k
+vrange range 0 {range_low*vdd}  $ gain range from the model bench's range_low
+rgl range gl 1k
+vrangeb rangeb 0 {(1-range_low)*vdd}
+rglb rangeb glb 1k
 ibias vdd ibias 50u
 xcore in dummy_in out ref_out fb ref_out gl glb vdd 0 rx_core
 xpost out ref_out outp outn vbn_post vdd 0 rx_postamp

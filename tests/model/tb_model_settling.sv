@@ -19,6 +19,7 @@ module tb_model_settling;
     rhotik_rx model (
         .clk(clk),
         .sense(sense),
+        .gain_low(1'b0),
         .code(code),
         .cmp(cmp)
     );
