@@ -5,8 +5,9 @@
 .include prbs7_pattern.inc
 .include rx_harness.inc
 
-.param vsupply={vdd} idark=0 start_level={vsupply} fuse_on=0
+.param vsupply={vdd} idark=0 start_level={vsupply} gain_level=0 fuse_on=0
 .param fuse0=0 fuse1=0 fuse2=0 fuse3=0 fuse4=0 fuse5=0 fuse6=0 fuse7=0 fuse8=0 fuse9=0
+.param fuse_low0=0 fuse_low1=0 fuse_low2=0 fuse_low3=0 fuse_low4=0 fuse_low5=0 fuse_low6=0 fuse_low7=0 fuse_low8=0 fuse_low9=0
 .param iin_pp=20u tstart=1.8u
 
 * photodiode current after the trim, two PRBS7 patterns from 0 to iin_pp

@@ -37,6 +37,7 @@ vf f 0 0
 
 * trim controller
 xctrl clk rst_n start cmp f f f f f f f f f f fuse_valid
++ gain_low f f f f f f f f f f
 + ctrl_code0 ctrl_code1 ctrl_code2 ctrl_code3 ctrl_code4 ctrl_code5 ctrl_code6 ctrl_code7 ctrl_code8 ctrl_code9
 + ctrl_sense done vdd 0 trim_ctrl
 

@@ -9,7 +9,7 @@ create_clock -name clk -period $period [get_ports clk]
 # Budget the tester pins as a fraction of the period
 set port_fraction 0.2
 set port_delay [expr {$port_fraction * $period}]
-set tester_inputs [get_ports {rst_n start fuse_code[*] fuse_valid}]
+set tester_inputs [get_ports {rst_n start gain_low fuse_code[*] fuse_code_low[*] fuse_valid}]
 set_input_delay $port_delay -clock clk $tester_inputs
 set_output_delay $port_delay -clock clk [all_outputs]
 

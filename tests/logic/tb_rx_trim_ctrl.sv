@@ -10,7 +10,9 @@ module tb_rx_trim_ctrl;
     logic       rst_n;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
+    logic       gain_low = 1'b0;
     logic [9:0] fuse_code = 10'd0;
+    logic [9:0] fuse_code_low = {1'b1, 9'd230};
     logic       fuse_valid = 1'b0;
     logic [9:0] code;
     logic       sense;
@@ -20,20 +22,30 @@ module tb_rx_trim_ctrl;
     int failed = 0;
     int offset_uv = 0;
     bit checking_unknowns = 1'b0;
+    bit clock_on = 1'b1;
+    int rising_edges = 0;
 
     rx_trim_ctrl dut (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
         .cmp(cmp),
+        .gain_low(gain_low),
         .fuse_code(fuse_code),
+        .fuse_code_low(fuse_code_low),
         .fuse_valid(fuse_valid),
         .code(code),
         .sense(sense),
         .done(done)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // Run the clock until clock_on falls, and count its rising edges
+    always #(PERIOD / 2)
+        if (clock_on)
+            clk = ~clk;
+
+    always @(posedge clk)
+        rising_edges++;
 
     // Model the trimmed output in microvolts
     function automatic int residual_uv(input int offset, input logic [9:0] trim);
@@ -124,9 +136,46 @@ module tb_rx_trim_ctrl;
         #1;
     endtask
 
+    // Stop the clock low, between two rising edges
+    task automatic stop_clock();
+        @(negedge clk);
+        #1 clock_on = 1'b0;
+    endtask
+
+    task automatic restart_clock();
+        #(PERIOD / 2) clock_on = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+    endtask
+
+    // Switch the range with the clock stopped and check the code of each range
+    task automatic check_ranges(input logic [9:0] high_code, input logic [9:0] low_code,
+                                input string what);
+        int edges;
+        logic [9:0] high_seen;
+        logic [9:0] low_seen;
+        stop_clock();
+        edges = rising_edges;
+        gain_low = 1'b0;
+        #3 high_seen = code;
+        gain_low = 1'b1;
+        #3 low_seen = code;
+        gain_low = 1'b0;
+        #3;
+        check(high_seen == high_code && low_seen == low_code && code == high_code
+              && rising_edges == edges && !sense,
+              $sformatf("%s: high %b/%0d (expected %b/%0d), low %b/%0d (expected %b/%0d) without a clock edge",
+                        what, high_seen[9], high_seen[8:0], high_code[9], high_code[8:0],
+                        low_seen[9], low_seen[8:0], low_code[9], low_code[8:0]));
+        restart_clock();
+    endtask
+
     int offsets[$];
     int cycles;
     logic [9:0] held_code;
+    logic [9:0] code_before;
+    logic [9:0] high_trim;
+    logic [9:0] low_trim;
     bit stayed;
 
     initial begin
@@ -244,6 +293,91 @@ module tb_rx_trim_ctrl;
         repeat (20) @(posedge clk);
         #1;
         check(!sense && !done && code == fuse_code, "no trim after reset without a new start");
+
+        $display("fused code of each range after reset");
+        fuse_code = {1'b0, 9'd339};
+        fuse_code_low = {1'b1, 9'd58};
+        gain_low = 1'b0;
+        apply_reset();
+        check(code == fuse_code && !sense && !done, "high range's fused code after reset with gain_low 0");
+        gain_low = 1'b1;
+        apply_reset();
+        check(code == fuse_code_low && !sense && !done, "low range's fused code after reset with gain_low 1");
+        fuse_valid = 1'b0;
+        #1;
+        check(code == 10'd0, "zero in the low range with fuse_valid 0");
+        fuse_valid = 1'b1;
+        #1;
+
+        $display("gain_low changed without a clock");
+        check_ranges(fuse_code, fuse_code_low, "fused codes");
+
+        $display("trim in the low range");
+        gain_low = 1'b1;
+        trim_and_check(-21000);
+        low_trim = expected_code(-21000);
+        check(code == low_trim, "low range's code replaced by the trim");
+        check_ranges(fuse_code, low_trim, "after the low trim, high range still fused");
+
+        $display("trim in each range");
+        gain_low = 1'b0;
+        trim_and_check(47000);
+        high_trim = expected_code(47000);
+        check_ranges(high_trim, low_trim, "both ranges trimmed");
+        fuse_code = {1'b1, 9'd5};
+        fuse_code_low = {1'b0, 9'd262};
+        fuse_valid = 1'b0;
+        #1;
+        check_ranges(high_trim, low_trim, "trimmed codes kept when the fuse lines change");
+        fuse_valid = 1'b1;
+        gain_low = 1'b1;
+        trim_and_check(3300);
+        low_trim = expected_code(3300);
+        check_ranges(high_trim, low_trim, "second low trim replaces the low code only");
+
+        $display("gain_low changed during a trim");
+        gain_low = 1'b0;
+        offset_uv = -9100;
+        @(posedge clk);
+        #33 start = 1'b1;
+        wait (sense);
+        repeat (4) @(posedge clk);
+        #20 code_before = code;
+        gain_low = 1'b1;
+        #1;
+        check(sense && !done && code == code_before, "search code kept on the pins when gain_low rises");
+        stayed = 1'b1;
+        while (!done) begin
+            @(posedge clk);
+            #1;
+            if (!sense && !done)
+                stayed = 1'b0;
+        end
+        check(stayed, "sense stays high until the trim ends");
+        check(!sense && code == low_trim, "low range's code on the pins once the trim ends");
+        high_trim = expected_code(-9100);
+        check_ranges(high_trim, low_trim, "trim stored in its latched high range");
+        start = 1'b0;
+        repeat (3) @(posedge clk);
+        gain_low = 1'b1;
+        offset_uv = 16000;
+        #27 start = 1'b1;
+        wait (sense);
+        repeat (7) @(posedge clk);
+        #15 code_before = code;
+        gain_low = 1'b0;
+        #1;
+        check(sense && !done && code == code_before, "search code kept on the pins when gain_low falls");
+        wait (done);
+        #1;
+        check(!sense && code == high_trim, "high range's code on the pins once the trim ends");
+        low_trim = expected_code(16000);
+        check_ranges(high_trim, low_trim, "trim stored in its latched low range");
+        start = 1'b0;
+
+        $display("reset clears the codes of both ranges");
+        apply_reset();
+        check_ranges(fuse_code, fuse_code_low, "fused codes of both ranges after reset");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);

@@ -10,7 +10,9 @@ module tb_trim_reset;
     logic       rst_n;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
+    logic       gain_low = 1'b0;
     logic [9:0] fuse_code = {1'b1, 9'd93};
+    logic [9:0] fuse_code_low = {1'b0, 9'd402};
     logic       fuse_valid = 1'b0;
     logic [9:0] code;
     logic       sense;
@@ -25,7 +27,9 @@ module tb_trim_reset;
         .rst_n(rst_n),
         .start(start),
         .cmp(cmp),
+        .gain_low(gain_low),
         .fuse_code(fuse_code),
+        .fuse_code_low(fuse_code_low),
         .fuse_valid(fuse_valid),
         .code(code),
         .sense(sense),
@@ -62,7 +66,7 @@ module tb_trim_reset;
         end
     endtask
 
-    // Sample just after every clock edge and every reset assertion
+    // Sample just after every clock edge, every reset assertion and every change of range
     always @(posedge clk)
         if (watching) begin
             #(SETTLE_NS);
@@ -79,6 +83,12 @@ module tb_trim_reset;
         if (watching) begin
             #(SETTLE_NS);
             sample("reset asserted");
+        end
+
+    always @(gain_low)
+        if (watching) begin
+            #(SETTLE_NS);
+            sample("gain_low changed");
         end
 
     task automatic wait_cycles(input int count);
@@ -128,6 +138,43 @@ module tb_trim_reset;
         start = 1'b0;
         #(2.0 * PERIOD_NS) rst_n = 1'b1;
         wait_cycles(5);
+
+        // Both ranges fused and switched with the clock low, then a trim in each range
+        #13 fuse_valid = 1'b1;
+        @(negedge clk);
+        #7 gain_low = 1'b1;
+        #11 gain_low = 1'b0;
+        #9 gain_low = 1'b1;
+        wait_cycles(2);
+        #31 start = 1'b1;
+        wait (done === 1'b1);
+        wait_cycles(2);
+        start = 1'b0;
+        #19 gain_low = 1'b0;
+        wait_cycles(3);
+        #43 start = 1'b1;
+        wait (done === 1'b1);
+        wait_cycles(2);
+        start = 1'b0;
+        #7 gain_low = 1'b1;
+        #7 gain_low = 1'b0;
+
+        // Range changed during a trim, then a reset with the range changing under it
+        wait_cycles(3);
+        #21 start = 1'b1;
+        wait (sense === 1'b1);
+        wait_cycles(4);
+        #13 gain_low = 1'b1;
+        wait (done === 1'b1);
+        wait_cycles(2);
+        start = 1'b0;
+        #17 rst_n = 1'b0;
+        $display("reset asserted after trims in both ranges at %0t", $realtime);
+        #31 gain_low = 1'b0;
+        #(1.2 * PERIOD_NS) rst_n = 1'b1;
+        wait_cycles(2);
+        #5 gain_low = 1'b1;
+        wait_cycles(3);
 
         $display("tb_trim_reset: %0d samples, %0d unknown output bits", samples, unknowns);
         $finish;
