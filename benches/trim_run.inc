@@ -1,10 +1,11 @@
 * Trim run in the dark
+* Needs .param idark and gain_level in the deck.
 .include ../circuits/rhotik_rx.spice
 .include pi_input.inc
 .include trim_ctrl.inc
 .include rx_harness.inc
 
-.param vsupply={vdd} start_level={vsupply} gain_level=0 fuse_on=0
+.param vsupply={vdd} start_level={vsupply} fuse_on=0
 .param fuse0=0 fuse1=0 fuse2=0 fuse3=0 fuse4=0 fuse5=0 fuse6=0 fuse7=0 fuse8=0 fuse9=0
 .param fuse_low0=0 fuse_low1=0 fuse_low2=0 fuse_low3=0 fuse_low4=0 fuse_low5=0 fuse_low6=0 fuse_low7=0 fuse_low8=0 fuse_low9=0
 
