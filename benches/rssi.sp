@@ -3,7 +3,7 @@
 .include pi_input.inc
 .include trim_ctrl.inc
 
-.param vsupply={vdd}
+.param vsupply={vdd} range_low=0
 
 * supply and bench current
 vdd vdd 0 {vsupply}
@@ -13,8 +13,9 @@ ibias vdd ibias 50u
 iph pd 0 dc 0
 xpi pd in pi_input
 
-* high range
-rgain_low gain_low 0 1k
+* gain range from the tester, the low one when range_low is 1
+vrange range_src 0 {range_low*vsupply}
+rgain_low range_src gain_low 1k
 
 * receiver and host loads
 xrx in outp outn ibias clk_rx sense gain_low code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 cmp rssi vdd 0 rhotik_rx
@@ -106,7 +107,9 @@ let magnitude = b0[last] + 2*b1[last] + 4*b2[last] + 8*b3[last] + 16*b4[last] + 
 let sign = b9[last]
 let offset_mv = offset * 1000
 echo "rssi: trimmed in the dark, done at $&done_level V, sign $&sign, magnitude $&magnitude, offset $&offset_mv mV"
-echo "done $&done_bit" > rssi_meta.txt
+let range_bit = @vrange[dc] gt half
+echo "range $&range_bit" > rssi_meta.txt
+echo "done $&done_bit" >> rssi_meta.txt
 echo "sign $&sign" >> rssi_meta.txt
 echo "magnitude $&magnitude" >> rssi_meta.txt
 echo "offset_mv $&offset_mv" >> rssi_meta.txt
@@ -127,14 +130,26 @@ alter vfix9 dc = $&f9
 * operating points of average photocurrent
 * Plots are destroyed before each op, so that an op that fails leaves no vector to read.
 echo "iavg_a irssi_a" > rssi_points.txt
-foreach level 0 5e-6 10e-6 20e-6 50e-6 100e-6 200e-6
-  destroy all
-  alter iph dc = $level
-  op
-  let irssi = v(rssi) / 10e3
-  let ua = irssi * 1e6
-  echo "rssi: $level A average, rssi $&ua uA"
-  echo "$level $&irssi" >> rssi_points.txt
+if range_bit = 1
+  foreach level 0 20e-6 40e-6 100e-6 200e-6 500e-6 1e-3
+    destroy all
+    alter iph dc = $level
+    op
+    let irssi = v(rssi) / 10e3
+    let ua = irssi * 1e6
+    echo "rssi: $level A average, rssi $&ua uA"
+    echo "$level $&irssi" >> rssi_points.txt
+  end
+else
+  foreach level 0 5e-6 10e-6 20e-6 50e-6 100e-6 200e-6
+    destroy all
+    alter iph dc = $level
+    op
+    let irssi = v(rssi) / 10e3
+    let ua = irssi * 1e6
+    echo "rssi: $level A average, rssi $&ua uA"
+    echo "$level $&irssi" >> rssi_points.txt
+  end
 end
 .endc
 .end

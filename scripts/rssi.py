@@ -10,12 +10,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import linkmeas
 
-LEVELS_UA = [0, 5, 10, 20, 50, 100, 200]
-JUDGED_UA = [10, 20, 50, 100, 200]
+# Levels read, levels judged and the level below the judged ones of each range, in uA
+RANGES = {
+    0: ([0, 5, 10, 20, 50, 100, 200], [10, 20, 50, 100, 200], 5),
+    1: ([0, 20, 40, 100, 200, 500, 1000], [40, 100, 200, 500, 1000], 20),
+}
+LEVELS_UA, JUDGED_UA, BELOW_UA = RANGES[0]
 SCALE = 10
 
 
-def read_points(path):
+def read_points(path, levels=LEVELS_UA):
     """Readings of the RSSI current by average photocurrent, both in amperes, keyed by the level in uA."""
     points = {}
     for number, line in enumerate(linkmeas._read_lines(path, "points "), 1):
@@ -28,7 +32,7 @@ def read_points(path):
         if level in points:
             raise linkmeas.MeasurementError(f"{path}:{number}: {level:g} uA read twice")
         points[level] = float(fields[1])
-    missing = [level for level in LEVELS_UA if level not in points]
+    missing = [level for level in levels if level not in points]
     if missing:
         raise linkmeas.MeasurementError(f"{path}: no reading at {', '.join(f'{level} uA' for level in missing)}")
     return points
@@ -41,10 +45,11 @@ def error_db(level_ua, reading):
     return 20 * math.log10(SCALE * reading / (level_ua * 1e-6))
 
 
-def figures(points):
-    """Worst error over the judged levels with its level, the signed error at 5 uA, and the dark reading in uA."""
-    worst = max(((abs(error_db(level, points[level])), level) for level in JUDGED_UA), key=lambda item: item[0])
-    return worst, error_db(5, points[5]), SCALE * points[0] * 1e6
+def figures(points, judged=JUDGED_UA, below=BELOW_UA):
+    """Worst error over the judged levels with its level, the signed error at the level below them,
+    and the dark reading in uA."""
+    worst = max(((abs(error_db(level, points[level])), level) for level in judged), key=lambda item: item[0])
+    return worst, error_db(below, points[below]), SCALE * points[0] * 1e6
 
 
 def main():
@@ -56,22 +61,26 @@ def main():
 
     try:
         meta = linkmeas.read_meta(os.path.join(args.dir, args.meta))
-        for key in ("done", "sign", "magnitude", "offset_mv"):
+        for key in ("range", "done", "sign", "magnitude", "offset_mv"):
             if key not in meta:
                 raise linkmeas.MeasurementError(f"{args.meta}: no {key}")
+        if meta["range"] not in RANGES:
+            raise linkmeas.MeasurementError(f"{args.meta}: range {meta['range']:g} is neither 0 (high) nor 1 (low)")
+        levels, judged, below = RANGES[int(meta["range"])]
+        print(f"rssi: {'low' if meta['range'] else 'high'} range")
         if meta["done"] < 0.5:
             raise linkmeas.MeasurementError("trim did not finish, so the code on the lines is not valid")
         print(f"rssi: code sign {meta['sign']:.0f}, magnitude {meta['magnitude']:.0f}, "
               f"trimmed offset {meta['offset_mv']:+.4f} mV")
 
-        points = read_points(os.path.join(args.dir, args.points))
-        for level in LEVELS_UA:
-            print(f"rssi: {level:3d} uA average reads {SCALE * points[level] * 1e6:.4f} uA")
+        points = read_points(os.path.join(args.dir, args.points), levels)
+        for level in levels:
+            print(f"rssi: {level:4d} uA average reads {SCALE * points[level] * 1e6:.4f} uA")
 
-        (worst, level), error_5u, dark = figures(points)
+        (worst, level), error_below, dark = figures(points, judged, below)
         print(f"rssi: worst error at {level} uA")
         print(f"rssi_error_db = {worst:.5f}")
-        print(f"rssi_5u_db = {error_5u:.5f}")
+        print(f"rssi_{below}u_db = {error_below:.5f}")
         print(f"rssi_dark_ua = {abs(dark):.6g}")
     except linkmeas.MeasurementError as error:
         print(f"rssi: error: {error}", file=sys.stderr)

@@ -90,3 +90,44 @@ def test_bad_trim_record_fails(meta):
 def test_missing_level_is_named():
     with pytest.raises(linkmeas.MeasurementError, match="100 uA"):
         rssi.read_points(os.path.join(CASES, "points_missing.txt"))
+
+
+# Low range
+
+def test_low_range_known_errors():
+    # 500 uA reads 0.6 dB low, 1 mA 0.4 dB high, 20 uA (below the judged levels) 0.8 of its level
+    result = run_rssi("points_low_exact.txt", meta="meta_low_done.txt")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert "low range" in result.stdout
+    assert figures["rssi_error_db"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["rssi_20u_db"] == pytest.approx(-1.9382, abs=1e-3)
+    assert figures["rssi_dark_ua"] == pytest.approx(1.0, rel=1e-4)
+    assert "worst error at 500 uA" in result.stdout
+
+
+@pytest.mark.parametrize("points, level", [
+    ("points_low_worst_at_40.txt", 40),
+    ("points_low_worst_at_1000.txt", 1000),
+])
+def test_low_range_worst_in_either_order(points, level):
+    # -0.9 dB at one end and +0.5 dB at the other
+    result = run_rssi(points, meta="meta_low_done.txt")
+    assert result.returncode == 0, result.stderr
+    assert printed(result)["rssi_error_db"] == pytest.approx(0.9, abs=1e-4)
+    assert f"worst error at {level} uA" in result.stdout
+
+
+def test_low_range_needs_its_own_levels():
+    # The high range's points hold no 40 uA, 500 uA or 1 mA reading
+    result = run_rssi("points_exact.txt", meta="meta_low_done.txt")
+    assert result.returncode != 0
+    assert "rssi_error_db" not in result.stdout
+    assert "40 uA" in result.stderr
+
+
+@pytest.mark.parametrize("meta", ["meta_no_range.txt", "meta_bad_range.txt"])
+def test_range_must_be_given(meta):
+    result = run_rssi("points_exact.txt", meta=meta)
+    assert result.returncode != 0
+    assert "rssi_error_db" not in result.stdout
