@@ -13,7 +13,9 @@ module tb_trim_model;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
+    logic       gain_low = 1'b0;
     logic [9:0] fuse_code = 10'd0;
+    logic [9:0] fuse_code_low = 10'd0;
     logic       fuse_valid = 1'b0;
     logic       cmp;
     logic [9:0] code;
@@ -28,9 +30,9 @@ module tb_trim_model;
         .rst_n(rst_n),
         .start(start),
         .cmp(cmp),
-        .gain_low(1'b0),
+        .gain_low(gain_low),
         .fuse_code(fuse_code),
-        .fuse_code_low(10'd0),
+        .fuse_code_low(fuse_code_low),
         .fuse_valid(fuse_valid),
         .code(code),
         .sense(sense),
@@ -40,6 +42,7 @@ module tb_trim_model;
     rhotik_rx model (
         .clk(clk),
         .sense(sense),
+        .gain_low(gain_low),
         .code(code),
         .cmp(cmp)
     );
@@ -316,6 +319,7 @@ module tb_trim_model;
     bit          finished;
     bit          stayed;
     logic [9:0]  held_code;
+    logic [9:0]  held_code_low;
     real         full_source_v;
     real         full_sink_v;
     real         step_v;
@@ -505,6 +509,45 @@ module tb_trim_model;
         check(stayed && code == fuse_code, "no trim when start is high as reset ends");
         start = 1'b0;
         trim_case(0.0117, "trim after start falls and rises again");
+
+        // Low range: its fused code, trims on its own DAC lines, and changes of range between them
+        $display("low range");
+        held_code = code;
+        fuse_code_low = {1'b1, 9'd77};
+        gain_low = 1'b1;
+        #1;
+        check(code == fuse_code_low && !sense, "low range's fused code on the pins once gain_low rises");
+        step_v = largest_lsb_v();
+        dark_v = boundary_v(10'd0);
+        trim_case(dark_v + 0.25 * step_v, "low range, quarter step above the sign decision");
+        trim_case(dark_v - 0.25 * step_v, "low range, quarter step below the sign decision");
+        for (int sign = 0; sign < 2; sign++) begin
+            logic [9:0] edge_code;
+            edge_code = {sign[0], 9'd256};
+            dark_v = boundary_v(edge_code);
+            trim_case(dark_v + 0.5 * model.dac_lsb_v(sign[0]), $sformatf("low range, above %s", code_text(edge_code)));
+            trim_case(dark_v - 0.5 * model.dac_lsb_v(sign[0]), $sformatf("low range, below %s", code_text(edge_code)));
+        end
+        full_sink_v = boundary_v({1'b1, 9'd511});
+        full_source_v = boundary_v({1'b0, 9'd511});
+        repeat (8) begin
+            dark_v = full_source_v * 0.9 + (full_sink_v - full_source_v) * 0.9 * next_fraction();
+            trim_case(dark_v, "low range, spread");
+        end
+
+        // Change the range between clock edges and read the code before the next edge
+        held_code_low = code;
+        @(negedge clk);
+        #3 gain_low = 1'b0;
+        #1;
+        check(code == held_code && !sense, "high range's trimmed code back with the clock low");
+        #3 gain_low = 1'b1;
+        #1;
+        check(code == held_code_low && !sense, "low range's trimmed code back with the clock low");
+        trim_case(0.0021, "low range, trim after the changes");
+        gain_low = 1'b0;
+        #1;
+        check(code == held_code, "high range's code kept through the low range's trims");
 
         $display("tb_trim_model: %0d checks, %0d failures", checks, failures);
         $finish;
