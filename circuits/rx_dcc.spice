@@ -110,6 +110,40 @@ xrsc vdd scpy vss sky130_fd_pr__res_high_po w=1.41 l=32.5  $ one strip of xrs0, 
 xcpy xcpy ctl scpy vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35  $ a tenth of xsrc at its current density
 xcpyc rssi ctl xcpy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a tenth of xsrcc
 
+* low range leg, the excess of a tenth copy over 20 uA mirrored up sixty times
+* The copy carries the first leg's current at 1/10, so the leg starts only once the first leg carries
+* 200 uA, and the current at the host's switching points is the same in both ranges. In the high range
+* glb opens the copy at vdd and gl pulls the output gate to vdd, which leaves the whole leg dark.
+xexon exv glb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ about 150 ohm in series with the copy's 7.5 kohm, moves the onset by 2 percent
+xrsx exv sexc vss sky130_fd_pr__res_high_po w=1.41 l=32.5  $ one strip of xrs0, as the RSSI copy
+xexc xexc ctl sexc vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35  $ as xcpy
+xexcc exs ctl xexc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xcpyc
+xthr exs vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 20 uA, two fingers of the 50 uA reference diode's five, sets the onset at 200 uA
+xned exs exs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes the excess, long channel for the match to xnem
+xnem exg exs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3:1 with xned, so the leg gives sixty times the excess
+xrexd1 vdd sexd1 vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ two strips of xrexo0 in series, twenty times the output's degeneration
+xrexd2 sexd1 sexd vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ second of the series
+xexd exg exg sexd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 1/20 of xexo
+xexup exg gl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the output gate at vdd in the high range
+xrexo0 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ 1 kohm strip, ten make the 100 ohm degeneration and one the copy's
+xrexo1 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo2 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo3 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo4 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo5 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo6 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo7 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo8 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xrexo9 vdd sexo vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ as xrexo0
+xexo out exg sexo vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=30.58 ps=45.87  $ short channel and dense, 10 fF on in, still 1.37 mA at ss_cold with in at 1.1 V
+
+* RSSI copy of the low range leg at one tenth
+* The copy's cascode has its gate on glb, so in the low range its source sits one threshold above vss,
+* near the level of in, and the short-channel copy sees about the drain voltage of xexo.
+xrexr vdd sexr vss sky130_fd_pr__res_high_po w=1.41 l=4.34  $ one strip of xrexo0
+xexr exr exg sexr vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ a tenth of xexo
+xexrc rssi glb exr vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ twice xexr, which balances the copy's drain against in from 200 uA to 1.2 mA
+
 * wire loads
 cw_avp avp vss 5f  $ wire, across the pair
 cw_avn avn vss 5f  $ wire, across the pair
@@ -123,6 +157,9 @@ cw_out out vss 3f  $ wire, to the core's input port
 cw_scpy scpy vss 2f  $ wire
 cw_xcpy xcpy vss 2f  $ wire
 cw_rssi rssi vss 5f  $ wire, to the pad
+cw_exs exs vss 2f  $ wire
+cw_exg exg vss 5f  $ wire, to three gates
+cw_sexo sexo vss 5f  $ wire, ten strips
 cw_vbp vbp vss 3f  $ wire
 cw_vbpc vbpc vss 3f  $ wire
 cw_dm dm vss 2f  $ wire

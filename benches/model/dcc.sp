@@ -5,9 +5,10 @@ Model bench: canceller and RSSI copy alone
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
+* gain range, 1 for the low range
+.param range_low=0
+vgl gl 0 {vdd*range_low}
+vglb glb 0 {vdd*(1-range_low)}
 
 * tail bias from the reference mirror, its DAC sink loaded by a resistor
 xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
