@@ -16,7 +16,7 @@ rglb glb 0 1k
 xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl glb vdd 0 rx_trimdac
 
 * canceller held off by sense, as during a trim
 xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc
@@ -94,6 +94,8 @@ while sign < 2
   while k < count
     if magnitudes[k] - magnitudes[k - 1] = 1
       let step_now = 1000 * abs(outputs[base + k] - outputs[base + k - 1])
+      let carry_to = magnitudes[k]
+      echo "dac_low: sign $&sign, step to magnitude $&carry_to, $&step_now mV"
       if step_now > lsb_mv
         let lsb_mv = step_now
       end

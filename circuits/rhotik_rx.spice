@@ -6,7 +6,7 @@ xcore in dummy_in tia_out ref_out tia_out ref_out gl_core glb_core vdd vss rx_co
 xpost tia_out ref_out outp outn vbn_post vdd vss rx_postamp
 
 * trim
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl_core glb_core vdd vss rx_trimdac
 xcmp outp outn clk_core sense_core cmp_core vdd vss rx_comparator
 xbias ibias vbn_post ibias_dac gl_core glb_core vdd vss rx_bias
 
