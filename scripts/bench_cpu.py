@@ -13,17 +13,23 @@ CORE = "signoff/rhotik_core.toml"
 BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
                                            "trim", "trim38", "drift", "receiver", "controller",
                                            "model", "logic", "flow", "dcc_ac", "dcc_loop", "dcc_startup",
-                                           "rssi", "rssi_pattern", "overload_high", "dcc_release"]]
+                                           "rssi", "rssi_pattern", "overload_high", "dcc_release",
+                                           "ac_low", "loop_low", "dac_low", "trim_low", "overload",
+                                           "range_switch"]]
 BENCHES.append((CORE, "core"))
 
 # Slowest corner of each bench that searches, as measured, so that every run of it is booked at its
 # dearest. Every other bench is timed at tt.
-CORNERS = {"eye": "tt", "overload_high": "ss_hot", "rssi_pattern": "ss_cold"}
+CORNERS = {"eye": "tt", "overload_high": "ss_hot", "rssi_pattern": "ss_cold", "overload": "ss_cold",
+           "range_switch": "ss_cold"}
 
 # Input levels of a bench whose rows run it at several, as a label and the --at of signoff sim.
 # Each level is timed on its own because a searching level costs far more than a plain one, and
 # the bench's runs are shared equally between its levels.
-LEVELS = {"eye": [("20 uA", "iin_pp=2e-05"), ("400 uA", "iin_pp=0.0004")]}
+LEVELS = {"eye": [("20 uA", "iin_pp=2e-05"), ("400 uA", "iin_pp=0.0004")],
+          "overload": [("80 uA", "iin_pp=8e-05"), ("400 uA", "iin_pp=0.0004"), ("1 mA", "iin_pp=0.001"),
+                       ("2 mA", "iin_pp=0.002")],
+          "range_switch": [("up", "range_from=0"), ("down", "range_from=1")]}
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
 
