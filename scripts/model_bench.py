@@ -76,7 +76,7 @@ def range_parameters(env, low):
     log = run_deck("tia_open", env, levels, run_name="tia_open" + run)
     pi = model_fit.read_figures(log, PI_FIGURES, "tia_open" + run)
     freq, vectors = model_fit.read_wrdata(output_path(env, "tia_open.txt"), TIA_VECTORS)
-    params.update({prefix + name: value for name, value in model_fit.tia_parameters(freq, vectors).items()})
+    params.update({prefix + name: value for name, value in model_fit.tia_parameters(freq, vectors, signed_cf=low).items()})
 
     # DAC at its end codes
     log = run_deck("dac_lines", env, levels, run_name="dac_lines" + run)

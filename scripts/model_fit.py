@@ -183,8 +183,10 @@ def inverting_gain(gain, what):
     return -gain
 
 
-def tia_parameters(freq, vectors):
-    """Stages, Rf, Cf, input and feedback node capacitances from the opened loop."""
+def tia_parameters(freq, vectors, signed_cf=False):
+    """Stages, Rf, Cf, input and feedback node capacitances from the opened loop. With signed_cf, Cf
+    may come out negative: in the low range the switch's channel and its capacitance to ground make
+    the path through Rlow lag, which a negative Cf stands for below a few hundred megahertz."""
     stages = stage_chain(freq, [vectors["v_in"], vectors["v_n1"], vectors["v_n2"], vectors["v_out"]])
     params = {}
     for number, (gain, pole) in enumerate(stages, 1):
@@ -210,7 +212,7 @@ def tia_parameters(freq, vectors):
         raise ModelBenchError(f"output resistance {output_ohm:.4g} ohm is not positive")
     params["stage3_output_ohm"] = output_ohm
 
-    for name in ("cf_f", "c_fb_f", "c_in_f"):
+    for name in ("c_fb_f", "c_in_f") if signed_cf else ("cf_f", "c_fb_f", "c_in_f"):
         if params[name] <= 0:
             raise ModelBenchError(f"{name} of {params[name]:.4g} is not positive")
     return params
