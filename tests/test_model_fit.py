@@ -53,6 +53,23 @@ def test_tia_parameters_from_the_opened_loop():
         assert params[name] == pytest.approx(value, rel=1e-4), name
 
 
+def lagging_feedback(freq, vectors, cf_f):
+    """The opened loop with the feedback path replaced by 2 kohm and a capacitance of cf_f."""
+    changed = dict(vectors)
+    changed["i_fb_in"] = -(1.0 / 2000.0 + 2j * np.pi * freq * cf_f) * vectors["v_fb"]
+    return changed
+
+
+def test_negative_cf_only_where_signed():
+    freq, vectors = model_fit.read_wrdata(case("model_tia_open.txt"), TIA_VECTORS)
+    lagging = lagging_feedback(freq, vectors, -6e-15)
+    params = model_fit.tia_parameters(freq, lagging, signed_cf=True)
+    assert params["cf_f"] == pytest.approx(-6e-15, rel=1e-3)
+    assert params["rf_ohm"] == pytest.approx(2000.0, rel=1e-4)
+    with pytest.raises(ModelBenchError, match="cf_f"):
+        model_fit.tia_parameters(freq, lagging)
+
+
 def test_non_inverting_stage_is_refused():
     freq, vectors = model_fit.read_wrdata(case("model_tia_open.txt"), TIA_VECTORS)
     vectors["v_out"] = -vectors["v_out"]
