@@ -40,7 +40,7 @@ xclampoff clamp_gate glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 * low range feedback
 * The switch is a low-threshold pmos because its channel sits near 1.1 V, where an nfet_01v8 with its gate
 * at vdd does not close at ss and 0 C. Its drain faces in, where its off capacitance costs bandwidth.
-xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), its off drain leaves the high range 947 MHz at ss_hot
+xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), with the output stage copy off the high range keeps 923 MHz at ss_hot
 xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ 127 ohm at tt with the other three strips, with the switch brings Rf to about 270 ohm for an 18.7 dB step at tt, because the output stage copy raises the loop gain
 xrlowb low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ second strip of xrlow
 xrlowc low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ third strip of xrlow
