@@ -10,9 +10,11 @@ ibias vdd ibias 50u
 * average photocurrent, drawn out of the photodiode node
 iph pd 0 dc 5u ac 1
 
-* high range
-rgl gl 0 1k
-rglb glb vdd 1k
+* gain range, high until the control block changes it
+vgl gls 0 0
+rgl gls gl 1k
+vglb glbs 0 {vdd}
+rglb glbs glb 1k
 
 * signal path
 xpi pd in pi_input
@@ -43,7 +45,8 @@ cloadn outn 0 100f
 let which = 0
 let worst = 0
 let found = 1
-while which < 3
+let supply = @vdd[dc]
+while which < 5
   if which = 0
     set label = low
     alter iph dc = 5u
@@ -55,6 +58,18 @@ while which < 3
   if which = 2
     set label = settled
     alter iph dc = 260u
+  end
+
+  * low range at the host's switching point and at the 2 mA pk-pk settled current
+  if which = 3
+    set label = "low range switching"
+    alter vgl dc = $&supply
+    alter vglb dc = 0
+    alter iph dc = 100u
+  end
+  if which = 4
+    set label = "low range settled"
+    alter iph dc = 1.2m
   end
 
   * settle the canceller on the average current
@@ -94,6 +109,12 @@ while which < 3
   if which = 2
     set settled_text = "$&cutoff"
   end
+  if which = 3
+    set low_switch_text = "$&cutoff"
+  end
+  if which = 4
+    set low_settled_text = "$&cutoff"
+  end
   if cutoff > worst
     let worst = cutoff
   end
@@ -103,6 +124,8 @@ end
 echo "lf_cutoff_5u_khz = $low_text"
 echo "lf_cutoff_200u_khz = $high_text"
 echo "lf_cutoff_260u_khz = $settled_text"
+echo "lf_cutoff_low_100u_khz = $low_switch_text"
+echo "lf_cutoff_low_1200u_khz = $low_settled_text"
 
 * leave the figure out, so the row fails, when any search failed
 if found = 1

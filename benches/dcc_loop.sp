@@ -5,8 +5,10 @@ Loop gain of the average-current canceller by Tian's method
 
 * receiver with the canceller's output brought out apart from the main input
 .subckt dccpath dccout in vdd iavg=0
-rgl gl 0 1k  $ high range
-rglb glb vdd 1k
+vgl gls 0 0  $ gain range, high until the control block changes it
+rgl gls gl 1k
+vglb glbs 0 {vdd}
+rglb glbs glb 1k
 ibias vdd ibias 50u
 iph pd 0 dc {iavg}
 xpi pd in pi_input
@@ -45,9 +47,11 @@ ii 0 yi dc 0 ac 1
 let which = 0
 let worst = 1000
 let found = 1
+let supply = @vdd[dc]
 
-* run 5 uA, 200 uA and 260 uA, the highest current that strong data settles the canceller to
-while which < 3
+* run 5 uA, 200 uA and 260 uA, the highest current that strong data settles the canceller to, then
+* the low range at the host's switching point and at the 2 mA pk-pk settled current
+while which < 5
   destroy all
   if which = 0
     set label = "5 uA"
@@ -63,6 +67,20 @@ while which < 3
     set label = "260 uA"
     alter i.xv.iph dc = 260u
     alter i.xi.iph dc = 260u
+  end
+  if which = 3
+    set label = "low range, 100 uA"
+    alter v.xv.vgl dc = $&supply
+    alter v.xi.vgl dc = $&supply
+    alter v.xv.vglb dc = 0
+    alter v.xi.vglb dc = 0
+    alter i.xv.iph dc = 100u
+    alter i.xi.iph dc = 100u
+  end
+  if which = 4
+    set label = "low range, 1.2 mA"
+    alter i.xv.iph dc = 1.2m
+    alter i.xi.iph dc = 1.2m
   end
   op
   let ctl = v(xv.xdcc.ctl)
@@ -121,6 +139,14 @@ while which < 3
   if which = 2
     echo "pm_dcc_260u_deg = $&pm"
     echo "f_dcc_260u_khz = $&fpm_khz"
+  end
+  if which = 3
+    echo "pm_dcc_low_100u_deg = $&pm"
+    echo "f_dcc_low_100u_khz = $&fpm_khz"
+  end
+  if which = 4
+    echo "pm_dcc_low_1200u_deg = $&pm"
+    echo "f_dcc_low_1200u_khz = $&fpm_khz"
   end
   if count = 0
     echo "error: no unity crossing"
