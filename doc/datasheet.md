@@ -37,6 +37,7 @@ the trim and the canceller (model/rhotik_rx.sv) comes with the IP.
 | ibias | input | 50 µA bias current |
 | clk | input | trim clock, 10 MHz |
 | sense | input | from the controller; connects the comparator and enables its clock |
+| gain_low | input | selects the low gain range when high; a static host pin, also wired to the controller |
 | code0 to code9 | input | trim code from the controller; code9 is the sign, code8 to code0 the magnitude |
 | cmp | output | comparator decision, high when outp is above outn |
 | rssi | output | a tenth of the canceller's current, into the host's 10 kΩ; 0.2 V at 200 µA of average photocurrent |
@@ -50,9 +51,11 @@ the trim and the canceller (model/rhotik_rx.sv) comes with the IP.
 | rst_n | input | reset, active low; clears the search, sense and done |
 | start | input | a rising edge starts a trim; ignored while a trim runs |
 | cmp | input | from rhotik_rx |
-| fuse_code[9:0] | input | fused code, driven to the DAC after reset |
-| fuse_valid | input | the fused code is valid |
-| code[9:0] | output | sign (bit 9) and magnitude, to the DAC and to the fuse pins |
+| gain_low | input | range selected, the same net as rhotik_rx's gain_low |
+| fuse_code[9:0] | input | fused code of the high range, driven to the DAC after reset |
+| fuse_code_low[9:0] | input | fused code of the low range |
+| fuse_valid | input | both fused codes are valid |
+| code[9:0] | output | sign (bit 9) and magnitude of the selected range's code, or the search code while sense is high, to the DAC and to the fuse pins |
 | sense | output | high while the trim runs |
 | done | output | the trim has finished and code holds its result |
 
@@ -163,6 +166,32 @@ and raise it once more. A reset during a trim stops it and puts the fused code b
 After every reset the controller drives fuse_code to the DAC while fuse_valid is high, and 0 when it
 is low. A trim replaces the fused code until the next reset, and later changes of fuse_code or
 fuse_valid don't disturb the trimmed code.
+
+### Both gain ranges
+
+The offset differs between the ranges, so you trim each range on its own and fuse both codes. Hold
+gain_low still during a trim: the controller latches the range when the trim starts, but the
+receiver's gain follows the pin at once.
+
+| Step | You do | The controller does |
+|---|---|---|
+| 1 | Power up and release rst_n as above, with gain_low low | drives fuse_code (or 0) |
+| 2 | Run steps 3 to 7 of the sequence above | trims the high range and keeps its code |
+| 3 | Raise gain_low, wait at least 100 ns, then run steps 3 to 7 again | trims the low range and keeps its code; the high range's code is kept too |
+| 4 | Read code[9:0] with gain_low high and fuse it as fuse_code_low, then lower gain_low and fuse code[9:0] as fuse_code | drives the code of the range on gain_low |
+
+The clock runs only at test. In the field, a change of gain_low brings the other range's code to
+the DAC through logic alone, with no clock edge.
+
+| Condition | code[9:0] |
+|---|---|
+| After reset, the selected range not trimmed since, fuse_valid high | that range's fused code |
+| After reset, fuse_valid low | 0 |
+| sense high | the search code |
+| The selected range trimmed since the last reset | that range's trimmed code |
+| gain_low changes with no trim running | the other range's code, at once |
+| gain_low changes during a trim | the trim goes on in the range latched at its start and stores its result there; sense stays high and the search code stays on the pins; when sense falls, code follows gain_low |
+| rst_n low | both trimmed codes are cleared and the fused codes return |
 
 rst_n is not synchronised inside the controller. The flow times it as a tester input 20 ns after a
 rising clk edge and finds 79.7 ns of recovery slack and 19.5 ns of removal slack at the slow corner,

@@ -1157,3 +1157,135 @@ avp - avn passes about 50 mV during a DAC code or a large untrimmed offset, the 
 ctl about 40 mV below vdd against the hold switch (code 300 at tt). The source's gate then sits
 40 mV from off, so nothing reaches the input, and ctl starts from there when sense falls. The held
 output stack leaks about 9.4 nA into in at tt, which is part of the dark state the trim nulls.
+
+## Second gain range
+
+gain_low, buffered by a kit buffer and inverter into gl and glb, switches both TIAs, the DAC
+reference, the DAC's sign legs and the canceller's second leg together. Figures in this section are
+from the schematic (`signoff sim`), with rx_core simulated from its schematic while its layout was
+redrawn.
+
+### TIA
+
+In each TIA a pfet_01v8_lvt switch (xlowsw, 40/0.35, gate glb) puts Rlow, four strips of 127 ohm
+together with a 167 fF MIM across them, in parallel with Rf, which brings Rf to about 270 ohm. The
+channel sits at 1.09 to 1.10 V at every corner, including ss_cold, where an nfet_01v8 with its gate
+at 1.71 V would not close. A second switch (xlocsw) closes local shunt feedback through 2.1 kohm from
+out to n2. It lowers the loop gain and stage 3's output resistance together and moves no level,
+because n2 and out sit within a few millivolts of each other in the dark. The clamp's gate follows
+n2 through a pass switch in the high range and is held at vdd in the low range, so the clamp never
+conducts there. Six more stage-3 units, each with its own load and source strip, are switched in by
+gl at the same current density, so that out can source the 1 mA that 2 mA pk-pk asks of it.
+
+Dark levels of the main TIA (V, scratch DC deck with fb tied to out):
+
+| Corner, range | in | n1 | n2 | out |
+|---|---|---|---|---|
+| tt, high | 1.0928 | 1.0918 | 1.0905 | 1.0928 |
+| tt, low | 1.0939 | 1.0897 | 1.0941 | 1.0939 |
+| ss_cold, high | 1.0897 | 1.0890 | 1.0882 | 1.0897 |
+| ss_cold, low | 1.0889 | 1.0904 | 1.0862 | 1.0889 |
+| tt, low, 1 mA drawn out of in | 0.9807 | 1.2905 | 0.8240 | 1.2773 |
+| tt, low, 1 mA into in | 1.2068 | 0.8872 | 1.3357 | 0.9234 |
+| ss_cold, low, 1 mA drawn out of in | 0.9605 | 1.3199 | 0.7560 | 1.3051 |
+| ss_cold, low, 1 mA into in | 1.2140 | 0.8576 | 1.3542 | 0.8858 |
+
+In the low range the dark levels stay within 1 to 3 mV of the high range's at every corner, except
+n2 and n1 at ss_hot (8.8 and 5.5 mV). At ss_cold the low range stays monotonic to ±1.2 mA, 2.7% below
+linear at +1 mA and 8.6% at −1 mA. The stage-3 copy draws 1.97 mA a TIA at tt (2.61 mA at ff_cold)
+in the low range only.
+
+Failures met on the way:
+
+- Local feedback across stage 2 (n2 to n1) gave a step of 31 dB. The photocurrent flows through stage
+  3's 788 ohm load, so the transimpedance is (A Rf' − Rout) / (1 + A), and with A near 2 the two terms
+  nearly cancel. The local feedback was moved across stage 3, which lowers Rout as well.
+- A clamp pass switch of 1 to 2 um cut the high range's bandwidth at ss_hot to 875 to 913 MHz. With
+  the clamp gates following n2 closely their coupling to in helps the bandwidth, so the switch was made
+  8 um wide.
+- The range switch's off capacitance (25 fF on in) cost about 50 MHz at ss_hot. The switch was held to
+  40 um with its drain on in, and the switch carries about half of the Rlow path.
+- Without the stage-3 copy the low range was linear only to ±400 uA. out can source at most
+  (vdd − out) / Rd3, 0.6 to 0.75 mA at the top of its swing, and the response stalled at +600 uA and
+  folded back beyond it. The fold-back latched the canceller off: with 1 mA of light on an uncancelled
+  TIA the output read −125 mV, the sign that tells the canceller to stay off, so the overload bench's
+  search at 2 mA pk-pk found no current (tt). 1 mA pk-pk still worked (540 uA, 1.72%). Six switched
+  units are the fewest that source 1.1 mA into Rlow at ss, 0 °C and 1.71 V (four fall short).
+- The copy raised the loop gain and the low range's transimpedance by about 3 dB, which cut the step to
+  about 14 dB. Stronger local feedback took current from out and the response folded again at
+  +1.1 mA, so Rlow was cut instead (four short strips).
+- The higher loop gain leaves the low range with 52 to 60 degrees of phase margin and 4.8 to 5.8 dB of
+  peaking in its frequency response (it was 0.01 dB before the copy). A wider gate switch and the MIM
+  across Rlow recovered 2 to 5 degrees, because the switch's 180 to 280 ohm stays in series with the
+  MIM. Both rows pass, and the overload bench shows no error at 80 uA to 2 mA, so it was left.
+
+### Trim DAC and its reference
+
+rx_bias switches seven more units beside its 4 uA DAC sink in the low range, with the switch in the
+drain so that its drop costs the pin a few millivolts and no current. The DAC itself could not carry
+eight times its current: on the first try the low range gave a range of 35.6 mV and a step of
+0.83 mV at tt (dac_low), because the sign devices (xsink, 1/0.5) and the 3.3 kohm degenerated mirror
+were sized for 46 uA at full scale, and xpcopy left saturation with nbias near 1 V. The DAC now has
+low-range sign legs switched by gl, a mirror leg of 80/0.5 over 300 ohm switched at vdd by glb, four
+units in xpref and xpcopy, and wider switches on the top three bits. A mirror leg of 40/0.5 over
+600 ohm still starved the sinks at high codes of sign 0 at ss_cold (step 0.60 mV at 255 to 256),
+because the mirror node sat near 0.4 V. dac_low now gives 79 to 103 mV of range and 0.18 to 0.42 mV of
+largest step over the four corners, and the high range's dac bench 107.7 mV and 0.244 mV at tt and
+127.7 mV and 0.313 mV at ss_cold. The legs' drains add about 15 fF to dummy_in, and noise_trimmed
+at ss_hot rose from 326 to 337 nA.
+
+dac_low solves only the codes on each side of every carry, 2^k − 1 and 2^k for k = 0 to 8, and the
+full scale of each sign. A binary-weighted DAC steps by one of nine sizes, one for each carry length,
+so the largest of these is the largest step over all codes. In the high range at tt it gives exactly
+the full sweep's figures (106.574 mV and 0.236117 mV) in 4.6 s against 106 s.
+
+### Canceller's second leg
+
+The low range's leg starts only once the first leg carries 200 uA, which keeps the current the same
+in both ranges below that, where the host changes range. A tenth copy of the first leg, gated at its
+vdd end by glb, feeds a 20 uA sink from the bias; only the excess above 20 uA reaches a 1:3 mirror
+that drives a pfet diode and the output device (28/0.15 over 100 ohm) on in, 60 times the excess. In
+the high range its gate is held at vdd. Its own tenth copy feeds rssi through a cascode biased by
+glb, which holds the copy's drain near the level of in. The current at a change of range, at the same
+gate voltage, differs by under 2 nA at 50, 100 and 130 uA at every corner. At ss, 0 °C and 1.71 V
+the leg reaches 1.37 to 1.41 mA.
+
+Failures met on the way:
+
+- A bare pfet on the canceller's gate, even an hvt one, already carried tens to hundreds of uA while
+  the first leg carried 50 uA, because the first leg's degenerated stack needs 1.3 to 1.4 V of gate
+  swing. The onset is now set by a current ratio.
+- An nfet switch in the copy dropped 0.75 V with body effect at ss_cold, and a glb-gated pfet switch
+  between the output and in was about 420 ohm there. The copy is switched at vdd and the output by
+  its gate.
+- The low range's RSSI copy read 12 to 23% high near the onset, because drain-induced lowering of the
+  threshold dominates in weak inversion and the copy's drain sat at rssi while the output's sat at in.
+  The cascode fixed it, and its width trades the error at 500 uA against that at 1 mA.
+- A 5:2 mirror gave only 1.25 mA at 1.1 V, so it became 3:1, and the output device was cut from 40
+  to 28 um for 4 fF less on in.
+
+The leg adds about 9 fF to in in the high range (the ac bench's bandwidth at tt fell from 1212.7 to
+1189.3 MHz), and nothing to its currents. In the low range the canceller's loop stays stable and
+slower: dcc_loop at ss_cold gives 87.3 degrees at 100 uA and 76.6 degrees at 1.2 mA, and dcc_ac 9.5
+and 41.4 kHz of cutoff.
+
+### Model
+
+The model takes a second set of TIA and DAC parameters, fitted from the same block decks with
+gain_low high. In the low range the fitted Cf comes out negative (−5.7 fF at tt): the path through
+Rlow passes the switch's channel and its capacitance to ground, which makes it lag, and a negative Cf
+stands for that lag below a few hundred megahertz. The model bench judges the worse of the two
+ranges' midband transimpedance. The model's low-range bandwidth (1507 MHz at tt) differs from the
+transistors' (1763 MHz), which no row judges. The canceller's laws are fitted in the high range only,
+and the model uses them with the low range's transimpedance.
+
+### Departures from the plan
+
+- The plan took the low range's transimpedance as Rf' A / (1 + A) with A near 2 and Rf' near 250 ohm.
+  The output resistance term changes that, and the range now keeps a higher loop gain with Rf' near
+  270 ohm and local feedback across stage 3.
+- The plan put the TIA's input near 1.0 V at ss_cold; it is 1.09 to 1.10 V.
+- The 2 mA pk-pk input needs a stronger output stage, which the plan did not have.
+- Raising the DAC reference was not enough; the DAC needs its own low-range legs.
+- The canceller's second leg starts by a current ratio at 200 uA rather than being switched in on the
+  same gate node, which keeps the current continuous at a change of range.
