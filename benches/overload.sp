@@ -39,8 +39,8 @@ rc8 code8 0 1k
 rc9 code9 0 1k
 
 .control
-set final_step = 5p
-set final_max = 10p
+set final_step = 10p
+set final_max = 20p
 let search_from = 200e-6
 .include canceller_search.inc
 

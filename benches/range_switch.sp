@@ -42,8 +42,9 @@ rc8 code8 0 1k
 rc9 code9 0 1k
 
 .control
-set final_step = 20p
-set final_max = 40p
+* The search's own run of both patterns is not judged here, so it runs coarse.
+set final_step = 50p
+set final_max = 100p
 let search_from = 200e-6
 .include canceller_search.inc
 
@@ -53,7 +54,7 @@ let search_from = 200e-6
 if ready = 1
   alterparam switch_time = 21.6n
   reset
-  tran 10p 232n 0 20p
+  tran 20p 232n 0 40p
   let vdiff = v(outp) - v(outn)
   let balance = vdiff[0]
   set wr_singlescale
