@@ -40,13 +40,43 @@ xclampoff clamp_gate glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 * low range feedback
 * The switch is a low-threshold pmos because its channel sits near 1.1 V, where an nfet_01v8 with its gate
 * at vdd does not close at ss and 0 C. Its drain faces in, where its off capacitance costs bandwidth.
-xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), its off drain leaves the high range 947 MHz at ss_hot
-xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=2.06  $ 370 ohm with xrlowb, with the switch brings Rf to about 460 ohm for an 18 dB step
-xrlowb low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=2.06  $ second strip of xrlow
+xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), with the output stage copy off the high range keeps 923 MHz at ss_hot
+xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ 127 ohm at tt with the other three strips, with the switch brings Rf to about 270 ohm for an 18.7 dB step at tt, because the output stage copy raises the loop gain
+xrlowb low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ second strip of xrlow
+xrlowc low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ third strip of xrlow
+xrlowd low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ fourth strip of xrlow
+xclow fb low_tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 167 fF across Rlow, adds phase lead to the low range loop
 
 * low range local feedback across stage 3
 * Shunt feedback from out to n2 lowers the loop gain and the output resistance together. It moves no level,
 * because n2 and out sit within 4 mV of each other, where a lower load on n1 would shift every node.
 xlocsw n2 glb local_tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.65 as=3.1 pd=0.66 ps=11.24  $ 0.7 to 1.1 kohm on, small so its off drain adds little to n2
-xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=8  $ 2.1 kohm, with the switch brings the loop gain from 5.9 to about 2.7
+xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=8  $ 2.1 kohm, with the switch holds back part of the loop gain that the output stage copy adds
+
+* low range output stage
+* Six more units of stage 3 with their own load and source strips raise the pull-up of out, which must
+* source the photocurrent through Rlow, at the same dark level. The copy's gates are switched as well as
+* its strips, so in the high range n2 sees only one small off drain.
+xcopyload copy_load glb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ about 90 ohm on, sized against xcopysource so the copy settles within 2 mV of stage 3's level at every corner
+xcopysource copy_source gl vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9  $ about 40 ohm on, opens the copy's source strips in the high range
+xcopygate copy_gate glb n2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.9 as=11.35 pd=3.96 ps=14.54  $ keeps the pole of the copy gates well above the low range loop crossover (5 degrees of dummy margin over w=20), its off drain is all the copy adds to n2
+xcopyoff copy_gate glb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds the copy gates at vss in the high range
+xm3c out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ six units of xm3 with their strips, the fewest that source 1.1 mA into Rlow at ss, 0 C and 1.71 V
+xm3d out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
+xm3e out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
+xm3f out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
+xm3g out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
+xm3h out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
+xrd3c copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrd3d copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrd3e copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrd3f copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrd3g copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrd3h copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
+xrs3c s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xrs3d s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xrs3e s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xrs3f s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xrs3g s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xrs3h s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
 .ends rx_tia
