@@ -37,7 +37,8 @@ proc centre {name x y} {
 
 # Channel tracks run on metal3 from their own trunk column to the far
 # units, main (_a) from the left and dummy (_b) from the right, equal in
-# length. A gap (|) of 2 um keeps the main tracks away from the dummy ones.
+# length. Shared tracks (no suffix) span both. A gap (|) of 2 um keeps the
+# main tracks away from the dummy ones.
 set edge 13.3
 set reach 8.6
 set pitch 0.8
@@ -53,8 +54,10 @@ proc channel {bottom names} {
         }
         if {[string match *_a $name]} {
             rect m3 -$edge [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
-        } else {
+        } elseif {[string match *_b $name]} {
             rect m3 -$reach [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        } else {
+            rect m3 -$edge [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
         }
         dict set tracks $name $y
         set y [expr {$y + $pitch}]
@@ -68,6 +71,14 @@ proc stub {x from to name} {
     rect m2 [expr {$x - 0.14}] [expr {min($from, $to)}] [expr {$x + 0.14}] [expr {max($from, $to)}]
     set y [dict get $tracks $name]
     via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Run a metal2 stub from a device to its own track and no further
+proc drop {x from name} {
+    global tracks
+    set y [dict get $tracks $name]
+    set to [expr {$y + ($y > $from ? 0.14 : -0.14)}]
+    stub $x $from $to $name
 }
 
 # Join two tracks of one net with a metal4 trunk
@@ -108,6 +119,74 @@ proc unit {name nf w x y up} {
         set y0 [expr {$y + $side * 0.25}]
         set y1 [expr {$y + $side * ($half - 0.2)}]
         rect m2 $from [expr {min($y0, $y1)}] $to [expr {max($y0, $y1)}]
+    }
+}
+
+# Draw a low-threshold pfet switch unit, laid out as a transistor unit
+# with the wider finger pitch of l 0.35. One finger needs no straps.
+proc lvtunit {name nf w x y up} {
+    place sky130_fd_pr__pfet_01v8_lvt $name $x $y w $w l 0.35 nf $nf guard 0
+    set half [expr {$w / 2.0}]
+    set first [expr {$x - $nf * 0.32}]
+    set last [expr {$x + $nf * 0.32}]
+    set link [expr {$first - 0.6}]
+    foreach side {1 -1} {
+        set y0 [expr {$y + $side * ($half + 0.205)}]
+        set y1 [expr {$y + $side * ($half + 0.435)}]
+        rect m1 $link [expr {min($y0, $y1)}] [expr {$last - 0.165}] [expr {max($y0, $y1)}]
+    }
+    rect m1 $link [expr {$y - $half - 0.435}] [expr {$link + 0.26}] [expr {$y + $half + 0.435}]
+    via via1 $link [expr {$y - 0.18}] [expr {$link + 0.26}] [expr {$y + 0.18}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$first + $i * 0.64}]
+        set side [expr {($i % 2) ? $up : -$up}]
+        set y0 [expr {$y + $side * 0.3}]
+        set y1 [expr {$y + $side * ($half - 0.25)}]
+        via via1 [expr {$xs - 0.13}] [expr {min($y0, $y1)}] [expr {$xs + 0.13}] [expr {max($y0, $y1)}]
+    }
+    if {$nf > 1} {
+        foreach side [list $up [expr {-$up}]] from [list [expr {$first + 0.51}] [expr {$first - 0.13}]] \
+                to [list [expr {$last - 0.51}] [expr {$last + 0.13}]] {
+            set y0 [expr {$y + $side * 0.25}]
+            set y1 [expr {$y + $side * ($half - 0.2)}]
+            rect m2 $from [expr {min($y0, $y1)}] $to [expr {max($y0, $y1)}]
+        }
+    }
+}
+
+# Draw the minimum pfet that holds the clamp gates at vdd. Its source
+# runs up to the well tap on metal1, its drain and gate get via1 pads below,
+# and its unused upper gate pad is widened to the metal1 minimum area.
+proc holdoff {name x y tap} {
+    place sky130_fd_pr__pfet_01v8 $name $x $y w 0.42 l 0.15 nf 1 guard 0
+    rect m1 [expr {$x - 1.0}] [expr {$y - 0.21}] [expr {$x - 0.105}] [expr {$y + 0.21}]
+    rect m1 [expr {$x - 1.0}] [expr {$y - 0.21}] [expr {$x - 0.74}] $tap
+    rect m1 [expr {$x + 0.105}] [expr {$y - 0.21}] [expr {$x + 1.0}] [expr {$y + 0.21}]
+    rect m1 [expr {$x + 0.74}] [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y + 0.21}]
+    via via1 [expr {$x + 0.74}] [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y - 0.94}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 1.5}] [expr {$x + 0.145}] [expr {$y - 0.415}]
+    rect m1 [expr {$x - 0.145}] [expr {$y + 0.415}] [expr {$x + 0.145}] [expr {$y + 0.75}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 1.5}] [expr {$x + 0.13}] [expr {$y - 1.24}]
+}
+
+# Draw an n-well tap strip with a metal1 bar out to the vdd trunks
+proc ntap {x0 x1 y} {
+    global vddx
+    box ${x0}um [expr {$y - 0.085}]um ${x1}um [expr {$y + 0.085}]um
+    paint nsc
+    box grow e 0.08um
+    box grow w 0.08um
+    paint li
+    box grow e 0.04um
+    box grow w 0.04um
+    paint nsd
+    box ${x0}um [expr {$y - 0.085}]um ${x1}um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+    rect m1 [lindex $vddx 0] [expr {$y - 0.17}] [lindex $vddx 3] [expr {$y + 0.17}]
+    foreach {left right} $vddx {
+        rect m2 [expr {$left + 0.1}] [expr {$y - 0.2}] [expr {$right - 0.1}] [expr {$y + 0.2}]
+        via via1 [expr {$left + 0.15}] [expr {$y - 0.13}] [expr {$left + 0.55}] [expr {$y + 0.13}]
+        via via2 [expr {$right - 0.55}] [expr {$y - 0.14}] [expr {$right - 0.15}] [expr {$y + 0.14}]
     }
 }
 
@@ -159,15 +238,70 @@ rect m3 -17.6 0.8 17.6 1.8
 place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 8.5 l 8.5
 rect m3 -5.18 1.8 5.18 2.6
 
+# Open the clamp channel above the MIM and the clamps
+set switches {-3.6 -1.2 1.2 3.6}
+set top [channel 12.3 {clamp_a n2_a gl glb n2_b clamp_b}]
+foreach side {-1 1} pair {a b} {
+    set y [dict get $tracks clamp_$pair]
+    rect m3 [expr {min($side * 13.0, $side * 15.1)}] [expr {$y - 0.2}] [expr {max($side * 13.0, $side * 15.1)}] [expr {$y + 0.2}]
+}
+
+# Place the clamp switches, xclampon A B B A between the hold devices
+set yon [expr {$top + 0.4 + 2.44}]
+set ywell [expr {$yon + 2.89}]
+foreach x $switches pair {a b b a} index {0 0 1 1} {
+    lvtunit clampon$pair$index 1 4 $x $yon 1
+    drop [expr {$x - 0.79}] $yon gl
+    drop [expr {$x - 0.32}] [expr {$yon - 0.3}] n2_$pair
+    drop [expr {$x + 0.32}] [expr {$yon + 1.0}] clamp_$pair
+}
+foreach x {-6.0 6.0} pair {a b} {
+    holdoff clampoff$pair $x $yon $ywell
+    drop $x [expr {$yon - 1.37}] glb
+    drop [expr {$x + 0.87}] [expr {$yon - 1.07}] clamp_$pair
+}
+
+# Tie the switch well to vdd between the two switch rows
+ntap -8.4 8.4 $ywell
+set low [expr {$ywell - 0.2}]
+
+# Place the range switches, xlowsw A B B A, drains on in
+set ylow [expr {$ywell + 0.45 + 2.935}]
+set top [expr {$ylow + 2.935 + 0.4}]
+foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
+    lvtunit lowsw$pair$index 4 5 $x $ylow 1
+}
+rect nwell -8.8 [expr {$yon - 2.7}] 8.8 [expr {$ylow + 3.1}]
+set top [channel $top {low_a inl_a glbl inl_b low_b}]
+foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} {
+    drop [expr {$x - 1.75}] $ylow glbl
+    drop $x [expr {$ylow + 0.25}] inl_$pair
+    drop [expr {$x + 1.28}] [expr {$ylow - 0.5}] low_$pair
+}
+
+# Place the low range Rf strips, two in parallel each, low_tap below and fb above
+set body 1.90
+set yrl [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_1p41 rlow 1.41 $body $yrl $narrow
+lassign [head $yrl $body -1] - ylower
+lassign [head $yrl $body 1] yupper
+set top [channel [expr {[lindex [head $yrl $body 1] 1] + 0.3}] {fbl_a | fbl_b}]
+foreach x {-2.835 -0.945 0.945 2.835} pair {a b b a} {
+    headvia $x $yrl $body -1 0.14
+    drop $x [expr {$ylower - 0.25}] low_$pair
+    headvia $x $yrl $body 1 0.14
+    drop $x [expr {$yupper + 0.25}] fbl_$pair
+}
+
 # Place the feedback resistors, two series segments each
 set body 2.96
-set yrf 15.64
+set yrf [expr {$top + 0.3 + $body / 2.0 + 2.16}]
 resrow sky130_fd_pr__res_high_po_1p41 rf 1.41 $body $yrf $narrow
 set yrf_top [expr {$yrf + $body / 2.0 + 2.16}]
 
 # Place the feedback capacitors beside them, mirrored
-place sky130_fd_pr__cap_mim_m3_1 cf_a -8.2 17.0 w 2.6 l 2.6
-place sky130_fd_pr__cap_mim_m3_1 cf_b 8.2 17.0 w 2.6 l 2.6
+place sky130_fd_pr__cap_mim_m3_1 cf_a -8.2 [expr {$yrf + 1.36}] w 2.6 l 2.6
+place sky130_fd_pr__cap_mim_m3_1 cf_b 8.2 [expr {$yrf + 1.36}] w 2.6 l 2.6
 select cell cf_b
 sideways
 select clear
@@ -193,12 +327,12 @@ foreach x {-2.835 -0.945 0.945 2.835} net {fb_a fb_b in_b in_a} {
 
 # Bring the capacitor plates up to their tracks on metal4
 foreach x {-9.0 -6.23} net {fb_a in_a} {
-    rect m4 [expr {$x - 0.2}] 16.5 [expr {$x + 0.2}] [expr {$top - 0.1}]
+    rect m4 [expr {$x - 0.2}] [expr {$yrf + 0.86}] [expr {$x + 0.2}] [expr {$top - 0.1}]
     set yt [dict get $tracks $net]
     via via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
 }
 foreach x {9.0 6.23} net {fb_b in_b} {
-    rect m4 [expr {$x - 0.2}] 16.5 [expr {$x + 0.2}] [expr {$top - 0.1}]
+    rect m4 [expr {$x - 0.2}] [expr {$yrf + 0.86}] [expr {$x + 0.2}] [expr {$top - 0.1}]
     set yt [dict get $tracks $net]
     via via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
 }
@@ -338,13 +472,56 @@ set body 5.61
 foreach x $narrow { headvia $x $yd3 $body 1 0.5 }
 lassign [head $yd3 $body 1] y0 y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
-set ceiling [expr {$y1 + 1.3}]
+
+# Place the local feedback strips above stage 3, two series segments each,
+# linked at the lower heads
+set body 3.84
+set yloc [expr {$yd3 + 5.61 / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_1p41 rloc 1.41 $body $yloc $narrow
+lassign [head $yloc $body -1] y0 y1
+foreach x {-2.835 2.835} { via via1 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y0 + 0.9}] }
+foreach x {-0.945 0.945} { via via1 [expr {$x - 0.5}] [expr {$y1 - 0.9}] [expr {$x + 0.5}] [expr {$y1 - 0.3}] }
+rect m2 -3.335 [expr {$y0 + 0.25}] 3.335 [expr {$y0 + 0.95}]
+rect m2 -3.335 [expr {$y1 - 0.95}] 3.335 [expr {$y1 - 0.25}]
+
+# Open the local feedback channel and take A1 and B1 to local_tap, B2 and A2 to out
+lassign [head $yloc $body 1] y0 y1
+set top [channel [expr {$y1 + 0.3}] {n2t_a local_a outt_a glbt outt_b local_b n2t_b}]
+foreach x {-2.835 -0.945 0.945 2.835} net {local_a local_b outt_b outt_a} {
+    headvia $x $yloc $body 1 0.14
+    drop $x [expr {$y0 + 0.25}] $net
+}
+
+# Place the local feedback switches, xlocsw A B B A, and tie their well to vdd
+set yloc [expr {$top + 0.4 + 2.935}]
+foreach x $switches pair {a b b a} index {0 0 1 1} {
+    lvtunit locsw$pair$index 1 5 $x $yloc 1
+    drop [expr {$x - 0.79}] $yloc glbt
+    drop [expr {$x - 0.32}] [expr {$yloc - 0.3}] local_$pair
+    drop [expr {$x + 0.32}] [expr {$yloc + 1.0}] n2t_$pair
+}
+set ywell [expr {$yloc + 2.935 + 0.45}]
+ntap -4.6 4.6 $ywell
+rect nwell -5.0 [expr {$yloc - 3.1}] 5.0 [expr {$ywell + 0.4}]
+set ceiling [expr {$ywell + 1.0}]
 
 # Join the stages with trunks, main on the left and dummy on the right
 foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 11.4}] in_$pair g1_$pair
     trunk [expr {$side * 12.2}] d1_$pair g2_$pair
+    trunk [expr {$side * 13.0}] n2_$pair d2_$pair
     trunk [expr {$side * 13.0}] d2_$pair g3_$pair
+    trunk [expr {$side * 13.0}] g3_$pair n2t_$pair
+    trunk [expr {$side * 12.2}] d3_$pair outt_$pair
+}
+
+# Run glb up the middle on metal4 to the clamp, range and local switches
+set y0 [dict get $tracks glb]
+set y1 [dict get $tracks glbt]
+rect m4 0.6 [expr {$y0 - 0.2}] 1.0 [expr {$y1 + 0.2}]
+foreach net {glb glbl glbt} {
+    set y [dict get $tracks $net]
+    via via3 0.64 [expr {$y - 0.16}] 0.96 [expr {$y + 0.16}]
 }
 
 # Draw a clamp unit on its side with its n-tap ring. Local interconnect
@@ -381,39 +558,38 @@ proc riser {x y0 y1 vias} {
 set cx 12.0
 set upper 12.0
 set lower 2.0
-set lines {in_a 10.3 n2_a 9.1 fb_a 7.9 in_b 6.1 n2_b 4.9 fb_b 3.7}
+set lines {in_a 10.3 gate_a 9.1 fb_a 7.9 in_b 6.1 gate_b 4.9 fb_b 3.7}
 foreach side {-1 1} own {a b} far {b a} {
     clamp mc${own}[expr {$side > 0}] [expr {$side * $cx}] $upper 1
     clamp mc${far}[expr {$side > 0}] [expr {$side * $cx}] $lower -1
 
-    # Bring n2 down from the second-stage trunk on metal4
+    # Take the clamp gate line up to its track in the clamp channel
     set x [expr {$side * ($cx + 2.9)}]
-    set yjog [dict get $tracks d2_b]
-    rect m4 [expr {$x - 0.2}] 13.8 [expr {$x + 0.2}] [expr {$yjog + 0.2}]
-    rect m4 [expr {min($x, $side * 13.0)}] [expr {$yjog - 0.2}] [expr {max($x, $side * 13.0)}] [expr {$yjog + 0.2}]
-    via via3 [expr {$x - 0.16}] 13.84 [expr {$x + 0.16}] 14.16
-    rect m3 [expr {$x - 0.2}] 13.15 [expr {$x + 0.2}] 14.2
-    via via2 [expr {$x - 0.14}] 13.21 [expr {$x + 0.14}] 13.49
+    set y [dict get $tracks clamp_$own]
+    riser $x $y [dict get $lines gate_$own] [list $upper [dict get $lines gate_$own]]
+    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 
     # Wire the upper unit: gate at its outer end, drain and source to the
-    # feedback channel and to their lines
-    riser $x 13.35 [dict get $lines n2_$own] [list $upper [dict get $lines n2_$own]]
-    foreach net {in fb} dx {10.6 12.7} strip {-0.32 0.32} {
+    # feedback channel and to their lines. The same stubs feed the range
+    # switch and its strips on their way up.
+    foreach net {in fb} dx {10.6 12.7} strip {-0.32 0.32} band {inl fbl} {
         set x [expr {$side * $dx}]
         set y [dict get $lines ${net}_$own]
         riser $x $y [expr {$upper + $strip}] [list $y [expr {$upper + $strip}]]
         stub $x [expr {$upper + $strip}] $feedback ${net}_$own
+        set y [dict get $tracks ${band}_$own]
+        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
 
     # Wire the lower unit up to the far side's lines, gate at its inner end
-    foreach net {n2 in fb} dx [list [expr {$cx - 2.9}] 13.8 11.65] strip {0 0.32 -0.32} {
+    foreach net {gate in fb} dx [list [expr {$cx - 2.9}] 13.8 11.65] strip {0 0.32 -0.32} {
         set y [dict get $lines ${net}_$far]
         riser [expr {$side * $dx}] [expr {$lower + $strip}] $y [list [expr {$lower + $strip}] $y]
     }
 }
 
 # Draw the lines from each upper unit to the far lower unit
-foreach net {in fb n2} near {10.6 12.7 14.9} away {13.8 11.65 9.1} {
+foreach net {in fb gate} near {10.6 12.7 14.9} away {13.8 11.65 9.1} {
     foreach pair {a b} side {-1 1} {
         set y [dict get $lines ${net}_$pair]
         set x0 [expr {$side * $near}]
@@ -423,8 +599,6 @@ foreach net {in fb n2} near {10.6 12.7 14.9} away {13.8 11.65 9.1} {
 }
 
 # Draw the supply trunks on metal3 and the rails on metal2
-set vddrails [lmap r $rails {expr {[lindex $r 0] eq "vdd" ? [lindex $r 1] : [continue]}}]
-set low [lindex $vddrails 0]
 foreach {x0 x1} $vssx { rect m3 $x0 0.8 $x1 $ceiling }
 foreach {x0 x1} $vddx { rect m3 $x0 $low $x1 $ceiling }
 foreach r $rails {
@@ -465,6 +639,12 @@ foreach {name layer x track} $ports {
     set y [dict get $tracks $track]
     box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $name center $layer
+    port make [incr index]
+}
+foreach name {gl glb} {
+    set y [dict get $tracks $name]
+    box -13.0um [expr {$y - 0.1}]um -12.8um [expr {$y + 0.1}]um
+    label $name center m3
     port make [incr index]
 }
 foreach name {vdd vss} x {-14.8 -16.8} {
