@@ -94,8 +94,8 @@ proc trunk {x from to} {
 
 # Draw a transistor unit with its gate straps and its metal2 drain and
 # source straps. Drains sit on the odd strips, on the side given by up.
-proc unit {name nf w x y up} {
-    place sky130_fd_pr__nfet_01v8 $name $x $y w $w l 0.15 nf $nf guard 0
+proc unit {name nf w x y up {device sky130_fd_pr__nfet_01v8}} {
+    place $device $name $x $y w $w l 0.15 nf $nf guard 0
     set half [expr {$w / 2.0}]
     set first [expr {$x - $nf * 0.24}]
     set last [expr {$x + $nf * 0.24}]
@@ -154,11 +154,12 @@ proc lvtunit {name nf w x y up} {
     }
 }
 
-# Draw the minimum pfet that holds the clamp gates at vdd. Its source
-# runs up to the well tap on metal1, its drain and gate get via1 pads below,
+# Draw a minimum hold device, the pfet that holds the clamp gates at vdd or
+# the nfet that holds the copy gates at vss. Its source runs up to its tap
+# on metal1, its drain and gate get via1 pads below,
 # and its unused upper gate pad is widened to the metal1 minimum area.
-proc holdoff {name x y tap} {
-    place sky130_fd_pr__pfet_01v8 $name $x $y w 0.42 l 0.15 nf 1 guard 0
+proc holdoff {name x y tap {device sky130_fd_pr__pfet_01v8}} {
+    place $device $name $x $y w 0.42 l 0.15 nf 1 guard 0
     rect m1 [expr {$x - 1.0}] [expr {$y - 0.21}] [expr {$x - 0.105}] [expr {$y + 0.21}]
     rect m1 [expr {$x - 1.0}] [expr {$y - 0.21}] [expr {$x - 0.74}] $tap
     rect m1 [expr {$x + 0.105}] [expr {$y - 0.21}] [expr {$x + 1.0}] [expr {$y + 0.21}]
@@ -272,26 +273,49 @@ foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
     lvtunit lowsw$pair$index 4 5 $x $ylow 1
 }
 rect nwell -8.8 [expr {$yon - 2.7}] 8.8 [expr {$ylow + 3.1}]
-set top [channel $top {low_a inl_a glbl inl_b low_b}]
+set top [channel $top {inl_a inl_b glbl low_a low_b}]
 foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} {
     drop [expr {$x - 1.75}] $ylow glbl
     drop $x [expr {$ylow + 0.25}] inl_$pair
     drop [expr {$x + 1.28}] [expr {$ylow - 0.5}] low_$pair
 }
 
-# Place the low range Rf strips, two in parallel each, low_tap below and fb above
-set body 1.90
+# Place the low range Rf strips, four in parallel each in a row
+# D B A A B B A A B D, low_tap below and fb above
+set body 0.84
 set yrl [expr {$top + 0.3 + $body / 2.0 + 2.16}]
-resrow sky130_fd_pr__res_high_po_1p41 rlow 1.41 $body $yrl $narrow
+place sky130_fd_pr__res_high_po_1p41 rlow 0 $yrl l [expr {$body + 0.16}] nx 10 guard 0
+short -8.505 $yrl 1.41 $body
+short 8.505 $yrl 1.41 $body
 lassign [head $yrl $body -1] - ylower
 lassign [head $yrl $body 1] yupper
 set top [channel [expr {[lindex [head $yrl $body 1] 1] + 0.3}] {fbl_a | fbl_b}]
-foreach x {-2.835 -0.945 0.945 2.835} pair {a b b a} {
+foreach x {-6.615 -4.725 -2.835 -0.945 0.945 2.835 4.725 6.615} pair {b a a b b a a b} {
     headvia $x $yrl $body -1 0.14
     drop $x [expr {$ylower - 0.25}] low_$pair
     headvia $x $yrl $body 1 0.14
     drop $x [expr {$yupper + 0.25}] fbl_$pair
 }
+
+# Place the MIMs across Rlow, bottom plates outward. Each bottom plate
+# drops on metal4 from its outer contact to low_tap, each top plate to fb.
+set ycl [expr {$top + 6.2}]
+place sky130_fd_pr__cap_mim_m3_1 clow_a -6.5 $ycl w 9 l 9
+select cell clow_a
+sideways
+select clear
+place sky130_fd_pr__cap_mim_m3_1 clow_b 6.5 $ycl w 9 l 9
+foreach side {-1 1} pair {a b} {
+    set x [expr {$side * 11.67}]
+    set y [dict get $tracks low_$pair]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ycl - 4.0}]
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    set x [expr {$side * 6.5}]
+    set y [dict get $tracks fbl_$pair]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ycl - 3.0}]
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+set top [expr {$ycl + 4.7}]
 
 # Place the feedback resistors, two series segments each
 set body 2.96
@@ -473,10 +497,51 @@ foreach x $narrow { headvia $x $yd3 $body 1 0.5 }
 lassign [head $yd3 $body 1] y0 y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
 
-# Place the local feedback strips above stage 3, two series segments each,
+# Open the copy switch channel above stage 3
+set top [channel [expr {$y1 + 0.6}] {hold_a csource_a gl_copy glb_copy csource_b hold_b}]
+
+# Place the copy source switches, xcopysource A B B A, drains down and
+# sources up to a ground rail, with the copy gate hold devices between
+set ycopy [expr {$top + 0.4 + 2.89}]
+set ytap [expr {$ycopy + 2.89 + 0.5}]
+foreach pair $units {
+    lassign $pair side x
+    set pair [string index $side 0]
+    unit copysource$side 2 5 $x $ycopy -1
+    drop [expr {$x - 0.95}] $ycopy gl_copy
+    drop $x [expr {$ycopy - 0.25}] csource_$pair
+    rect m2 [expr {$x + 0.34}] [expr {$ycopy + 0.25}] [expr {$x + 0.62}] [expr {$ytap + 0.3}]
+}
+foreach x {-5.0 5.0} pair {a b} {
+    holdoff copyoff$pair $x $ycopy $ytap sky130_fd_pr__nfet_01v8
+    drop $x [expr {$ycopy - 1.37}] glb_copy
+    drop [expr {$x + 0.87}] [expr {$ycopy - 1.07}] hold_$pair
+}
+tap -9.5 9.5 $ytap
+lappend rails [list vss [expr {$ytap - 0.3}] [expr {$ytap + 0.3}]]
+set top [expr {$ytap + 0.3}]
+
+# Build the output stage copy as three stage-3 rows of A B B A, each on its
+# own source strips (to copy_source below) and load strips (to copy_load above)
+set copies {}
+foreach stage {3c 3d 3e} {
+    set bottom [expr {$top + 0.3}]
+    set top [channel $bottom [list cs${stage}_a | cs${stage}_b]]
+    set body 2.09
+    set ys [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+    resrow sky130_fd_pr__res_high_po_2p85 rs$stage 2.85 $body $ys $wide
+    set top $bottom
+    sourcestubs $ys $body -1 [list cs${stage}_a cs${stage}_b cs${stage}_b cs${stage}_a]
+    set yd [upright $stage 4 $ys $body 5.61]
+    set top [channel [expr {$yd + 5.61 / 2.0 + 2.16 + 0.3}] [list cl${stage}_a | cl${stage}_b]]
+    strips {-3.335 -0.545 0.545 3.335} $yd 5.61 1 [list cl${stage}_a cl${stage}_b cl${stage}_b cl${stage}_a]
+    lappend copies $stage
+}
+
+# Place the local feedback strips above the copy, two series segments each,
 # linked at the lower heads
 set body 3.84
-set yloc [expr {$yd3 + 5.61 / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
+set yloc [expr {$top + 0.3 + $body / 2.0 + 2.16}]
 resrow sky130_fd_pr__res_high_po_1p41 rloc 1.41 $body $yloc $narrow
 lassign [head $yloc $body -1] y0 y1
 foreach x {-2.835 2.835} { via via1 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y0 + 0.9}] }
@@ -501,9 +566,34 @@ foreach x $switches pair {a b b a} index {0 0 1 1} {
     drop [expr {$x + 0.32}] [expr {$yloc + 1.0}] n2t_$pair
 }
 set ywell [expr {$yloc + 2.935 + 0.45}]
-ntap -4.6 4.6 $ywell
-rect nwell -5.0 [expr {$yloc - 3.1}] 5.0 [expr {$ywell + 0.4}]
-set ceiling [expr {$ywell + 1.0}]
+ntap -10.4 10.4 $ywell
+
+# Place the copy gate switches, xcopygate A B B A, drains up
+set ygate [expr {$ywell + 0.45 + 2.935}]
+foreach x {-7.8 -2.6 2.6 7.8} pair {a b b a} index {0 0 1 1} {
+    lvtunit copygate$pair$index 6 5 $x $ygate 1
+}
+set top [channel [expr {$ygate + 2.935 + 0.4}] {n2u_a n2u_b cgu_a cgu_b glbu loadu_a loadu_b}]
+foreach x {-7.8 -2.6 2.6 7.8} pair {a b b a} {
+    drop [expr {$x - 2.39}] $ygate glbu
+    drop $x [expr {$ygate + 0.25}] cgu_$pair
+    drop [expr {$x - 1.92}] [expr {$ygate - 0.5}] n2u_$pair
+}
+
+# Place the copy load switches, xcopyload A B B A, drains down and sources
+# up to the top well tap
+set yload [expr {$top + 0.4 + 2.89}]
+set ytop [expr {$yload + 2.89 + 0.45}]
+foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
+    unit copyload$pair$index 4 5 $x $yload -1 sky130_fd_pr__pfet_01v8
+    drop [expr {$x - 1.43}] $yload glbu
+    drop $x [expr {$yload - 0.25}] loadu_$pair
+    rect m2 [expr {$x + 0.82}] [expr {$yload + 0.25}] [expr {$x + 1.1}] $ytop
+    via via1 [expr {$x + 0.83}] [expr {$ytop - 0.13}] [expr {$x + 1.09}] [expr {$ytop + 0.13}]
+}
+ntap -10.4 10.4 $ytop
+rect nwell -10.8 [expr {$yloc - 3.1}] 10.8 [expr {$ytop + 0.4}]
+set ceiling [expr {$ytop + 1.0}]
 
 # Join the stages with trunks, main on the left and dummy on the right
 foreach side {-1 1} pair {a b} {
@@ -512,14 +602,36 @@ foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 13.0}] n2_$pair d2_$pair
     trunk [expr {$side * 13.0}] d2_$pair g3_$pair
     trunk [expr {$side * 13.0}] g3_$pair n2t_$pair
+    trunk [expr {$side * 13.0}] n2t_$pair n2u_$pair
     trunk [expr {$side * 12.2}] d3_$pair outt_$pair
+    set last hold
+    foreach stage $copies {
+        trunk [expr {$side * 12.2}] d3_$pair d${stage}_$pair
+        trunk [expr {$side * 11.4}] [expr {$last eq "hold" ? "hold" : "g$last"}]_$pair g${stage}_$pair
+        trunk [expr {$side * 9.0}] [expr {$last eq "hold" ? "csource" : "cs$last"}]_$pair cs${stage}_$pair
+        if {$last ne "hold"} {
+            trunk [expr {$side * 10.6}] s${last}_$pair s${stage}_$pair
+            trunk [expr {$side * 9.8}] cl${last}_$pair cl${stage}_$pair
+        }
+        set last $stage
+    }
+    trunk [expr {$side * 11.4}] g${last}_$pair cgu_$pair
+    trunk [expr {$side * 9.8}] cl${last}_$pair loadu_$pair
+}
+
+# Run gl up beside it to the copy source switches
+set y0 [dict get $tracks gl]
+set y1 [dict get $tracks gl_copy]
+rect m4 -1.0 [expr {$y0 - 0.2}] -0.6 [expr {$y1 + 0.2}]
+foreach y [list $y0 $y1] {
+    via via3 -0.96 [expr {$y - 0.16}] -0.64 [expr {$y + 0.16}]
 }
 
 # Run glb up the middle on metal4 to the clamp, range and local switches
 set y0 [dict get $tracks glb]
-set y1 [dict get $tracks glbt]
+set y1 [dict get $tracks glbu]
 rect m4 0.6 [expr {$y0 - 0.2}] 1.0 [expr {$y1 + 0.2}]
-foreach net {glb glbl glbt} {
+foreach net {glb glbl glb_copy glbt glbu} {
     set y [dict get $tracks $net]
     via via3 0.64 [expr {$y - 0.16}] 0.96 [expr {$y + 0.16}]
 }
