@@ -205,6 +205,14 @@ proc short {x y width body} {
     rect m1 [expr {$x - $width / 2.0 + 0.05}] $y0 [expr {$x + $width / 2.0 - 0.05}] $y1
 }
 
+# Tie a shorted dummy strip to the substrate ring on metal1, so that it
+# does not float
+proc ground {x y} {
+    global ring
+    set side [expr {$x < 0 ? -1 : 1}]
+    rect m1 [expr {min($x, $side * $ring)}] [expr {$y - 0.2}] [expr {max($x, $side * $ring)}] [expr {$y + 0.2}]
+}
+
 # Drop a via1 on a head, under a rail or at the foot of a stub
 proc headvia {x y body side half} {
     lassign [head $y $body $side] y0 y1
@@ -243,6 +251,8 @@ rect m3 -5.18 1.8 5.18 2.6
 set switches {-3.6 -1.2 1.2 3.6}
 set top [channel 12.3 {clamp_a n2_a gl glb n2_b clamp_b}]
 foreach side {-1 1} pair {a b} {
+    set y [dict get $tracks n2_$pair]
+    rect m3 [expr {min($side * 13.0, $side * 15.1)}] [expr {$y - 0.2}] [expr {max($side * 13.0, $side * 15.1)}] [expr {$y + 0.2}]
     set y [dict get $tracks clamp_$pair]
     rect m3 [expr {min($side * 13.0, $side * 15.1)}] [expr {$y - 0.2}] [expr {max($side * 13.0, $side * 15.1)}] [expr {$y + 0.2}]
 }
@@ -285,8 +295,10 @@ foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} {
 set body 0.84
 set yrl [expr {$top + 0.3 + $body / 2.0 + 2.16}]
 place sky130_fd_pr__res_high_po_1p41 rlow 0 $yrl l [expr {$body + 0.16}] nx 10 guard 0
-short -8.505 $yrl 1.41 $body
-short 8.505 $yrl 1.41 $body
+foreach x {-8.505 8.505} {
+    short $x $yrl 1.41 $body
+    ground $x $yrl
+}
 lassign [head $yrl $body -1] - ylower
 lassign [head $yrl $body 1] yupper
 set top [channel [expr {[lindex [head $yrl $body 1] 1] + 0.3}] {fbl_a | fbl_b}]
@@ -497,52 +509,12 @@ foreach x $narrow { headvia $x $yd3 $body 1 0.5 }
 lassign [head $yd3 $body 1] y0 y1
 lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
 
-# Open the copy switch channel above stage 3
-set top [channel [expr {$y1 + 0.6}] {hold_a csource_a gl_copy glb_copy csource_b hold_b}]
-
-# Place the copy source switches, xcopysource A B B A, drains down and
-# sources up to a ground rail, with the copy gate hold devices between
-set ycopy [expr {$top + 0.4 + 2.89}]
-set ytap [expr {$ycopy + 2.89 + 0.5}]
-foreach pair $units {
-    lassign $pair side x
-    set pair [string index $side 0]
-    unit copysource$side 2 5 $x $ycopy -1
-    drop [expr {$x - 0.95}] $ycopy gl_copy
-    drop $x [expr {$ycopy - 0.25}] csource_$pair
-    rect m2 [expr {$x + 0.34}] [expr {$ycopy + 0.25}] [expr {$x + 0.62}] [expr {$ytap + 0.3}]
-}
-foreach x {-5.0 5.0} pair {a b} {
-    holdoff copyoff$pair $x $ycopy $ytap sky130_fd_pr__nfet_01v8
-    drop $x [expr {$ycopy - 1.37}] glb_copy
-    drop [expr {$x + 0.87}] [expr {$ycopy - 1.07}] hold_$pair
-}
-tap -9.5 9.5 $ytap
-lappend rails [list vss [expr {$ytap - 0.3}] [expr {$ytap + 0.3}]]
-set top [expr {$ytap + 0.3}]
-
-# Build the output stage copy as three stage-3 rows of A B B A, each on its
-# own source strips (to copy_source below) and load strips (to copy_load above)
-set copies {}
-foreach stage {3c 3d 3e} {
-    set bottom [expr {$top + 0.3}]
-    set top [channel $bottom [list cs${stage}_a | cs${stage}_b]]
-    set body 2.09
-    set ys [expr {$top + 0.3 + $body / 2.0 + 2.16}]
-    resrow sky130_fd_pr__res_high_po_2p85 rs$stage 2.85 $body $ys $wide
-    set top $bottom
-    sourcestubs $ys $body -1 [list cs${stage}_a cs${stage}_b cs${stage}_b cs${stage}_a]
-    set yd [upright $stage 4 $ys $body 5.61]
-    set top [channel [expr {$yd + 5.61 / 2.0 + 2.16 + 0.3}] [list cl${stage}_a | cl${stage}_b]]
-    strips {-3.335 -0.545 0.545 3.335} $yd 5.61 1 [list cl${stage}_a cl${stage}_b cl${stage}_b cl${stage}_a]
-    lappend copies $stage
-}
-
-# Place the local feedback strips above the copy, two series segments each,
+# Place the local feedback strips above stage 3, two series segments each,
 # linked at the lower heads
 set body 3.84
-set yloc [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+set yloc [expr {$yd3 + 5.61 / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
 resrow sky130_fd_pr__res_high_po_1p41 rloc 1.41 $body $yloc $narrow
+foreach x {-4.725 4.725} { ground $x $yloc }
 lassign [head $yloc $body -1] y0 y1
 foreach x {-2.835 2.835} { via via1 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y0 + 0.9}] }
 foreach x {-0.945 0.945} { via via1 [expr {$x - 0.5}] [expr {$y1 - 0.9}] [expr {$x + 0.5}] [expr {$y1 - 0.3}] }
@@ -593,30 +565,83 @@ foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
 }
 ntap -10.4 10.4 $ytop
 rect nwell -10.8 [expr {$yloc - 3.1}] 10.8 [expr {$ytop + 0.4}]
-set ceiling [expr {$ytop + 1.0}]
 
-# Join the stages with trunks, main on the left and dummy on the right
+# Open the copy switch channel above the switch well
+set top [channel [expr {$ytop + 0.9}] {hold_a csource_a gl_copy glb_copy csource_b hold_b}]
+
+# Place the copy source switches, xcopysource A B B A, drains down and
+# sources up to a ground rail, with the copy gate hold devices between
+set ycopy [expr {$top + 0.4 + 2.89}]
+set ytap [expr {$ycopy + 2.89 + 0.5}]
+foreach pair $units {
+    lassign $pair side x
+    set pair [string index $side 0]
+    unit copysource$side 2 5 $x $ycopy -1
+    drop [expr {$x - 0.95}] $ycopy gl_copy
+    drop $x [expr {$ycopy - 0.25}] csource_$pair
+    rect m2 [expr {$x + 0.34}] [expr {$ycopy + 0.25}] [expr {$x + 0.62}] [expr {$ytap + 0.3}]
+}
+foreach x {-5.0 5.0} pair {a b} {
+    holdoff copyoff$pair $x $ycopy $ytap sky130_fd_pr__nfet_01v8
+    drop $x [expr {$ycopy - 1.37}] glb_copy
+    drop [expr {$x + 0.87}] [expr {$ycopy - 1.07}] hold_$pair
+}
+tap -9.5 9.5 $ytap
+lappend rails [list vss [expr {$ytap - 0.3}] [expr {$ytap + 0.3}]]
+set top [expr {$ytap + 0.3}]
+
+# Build the output stage copy as three stage-3 rows of A B B A, each on its
+# own source strips (to copy_source below) and load strips (to copy_load above)
+set copies {}
+foreach stage {3c 3d 3e} {
+    set bottom [expr {$top + 0.3}]
+    set top [channel $bottom [list cs${stage}_a | cs${stage}_b]]
+    set body 2.09
+    set ys [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+    resrow sky130_fd_pr__res_high_po_2p85 rs$stage 2.85 $body $ys $wide
+    foreach x {-8.325 8.325} { ground $x $ys }
+    set top $bottom
+    sourcestubs $ys $body -1 [list cs${stage}_a cs${stage}_b cs${stage}_b cs${stage}_a]
+    set yd [upright $stage 4 $ys $body 5.61]
+    foreach x {-4.725 4.725} { ground $x $yd }
+    set top [channel [expr {$yd + 5.61 / 2.0 + 2.16 + 0.3}] [list cl${stage}_a | cl${stage}_b]]
+    strips {-3.335 -0.545 0.545 3.335} $yd 5.61 1 [list cl${stage}_a cl${stage}_b cl${stage}_b cl${stage}_a]
+    lappend copies $stage
+}
+set ceiling [expr {$top + 1.0}]
+
+# Join the stages with trunks, main on the left and dummy on the right.
+# Above stage 3 the copy gate trunk, held at vss in the high range, runs
+# between n2 and out to keep the Miller coupling across stage 3 small.
 foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 11.4}] in_$pair g1_$pair
     trunk [expr {$side * 12.2}] d1_$pair g2_$pair
-    trunk [expr {$side * 13.0}] n2_$pair d2_$pair
     trunk [expr {$side * 13.0}] d2_$pair g3_$pair
     trunk [expr {$side * 13.0}] g3_$pair n2t_$pair
     trunk [expr {$side * 13.0}] n2t_$pair n2u_$pair
-    trunk [expr {$side * 12.2}] d3_$pair outt_$pair
-    set last hold
+    trunk [expr {$side * 11.4}] d3_$pair outt_$pair
+    trunk [expr {$side * 12.2}] cgu_$pair hold_$pair
+    trunk [expr {$side * 10.6}] loadu_$pair cl[lindex $copies 0]_$pair
+    set last ""
     foreach stage $copies {
-        trunk [expr {$side * 12.2}] d3_$pair d${stage}_$pair
-        trunk [expr {$side * 11.4}] [expr {$last eq "hold" ? "hold" : "g$last"}]_$pair g${stage}_$pair
-        trunk [expr {$side * 9.0}] [expr {$last eq "hold" ? "csource" : "cs$last"}]_$pair cs${stage}_$pair
-        if {$last ne "hold"} {
-            trunk [expr {$side * 10.6}] s${last}_$pair s${stage}_$pair
-            trunk [expr {$side * 9.8}] cl${last}_$pair cl${stage}_$pair
+        trunk [expr {$side * 11.4}] d3_$pair d${stage}_$pair
+        trunk [expr {$side * 12.2}] [expr {$last eq "" ? "hold" : "g$last"}]_$pair g${stage}_$pair
+        trunk [expr {$side * 9.0}] [expr {$last eq "" ? "csource" : "cs$last"}]_$pair cs${stage}_$pair
+        if {$last ne ""} {
+            trunk [expr {$side * 9.8}] s${last}_$pair s${stage}_$pair
+            trunk [expr {$side * 10.6}] cl${last}_$pair cl${stage}_$pair
         }
         set last $stage
     }
-    trunk [expr {$side * 11.4}] g${last}_$pair cgu_$pair
-    trunk [expr {$side * 9.8}] cl${last}_$pair loadu_$pair
+
+    # Bring n2 down to the clamp switches on metal4 beside the supply trunks,
+    # well away from the n1 trunk
+    set x [expr {$side * 14.9}]
+    set y0 [dict get $tracks n2_$pair]
+    set yjog [dict get $tracks d2_b]
+    rect m4 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$yjog + 0.2}]
+    rect m4 [expr {min($x, $side * 13.0)}] [expr {$yjog - 0.2}] [expr {max($x, $side * 13.0)}] [expr {$yjog + 0.2}]
+    via via3 [expr {$x - 0.16}] [expr {$y0 - 0.16}] [expr {$x + 0.16}] [expr {$y0 + 0.16}]
 }
 
 # Run gl up beside it to the copy source switches
@@ -629,7 +654,7 @@ foreach y [list $y0 $y1] {
 
 # Run glb up the middle on metal4 to the clamp, range and local switches
 set y0 [dict get $tracks glb]
-set y1 [dict get $tracks glbu]
+set y1 [dict get $tracks glb_copy]
 rect m4 0.6 [expr {$y0 - 0.2}] 1.0 [expr {$y1 + 0.2}]
 foreach net {glb glbl glb_copy glbt glbu} {
     set y [dict get $tracks $net]
