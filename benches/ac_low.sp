@@ -43,7 +43,7 @@ xhigh pdh outph outnh glh glbh vdd sigpath
 .control
 * report the operating point of the low range
 op
-echo "op: in $&v(xlow.in) n1 $&v(xlow.xcore.xmain.n1) n2 $&v(xlow.xcore.xmain.n2) tia_out $&v(xlow.tia_out) ref_out $&v(xlow.ref_out) dummy_in $&v(xlow.dummy_in)"
+echo "op: in $&v(xlow.in) n1 $&v(xlow.xcore.xmain_n1) n2 $&v(xlow.xcore.xmain_n2) tia_out $&v(xlow.tia_out) ref_out $&v(xlow.ref_out) dummy_in $&v(xlow.dummy_in)"
 
 * sweep both paths
 ac dec 100 1meg 20g
