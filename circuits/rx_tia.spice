@@ -54,29 +54,19 @@ xlocsw n2 glb local_tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.65
 xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=8  $ 2.1 kohm, with the switch holds back part of the loop gain that the output stage copy adds
 
 * low range output stage
-* Six more units of stage 3 with their own load and source strips raise the pull-up of out, which must
+* Six units' worth of stage 3 with their own load and source strips raise the pull-up of out, which must
 * source the photocurrent through Rlow, at the same dark level. The copy's gates are switched as well as
 * its strips, so in the high range n2 sees only one small off drain.
 xcopyload copy_load glb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ about 90 ohm on, sized against xcopysource so the copy settles within 2 mV of stage 3's level at every corner
 xcopysource copy_source gl vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9  $ about 40 ohm on, opens the copy's source strips in the high range
 xcopygate copy_gate glb n2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.9 as=11.35 pd=3.96 ps=14.54  $ keeps the pole of the copy gates well above the low range loop crossover (5 degrees of dummy margin over w=20), its off drain is all the copy adds to n2
 xcopyoff copy_gate glb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds the copy gates at vss in the high range
-xm3c out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ six units of xm3 with their strips, the fewest that source 1.1 mA into Rlow at ss, 0 C and 1.71 V
-xm3d out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
-xm3e out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
-xm3f out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
-xm3g out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
-xm3h out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.65 as=2.375 pd=1.32 ps=6.9  $ unit of xm3
-xrd3c copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrd3d copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrd3e copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrd3f copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrd3g copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrd3h copy_load out vss sky130_fd_pr__res_high_po w=1.41 l=5.77  $ strip of xrd3
-xrs3c s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
-xrs3d s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
-xrs3e s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
-xrs3f s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
-xrs3g s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
-xrs3h s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=2.25  $ strip of xrs3
+xm3c out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.95 as=6.4 pd=1.98 ps=12.56  $ two units of three times xm3 on 5 um fingers, the fewest that source 1.1 mA into Rlow at ss, 0 C and 1.71 V
+xm3d out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.95 as=6.4 pd=1.98 ps=12.56  $ second unit of the copy
+xrd3c copy_load out vss sky130_fd_pr__res_high_po w=2.85 l=3.44  $ 525 ohm, a third of an xrd3 strip, so the two give stage 3's load over three
+xrd3d copy_load out vss sky130_fd_pr__res_high_po w=2.85 l=3.44  $ second strip of the copy load
+xrs3c s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ 263 ohm, four in parallel give stage 3's source strip over six
+xrs3d s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
+xrs3e s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
+xrs3f s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
 .ends rx_tia

@@ -416,7 +416,7 @@ proc drainstubs {y body side names} {
 }
 
 # Draw a transistor row A B B A with its stubs
-proc row {stage nf y up gatetop drainend sourceend} {
+proc row {stage nf y up gatetop drainend sourceend {finger 2.5}} {
     global units ring
 
     # Tap the substrate beside the units and strap the taps to the ring,
@@ -433,7 +433,7 @@ proc row {stage nf y up gatetop drainend sourceend} {
     foreach pair $units {
         lassign $pair side x
         set pair [string index $side 0]
-        unit m${stage}$side $nf 2.5 $x $y $up
+        unit m${stage}$side $nf $finger $x $y $up
         stub [expr {$x - $gate}] $y $gatetop g${stage}_$pair
         set drain [expr {$pair eq "b" ? ($x < 0 ? 0.47 : -0.47) : 0}]
         stub [expr {$x + $drain}] [expr {$y + $up * 0.25}] $drainend d${stage}_$pair
@@ -590,23 +590,53 @@ tap -9.5 9.5 $ytap
 lappend rails [list vss [expr {$ytap - 0.3}] [expr {$ytap + 0.3}]]
 set top [expr {$ytap + 0.3}]
 
-# Build the output stage copy as three stage-3 rows of A B B A, each on its
-# own source strips (to copy_source below) and load strips (to copy_load above)
-set copies {}
-foreach stage {3c 3d 3e} {
-    set bottom [expr {$top + 0.3}]
-    set top [channel $bottom [list cs${stage}_a | cs${stage}_b]]
-    set body 2.09
-    set ys [expr {$top + 0.3 + $body / 2.0 + 2.16}]
-    resrow sky130_fd_pr__res_high_po_2p85 rs$stage 2.85 $body $ys $wide
-    foreach x {-8.325 8.325} { ground $x $ys }
-    set top $bottom
-    sourcestubs $ys $body -1 [list cs${stage}_a cs${stage}_b cs${stage}_b cs${stage}_a]
-    set yd [upright $stage 4 $ys $body 5.61]
-    foreach x {-4.725 4.725} { ground $x $yd }
-    set top [channel [expr {$yd + 5.61 / 2.0 + 2.16 + 0.3}] [list cl${stage}_a | cl${stage}_b]]
-    strips {-3.335 -0.545 0.545 3.335} $yd 5.61 1 [list cl${stage}_a cl${stage}_b cl${stage}_b cl${stage}_a]
-    lappend copies $stage
+# Build the output stage copy as one stage-3 block of A B B A: two source
+# rows to copy_source below, the units, and load strips to copy_load above
+set bottom [expr {$top + 0.3}]
+set top [channel $bottom {cs3c_a | cs3c_b}]
+set body 0.92
+set ysa [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+set ysb [expr {$ysa + $body / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
+foreach y [list $ysa $ysb] name {rs3ca rs3cb} {
+    resrow sky130_fd_pr__res_high_po_2p85 $name 2.85 $body $y $wide
+    foreach x {-8.325 8.325} { ground $x $y }
+}
+set bottom [expr {[lindex [head $ysb $body 1] 1] + 0.3}]
+set top [channel $bottom {g3c_a s3c_a | s3c_b g3c_b}]
+
+# Put both source rows in parallel: one line through each strip takes its
+# upper heads to s3_copy clear of the unit stubs, another its lower heads to
+# copy_source
+foreach left {-5.8 -2.465 2.0 4.5} right {-4.2 -0.865 1.0 5.8} pair {a b b a} {
+    foreach y [list $ysa $ysb] {
+        lassign [head $y $body 1] y0 y1
+        via via1 [expr {$left - 0.14}] [expr {$y0 + 0.3}] [expr {$left + 0.14}] [expr {$y1 - 0.3}]
+        lassign [head $y $body -1] y0 y1
+        via via1 [expr {$right - 0.14}] [expr {$y0 + 0.3}] [expr {$right + 0.14}] [expr {$y1 - 0.3}]
+    }
+    drop $left [expr {[lindex [head $ysa $body 1] 0] + 0.25}] s3c_$pair
+    drop $right [expr {[lindex [head $ysb $body -1] 1] - 0.25}] cs3c_$pair
+}
+
+# Place the copy units, three times xm3 each, on fingers twice as wide
+set yt [expr {$top + 0.4 + 2.94}]
+set lower $bottom
+set bottom [expr {$yt + 2.94 + 0.4}]
+set upper [channel $bottom {d3c_a | d3c_b}]
+row 3c 6 $yt 1 $lower $upper $lower 5.0
+set top $upper
+
+# Place the copy load strips, lower heads to out and upper heads to copy_load
+set body 3.28
+set yd [expr {$top + 0.3 + $body / 2.0 + 2.16}]
+resrow sky130_fd_pr__res_high_po_2p85 rd3c 2.85 $body $yd $wide
+foreach x {-8.325 8.325} { ground $x $yd }
+set top [channel [expr {[lindex [head $yd $body 1] 1] + 0.3}] {cl3c_a | cl3c_b}]
+foreach x {-5.0 -1.0 1.0 5.0} pair {a b b a} {
+    headvia $x $yd $body -1 0.14
+    drop $x [expr {[lindex [head $yd $body -1] 1] - 0.25}] d3c_$pair
+    headvia $x $yd $body 1 0.14
+    drop $x [expr {[lindex [head $yd $body 1] 0] + 0.25}] cl3c_$pair
 }
 set ceiling [expr {$top + 1.0}]
 
@@ -621,18 +651,10 @@ foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 13.0}] n2t_$pair n2u_$pair
     trunk [expr {$side * 11.4}] d3_$pair outt_$pair
     trunk [expr {$side * 12.2}] cgu_$pair hold_$pair
-    trunk [expr {$side * 10.6}] loadu_$pair cl[lindex $copies 0]_$pair
-    set last ""
-    foreach stage $copies {
-        trunk [expr {$side * 11.4}] d3_$pair d${stage}_$pair
-        trunk [expr {$side * 12.2}] [expr {$last eq "" ? "hold" : "g$last"}]_$pair g${stage}_$pair
-        trunk [expr {$side * 9.0}] [expr {$last eq "" ? "csource" : "cs$last"}]_$pair cs${stage}_$pair
-        if {$last ne ""} {
-            trunk [expr {$side * 9.8}] s${last}_$pair s${stage}_$pair
-            trunk [expr {$side * 10.6}] cl${last}_$pair cl${stage}_$pair
-        }
-        set last $stage
-    }
+    trunk [expr {$side * 11.4}] d3_$pair d3c_$pair
+    trunk [expr {$side * 12.2}] hold_$pair g3c_$pair
+    trunk [expr {$side * 9.0}] csource_$pair cs3c_$pair
+    trunk [expr {$side * 10.6}] cl3c_$pair loadu_$pair
 
     # Bring n2 down to the clamp switches on metal4 beside the supply trunks,
     # well away from the n1 trunk
