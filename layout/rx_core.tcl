@@ -656,12 +656,13 @@ foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 9.0}] csource_$pair cs3c_$pair
     trunk [expr {$side * 10.6}] cl3c_$pair loadu_$pair
 
-    # Bring n2 down to the clamp switches on metal4 beside the supply trunks,
-    # well away from the n1 trunk
-    set x [expr {$side * 14.9}]
+    # Bring n2 down to the clamp switches on a minimum metal4 line in the gap
+    # between the channel ends and the vdd trunk. Over that trunk it gained
+    # 15 fF to vdd.
+    set x [expr {$side * 13.65}]
     set y0 [dict get $tracks n2_$pair]
     set yjog [dict get $tracks d2_b]
-    rect m4 [expr {$x - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$yjog + 0.2}]
+    rect m4 [expr {$x - 0.15}] [expr {$y0 - 0.2}] [expr {$x + 0.15}] [expr {$yjog + 0.2}]
     rect m4 [expr {min($x, $side * 13.0)}] [expr {$yjog - 0.2}] [expr {max($x, $side * 13.0)}] [expr {$yjog + 0.2}]
     via via3 [expr {$x - 0.16}] [expr {$y0 - 0.16}] [expr {$x + 0.16}] [expr {$y0 + 0.16}]
 }
