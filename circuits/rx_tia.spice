@@ -40,7 +40,7 @@ xclampoff clamp_gate glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 * low range feedback
 * The switch is a low-threshold pmos because its channel sits near 1.1 V, where an nfet_01v8 with its gate
 * at vdd does not close at ss and 0 C. Its drain faces in, where its off capacitance costs bandwidth.
-xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), with the output stage copy off the high range keeps 923 MHz at ss_hot
+xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), held to 40 um because its off drain on in costs the high range bandwidth
 xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ 127 ohm at tt with the other three strips, with the switch brings Rf to about 270 ohm for an 18.7 dB step at tt, because the output stage copy raises the loop gain
 xrlowb low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ second strip of xrlow
 xrlowc low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ third strip of xrlow
@@ -51,7 +51,7 @@ xclow fb low_tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 167 fF across Rlow, adds 
 * Shunt feedback from out to n2 lowers the loop gain and the output resistance together. It moves no level,
 * because n2 and out sit within 4 mV of each other, where a lower load on n1 would shift every node.
 xlocsw n2 glb local_tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.65 as=3.1 pd=0.66 ps=11.24  $ 0.7 to 1.1 kohm on, small so its off drain adds little to n2
-xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=8  $ 2.1 kohm, with the switch holds back part of the loop gain that the output stage copy adds
+xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=5  $ 1.3 kohm, with the switch holds back enough of the loop gain that the output stage copy adds for 47 degrees at ss_cold with the core extracted
 
 * low range output stage
 * Six units' worth of stage 3 with their own load and source strips raise the pull-up of out, which must

@@ -511,7 +511,7 @@ lappend rails [list vdd [expr {$y0 + 0.2}] [expr {$y1 + 0.3}]]
 
 # Place the local feedback strips above stage 3, two series segments each,
 # linked at the lower heads
-set body 3.84
+set body 2.34
 set yloc [expr {$yd3 + 5.61 / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
 resrow sky130_fd_pr__res_high_po_1p41 rloc 1.41 $body $yloc $narrow
 foreach x {-4.725 4.725} { ground $x $yloc }

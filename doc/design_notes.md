@@ -1170,7 +1170,7 @@ redrawn.
 In each TIA a pfet_01v8_lvt switch (xlowsw, 40/0.35, gate glb) puts Rlow, four strips of 127 ohm
 together with a 167 fF MIM across them, in parallel with Rf, which brings Rf to about 270 ohm. The
 channel sits at 1.09 to 1.10 V at every corner, including ss_cold, where an nfet_01v8 with its gate
-at 1.71 V would not close. A second switch (xlocsw) closes local shunt feedback through 2.1 kohm from
+at 1.71 V would not close. A second switch (xlocsw) closes local shunt feedback through 1.3 kohm from
 out to n2. It lowers the loop gain and stage 3's output resistance together and moves no level,
 because n2 and out sit within a few millivolts of each other in the dark. The clamp's gate follows
 n2 through a pass switch in the high range and is held at vdd in the low range, so the clamp never
