@@ -338,7 +338,9 @@ mirrored column on the right, and every track is 21.9 um long. The trunks carry 
 one channel to the next. The main tracks and the dummy tracks of a channel are kept 2.4 um apart.
 Supply rails run on metal2 over the resistor heads, vdd and vss trunks run on metal3 at both sides,
 and a substrate ring with taps in both vss rails and beside each transistor row surrounds the core.
-Every port is labelled on a metal3 track or trunk. The core is 37.6 um by 118.1 um (4442 um2).
+Every port is labelled on a metal3 track or trunk. The first release's core was 37.6 um by 118.1 um
+(4442 um2). With the second gain range it is 37.6 um by 258.5 um (about 9720 um2), laid out as in
+"Drawn core with the low range" below.
 
 ### Overload clamp
 
@@ -1289,3 +1291,51 @@ and the model uses them with the low range's transimpedance.
 - Raising the DAC reference was not enough; the DAC needs its own low-range legs.
 - The canceller's second leg starts by a current ratio at 200 uA rather than being switched in on the
   same gate node, which keeps the current continuous at a change of range.
+
+## Drawn core with the low range
+
+The low range's devices of main and dummy are drawn in the same A B B A rows, with shorted dummy
+strips at the resistor rows' ends tied to the substrate ring. Figures in this section are from the
+extracted core, each bench run with `signoff sim signoff/rhotik.toml BENCH --corner CORNER` after
+`make layout`.
+
+| Rows, bottom to top | Contents |
+|---|---|
+| clamp and switches | the clamp quad beside the dummy_in MIM, the clamp's pass switches (xclampon, four units of 4 um) with one xclampoff a TIA, the range switches (xlowsw, four units of 20 um, drains on in) in one vdd well |
+| Rlow | four 1.41 x 1.0 strips a TIA, D B A A B B A A B D, and the two 9 x 9 MIMs across them, main left and dummy right |
+| first release | Rf, stages 1 to 3 as before |
+| local feedback | Rloc as two series segments a TIA, A B B A, and xlocsw |
+| copy switches | xcopygate and xcopyload in one vdd well, xcopysource with xcopyoff and a vss tap |
+| stage-3 copy | one A B B A block of two 30 um units a TIA, two 2.85 x 3.44 load strips and four 2.85 x 1.08 source strips a TIA |
+
+The copy was first drawn as the schematic had it, six stage-3 units a TIA in three stacked blocks,
+which made the core 331 um tall. n2 and out then carried 91 fF and 81 fF of wiring, their metal4
+trunks ran side by side for about 140 um (16 fF across stage 3), and the high range's bandwidth
+at ss_hot fell to 696.9 MHz against the 700 MHz row (918 MHz on the schematic), with 48.2 degrees
+of dummy margin at tt. The copy was regrouped into two 30 um units a TIA with strips of the same
+resistance within 0.3% (circuits/rx_tia.spice draws the same devices), n2 was moved off the vdd
+trunk, and the core came down to 258.5 um. That gave 720 MHz at ss_hot, but the low range's loop
+then had 43.3 and 44.2 degrees at ss_cold and ff_cold, because the lighter out speeds the low
+range's loop. Rloc was cut from 2.1 to 1.3 kohm, which holds back more of the loop gain that the
+copy adds: loop_low now gives 47.1 to 52.7 degrees (ss_cold, ff_cold, tt, ss_hot), the range step
+18.3 dB at ss_cold, and overload at 2 mA pk-pk still no error with 0.31 to 1.86% of pulse-width
+distortion.
+
+Other failures met while drawing:
+
+- A Tcl procedure named switch replaced Tcl's own command and the script stopped parsing. It was
+  renamed.
+- The hold pfet's unused gate pad was under the metal1 minimum area, and the clamp channel sat
+  1.1 um from the dummy_in MIM (1.34 um needed). The pad was widened and the channel moved.
+- Two channels were given the track names gl and glb, so the second overwrote the first and shorted
+  glb to n2 in LVS. The copy's tracks are named apart.
+- The new rows' shorted dummy strips floated and made the model bench's matrix singular. They are
+  tied to the ring.
+- A source-row riser landed on a dummy unit's gate stub and shorted the copy's gate to its source.
+
+Against the first release's extracted core, the high range has lost bandwidth to the low range's
+off devices and their wiring: 720 MHz at ss_hot against 977 MHz, so the 900 MHz stretch row is now
+missed at every corner but ff_cold. n2 still carries about 86 fF of wiring, most of it on the run
+from the clamp's pass switches at the bottom to stage 3. Moving those switches beside stage 3 is the
+next step if the stretch row is wanted back. The extracted wiring also lowered the dummy loop's
+margin to 48 to 52 degrees.
