@@ -143,7 +143,7 @@ pytest (requirements.txt).
 | rtl/ | the trim controller and its d_cosim wrapper |
 | model/ | the real-number model of the receiver, a top that prints its figures, and its parameters at each corner |
 | flow/ | the OpenROAD flow configuration and script for the trim controller |
-| scripts/ | eye, pulse-width, bit-error and RSSI measurements, the PRBS7 source generator, the model bench, the model's trim and settling records, the flow report reader |
+| scripts/ | eye, pulse-width, bit-error, range-change and RSSI measurements, the PRBS7 source generator, the model bench, the model's trim and settling records, the flow report reader |
 | tests/ | tests of the measurements, the model bench and the flow reader, the controller's testbenches around the model and the reset test, the model's settling testbench, kept trim cases, planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items and the crossings configuration |
 | doc/ | datasheet, design notes, design review table, crossings record, model trim and settling records |
