@@ -42,22 +42,11 @@ ROWS = (
     ("dcc_lag_hz", "Canceller lag pole", "kHz", 1e-3),
     ("dcc_off_a", "Canceller off current", "nA", 1e9),
     ("rssi_scale_ohm", "RSSI pin voltage per canceller current", "kΩ", 1e-3),
-    ("low_c_in_f", "Low range: TIA input capacitance", "fF", 1e15),
-    ("low_rf_ohm", "Low range: feedback resistance", "Ω", 1.0),
-    ("low_cf_f", "Low range: feedback capacitance", "fF", 1e15),
-    ("low_stage1_gain", "Low range: stage 1 gain", "", 1.0),
-    ("low_stage2_gain", "Low range: stage 2 gain", "", 1.0),
-    ("low_stage3_gain", "Low range: stage 3 gain", "", 1.0),
-    ("low_stage1_pole_hz", "Low range: stage 1 pole", "GHz", 1e-9),
-    ("low_stage2_pole_hz", "Low range: stage 2 pole", "GHz", 1e-9),
-    ("low_stage3_pole_hz", "Low range: stage 3 pole", "GHz", 1e-9),
-    ("low_stage3_output_ohm", "Low range: stage 3 output resistance", "Ω", 1.0),
-    ("low_c_fb_f", "Low range: feedback node capacitance", "fF", 1e15),
-    ("low_dac_source_zero_v", "Low range: DAC sourcing, output at magnitude 0", "mV", 1e3),
-    ("low_dac_source_range_v", "Low range: DAC sourcing range", "mV", 1e3),
-    ("low_dac_sink_zero_v", "Low range: DAC sinking, output at magnitude 0", "mV", 1e3),
-    ("low_dac_sink_range_v", "Low range: DAC sinking range", "mV", 1e3),
 )
+
+# The low range's rows, after the high range's
+ROWS += tuple(("low_" + name, text + ", low range", unit, scale)
+              for name, text, unit, scale in ROWS if "low_" + name in model_run.PARAMETER_NAMES)
 
 
 def table(paths):

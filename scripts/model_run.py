@@ -43,23 +43,10 @@ PARAMETER_NAMES = (
     "dcc_lag_hz",
     "dcc_off_a",
     "rssi_scale_ohm",
-) + tuple("low_" + name for name in (
-    "c_in_f",
-    "rf_ohm",
-    "cf_f",
-    "stage1_gain",
-    "stage2_gain",
-    "stage3_gain",
-    "stage1_pole_hz",
-    "stage2_pole_hz",
-    "stage3_pole_hz",
-    "stage3_output_ohm",
-    "c_fb_f",
-    "dac_source_zero_v",
-    "dac_source_range_v",
-    "dac_sink_zero_v",
-    "dac_sink_range_v",
-))
+)
+
+# The low range's TIA and DAC parameters, named after the high range's, in the model's order
+PARAMETER_NAMES += tuple("low_" + name for name in PARAMETER_NAMES[4:15] + PARAMETER_NAMES[17:21])
 
 # RSSI check, read by the host as ten times the pin current into 10 kohm
 RSSI_PHOTO_A = 50e-6
