@@ -189,7 +189,7 @@ runs named in the datasheet.
        switched copy of stage 3 at the same current density gives the output its pull-up. The dark levels of
        in, n1, n2 and out move by 1 to 3 mV between the ranges (8.8 mV on n2 at ss_hot), stated in the design
        notes with the levels at 1 mA each way.
-     - ac_low and loop_low at every corner in CI at commit {CI}, and at the crossings; the high range's ac and
+     - ac_low and loop_low at every corner in CI at commit 943408d, and at the crossings; the high range's ac and
        loop rows with the off switches in place
    * - R15
      - In the low range at 1 and 2 mA pk-pk the clamp conducts and the post-amplifier clips one side only, so the
@@ -199,7 +199,7 @@ runs named in the datasheet.
        copy lets out source the 1 mA that 2 mA pk-pk asks for. Without the copy the response folded back
        beyond +600 uA and latched the canceller off at 2 mA pk-pk (design notes).
      - overload bench at 80 uA, 400 uA, 1 mA and 2 mA pk-pk, canceller settled, at every corner in CI at commit
-       {CI}
+       943408d
    * - R16
      - An RSSI taken as the average of tia_out - ref_out keeps the post-amplifier's untrimmed offset (about 3 mV
        sigma), and a negative offset is clipped to zero by the sourcing mirror.
@@ -216,7 +216,7 @@ runs named in the datasheet.
      - The RSSI is valid over each whole range, 10 to 200 uA average in the high range and 40 uA to 1 mA in
        the low range. The host switches up at a reading of 100 uA and down at 50 uA (datasheet).
      - rssi bench in both ranges, overload_high at 400 uA and overload at 80 uA at every corner in CI at commit
-       {CI}
+       943408d
    * - R18
      - The new benches had no runs or CPU figures, and at the first release's costs the models run would have
        reached about 170 CPU-minutes.
@@ -312,14 +312,14 @@ runs named in the datasheet.
      - The low range is trimmed on its own before its RSSI is read, which keeps the residual small, and the
        second leg's own copy is cascoded to the level of in. The datasheet states that the RSSI errors are
        20 log10 of the current ratio.
-     - rssi bench in the low range (row rssi_error_low) at every corner in CI at commit {CI}
+     - rssi bench in the low range (row rssi_error_low) at every corner in CI at commit 943408d
    * - R24
      - The settled currents lie above the ranges the canceller was judged over.
      - degrades the loop's margin where no row looks
      - dcc_loop and dcc_ac gained a point at 260 uA in the high range and points at 100 uA and 1.2 mA in the
        low range. At 260 uA and ss_cold the gate node sits at 0.237 V, and the balance holds to 340 uA. The
        low range's leg reaches 1.37 to 1.41 mA at ss, 0 C and 1.71 V.
-     - dcc_loop (row dcc_stability) and dcc_ac (row dcc_cutoff) at every corner in CI at commit {CI}
+     - dcc_loop (row dcc_stability) and dcc_ac (row dcc_cutoff) at every corner in CI at commit 943408d
    * - R25
      - A second source leg switched in on the same gate node would step the canceller's current at a change of
        range.
@@ -327,4 +327,4 @@ runs named in the datasheet.
      - The second leg starts only once the first carries 200 uA, set by a current ratio, so below that the
        current is the same in both ranges (under 2 nA apart at 50, 100 and 130 uA). range_switch slices at the
        balance read before the change and prints the step of the output's mean.
-     - range_switch both ways at every corner in CI at commit {CI}
+     - range_switch both ways at every corner in CI at commit 943408d

@@ -63,7 +63,7 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit bd4224b (2026-12-23): `signoff run
+The table comes from CI on a clean clone of commit 943408d (2026-12-23): `signoff run
 signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
 for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
 from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
@@ -79,51 +79,71 @@ pattern holds (see Receiver under strong data).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.954 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 977 | MHz | ss_hot | 977 | 1484 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 977 | MHz | ss_hot | 977 | 1484 | met (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 333.16 | nA | ss_hot | 291.23 | 333.16 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 41.392 | mV | ff_cold | 41.392 | 69.625 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.48 | % | ss_cold iin_pp=0.0004 | 6.8331 | 10.48 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.84643 | mV | ss_hot sample 6 | 0.016122 | 0.84643 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.9919 | mV | ff_cold sample 6 | 0.089553 | 1.9919 | met | core extracted |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
-| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
+| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.955 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 721.75 | MHz | ss_hot | 721.75 | 1080.4 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 721.75 | MHz | ss_hot | 721.75 | 1080.4 | missed (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 355.83 | nA | ff_cold | 312.03 | 355.83 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.019 | mV | ff_cold | 39.019 | 67.881 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4265 | % | ss_cold iin_pp=0.0004 | 6.5833 | 9.4265 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.55142 | mV | ss_hot sample 5 | 0.011017 | 0.55142 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.5066 | mV | ss_hot sample 8 | 0.10992 | 1.5066 | met | core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 89.031 | mV | ff_cold | 89.031 | 127.71 | met | core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.31302 | mV | ss_cold | 0.19681 | 0.31302 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
-| Power from the supply while receiving | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 72.998 | deg | ff_cold | 72.998 | 75.704 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 59.093 | deg | ff_cold | 59.093 | 65.994 | met | core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.028935 | mV | ff_cold | 0.0096628 | 0.028935 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.00015177 | dB | ss_cold | 8.3764e-05 | 0.00015177 | met | model against the path with the core extracted |
+| Power from the supply while receiving | at most 20 | 12.003 | mW | tt | 12.003 | 12.003 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 55.352 | deg | ss_cold | 55.352 | 58 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 48.028 | deg | ff_cold | 48.028 | 52.426 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029496 | mV | ff_cold | 0.010091 | 0.029496 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.011225 | dB | ff_cold | 0.0012483 | 0.011225 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.73 | ns | slow and fast | 27.73 | 27.73 | met | routed controller |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.76 | ns | slow and fast | 27.76 | 27.76 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012549 | mV | tt | 0.012549 | 0.012549 | met | core extracted |
-| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 346.15 | nA | ss_hot | 306.2 | 346.15 | met | core extracted |
-| Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current | at most 100 | 69.641 | kHz | ff_cold | 45.513 | 69.641 | met | core extracted |
-| Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current, smallest over every unity crossing | at least 45 | 65.692 | deg | ss_cold | 65.692 | 71.415 | met | core extracted |
-| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010706 | mV | ff_cold | 0.0047647 | 0.010706 | met | core extracted |
-| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011968 | dB | ss_cold | 0.0054367 | 0.011968 | met | model against the path with the core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07954 | dB | ss_hot | 0.05676 | 0.07954 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.35627 | dB | tt sample 3 | 0.05239 | 0.35627 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0022487 | uA | ss_hot | 2.4143e-05 | 0.0022487 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.21327 | uA | tt sample 4 | 2.8825e-05 | 0.21327 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.75171 | dB | ss_cold | 0.39969 | 0.75171 | missed | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.21879 | mV | tt | 0.21879 | 0.21879 | met | core extracted |
+| Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 374.4 | nA | ff_cold | 323.44 | 374.4 | met | core extracted |
+| Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
+| Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range, smallest over every unity crossing | at least 45 | 65.778 | deg | ss_cold | 65.778 | 71.468 | met | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010946 | mV | ff_cold | 0.0048402 | 0.010946 | met | core extracted |
+| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011973 | dB | ss_cold | 0.0052922 | 0.011973 | met | model against the path with the core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07974 | dB | ss_hot | 0.05695 | 0.07974 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.32517 | dB | tt sample 6 | 0.03501 | 0.32517 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028123 | uA | ss_hot | 4.6345e-05 | 0.0028123 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.082112 | uA | tt sample 2 | 0.00011472 | 0.082112 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.67133 | dB | ss_cold | 0.3368 | 0.67133 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met (stretch) | core extracted |
-| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.481 | us | ss_cold | 9.7033 | 14.481 | met | core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 1064 | MHz | ss_hot | 1064 | 1610.5 | met | core extracted (rhotik_core) |
+| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
+| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.541 | us | ss_cold | 9.9106 | 14.541 | met | core extracted |
+| Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.277 | dB | ss_cold | 18.277 | 18.847 | met | core extracted |
+| Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 18.847 | dB | tt | 18.277 | 18.847 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1478.9 | MHz | ss_hot | 1478.9 | 2185.4 | met | core extracted |
+| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.74 | deg | ss_cold | 47.74 | 53.78 | met | core extracted |
+| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.072 | deg | ss_cold | 47.072 | 52.686 | met | core extracted |
+| Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 78.714 | mV | ff_cold | 78.714 | 102.28 | met | core extracted |
+| Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.41334 | mV | ss_cold | 0.1782 | 0.41334 | met | core extracted |
+| Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
+| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 19.059 | mV | ff_cold iin_pp=8e-05 | 19.059 | 34.138 | met | core extracted |
+| Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.6179 | % | ss_hot iin_pp=0.0004 | 0.2027 | 0.6179 | met | core extracted |
+| Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.8337 | % | ss_hot iin_pp=0.001 | 0.003 | 0.8337 | met | core extracted |
+| Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.8595 | % | ss_cold iin_pp=0.002 | 0.3119 | 1.8595 | met | core extracted |
+| Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
+| Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.31463 | mV | tt sample 3 | 0.09555 | 0.31463 | met | core extracted |
+| RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.66786 | dB | ff_cold range_low=1 | 0.29302 | 0.66786 | met | core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 765 | MHz | ss_hot | 765 | 1143.1 | met | core extracted (rhotik_core) |
 
 ## Offset before and after trim
 
 The trim bench powers the whole receiver in the dark, lets the controller trim it in d_cosim, and
 reads the differential output before start (200 to 300 ns) and after done (1.7 to 1.9 µs). Over
-every corner and mismatch sample of the run above, with the core extracted:
+every corner and mismatch sample of CI at commit bd4224b, before the second gain range, with the
+first release's core extracted (not rerun for this table):
 
 | Corner | Samples | Before trim, rms (mV) | Before trim, largest (mV) | After trim, largest (mV) |
 |---|---|---|---|---|
@@ -212,7 +232,8 @@ error passes 49 to 62 mV, so the canceller lets go quickly after a loss of light
 balance the boost is off, and the loop's cutoff and offset are those of the error amplifier alone.
 rx_dcc draws about 1 µA of bias from vdd besides the current it sources.
 
-The figures below come from the CI run above, with the core extracted and rx_dcc as its schematic,
+The figures below come from CI at commit bd4224b, before the second gain range (the table was not
+redone from the later run), with the core extracted and rx_dcc as its schematic,
 except the model's settling row, which comes from `make model-settling`.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
@@ -255,7 +276,9 @@ With the canceller the receiver takes 20 µA to 400 µA pk-pk without a bit erro
 post-amplifier compress, from about 200 µA pk-pk, the output limits unevenly, and the canceller
 settles above the pattern's mean current, where the output averaged over the pattern meets its
 balance. Every figure below is taken in that settled state, which the benches find by search (design
-notes, receiver under strong data). Figures from the CI run above:
+notes, receiver under strong data). Figures from CI at commit bd4224b, before the second gain range
+and the redrawn core; the later run's high-range figures are in the electrical characteristics
+above:
 
 | Figure, PRBS7 at 1.25 Gb/s | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|---|
@@ -283,6 +306,48 @@ RSSI: the reading is within 0.2 dB of its DC value up to 100 µA pk-pk and 0.5 t
 200 µA, inside the ±1 dB band of the DC error, and 1.5 to 1.75 dB high at 400 µA pk-pk.
 
 ![RSSI under data against its DC reading, and pulse-width distortion and jitter against amplitude, tt and ss_cold](plots/strong_data.png)
+
+## Second gain range
+
+With gain_low high, both TIAs parallel a 127 Ω Rlow with Rf, lower their loop gain with local
+feedback across stage 3 and switch in a copy of stage 3 for output current, the DAC's current rises
+eightfold, and the canceller's second leg takes it to 1.2 mA of average current. The receiver then
+takes 80 µA to 2 mA pk-pk without a bit error. Figures from the CI run above (ac_low, loop_low,
+dac_low, overload and range_switch benches, core extracted):
+
+| Figure | High range | Low range | Unit |
+|---|---|---|---|
+| Midband differential transimpedance, tt | 68.6 | 49.7 | dBΩ |
+| Step between the ranges, over the corners (rows range_step_min and range_step_max, 16 to 20) | | 18.28 to 18.85 | dB |
+| Bandwidth with the π input, worst corner (row bandwidth_low, at least 700) | 722 (ss_hot) | 1479 (ss_hot) | MHz |
+| Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 48.0 (dummy, ff_cold) | 47.1 (dummy, ss_cold) | ° |
+| Input range with no bit errors | 20 µA to 400 µA | 80 µA to 2 mA | pk-pk |
+| Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 39.0 at 20 µA | 19.1 at 80 µA | mV |
+| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 9.43 | 0.62 | % |
+| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.83 | % |
+| Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 1.86 | % |
+| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1094 to 1191 | µA |
+| DAC range at the output, worst corner (row dac_low_range, at least 50) | see above | 78.7 (ff_cold) | mV |
+| DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | see above | 0.41 (ss_cold) | mV |
+
+In the low range the frequency response peaks by about 5 dB (schematic) and its loop has 47 to 54
+degrees of margin, against the high range's flat response. The low range draws about 2 mA more a
+TIA at tt for the stage-3 copy (4 mA for the core), and none in the high range.
+
+![Eye and pulse-width distortion against amplitude in both ranges, at each corner](plots/ranges.png)
+
+### Changing range
+
+The host changes range by the RSSI reading: up to the low range above a reading of 100 µA of
+average photocurrent, and back below 50 µA. With the RSSI's ±1 dB band the change up happens between
+89 and 112 µA, where the high range works to 200 µA, and the change down between 45 and 56 µA, where
+the low range works from 40 µA (80 µA pk-pk). gain_low is a static pin: after a change the TIAs and
+the DAC's new code settle within 100 ns, and the canceller's current is the same in both ranges
+below 200 µA, because its second leg starts only once the first carries 200 µA. Under PRBS7 of
+200 µA pk-pk (range_switch bench, canceller settled, sliced at the mean read before the change)
+there is no bit error from 100 ns after a change either way, and the output's mean moves by
+1.1 to 3.1 mV on a change up and 3.0 to 6.1 mV on a change down. In the low range the RSSI is within 0.67 dB from 40 µA to 1 mA of average
+photocurrent (rssi bench, row rssi_error_low), on the same 10 kΩ scale.
 
 ## Model
 
@@ -328,13 +393,14 @@ photocurrent with an operating point of the whole path:
 | ss_cold | 70.954 | 70.954 | 0.00016 | 1043 | 1074 | 50.234 | 50.165 | 0.0119 |
 | ff_cold | 66.383 | 66.383 | 0.00009 | 1419 | 1483 | 50.183 | 50.152 | 0.0054 |
 
-These figures come from the model bench's runs in the CI run above. The model's bandwidth is 3 to
+These figures come from the model bench's runs in CI at commit bd4224b, before the low range's
+parameters were added. The model's bandwidth is 3 to
 4% low, because the post-amplifier rolls off faster than one pole. No row judges the bandwidth of
 the model.
 
 The parameters at each corner are below. The table is generated by `python3
 scripts/model_params_table.py` from model/params/, whose values equal those that the model bench
-wrote at each corner in the CI run above.
+wrote at each corner in CI at commit bd4224b.
 
 | Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -382,7 +448,7 @@ rtl/rx_trim_ctrl.sv is synthesisable SystemVerilog. Its testbenches run the RTL 
 parameters (tests/logic/tb_trim_model.sv), and a reset test checks every output for x or z after
 reset at time zero and during a trim (tests/logic/tb_trim_reset.sv). `make flow` takes it through
 the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 °C, 1.60 V) and fast (ff,
-−40 °C, 1.95 V) Liberty corners and a 5% early and late derate. In the CI run above it had 215
+−40 °C, 1.95 V) Liberty corners and a 5% early and late derate. In CI at commit bd4224b it had 215
 cells (1614 µm², 40% of the core) on a die of 4579 µm², no routing violation, 27.73 ns of worst
 setup slack and 0.22 ns of worst hold slack.
 
