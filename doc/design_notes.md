@@ -1339,3 +1339,14 @@ missed at every corner but ff_cold. n2 still carries about 86 fF of wiring, most
 from the clamp's pass switches at the bottom to stage 3. Moving those switches beside stage 3 is the
 next step if the stretch row is wanted back. The extracted wiring also lowered the dummy loop's
 margin to 48 to 52 degrees.
+
+## CI time with the second gain range
+
+CI on a clean clone of commit 943408d took 3087 s on 8 cores, against 886 s at commit bd4224b. Its
+spec phase took 2178 s and the five faults 832 s. The new benches add about 45 CPU-minutes by the
+plan (overload 24, range_switch 13, trim_low 5, the rest small), and every bench is slower with the
+redrawn core: single runs at tt took 9.4 s for ac (4.5 s before), 43.0 s for trim (14.1 s) and
+222.9 s for the eye at 400 uA (88.0 s), timed with other runs on the machine. The larger extracted
+netlist (the stage-3 copy, the switches and their parasitic capacitors) is the likely cause, which
+was not measured on its own. The CPU table was not remade, so it is not known how far past the
+140 CPU-minute budget CI now lies; it is the first thing to mend.
