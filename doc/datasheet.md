@@ -469,11 +469,11 @@ The layout plot is made by `make layout-plot` from the GDS that `make layout` wr
 
 ## Simulation cost
 
-The table below is from CI at commit bd4224b, before the second gain range, and was not remade.
-CI at commit 943408d, with the low range's benches and the redrawn core, took 3087 s on 8 cores
-against 886 s before, over the 30-minute aim. Single runs timed since then take two to three times
-as long as in the table (ac 9.4 s, trim 43.0 s, eye at 400 uA 222.9 s at tt, timed while other runs
-shared the machine), so the table would now exceed its 140 CPU-minute budget.
+The table below was remade after CI at commit 943408d, with that run's counts, by timing each run
+in parallel six at a time while `make crossings` also ran, so its CPU figures are higher than a quiet
+machine gives. It comes to 330.7 CPU-minutes, far over the 140 CPU-minute budget, and CI took 3087 s on
+8 cores against the 30-minute aim. The second gain range's benches and the larger extracted core
+are the causes (design notes, CI time with the second gain range).
 
 One run of each bench was timed by `python3 scripts/bench_cpu.py --runs <clone>/build/signoff` on
 one core, with the core extracted, and the run counts are those of the CI run above. Each bench is

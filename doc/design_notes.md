@@ -1348,5 +1348,6 @@ plan (overload 24, range_switch 13, trim_low 5, the rest small), and every bench
 redrawn core: single runs at tt took 9.4 s for ac (4.5 s before), 43.0 s for trim (14.1 s) and
 222.9 s for the eye at 400 uA (88.0 s), timed with other runs on the machine. The larger extracted
 netlist (the stage-3 copy, the switches and their parasitic capacitors) is the likely cause, which
-was not measured on its own. The CPU table was not remade, so it is not known how far past the
-140 CPU-minute budget CI now lies; it is the first thing to mend.
+was not measured on its own. The CPU table, remade from that run's counts with the runs timed six
+at a time beside `make crossings`, gives 330.7 CPU-minutes, which overstates a quiet machine but lies
+far past the 140 CPU-minute budget either way. Bringing CI back under budget is open.
