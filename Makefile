@@ -11,17 +11,17 @@ CROSSINGS := signoff/crossings/rhotik_crossings.toml
 JOBS ?= 2
 PYDEPS := build/python/installed
 
-.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic flow layout layout-plot \
+.PHONY: all sim check crossings test cosim test-logic test-python lint-logic synth-logic flow layout extracted layout-plot \
 	model-params model-records model-settling strong-data clean
 
 all: cosim
 
 # Whole receiver at the typical corner
-sim: cosim $(PYDEPS)
+sim: cosim extracted $(PYDEPS)
 	signoff sim signoff/rhotik.toml receiver --corner tt
 
 # Project tests, then every sign-off configuration, then the open items
-check: cosim layout $(PYDEPS)
+check: cosim extracted $(PYDEPS)
 	$(MAKE) test
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -33,14 +33,14 @@ check: cosim layout $(PYDEPS)
 	exit $$status
 
 # Short benches at the corner crossings, outside CI
-crossings: cosim layout
+crossings: cosim extracted
 	python3 scripts/crossings.py $(CROSSINGS) --jobs $(JOBS) --out doc/crossings.md
 
 # Model parameters of each corner from the model bench, one corner after another
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RUNS := build/signoff/rhotik.sim.model/spec/model
 
-model-params: layout $(PYDEPS)
+model-params: extracted $(PYDEPS)
 	mkdir -p model/params build/model_params
 	@for corner in $(MODEL_CORNERS); do \
 		signoff sim signoff/rhotik.toml model --corner $$corner | tee build/model_params/$$corner.log; \
@@ -60,7 +60,7 @@ model-settling: $(PYDEPS)
 
 # Eye bench at tt and ss_cold from 20 uA to 400 uA pk-pk, searching the canceller's current from
 # 200 uA, outside CI
-strong-data: cosim layout $(PYDEPS)
+strong-data: cosim extracted $(PYDEPS)
 	python3 scripts/strong_data.py --jobs $(JOBS) --out doc/strong_data.md --plot doc/plots/strong_data.png
 
 test: test-python test-logic
@@ -120,6 +120,12 @@ layout:
 	@test -f build/layout/rx_core.mag || { tail -20 build/magic.log; exit 1; }
 	@grep -q "rx_core written" build/magic.log || { grep -i error build/magic.log; exit 1; }
 	@echo "build/layout/rx_core.mag written"
+
+# Magic's flat netlist of the drawn core, matched to the schematic, and the same netlist with its
+# parallel fingers merged, which the receiver's benches simulate
+extracted: layout
+	signoff extract signoff/rhotik_core.toml rx_core
+	python3 scripts/merge_parallel.py build/extracted/rx_core.spice --out build/extracted/rx_core_merged.spice
 
 # Layout plot for the design notes
 layout-plot: layout

@@ -28,27 +28,31 @@ cloadn outn 0 100f
 
 vdd vdd 0 {vdd}
 
-* low range path
-rgll gll vdd 1k
-rglbl glbl 0 1k
-iphl pdl 0 dc 0 ac 1
-xlow pdl outpl outnl gll glbl vdd sigpath
-
-* high range path, for the step
-rglh glh 0 1k
-rglbh glbh vdd 1k
-iphh pdh 0 dc 0 ac 1
-xhigh pdh outph outnh glh glbh vdd sigpath
+* one signal path, its range set by two sources through the pins' 1 kohm
+vgl gls 0 0  $ high range first, for the step
+rgl gls gl 1k
+vglb glbs 0 {vdd}
+rglb glbs glb 1k
+iph pd 0 dc 0 ac 1
+xs pd outp outn gl glb vdd sigpath
 
 .control
-* report the operating point of the low range
-op
-echo "op: in $&v(xlow.in) n1 $&v(xlow.xcore.xmain_n1) n2 $&v(xlow.xcore.xmain_n2) tia_out $&v(xlow.tia_out) ref_out $&v(xlow.ref_out) dummy_in $&v(xlow.dummy_in)"
+save v(outp) v(outn) v(xs.in) v(xs.xcore.xmain_n1) v(xs.xcore.xmain_n2) v(xs.tia_out) v(xs.ref_out) v(xs.dummy_in)
+let supply = @vdd[dc]
 
-* sweep both paths
+* sweep the high range (ac1)
 ac dec 100 1meg 20g
-let zdb = db(mag(v(outpl) - v(outnl)))
-let zdbh = db(mag(v(outph) - v(outnh)))
+
+* move to the low range and report its operating point
+alter vgl dc = $&supply
+alter vglb dc = 0
+op
+echo "op: in $&v(xs.in) n1 $&v(xs.xcore.xmain_n1) n2 $&v(xs.xcore.xmain_n2) tia_out $&v(xs.tia_out) ref_out $&v(xs.ref_out) dummy_in $&v(xs.dummy_in)"
+
+* sweep the low range (ac2)
+ac dec 100 1meg 20g
+let zdb = db(mag(v(outp) - v(outn)))
+let zdbh = db(mag(ac1.v(outp) - ac1.v(outn)))
 meas ac zmid_low_db find zdb at=10e6
 meas ac zmid_high_db find zdbh at=10e6
 let zt_low_dbohm = zmid_low_db
@@ -91,7 +95,9 @@ set peak_text = "$&peaking_low_db"
 set zmid_text = "$&zmid"
 
 * integrate the output noise of the low range
-noise v(outpl,outnl) iphl dec 50 1meg 1g
+* the noise analysis saves no data under a save list, so the list goes first
+delete all
+noise v(outp,outn) iph dec 50 1meg 1g
 let inoise_low_na = onoise_total/$zmid_text*1e9
 
 echo "zt_low_dbohm = $zt_text"

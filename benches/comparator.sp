@@ -33,12 +33,17 @@ xcmp inp inn clk_core sense_core cmp_core vdd 0 rx_comparator
 save v(cmp) v(vdd)
 
 * search the input that balances the comparator, 14 halving steps from 4 mV
+* Each step sets the two input sources directly, which keeps the parsed circuit and its mismatch
+* draw; vdiff and vcm above give the sources' first values.
+let vcm = @vdd[dc] - 0.1
 let vtest = 0
 let step = 4m
 let k = 0
 while k < 14
-  alterparam vdiff = $&vtest
-  reset
+  let vpos = vcm + vtest/2
+  let vneg = vcm - vtest/2
+  alter vsrcp dc = $&vpos
+  alter vsrcn dc = $&vneg
   tran 0.1n 100n
   let last = length(v(cmp)) - 1
   let decision = v(cmp)[last]

@@ -41,6 +41,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .control
+save v(outp) v(outn) v(rssi) v(xdcc.ctl)
 * Define the loop variables before any analysis, so that they live in the constant plot.
 let which = 0
 let worst = 0

@@ -35,14 +35,15 @@ vdd vdd 0 {vdd}
 
 * voltage and current injection
 * The loop is broken where the canceller's output meets the main input, a single wire that carries
-* the whole loop. The canceller's gate node lies inside rx_dcc, where a bench can't reach.
+* the whole loop. The canceller's gate node lies inside rx_dcc, where a bench can't reach. The
+* break holds a voltage source in series and a current source into the canceller's side; a source
+* with no AC drive is a short or an open, and each operating point runs once with each driven.
 xv yv xv vdd dccpath iavg=5u
 vv xv yv dc 0 ac 1
-xi yi xi vdd dccpath iavg=5u
-vi xi yi dc 0 ac 0
-ii 0 yi dc 0 ac 1
+ii 0 yv dc 0 ac 0
 
 .control
+save v(yv) v(xv) i(vv) v(xv.xdcc.ctl)
 * Define the loop variables before any analysis, so that they live in the constant plot.
 let which = 0
 let worst = 1000
@@ -56,40 +57,39 @@ while which < 5
   if which = 0
     set label = "5 uA"
     alter i.xv.iph dc = 5u
-    alter i.xi.iph dc = 5u
   end
   if which = 1
     set label = "200 uA"
     alter i.xv.iph dc = 200u
-    alter i.xi.iph dc = 200u
   end
   if which = 2
     set label = "260 uA"
     alter i.xv.iph dc = 260u
-    alter i.xi.iph dc = 260u
   end
   if which = 3
     set label = "low range, 100 uA"
     alter v.xv.vgl dc = $&supply
-    alter v.xi.vgl dc = $&supply
     alter v.xv.vglb dc = 0
-    alter v.xi.vglb dc = 0
     alter i.xv.iph dc = 100u
-    alter i.xi.iph dc = 100u
   end
   if which = 4
     set label = "low range, 1.2 mA"
     alter i.xv.iph dc = 1.2m
-    alter i.xi.iph dc = 1.2m
   end
   op
   let ctl = v(xv.xdcc.ctl)
   echo "dcc_loop, $label: canceller gate $&ctl V"
+  * voltage injection (ac1), then current injection (ac2); destroy all numbers the plots afresh
+  alter @vv[acmag]=1
+  alter @ii[acmag]=0
+  ac dec 100 10 1g
+  alter @vv[acmag]=0
+  alter @ii[acmag]=1
   ac dec 100 10 1g
 
   * combine the two injections
-  let tv = -v(yv)/v(xv)
-  let ti = (1 + i(vi))/(0 - i(vi))
+  let tv = -ac1.v(yv)/ac1.v(xv)
+  let ti = (1 + ac2.i(vv))/(0 - ac2.i(vv))
   let t = (tv*ti - 1)/(tv + ti + 2)
   let np = length(frequency)
 

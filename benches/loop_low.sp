@@ -30,34 +30,39 @@ cloadn outn 0 100f
 
 vdd vdd 0 {vdd}
 
-* main loop, voltage injection
-xmv ymv fbmv rmv rmv vdd sigpath
-vmv fbmv ymv dc 0 ac 1
-
-* main loop, current injection
-xmi ymi fbmi rmi rmi vdd sigpath
-vmi fbmi ymi dc 0 ac 0
-imi 0 ymi dc 0 ac 1
-
-* dummy loop, voltage injection
-xdv tdv tdv ydv fbdv vdd sigpath
-vdv fbdv ydv dc 0 ac 1
-
-* dummy loop, current injection
-xdi tdi tdi ydi fbdi vdd sigpath
-vdi fbdi ydi dc 0 ac 0
-idi 0 ydi dc 0 ac 1
+* one receiver with both loops broken at their feedback nodes
+* Each break holds a voltage source in series and a current source into the output side. A
+* source with no AC drive is a short or an open, so only the loop being driven sees a change;
+* the four runs below drive one source each.
+xs ym fbm yd fbd vdd sigpath
+vm fbm ym dc 0 ac 1
+im 0 ym dc 0 ac 0
+vd fbd yd dc 0 ac 0
+id 0 yd dc 0 ac 0
 
 .control
-op
+save v(ym) v(fbm) i(vm) v(yd) v(fbd) i(vd)
+* main loop, voltage injection (ac1)
+ac dec 200 1meg 20g
+* main loop, current injection (ac2)
+alter @vm[acmag]=0
+alter @im[acmag]=1
+ac dec 200 1meg 20g
+* dummy loop, voltage injection (ac3)
+alter @im[acmag]=0
+alter @vd[acmag]=1
+ac dec 200 1meg 20g
+* dummy loop, current injection (ac4)
+alter @vd[acmag]=0
+alter @id[acmag]=1
 ac dec 200 1meg 20g
 
 * combine the two injections
-let tvm = -v(ymv)/v(fbmv)
-let tim = (1 + i(vmi))/(0 - i(vmi))
+let tvm = -ac1.v(ym)/ac1.v(fbm)
+let tim = (1 + ac2.i(vm))/(0 - ac2.i(vm))
 let tmain = (tvm*tim - 1)/(tvm + tim + 2)
-let tvd = -v(ydv)/v(fbdv)
-let tid = (1 + i(vdi))/(0 - i(vdi))
+let tvd = -ac3.v(yd)/ac3.v(fbd)
+let tid = (1 + ac4.i(vd))/(0 - ac4.i(vd))
 let tdummy = (tvd*tid - 1)/(tvd + tid + 2)
 let np = length(frequency)
 

@@ -39,8 +39,12 @@ rc8 code8 0 1k
 rc9 code9 0 1k
 
 .control
+* Only bit errors are read from the judged run, so its step is held to 100 ps at most (eight a bit)
+* and the truncation error sets it at every edge; at tt the errors and the settled current were as
+* with a 20 ps bound. A crossing-time figure such as pulse-width distortion moves by a few ps at this
+* step, so the benches that print one keep a finer bound.
 set final_step = 10p
-set final_max = 20p
+set final_max = 100p
 let search_from = 200e-6
 .include canceller_search.inc
 

@@ -54,7 +54,8 @@ let search_from = 200e-6
 if ready = 1
   alterparam switch_time = 21.6n
   reset
-  tran 20p 232n 0 40p
+  * bit errors only are read from this run; the truncation error sets the step at every edge
+  tran 20p 232n 0 100p
   let vdiff = v(outp) - v(outn)
   let balance = vdiff[0]
   set wr_singlescale

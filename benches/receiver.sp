@@ -16,7 +16,10 @@ gpd pd 0 pat 0 {iin_pp}
 
 .control
 save v(outp) v(outn) v(done) v(vdd) i(vdd)
-tran 10p 2.012u 0 20p
+* The step is held to 100 ps at most (eight a bit); the truncation error sets it at every edge. At
+* tt the output over the pattern moved by at most 0.041 mV of its 88 mV against a 20 ps bound, with
+* the same errors and power and the slicer level within 1 uV, and one run took 95 s against 222 s.
+tran 10p 2.012u 0 100p
 
 * trim state before the pattern and the supply power while receiving
 meas tran done_level find v(done) at=1.75u

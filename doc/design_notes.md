@@ -1351,3 +1351,49 @@ netlist (the stage-3 copy, the switches and their parasitic capacitors) is the l
 was not measured on its own. The CPU table, remade from that run's counts with the runs timed six
 at a time beside `make crossings`, gives 330.7 CPU-minutes, which overstates a quiet machine but lies
 far past the 140 CPU-minute budget either way. Bringing CI back under budget is open.
+
+### Where the time went, and the fixes
+
+Measured at tt after commit 92be2c1, one bench at a time with `signoff sim` on a machine with no
+other work unless said:
+
+- **Subcircuit expansion.** Each instance of a kit transistor or resistor carries its own copy of the
+  model cards, and ngspice's expansion time grows faster than the count of instances: a deck of 250,
+  500 and 1000 transistor instances spent 2.0, 4.1 and 18.5 s expanding. The loop bench held four
+  copies of the receiver (304,368 lines after expansion) and spent 42.6 s of its 77 s expanding and
+  13.7 s parsing before any analysis. Fix: the loop, loop_low, dcc_loop and ac_low benches hold one
+  receiver and drive the probes one run at a time (a source with no AC drive is a short or an open,
+  so the loops are the same). The figures agreed with the four-copy benches to the printed digits
+  (pm_main_deg 55.813 against 55.8131 at tt, every dcc_loop figure equal, range_step_db 18.8474 both).
+- **Control loops over every saved node.** An AC run with no save list keeps every node of every
+  copy, and ngspice's control-language loops then slow to about 1 ms a statement; the scan for
+  unity crossings took 27 s of the loop bench. Fix: a save list in each of those benches and in
+  dcc_ac. The loop bench went from 77 s to 6 s, dcc_loop from 74 s to 11 s and ac_low from 15 s to 5 s.
+  ngspice saves no data for a noise analysis under a save list, so ac_low clears the list first
+  (`delete all`).
+- **Fingers of the drawn core.** Magic writes each finger as an instance: 241 devices, 18 of them
+  shorted dummies, against about 90 in the schematic. scripts/merge_parallel.py writes the same
+  netlist with each group of parallel fingers as one transistor with m and mult set to its count
+  (areas and perimeters averaged, so m times them is the group's sum) and the shorted dummies left
+  out; every capacitor and resistor stays. The receiver's sign-off simulates that netlist (`extracted`
+  in signoff/rhotik.toml, which signoff matches to the schematic), and `make extracted` writes it. The
+  drift bench went from 37.8 s to 23.3 s with figures to the printed digits (ac at tt: bw_mhz
+  893.316 against 893.314, inoise_na 350.973 against 350.972; drift offset_mv 0.0212714 both).
+- **A first merge that was wrong.** Merging the resistor strips the same way moved the ac bench to
+  8.7 dB of peaking and 476.6 nA of noise. Cause: the kit's fixed-width resistors
+  (res_high_po_1p41 and the like) are a subcircuit around res_high_po, and ngspice drops an m given
+  to the outer one (two strips merged with m=2 carried one strip's current, 1.03 mA against 2.06 mA
+  at 1 V). Fix: only transistors are merged, and tests/test_merge_parallel.py solves a cell with
+  parallel strips and fingers against its merged netlist in ngspice.
+- **Steps in runs that are read for bit errors only.** The receiver bench held its step to 20 ps over
+  2 us, most of it the trim. With a 100 ps bound the output over the pattern moved by at most
+  0.041 mV of 88 mV, with the same errors and power, and the run took 95 s against 222 s. The same
+  bound now holds in the judged runs of range_switch and overload_high, which are read for bit
+  errors only. It was tried on the overload bench too and taken back: its pulse-width distortion
+  moved from 0.26 to 0.08% at 400 uA and from 0.87 to 1.12% at 2 mA, a few ps of crossing time,
+  so benches that print a crossing-time figure keep their finer bound. It was tried on the canceller
+  search's trials as well and taken back: the trials' window averages moved by up to 0.2 mV, the
+  search's own tolerance, and one search took a fourth trial.
+- **The comparator's offset search** reset the circuit (a fresh expansion) at each of its 14 steps.
+  It now sets the two input sources directly, so each step's operating point starts from the last
+  one; the offsets of three mismatch samples moved by 1 to 4 uV, and the runs take about 13% less.
