@@ -169,10 +169,11 @@ def write_table(runs_home, out):
         corner, seconds = per_bench[bench]
         rows.append((f"fault {fault} ({bench})", corner, runs, seconds))
 
-    # Each signoff run of the core configuration extracts the layout once, and so does the receiver's
+    # make extracted extracts the layout once for the merged netlist, and each signoff run of the core
+    # and receiver configurations once more
     seconds = time_extraction(CORE, "rx_core")
-    print(f"cpu: extraction of rx_core: {seconds:.1f} s, twice in CI")
-    rows.append(("rx_core extraction", "-", 2, seconds))
+    print(f"cpu: extraction of rx_core: {seconds:.1f} s, three times in CI")
+    rows.append(("rx_core extraction", "-", 3, seconds))
 
     text, total = table_text(rows)
     with open(out, "w") as handle:
