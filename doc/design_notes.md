@@ -1397,3 +1397,9 @@ other work unless said:
 - **The comparator's offset search** reset the circuit (a fresh expansion) at each of its 14 steps.
   It now sets the two input sources directly, so each step's operating point starts from the last
   one; the offsets of three mismatch samples moved by 1 to 4 uV, and the runs take about 13% less.
+- **The low range's planted fault no longer built.** CI at commit 27e1798 failed on the fault
+  rlow_length: its patch drew the Rlow strips 5 um long in the layout only, and `make extracted`,
+  which matches the layout before writing the merged netlist, refused it (signoff extract writes no
+  netlist for a layout that does not match). Fix: the patch makes the same error in the schematic
+  and the layout, a design error that LVS passes. Built that way at tt, range_step_db falls to
+  14.63 dB against the row's 16 dB.
