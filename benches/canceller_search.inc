@@ -179,26 +179,35 @@ else
   end
 
   * run both patterns at the settled current and read the RSSI under them
-  * Without a settled current the deck runs no pattern and prints no figure, so its rows fail.
+  * Without a settled current the deck runs no pattern and prints no figure, so its rows fail. A
+  * deck that sets search_only runs its own judged run next, so the source is only set to the
+  * settled current here.
   if settled = 1
     let idle = current / amplitude
     set idle_text = "$&idle"
     alterparam idle_level = $idle_text
-    reset
-    tran $final_step 232n 0 $final_max
-    let vdiff = v(outp) - v(outn)
-    meas tran both_avg avg vdiff from=20n to=223.2n
-    meas tran rssi_avg avg v(rssi) from=20n to=223.2n
-    let both_error_mv = (both_avg - vdiff[0]) * 1e3
-    let reading = rssi_avg / 10e3
-    let shift_db = 20 * log10(reading / dc_reading)
     let settled_ua = current * 1e6
-    let ready = 1
-    echo "canceller search: settled, output over both patterns $&both_error_mv mV from its balance"
-    echo "canceller search: RSSI $&reading A under the patterns, $&dc_reading A at DC at the mean"
-    echo "settled_ua = $&settled_ua"
-    echo "trials = $&trials"
-    echo "rssi_shift_db = $&shift_db"
+    if $?search_only
+      let ready = 1
+      echo "canceller search: settled, the deck's own run follows"
+      echo "settled_ua = $&settled_ua"
+      echo "trials = $&trials"
+    else
+      reset
+      tran $final_step 232n 0 $final_max
+      let vdiff = v(outp) - v(outn)
+      meas tran both_avg avg vdiff from=20n to=223.2n
+      meas tran rssi_avg avg v(rssi) from=20n to=223.2n
+      let both_error_mv = (both_avg - vdiff[0]) * 1e3
+      let reading = rssi_avg / 10e3
+      let shift_db = 20 * log10(reading / dc_reading)
+      let ready = 1
+      echo "canceller search: settled, output over both patterns $&both_error_mv mV from its balance"
+      echo "canceller search: RSSI $&reading A under the patterns, $&dc_reading A at DC at the mean"
+      echo "settled_ua = $&settled_ua"
+      echo "trials = $&trials"
+      echo "rssi_shift_db = $&shift_db"
+    end
   else
     echo "error: the canceller search did not settle in $&trial_limit trials"
   end

@@ -42,7 +42,8 @@ rc8 code8 0 1k
 rc9 code9 0 1k
 
 .control
-* The search's own run of both patterns is not judged here, so it runs coarse.
+* The search only sets the source to the settled current; the run below is the one judged.
+set search_only
 set final_step = 50p
 set final_max = 100p
 let search_from = 200e-6

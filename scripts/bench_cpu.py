@@ -29,7 +29,13 @@ CORNERS = {"eye": "tt", "overload_high": "ss_hot", "rssi_pattern": "ss_cold", "o
 LEVELS = {"eye": [("20 uA", "iin_pp=2e-05"), ("400 uA", "iin_pp=0.0004")],
           "overload": [("80 uA", "iin_pp=8e-05"), ("400 uA", "iin_pp=0.0004"), ("1 mA", "iin_pp=0.001"),
                        ("2 mA", "iin_pp=0.002")],
-          "range_switch": [("up", "range_from=0"), ("down", "range_from=1")]}
+          "range_switch": [("up", "range_from=0"), ("down", "range_from=1")],
+          "rssi": [("high range", "range_low=0"), ("low range", "range_low=1")]}
+
+# Levels whose runs are not equal in number, told apart by a tag in their run folders' names; the
+# level tagged None takes every folder that carries no other tag. The rssi bench's mismatch samples
+# run in the high range only.
+FOLDER_TAGS = {"rssi": [None, "_range_low_1"]}
 
 FIGURE = re.compile(r"^[A-Za-z_]\w*=\S+$")
 
@@ -44,6 +50,19 @@ def timed_runs(bench):
     if bench not in LEVELS:
         return [(bench, corner, None)]
     return [(f"{bench} at {label}", corner, at) for label, at in LEVELS[bench]]
+
+
+def level_runs(folders, bench):
+    """Runs of each level of a bench, from the names of its run folders."""
+    if bench not in FOLDER_TAGS:
+        return [share_runs(len(folders), bench)] * len(LEVELS.get(bench, [None]))
+    tags = FOLDER_TAGS[bench]
+    counts = [len([name for name in folders if tag and tag in name]) for tag in tags]
+    rest = len([name for name in folders if not any(tag and tag in name for tag in tags)])
+    if tags.count(None) != 1:
+        raise TimingError(f"{bench} needs exactly one level that takes the untagged folders")
+    counts[tags.index(None)] = rest
+    return counts
 
 
 def share_runs(runs, bench):
@@ -101,6 +120,11 @@ def time_extraction(config, cell):
 
 
 def count_runs(runs_home, config, bench, fault=None):
+    """Number of run folders of a bench in a whole signoff run, or in one of its faults."""
+    return len(run_folders(runs_home, config, bench, fault))
+
+
+def run_folders(runs_home, config, bench, fault=None):
     """Run folders of a bench in a whole signoff run, or in one of its faults."""
     name = os.path.splitext(os.path.basename(config))[0]
     folder = os.path.join(runs_home, name)
@@ -109,7 +133,7 @@ def count_runs(runs_home, config, bench, fault=None):
     folder = os.path.join(folder, "spec", bench)
     if not os.path.isdir(folder):
         raise TimingError(f"no run folders under {folder}; run signoff run first")
-    return len([entry for entry in os.listdir(folder) if os.path.isdir(os.path.join(folder, entry))])
+    return [entry for entry in os.listdir(folder) if os.path.isdir(os.path.join(folder, entry))]
 
 
 def fault_benches(runs_home, config):
@@ -151,8 +175,8 @@ def write_table(runs_home, out):
     rows = []
     per_bench = {}
     for config, bench in BENCHES:
-        runs = share_runs(count_runs(runs_home, config, bench), bench)
-        for label, corner, at in timed_runs(bench):
+        counts = level_runs(run_folders(runs_home, config, bench), bench)
+        for (label, corner, at), runs in zip(timed_runs(bench), counts):
             seconds = time_bench(config, bench, corner, at)
             print(f"cpu: {label}: {seconds:.1f} s a run at {corner}, {runs} runs in the last signoff run")
             rows.append((label, corner, runs, seconds))

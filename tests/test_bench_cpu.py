@@ -45,6 +45,15 @@ def test_runs_are_shared_between_levels():
         bench_cpu.share_runs(7, "eye")
 
 
+def test_unequal_levels_are_told_apart_by_their_folders():
+    folders = ["tt", "ss_hot", "tt_sample_1", "tt_sample_2", "tt_range_low_1"]
+    assert bench_cpu.level_runs(folders, "rssi") == [4, 1]
+    assert bench_cpu.level_runs(list(reversed(folders)), "rssi") == [4, 1]
+    assert bench_cpu.level_runs(["tt_range_low_1", "ss_hot_range_low_1", "tt"], "rssi") == [1, 2]
+    assert bench_cpu.level_runs(["tt", "tt_iin_pp_0.0004"], "eye") == [1, 1]
+    assert bench_cpu.level_runs(["tt", "ss_hot"], "ac") == [2]
+
+
 # Printed figures
 
 def test_run_with_errors_figure_counts_as_run():

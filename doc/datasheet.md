@@ -63,12 +63,15 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit 943408d (2026-12-23): `signoff run
+The table comes from CI on a clean clone of commit 4a3f73b (2026-12-23): `signoff run
 signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
 for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
 from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
-rx_core as the netlist extracted from its layout, with the other blocks, rx_dcc included, as
-schematics (transistors with junction areas and estimated wire loads). The corners are tt (1.80 V,
+rx_core as the netlist extracted from its layout (Magic's netlist with each group of parallel
+fingers merged into one multiplied transistor and every capacitor kept), with the other blocks,
+rx_dcc included, as schematics (transistors with junction areas and estimated wire loads). The
+mismatch samples are other draws than at commit 943408d, because the merged netlist draws one
+number for a group of fingers where Magic's drew one a finger. The corners are tt (1.80 V,
 27 °C), ss_hot (1.71 V, 85 °C, resistors and capacitors high), ss_cold (1.71 V, 0 °C, high) and
 ff_cold (1.89 V, 0 °C, low). Offsets are judged over 10 mismatch samples a corner, the comparator
 over 30 and the RSSI over 10 at tt. "Worst" is the worst corner or sample. signoff prints "met on
@@ -85,11 +88,11 @@ pattern holds (see Receiver under strong data).
 | Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 355.83 | nA | ff_cold | 312.03 | 355.83 | met | core extracted |
 | Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.019 | mV | ff_cold | 39.019 | 67.881 | met | core extracted |
 | Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4265 | % | ss_cold iin_pp=0.0004 | 6.5833 | 9.4265 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.55142 | mV | ss_hot sample 5 | 0.011017 | 0.55142 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 1.5066 | mV | ss_hot sample 8 | 0.10992 | 1.5066 | met | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.69067 | mV | tt sample 8 | 0.019669 | 0.69067 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 2.3718 | mV | ff_cold sample 8 | 0.10706 | 2.3718 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 89.031 | mV | ff_cold | 89.031 | 127.71 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.31302 | mV | ss_cold | 0.19681 | 0.31302 | met | core extracted |
-| Comparator input offset, sigma | at most 0.4 | 0.35393 | mV | ss_hot, sigma of 30 samples | 0.27249 | 0.35393 | met | schematic (no core in the bench) |
+| Comparator input offset, sigma | at most 0.4 | 0.35816 | mV | ss_hot, sigma of 30 samples | 0.27075 | 0.35816 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Power from the supply while receiving | at most 20 | 12.003 | mW | tt | 12.003 | 12.003 | met | core extracted |
@@ -104,23 +107,23 @@ pattern holds (see Receiver under strong data).
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
 | Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.21879 | mV | tt | 0.21879 | 0.21879 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 374.4 | nA | ff_cold | 323.44 | 374.4 | met | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 374.4 | nA | ff_cold | 323.45 | 374.4 | met | core extracted |
 | Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
 | Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range, smallest over every unity crossing | at least 45 | 65.778 | deg | ss_cold | 65.778 | 71.468 | met | core extracted |
 | Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010946 | mV | ff_cold | 0.0048402 | 0.010946 | met | core extracted |
 | Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011973 | dB | ss_cold | 0.0052922 | 0.011973 | met | model against the path with the core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07974 | dB | ss_hot | 0.05695 | 0.07974 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.32517 | dB | tt sample 6 | 0.03501 | 0.32517 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028123 | uA | ss_hot | 4.6345e-05 | 0.0028123 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.082112 | uA | tt sample 2 | 0.00011472 | 0.082112 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.67133 | dB | ss_cold | 0.3368 | 0.67133 | missed | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07966 | dB | ss_hot | 0.05695 | 0.07966 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.41602 | dB | tt sample 5 | 0.08541 | 0.41602 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028157 | uA | ss_hot | 4.6345e-05 | 0.0028157 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.13495 | uA | tt sample 8 | 9.0058e-05 | 0.13495 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.67131 | dB | ss_cold | 0.3367 | 0.67131 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
 | Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.541 | us | ss_cold | 9.9106 | 14.541 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.277 | dB | ss_cold | 18.277 | 18.847 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 18.847 | dB | tt | 18.277 | 18.847 | met | core extracted |
 | Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1478.9 | MHz | ss_hot | 1478.9 | 2185.4 | met | core extracted |
-| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.74 | deg | ss_cold | 47.74 | 53.78 | met | core extracted |
+| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.739 | deg | ss_cold | 47.739 | 53.78 | met | core extracted |
 | Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.072 | deg | ss_cold | 47.072 | 52.686 | met | core extracted |
 | Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 78.714 | mV | ff_cold | 78.714 | 102.28 | met | core extracted |
 | Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.41334 | mV | ss_cold | 0.1782 | 0.41334 | met | core extracted |
@@ -129,12 +132,12 @@ pattern holds (see Receiver under strong data).
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.6179 | % | ss_hot iin_pp=0.0004 | 0.2027 | 0.6179 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.8337 | % | ss_hot iin_pp=0.001 | 0.003 | 0.8337 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.8339 | % | ss_hot iin_pp=0.001 | 0.0031 | 0.8339 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.8595 | % | ss_cold iin_pp=0.002 | 0.3119 | 1.8595 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.8594 | % | ss_cold iin_pp=0.002 | 0.3105 | 1.8594 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
-| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.31463 | mV | tt sample 3 | 0.09555 | 0.31463 | met | core extracted |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.32073 | mV | tt sample 1 | 0.0049898 | 0.32073 | met | core extracted |
 | RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.66786 | dB | ff_cold range_low=1 | 0.29302 | 0.66786 | met | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 765 | MHz | ss_hot | 765 | 1143.1 | met | core extracted (rhotik_core) |
 

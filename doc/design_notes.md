@@ -1403,3 +1403,8 @@ other work unless said:
   netlist for a layout that does not match). Fix: the patch makes the same error in the schematic
   and the layout, a design error that LVS passes. Built that way at tt, range_step_db falls to
   14.63 dB against the row's 16 dB.
+- **The range_switch bench ran a pattern it did not judge.** Its canceller search ended, as in the
+  other benches, with a run of both patterns at the settled current, and the bench then ran the
+  patterns again with the range changed. A deck may now set `search_only`, and the search then only
+  sets the source to the settled current; range_switch does so. At tt the settled currents
+  (105.5 and 100.51 uA) and the errors (none) were those of the run with the extra pattern.
