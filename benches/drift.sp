@@ -17,7 +17,8 @@ save v(outp) v(outn) v(done) v(vdd) v(corner_supply) v(code0) v(code1) v(code2) 
 
 * trim
 option temp=27
-tran 0.5n 1.9u
+* step bounded at 2 ns in place of the 0.5 ns print step, as in trim_run.inc
+tran 0.5n 1.9u 0 2n
 meas tran done_level find v(done) at=1.7u
 let vdiff = v(outp) - v(outn)
 meas tran offset_trim avg vdiff from=1.7u to=1.9u
@@ -68,7 +69,7 @@ alterparam fuse9=$&f9
 * cold
 reset
 option temp=0
-tran 0.5n 700n
+tran 0.5n 700n 0 2n
 let vdiff = v(outp) - v(outn)
 meas tran offset_cold avg vdiff from=500n to=700n
 let cold_mv = offset_cold * 1000
@@ -78,7 +79,7 @@ set cold_value = $&cold_mv
 * hot
 reset
 option temp=85
-tran 0.5n 700n
+tran 0.5n 700n 0 2n
 let vdiff = v(outp) - v(outn)
 meas tran offset_hot avg vdiff from=500n to=700n
 let hot_mv = offset_hot * 1000

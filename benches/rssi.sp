@@ -72,7 +72,8 @@ bsense sense 0 v = v(ctrl_sense) * (1 - v(hold))
 save v(vdd) v(outp) v(outn) v(rssi) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
 * trim in the dark
-tran 0.5n 1.9u
+* step bounded at 2 ns in place of the 0.5 ns print step, as in trim_run.inc
+tran 0.5n 1.9u 0 2n
 meas tran done_level find v(done) at=1.7u
 let vdiff = v(outp) - v(outn)
 meas tran offset avg vdiff from=1.7u to=1.9u

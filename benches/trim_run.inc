@@ -11,7 +11,10 @@
 
 .control
 save v(vdd) v(outp) v(outn) v(done) v(sense) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 1.9u
+* With no bound of its own the step is held to the 0.5 ns print step; 2 ns lets the truncation
+* error set it between clock edges. At tt two mismatch samples chose the same codes (magnitude 7
+* and 103) with the offsets within 0.05 uV, in about three quarters of the time.
+tran 0.5n 1.9u 0 2n
 
 * read the code and the offset after done
 meas tran done_level find v(done) at=1.7u

@@ -1408,3 +1408,9 @@ other work unless said:
   patterns again with the range changed. A deck may now set `search_only`, and the search then only
   sets the source to the settled current; range_switch does so. At tt the settled currents
   (105.5 and 100.51 uA) and the errors (none) were those of the run with the extra pattern.
+- **Trim runs held to the print step.** A transient with no step bound of its own is held to its
+  print step, so every trim (trim, trim_low, trim38, drift, rssi: 94 runs in CI) stepped at most
+  0.5 ns over 1.9 us. They are now bounded at 2 ns. At tt two mismatch samples of the trim bench
+  chose the same codes (magnitude 7 and 103) with offsets within 0.05 uV, the drift and rssi benches
+  printed the same figures to the printed digits (offset_mv 0.021271, rssi_error_db 0.06408 and
+  0.53829), and a trim run took about three quarters of its time.
