@@ -33,13 +33,13 @@ photodiode, pad, coil and protection are bench elements.
 
 ## Results
 
-From CI on a clean clone of commit 4a3f73b (2026-12-23, 1875 s on 8 cores): `signoff run
-signoff/rhotik.toml` ends in SIGNOFF OPEN with one row open and all five planted faults caught, and
-`signoff run signoff/rhotik_core.toml`, for the last row, in SIGNOFF PASS. "Worst" is the worst
-corner or mismatch sample. "Core extracted" marks a bench that simulates the TIA core from the
-netlist extracted from its drawn layout (Magic's netlist with its parallel fingers merged, every
-capacitor kept), with the other blocks, the average-current canceller included, from their
-schematics. The model rows compare the real-number model with the whole path on transistors in
+From CI on a clean clone of commit 42ca57f (2026-12-24, 1929 s on 8 cores):
+`signoff run signoff/rhotik.toml` ends in SIGNOFF OPEN with one row open and all five planted
+faults caught, and `signoff run signoff/rhotik_core.toml`, for the last row, in SIGNOFF PASS.
+"Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that simulates the TIA
+core from the netlist extracted from its drawn layout (Magic's netlist with its parallel fingers
+merged, every capacitor kept), with the other blocks, the average-current canceller included, from
+their schematics. The model rows compare the real-number model with the whole path on transistors in
 both gain ranges, and the logic rows come from the controller's RTL and its routed netlist. From
 200 uA pk-pk the benches judge the canceller at the current that the pattern holds, found by search.
 The rows of the low gain range (range_step, bandwidth_low, stability_low, low_*, dac_low, trim_low
@@ -58,7 +58,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 355.83 | nA | ff_cold | 312.03 | 355.83 | met | core extracted |
 | Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.019 | mV | ff_cold | 39.019 | 67.881 | met | core extracted |
 | Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4265 | % | ss_cold iin_pp=0.0004 | 6.5833 | 9.4265 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.69067 | mV | tt sample 8 | 0.019669 | 0.69067 | met | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.69068 | mV | tt sample 8 | 0.019666 | 0.69068 | met | core extracted |
 | Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 2.3718 | mV | ff_cold sample 8 | 0.10706 | 2.3718 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 89.031 | mV | ff_cold | 89.031 | 127.71 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.31302 | mV | ss_cold | 0.19681 | 0.31302 | met | core extracted |
@@ -75,7 +75,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.76 | ns | slow and fast | 27.76 | 27.76 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.21879 | mV | tt | 0.21879 | 0.21879 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.2188 | mV | tt | 0.2188 | 0.2188 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 374.4 | nA | ff_cold | 323.45 | 374.4 | met | core extracted |
 | Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
@@ -83,9 +83,9 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010946 | mV | ff_cold | 0.0048402 | 0.010946 | met | core extracted |
 | Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011973 | dB | ss_cold | 0.0052922 | 0.011973 | met | model against the path with the core extracted |
 | RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07966 | dB | ss_hot | 0.05695 | 0.07966 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.41602 | dB | tt sample 5 | 0.08541 | 0.41602 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.49972 | dB | tt sample 5 | 0.08541 | 0.49972 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028157 | uA | ss_hot | 4.6345e-05 | 0.0028157 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.13495 | uA | tt sample 8 | 9.0058e-05 | 0.13495 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.13495 | uA | tt sample 8 | 8.984e-05 | 0.13495 | met | core extracted |
 | RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.67131 | dB | ss_cold | 0.3367 | 0.67131 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
@@ -107,7 +107,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.8594 | % | ss_cold iin_pp=0.002 | 0.3105 | 1.8594 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
-| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.32073 | mV | tt sample 1 | 0.0049898 | 0.32073 | met | core extracted |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.32073 | mV | tt sample 1 | 0.0050389 | 0.32073 | met | core extracted |
 | RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.66786 | dB | ff_cold range_low=1 | 0.29302 | 0.66786 | met | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 765 | MHz | ss_hot | 765 | 1143.1 | met | core extracted (rhotik_core) |
 

@@ -2,44 +2,45 @@
 
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| ac | tt | 4 | 9.4 | 0.6 |
-| noise_trimmed | tt | 4 | 11.8 | 0.8 |
-| loop | tt | 4 | 77.5 | 5.2 |
-| startup | tt | 4 | 17.8 | 1.2 |
-| dac | tt | 4 | 228.0 | 15.2 |
-| comparator | tt | 120 | 9.8 | 19.5 |
-| eye at 20 uA | tt | 4 | 106.0 | 7.1 |
-| eye at 400 uA | tt | 4 | 222.9 | 14.9 |
-| trim | tt | 40 | 43.0 | 28.7 |
-| trim38 | tt | 1 | 37.8 | 0.6 |
-| drift | tt | 30 | 62.6 | 31.3 |
-| receiver | tt | 4 | 507.3 | 33.8 |
-| controller | tt | 1 | 0.9 | 0.0 |
-| model | tt | 4 | 82.5 | 5.5 |
-| logic | tt | 1 | 41.1 | 0.7 |
-| flow | tt | 1 | 171.5 | 2.9 |
-| dcc_ac | tt | 4 | 22.2 | 1.5 |
-| dcc_loop | tt | 4 | 78.0 | 5.2 |
-| dcc_startup | tt | 4 | 20.5 | 1.4 |
-| rssi | tt | 18 | 99.5 | 29.9 |
-| rssi_pattern | ss_cold | 4 | 163.3 | 10.9 |
-| overload_high | ss_hot | 4 | 322.4 | 21.5 |
-| dcc_release | tt | 4 | 48.2 | 3.2 |
-| ac_low | tt | 4 | 18.5 | 1.2 |
-| loop_low | tt | 4 | 73.6 | 4.9 |
-| dac_low | tt | 4 | 10.1 | 0.7 |
-| trim_low | tt | 5 | 39.5 | 3.3 |
-| overload at 80 uA | ss_cold | 4 | 60.2 | 4.0 |
-| overload at 400 uA | ss_cold | 4 | 118.6 | 7.9 |
-| overload at 1 mA | ss_cold | 4 | 154.0 | 10.3 |
-| overload at 2 mA | ss_cold | 4 | 184.8 | 12.3 |
-| range_switch at up | ss_cold | 4 | 225.7 | 15.0 |
-| range_switch at down | ss_cold | 4 | 160.9 | 10.7 |
-| core | tt | 4 | 3.9 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 228.0 | 15.2 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 22.2 | 1.5 |
-| fault postamp_tail_width (ac) | tt | 4 | 9.4 | 0.6 |
-| fault rlow_length (ac_low) | tt | 4 | 18.5 | 1.2 |
-| fault start_level (controller) | tt | 1 | 0.9 | 0.0 |
-| rx_core extraction | - | 2 | 3.1 | 0.1 |
-| all | | 336 | | 330.7 |
+| ac | tt | 4 | 5.4 | 0.4 |
+| noise_trimmed | tt | 4 | 7.2 | 0.5 |
+| loop | tt | 4 | 6.3 | 0.4 |
+| startup | tt | 4 | 9.5 | 0.6 |
+| dac | tt | 4 | 118.8 | 7.9 |
+| comparator | tt | 120 | 6.0 | 12.0 |
+| eye at 20 uA | tt | 4 | 40.3 | 2.7 |
+| eye at 400 uA | tt | 4 | 92.6 | 6.2 |
+| trim | tt | 40 | 13.3 | 8.9 |
+| trim38 | tt | 1 | 12.2 | 0.2 |
+| drift | tt | 30 | 19.9 | 9.9 |
+| receiver | tt | 4 | 81.3 | 5.4 |
+| controller | tt | 1 | 1.5 | 0.0 |
+| model | tt | 4 | 32.8 | 2.2 |
+| logic | tt | 1 | 25.1 | 0.4 |
+| flow | tt | 1 | 129.5 | 2.2 |
+| dcc_ac | tt | 4 | 8.2 | 0.5 |
+| dcc_loop | tt | 4 | 12.1 | 0.8 |
+| dcc_startup | tt | 4 | 10.1 | 0.7 |
+| rssi at high range | tt | 14 | 18.3 | 4.3 |
+| rssi at low range | tt | 4 | 18.3 | 1.2 |
+| rssi_pattern | ss_cold | 4 | 80.9 | 5.4 |
+| overload_high | ss_hot | 4 | 153.8 | 10.3 |
+| dcc_release | tt | 4 | 25.3 | 1.7 |
+| ac_low | tt | 4 | 6.1 | 0.4 |
+| loop_low | tt | 4 | 6.5 | 0.4 |
+| dac_low | tt | 4 | 7.3 | 0.5 |
+| trim_low | tt | 5 | 16.9 | 1.4 |
+| overload at 80 uA | ss_cold | 4 | 29.7 | 2.0 |
+| overload at 400 uA | ss_cold | 4 | 68.2 | 4.5 |
+| overload at 1 mA | ss_cold | 4 | 87.5 | 5.8 |
+| overload at 2 mA | ss_cold | 4 | 93.9 | 6.3 |
+| range_switch at up | ss_cold | 4 | 87.5 | 5.8 |
+| range_switch at down | ss_cold | 4 | 68.1 | 4.5 |
+| core | tt | 4 | 4.0 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 118.8 | 7.9 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.2 | 0.5 |
+| fault postamp_tail_width (ac) | tt | 4 | 5.4 | 0.4 |
+| fault rlow_length (ac_low) | tt | 4 | 6.1 | 0.4 |
+| fault start_level (controller) | tt | 1 | 1.5 | 0.0 |
+| rx_core extraction | - | 3 | 3.3 | 0.2 |
+| all | | 337 | | 126.1 |

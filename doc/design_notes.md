@@ -1414,3 +1414,8 @@ other work unless said:
   chose the same codes (magnitude 7 and 103) with offsets within 0.05 uV, the drift and rssi benches
   printed the same figures to the printed digits (offset_mv 0.021271, rssi_error_db 0.06408 and
   0.53829), and a trim run took about three quarters of its time.
+- **Result.** CI on a clean clone of commit 42ca57f took 1929 s on 8 cores (997 s for the rows, 478 s
+  for the faults), against 3087 s at commit 943408d, and the CPU table from that run's counts, timed
+  one run at a time afterwards, totals 126.1 CPU-minutes against the 140 of the budget (142.1 at
+  commit 343502d, before the trims were bounded at 2 ns). CI stays about 2 minutes over the
+  30-minute aim.
