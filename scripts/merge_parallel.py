@@ -51,13 +51,12 @@ def is_mos(model):
 
 
 def group_key(nets, model, params):
-    nets = list(nets)
-    if is_mos(model):
-        if len(nets) != 4:
-            raise ValueError(f"MOS with {len(nets)} terminals: {model}")
-        d, g, s, b = nets
-        d, s = sorted((d, s))
-        nets = [d, g, s, b]
+    """Model, nets with drain and source in name order, and the parameters a group shares."""
+    if len(nets) != 4:
+        raise ValueError(f"MOS with {len(nets)} terminals: {model}")
+    d, g, s, b = nets
+    d, s = sorted((d, s))
+    nets = [d, g, s, b]
     fixed = tuple(sorted((k, v) for k, v in params.items() if k not in MOS_AREAS))
     return model, tuple(nets), fixed
 
@@ -66,7 +65,6 @@ def merge(lines):
     """Return the merged lines and the counts read, dropped and written."""
     out = []
     groups = {}
-    order = []
     read = dropped = 0
     continued = False
     for line in lines:
@@ -88,9 +86,8 @@ def merge(lines):
         key = group_key(nets, model, params)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(("group", key))
-        swapped = is_mos(model) and nets[0] != key[1][0]
+        swapped = nets[0] != key[1][0]
         groups[key].append((name, params, swapped))
 
     merged = []
@@ -104,7 +101,7 @@ def merge(lines):
         name = members[0][0]
         fields = [name, *nets, model]
         fields += [f"{k}={v}" for k, v in fixed]
-        if is_mos(model) and all(k in members[0][1] for k in MOS_AREAS):
+        if all(k in params for _, params, _ in members for k in MOS_AREAS):
             sums = dict.fromkeys(MOS_AREAS, 0.0)
             for _, params, swapped in members:
                 drain, source = ("as", "ps"), ("ad", "pd")
@@ -118,7 +115,7 @@ def merge(lines):
         if count > 1:
             fields += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(fields))
-    return merged, read, dropped, len(order)
+    return merged, read, dropped, len(groups)
 
 
 def main(argv=None):
