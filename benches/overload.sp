@@ -42,7 +42,16 @@ rc9 code9 0 1k
 set final_step = 10p
 set final_max = 20p
 let search_from = 200e-6
+save i(vdd) v(vdd)
 .include canceller_search.inc
+
+* supply power over both patterns, the bench current included
+if ready = 1
+  meas tran supply_current avg i(vdd) from=20n to=223.2n
+  let supply = v(vdd)
+  let power_mw = -supply_current * supply[0] * 1000
+  echo "power_mw = $&power_mw"
+end
 
 * write the differential output and the pattern timing for the eye script
 if ready = 1
