@@ -23,7 +23,7 @@ xcore in dummy_in out ref_out out ref_out gl glb vdd 0 rx_core
 * next stage and its bias, with the limiting amplifier load
 * The DAC reference output of rx_bias goes to vdd, as a sink with no DAC behind it.
 xpost out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post vdd gl glb vdd 0 rx_bias
+xbias ibias vbn_post vdd vdd 0 rx_bias
 cloadp outp 0 100f
 cloadn outn 0 100f
 

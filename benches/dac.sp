@@ -13,10 +13,10 @@ rgl gl 0 1k
 rglb glb vdd 1k
 
 * signal path with the DAC on the dummy input
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl glb vdd 0 rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
 
 * canceller held off by sense, as during a trim
 xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc

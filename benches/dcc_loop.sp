@@ -14,8 +14,8 @@ iph pd 0 dc {iavg}
 xpi pd in pi_input
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
-xdac dummy_in code code code code code code code code code code ibias_dac gl glb vdd 0 rx_trimdac
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
+xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
 xdcc outp outn dccout rssi sense gl glb vbn_post vdd 0 rx_dcc
 rcode code 0 1k

@@ -22,10 +22,10 @@ rglb glb vdd 1k
 xpi pd in pi_input
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 
 * trim DAC at magnitude 511, sign bit from the parameter, through the kit buffers
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl glb vdd 0 rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
 vmag mag_src 0 {vdd}
 rmag mag_src mag 1k
 vsign sign_src 0 {code_sign*vdd}

@@ -6,9 +6,9 @@ xcore in dummy_in tia_out ref_out tia_out ref_out gl_core glb_core vdd vss rx_co
 xpost tia_out ref_out outp outn vbn_post vdd vss rx_postamp
 
 * trim
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl_core glb_core vdd vss rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss rx_trimdac
 xcmp outp outn clk_core sense_core cmp_core vdd vss rx_comparator
-xbias ibias vbn_post ibias_dac gl_core glb_core vdd vss rx_bias
+xbias ibias vbn_post ibias_dac vdd vss rx_bias
 
 * average-current canceller
 xdcc outp outn in rssi sense_core gl_core glb_core vbn_post vdd vss rx_dcc
@@ -39,6 +39,6 @@ cw_ibias_dac ibias_dac vss 5f
 cw_sense sense_core vss 5f
 cw_clk clk_core vss 5f
 cw_cmp cmp_core vss 3f
-cw_gl gl_core vss 10f  $ wire, to the core, bias and canceller
-cw_glb glb_core vss 10f  $ wire, to the core, bias and canceller
+cw_gl gl_core vss 10f  $ wire, to the core and canceller
+cw_glb glb_core vss 10f  $ wire, to the core and canceller
 .ends rhotik_rx

@@ -41,7 +41,7 @@ xclampoff clamp_gate glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0
 * The switch is a low-threshold pmos because its channel sits near 1.1 V, where an nfet_01v8 with its gate
 * at vdd does not close at ss and 0 C. Its drain faces in, where its off capacitance costs bandwidth.
 xlowsw in glb low_tap vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ 180 to 280 ohm on (corners), held to 40 um because its off drain on in costs the high range bandwidth
-xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ 127 ohm at tt with the other three strips, with the switch brings Rf to about 270 ohm for an 18.7 dB step at tt, because the output stage copy raises the loop gain
+xrlowa low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ 127 ohm at tt with the other three strips, with the switch brings Rf to about 270 ohm for an 18.9 dB step at tt, because the output stage copy raises the loop gain
 xrlowb low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ second strip of xrlow
 xrlowc low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ third strip of xrlow
 xrlowd low_tap fb vss sky130_fd_pr__res_high_po w=1.41 l=1.0  $ fourth strip of xrlow
@@ -51,22 +51,26 @@ xclow fb low_tap sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 167 fF across Rlow, adds 
 * Shunt feedback from out to n2 lowers the loop gain and the output resistance together. It moves no level,
 * because n2 and out sit within 4 mV of each other, where a lower load on n1 would shift every node.
 xlocsw n2 glb local_tap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.65 as=3.1 pd=0.66 ps=11.24  $ 0.7 to 1.1 kohm on, small so its off drain adds little to n2
-xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=5  $ 1.3 kohm, with the switch holds back enough of the loop gain that the output stage copy adds for 47 degrees at ss_cold with the core extracted
+xrloc local_tap out vss sky130_fd_pr__res_high_po w=1.41 l=5  $ 1.3 kohm, with the switch holds back enough of the loop gain that the output stage copy adds for 55 degrees at ss_cold with the core extracted
 
 * low range output stage
 * Six units' worth of stage 3 with their own load and source strips raise the pull-up of out, which must
 * source the photocurrent through Rlow, at the same dark level. The copy's gates are switched as well as
-* its strips, so in the high range n2 sees only one small off drain.
-xcopyload copy_load glb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ about 90 ohm on, sized against xcopysource so the copy settles within 2 mV of stage 3's level at every corner
-xcopysource copy_source gl vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=1.32 ps=11.9  $ about 40 ohm on, opens the copy's source strips in the high range
-xcopygate copy_gate glb n2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.9 as=11.35 pd=3.96 ps=14.54  $ keeps the pole of the copy gates well above the low range loop crossover (5 degrees of dummy margin over w=20), its off drain is all the copy adds to n2
+* its load, so in the high range n2 sees only one small off drain.
+* The dummy stays in the high range, so the copy must hold stage 3's dark level at every corner. Its
+* fingers are stage 3's 2.5 um because the models shift the threshold with finger width, and its source
+* strips have no switch because one there moved the level by up to 16 mV between corners.
+xcopyload copy_load glb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.22  $ about 90 ohm on, in series with the load strips
+xcopygate copy_gate glb n2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.9 as=11.35 pd=3.96 ps=14.54  $ keeps the pole of the copy gates well above the low range loop crossover, its off drain is all the copy adds to n2
 xcopyoff copy_gate glb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only holds the copy gates at vss in the high range
-xm3c out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.95 as=6.4 pd=1.98 ps=12.56  $ two units of three times xm3 on 5 um fingers, the fewest that source 1.1 mA into Rlow at ss, 0 C and 1.71 V
-xm3d out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.95 as=6.4 pd=1.98 ps=12.56  $ second unit of the copy
+xm3c out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.475 as=3.2 pd=1.98 ps=7.56  $ four units of 1.5 times xm3, so out folds back only beyond 2.09 mA at ss, 0 C and 1.71 V
+xm3d out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.475 as=3.2 pd=1.98 ps=7.56  $ unit of the copy
+xm3e out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.475 as=3.2 pd=1.98 ps=7.56  $ unit of the copy
+xm3f out copy_gate s3_copy vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.475 as=3.2 pd=1.98 ps=7.56  $ unit of the copy
 xrd3c copy_load out vss sky130_fd_pr__res_high_po w=2.85 l=3.44  $ 525 ohm, a third of an xrd3 strip, so the two give stage 3's load over three
 xrd3d copy_load out vss sky130_fd_pr__res_high_po w=2.85 l=3.44  $ second strip of the copy load
-xrs3c s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ 263 ohm, four in parallel give stage 3's source strip over six
-xrs3d s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
-xrs3e s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
-xrs3f s3_copy copy_source vss sky130_fd_pr__res_high_po w=2.85 l=1.08  $ strip of the copy source
+xrs3c s3_copy vss vss sky130_fd_pr__res_high_po w=2.85 l=2.5  $ about 290 ohm, length set for the copy's dark level against stage 3's at every corner
+xrs3d s3_copy vss vss sky130_fd_pr__res_high_po w=2.85 l=2.5  $ strip of the copy source
+xrs3e s3_copy vss vss sky130_fd_pr__res_high_po w=2.85 l=2.5  $ strip of the copy source
+xrs3f s3_copy vss vss sky130_fd_pr__res_high_po w=2.85 l=2.5  $ strip of the copy source
 .ends rx_tia

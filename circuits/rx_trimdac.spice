@@ -1,9 +1,9 @@
 * rx_trimdac trim current DAC
-.subckt rx_trimdac out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl glb vdd vss
+.subckt rx_trimdac out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd vss
 
 * reference input and copy
-xpref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units keep the pin above 0.5 V for the rx_bias sink at the low range's 32 uA
-xpcopy nbias ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with xpref, stays saturated with nbias near 1 V at 32 uA
+xpref ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 4 puts the pin near 0.6 V, above what the rx_bias sink needs
+xpcopy nbias ibias_dac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 with xpref
 
 * reference diode
 xnref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=44 mult=44 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 44 units, so one unit carries 4 uA / 44
@@ -34,12 +34,12 @@ xon4 sum c4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xoff4 vdd cb4 tail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xon5 sum c5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xoff5 vdd cb5 tail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xon6 sum c6 tail6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 47 uA in the low range with little drop
-xoff6 vdd cb6 tail6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xon6
-xon7 sum c7 tail7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 93 uA in the low range with little drop
-xoff7 vdd cb7 tail7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xon7
-xon8 sum c8 tail8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 186 uA in the low range, under 50 mV of drop so the sinks keep their headroom
-xoff8 vdd cb8 tail8 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xon8
+xon6 sum c6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 uA with little drop
+xoff6 vdd cb6 tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xon6
+xon7 sum c7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 uA with little drop
+xoff7 vdd cb7 tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xon7
+xon8 sum c8 tail8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 23 uA with little drop
+xoff8 vdd cb8 tail8 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xon8
 
 * sign: sink straight from out, or source through the mirror
 xsink out c9 sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow, so its low gm and the sum node capacitance filter the sinks' noise, while sum stays above 0.45 V
@@ -49,20 +49,6 @@ xpdiode mirror mirror sdiode vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 
 xpoff mirror c9b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the mirror off while sinking
 xrout vdd sout vss sky130_fd_pr__res_high_po w=1.41 l=13.1  $ as xrdiode
 xpout out mirror sout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16  $ 1:1 with xpdiode, two fingers halve the drain on out
-
-* low range legs, for eight times the full scale
-* The high range's sign devices and degenerated mirror would leave the sinks no headroom at 370 uA.
-* Each leg is switched in by gl, so the high range keeps its quiet mirror and sees only the legs' drains.
-xsinkl out c9 sinkl vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 370 uA at full scale with sum above 0.35 V
-xsinkg sinkl gl sum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low range switch, about 40 mV at full scale
-xsourcel mirror c9b sourcel vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xsource, five times as wide
-xsourceg sourcel gl sum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low range switch
-xswdiode sdiodel glb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low range switch, about 15 mV at full scale
-xrdiodel sdiodel sdiodelr vss sky130_fd_pr__res_high_po w=1.41 l=1.3  $ about 300 ohm, keeps the mirror node near 0.55 V at ss_cold so the sinks keep their headroom
-xpdiodel mirror mirror sdiodelr vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9  $ four times xpdiode, 370 uA at about 0.2 V of overdrive with it
-xswout soutl glb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as xswdiode
-xroutl soutl soutlr vss sky130_fd_pr__res_high_po w=1.41 l=1.3  $ as xrdiodel
-xpoutl out mirror soutlr vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=42.32 ps=52.9  $ 1:1 with xpdiodel, eight fingers keep its drain on out small
 
 * complementary drives
 xinvp0 cb0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter

@@ -244,12 +244,12 @@ proc resrow {device name width body y pitchlist} {
 
 # Place the dummy_in MIM with its bottom plate on the vss bar
 rect m3 -17.6 0.8 17.6 1.8
-place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 8.5 l 8.5
-rect m3 -5.18 1.8 5.18 2.6
+place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 10.9 l 8.5
+rect m3 -6.7 1.8 6.7 2.6
 
 # Open the clamp channel above the MIM and the clamps
 set switches {-3.6 -1.2 1.2 3.6}
-set top [channel 12.3 {clamp_a n2_a gl glb n2_b clamp_b}]
+set top [channel 12.3 {clamp_a n2_a gl_a glb_a gl_b glb_b n2_b clamp_b}]
 foreach side {-1 1} pair {a b} {
     set y [dict get $tracks n2_$pair]
     rect m3 [expr {min($side * 13.0, $side * 15.1)}] [expr {$y - 0.2}] [expr {max($side * 13.0, $side * 15.1)}] [expr {$y + 0.2}]
@@ -262,13 +262,13 @@ set yon [expr {$top + 0.4 + 2.44}]
 set ywell [expr {$yon + 2.89}]
 foreach x $switches pair {a b b a} index {0 0 1 1} {
     lvtunit clampon$pair$index 1 4 $x $yon 1
-    drop [expr {$x - 0.79}] $yon gl
+    drop [expr {$x - 0.79}] $yon gl_$pair
     drop [expr {$x - 0.32}] [expr {$yon - 0.3}] n2_$pair
     drop [expr {$x + 0.32}] [expr {$yon + 1.0}] clamp_$pair
 }
 foreach x {-6.0 6.0} pair {a b} {
     holdoff clampoff$pair $x $yon $ywell
-    drop $x [expr {$yon - 1.37}] glb
+    drop $x [expr {$yon - 1.37}] glb_$pair
     drop [expr {$x + 0.87}] [expr {$yon - 1.07}] clamp_$pair
 }
 
@@ -283,9 +283,9 @@ foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
     lvtunit lowsw$pair$index 4 5 $x $ylow 1
 }
 rect nwell -8.8 [expr {$yon - 2.7}] 8.8 [expr {$ylow + 3.1}]
-set top [channel $top {inl_a inl_b glbl low_a low_b}]
+set top [channel $top {inl_a inl_b glbl_a glbl_b low_a low_b}]
 foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} {
-    drop [expr {$x - 1.75}] $ylow glbl
+    drop [expr {$x - 1.75}] $ylow glbl_$pair
     drop $x [expr {$ylow + 0.25}] inl_$pair
     drop [expr {$x + 1.28}] [expr {$ylow - 0.5}] low_$pair
 }
@@ -416,8 +416,11 @@ proc drainstubs {y body side names} {
 }
 
 # Draw a transistor row A B B A with its stubs
-proc row {stage nf y up gatetop drainend sourceend {finger 2.5}} {
+proc row {stage nf y up gatetop drainend sourceend {finger 2.5} {drains ""}} {
     global units ring
+    if {$drains eq ""} {
+        set drains $stage
+    }
 
     # Tap the substrate beside the units and strap the taps to the ring,
     # which keeps every transistor within the 15 um latch-up distance
@@ -436,7 +439,7 @@ proc row {stage nf y up gatetop drainend sourceend {finger 2.5}} {
         unit m${stage}$side $nf $finger $x $y $up
         stub [expr {$x - $gate}] $y $gatetop g${stage}_$pair
         set drain [expr {$pair eq "b" ? ($x < 0 ? 0.47 : -0.47) : 0}]
-        stub [expr {$x + $drain}] [expr {$y + $up * 0.25}] $drainend d${stage}_$pair
+        stub [expr {$x + $drain}] [expr {$y + $up * 0.25}] $drainend d${drains}_$pair
         stub [expr {$x + $source}] [expr {$y - $up * 0.25}] $sourceend s${stage}_$pair
     }
 }
@@ -523,7 +526,7 @@ rect m2 -3.335 [expr {$y1 - 0.95}] 3.335 [expr {$y1 - 0.25}]
 
 # Open the local feedback channel and take A1 and B1 to local_tap, B2 and A2 to out
 lassign [head $yloc $body 1] y0 y1
-set top [channel [expr {$y1 + 0.3}] {n2t_a local_a outt_a glbt outt_b local_b n2t_b}]
+set top [channel [expr {$y1 + 0.3}] {n2t_a local_a outt_a glbt_a glbt_b outt_b local_b n2t_b}]
 foreach x {-2.835 -0.945 0.945 2.835} net {local_a local_b outt_b outt_a} {
     headvia $x $yloc $body 1 0.14
     drop $x [expr {$y0 + 0.25}] $net
@@ -533,7 +536,7 @@ foreach x {-2.835 -0.945 0.945 2.835} net {local_a local_b outt_b outt_a} {
 set yloc [expr {$top + 0.4 + 2.935}]
 foreach x $switches pair {a b b a} index {0 0 1 1} {
     lvtunit locsw$pair$index 1 5 $x $yloc 1
-    drop [expr {$x - 0.79}] $yloc glbt
+    drop [expr {$x - 0.79}] $yloc glbt_$pair
     drop [expr {$x - 0.32}] [expr {$yloc - 0.3}] local_$pair
     drop [expr {$x + 0.32}] [expr {$yloc + 1.0}] n2t_$pair
 }
@@ -545,9 +548,9 @@ set ygate [expr {$ywell + 0.45 + 2.935}]
 foreach x {-7.8 -2.6 2.6 7.8} pair {a b b a} index {0 0 1 1} {
     lvtunit copygate$pair$index 6 5 $x $ygate 1
 }
-set top [channel [expr {$ygate + 2.935 + 0.4}] {n2u_a n2u_b cgu_a cgu_b glbu loadu_a loadu_b}]
+set top [channel [expr {$ygate + 2.935 + 0.4}] {n2u_a n2u_b cgu_a cgu_b glbu_a glbu_b loadu_a loadu_b}]
 foreach x {-7.8 -2.6 2.6 7.8} pair {a b b a} {
-    drop [expr {$x - 2.39}] $ygate glbu
+    drop [expr {$x - 2.39}] $ygate glbu_$pair
     drop $x [expr {$ygate + 0.25}] cgu_$pair
     drop [expr {$x - 1.92}] [expr {$ygate - 0.5}] n2u_$pair
 }
@@ -558,7 +561,7 @@ set yload [expr {$top + 0.4 + 2.89}]
 set ytop [expr {$yload + 2.89 + 0.45}]
 foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
     unit copyload$pair$index 4 5 $x $yload -1 sky130_fd_pr__pfet_01v8
-    drop [expr {$x - 1.43}] $yload glbu
+    drop [expr {$x - 1.43}] $yload glbu_$pair
     drop $x [expr {$yload - 0.25}] loadu_$pair
     rect m2 [expr {$x + 0.82}] [expr {$yload + 0.25}] [expr {$x + 1.1}] $ytop
     via via1 [expr {$x + 0.83}] [expr {$ytop - 0.13}] [expr {$x + 1.09}] [expr {$ytop + 0.13}]
@@ -566,35 +569,25 @@ foreach x {-6.6 -2.2 2.2 6.6} pair {a b b a} index {0 0 1 1} {
 ntap -10.4 10.4 $ytop
 rect nwell -10.8 [expr {$yloc - 3.1}] 10.8 [expr {$ytop + 0.4}]
 
-# Open the copy switch channel above the switch well
-set top [channel [expr {$ytop + 0.9}] {hold_a csource_a gl_copy glb_copy csource_b hold_b}]
+# Open the hold channel above the switch well
+set top [channel [expr {$ytop + 0.9}] {hold_a glb_copy_a glb_copy_b hold_b}]
 
-# Place the copy source switches, xcopysource A B B A, drains down and
-# sources up to a ground rail, with the copy gate hold devices between
-set ycopy [expr {$top + 0.4 + 2.89}]
-set ytap [expr {$ycopy + 2.89 + 0.5}]
-foreach pair $units {
-    lassign $pair side x
-    set pair [string index $side 0]
-    unit copysource$side 2 5 $x $ycopy -1
-    drop [expr {$x - 0.95}] $ycopy gl_copy
-    drop $x [expr {$ycopy - 0.25}] csource_$pair
-    rect m2 [expr {$x + 0.34}] [expr {$ycopy + 0.25}] [expr {$x + 0.62}] [expr {$ytap + 0.3}]
-}
+# Place the copy gate hold devices under a ground rail
+set ycopy [expr {$top + 0.4 + 1.6}]
+set ytap [expr {$ycopy + 1.2}]
 foreach x {-5.0 5.0} pair {a b} {
     holdoff copyoff$pair $x $ycopy $ytap sky130_fd_pr__nfet_01v8
-    drop $x [expr {$ycopy - 1.37}] glb_copy
+    drop $x [expr {$ycopy - 1.37}] glb_copy_$pair
     drop [expr {$x + 0.87}] [expr {$ycopy - 1.07}] hold_$pair
 }
 tap -9.5 9.5 $ytap
 lappend rails [list vss [expr {$ytap - 0.3}] [expr {$ytap + 0.3}]]
 set top [expr {$ytap + 0.3}]
 
-# Build the output stage copy as one stage-3 block of A B B A: two source
-# rows to copy_source below, the units, and load strips to copy_load above
-set bottom [expr {$top + 0.3}]
-set top [channel $bottom {cs3c_a | cs3c_b}]
-set body 0.92
+# Build the output stage copy: two source rows to the ground rail below,
+# two rows of units A B B A about their drain channel, and load strips to
+# copy_load above
+set body 2.34
 set ysa [expr {$top + 0.3 + $body / 2.0 + 2.16}]
 set ysb [expr {$ysa + $body / 2.0 + 2.16 + 1.0 + $body / 2.0 + 2.16}]
 foreach y [list $ysa $ysb] name {rs3ca rs3cb} {
@@ -605,8 +598,8 @@ set bottom [expr {[lindex [head $ysb $body 1] 1] + 0.3}]
 set top [channel $bottom {g3c_a s3c_a | s3c_b g3c_b}]
 
 # Put both source rows in parallel: one line through each strip takes its
-# upper heads to s3_copy clear of the unit stubs, another its lower heads to
-# copy_source
+# upper heads to s3_copy clear of the unit stubs, another its lower heads
+# down to the ground rail
 foreach left {-5.8 -2.465 2.0 4.5} right {-4.2 -0.865 1.0 5.8} pair {a b b a} {
     foreach y [list $ysa $ysb] {
         lassign [head $y $body 1] y0 y1
@@ -615,16 +608,20 @@ foreach left {-5.8 -2.465 2.0 4.5} right {-4.2 -0.865 1.0 5.8} pair {a b b a} {
         via via1 [expr {$right - 0.14}] [expr {$y0 + 0.3}] [expr {$right + 0.14}] [expr {$y1 - 0.3}]
     }
     drop $left [expr {[lindex [head $ysa $body 1] 0] + 0.25}] s3c_$pair
-    drop $right [expr {[lindex [head $ysb $body -1] 1] - 0.25}] cs3c_$pair
+    rect m2 [expr {$right - 0.14}] $ytap [expr {$right + 0.14}] [expr {[lindex [head $ysb $body -1] 1] - 0.25}]
 }
 
-# Place the copy units, three times xm3 each, on fingers twice as wide
-set yt [expr {$top + 0.4 + 2.94}]
+# Place the copy units, 1.5 times xm3 each on stage 3's finger width, in
+# two rows that share their drain channel
+set yt [expr {$top + 0.4 + 1.69}]
 set lower $bottom
-set bottom [expr {$yt + 2.94 + 0.4}]
-set upper [channel $bottom {d3c_a | d3c_b}]
-row 3c 6 $yt 1 $lower $upper $lower 5.0
-set top $upper
+set middle [expr {$yt + 1.69 + 0.4}]
+set upper [channel $middle {d3c_a | d3c_b}]
+row 3c 6 $yt 1 $lower $upper $lower
+set yt [expr {$upper + 0.4 + 1.69}]
+set bottom [expr {$yt + 1.69 + 0.4}]
+set top [channel $bottom {g3d_a s3d_a d3e_a | d3e_b s3d_b g3d_b}]
+row 3d 6 $yt -1 $top $middle $top 2.5 3c
 
 # Place the copy load strips, lower heads to out and upper heads to copy_load
 set body 3.28
@@ -632,9 +629,10 @@ set yd [expr {$top + 0.3 + $body / 2.0 + 2.16}]
 resrow sky130_fd_pr__res_high_po_2p85 rd3c 2.85 $body $yd $wide
 foreach x {-8.325 8.325} { ground $x $yd }
 set top [channel [expr {[lindex [head $yd $body 1] 1] + 0.3}] {cl3c_a | cl3c_b}]
-foreach x {-5.0 -1.0 1.0 5.0} pair {a b b a} {
+# Keep the drops clear of the second row's gate and source stubs
+foreach x {-5.0 -1.0 1.6 5.0} pair {a b b a} {
     headvia $x $yd $body -1 0.14
-    drop $x [expr {[lindex [head $yd $body -1] 1] - 0.25}] d3c_$pair
+    drop $x [expr {[lindex [head $yd $body -1] 1] - 0.25}] d3e_$pair
     headvia $x $yd $body 1 0.14
     drop $x [expr {[lindex [head $yd $body 1] 0] + 0.25}] cl3c_$pair
 }
@@ -652,8 +650,10 @@ foreach side {-1 1} pair {a b} {
     trunk [expr {$side * 11.4}] d3_$pair outt_$pair
     trunk [expr {$side * 12.2}] cgu_$pair hold_$pair
     trunk [expr {$side * 11.4}] d3_$pair d3c_$pair
+    trunk [expr {$side * 11.4}] d3c_$pair d3e_$pair
     trunk [expr {$side * 12.2}] hold_$pair g3c_$pair
-    trunk [expr {$side * 9.0}] csource_$pair cs3c_$pair
+    trunk [expr {$side * 12.2}] g3c_$pair g3d_$pair
+    trunk [expr {$side * 9.0}] s3c_$pair s3d_$pair
     trunk [expr {$side * 10.6}] cl3c_$pair loadu_$pair
 
     # Bring n2 down to the clamp switches on a minimum metal4 line in the gap
@@ -667,21 +667,29 @@ foreach side {-1 1} pair {a b} {
     via via3 [expr {$x - 0.16}] [expr {$y0 - 0.16}] [expr {$x + 0.16}] [expr {$y0 + 0.16}]
 }
 
-# Run gl up beside it to the copy source switches
-set y0 [dict get $tracks gl]
-set y1 [dict get $tracks gl_copy]
-rect m4 -1.0 [expr {$y0 - 0.2}] -0.6 [expr {$y1 + 0.2}]
-foreach y [list $y0 $y1] {
-    via via3 -0.96 [expr {$y - 0.16}] -0.64 [expr {$y + 0.16}]
-}
-
 # Run glb up the middle on metal4 to the clamp, range and local switches
-set y0 [dict get $tracks glb]
-set y1 [dict get $tracks glb_copy]
+set y0 [dict get $tracks glb_a]
+set y1 [dict get $tracks glb_copy_a]
 rect m4 0.6 [expr {$y0 - 0.2}] 1.0 [expr {$y1 + 0.2}]
-foreach net {glb glbl glb_copy glbt glbu} {
+foreach net {glb_a glbl_a glb_copy_a glbt_a glbu_a} {
     set y [dict get $tracks $net]
     via via3 0.64 [expr {$y - 0.16}] 0.96 [expr {$y + 0.16}]
+}
+
+# Hold the dummy in the high range: its gl track runs out to the vss trunk
+# below the vdd trunk's foot, its glb tracks out to the vdd trunk, and its
+# clamp channel glb track up to the range channel's on metal4
+set y [dict get $tracks gl_b]
+rect m3 13.0 [expr {$y - 0.2}] 16.4 [expr {$y + 0.2}]
+foreach net {glbl_b glbt_b glbu_b glb_copy_b} {
+    set y [dict get $tracks $net]
+    rect m3 13.0 [expr {$y - 0.2}] 14.4 [expr {$y + 0.2}]
+}
+set y0 [dict get $tracks glb_b]
+set y1 [dict get $tracks glbl_b]
+rect m4 9.4 [expr {$y0 - 0.2}] 9.8 [expr {$y1 + 0.2}]
+foreach y [list $y0 $y1] {
+    via via3 9.44 [expr {$y - 0.16}] 9.76 [expr {$y + 0.16}]
 }
 
 # Draw a clamp unit on its side with its n-tap ring. Local interconnect
@@ -802,7 +810,7 @@ foreach {name layer x track} $ports {
     port make [incr index]
 }
 foreach name {gl glb} {
-    set y [dict get $tracks $name]
+    set y [dict get $tracks ${name}_a]
     box -13.0um [expr {$y - 0.1}]um -12.8um [expr {$y + 0.1}]um
     label $name center m3
     port make [incr index]

@@ -13,10 +13,10 @@ rglb rangeb glb 1k
 
 * dark photodiode and the signal path with the DAC on the dummy input
 xpi pd in pi_input
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac gl glb vdd 0 rx_trimdac
+xdac dummy_in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ibias_dac vdd 0 rx_trimdac
 cloadp outp 0 100f
 cloadn outn 0 100f
 

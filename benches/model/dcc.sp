@@ -11,7 +11,7 @@ vgl gl 0 {vdd*range_low}
 vglb glb 0 {vdd*(1-range_low)}
 
 * tail bias from the reference mirror, its DAC sink loaded by a resistor
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 rdac ibias_dac vdd 100k
 cw_vbn vbn_post 0 5f
 

@@ -22,10 +22,10 @@ rglb rangeb glb 1k
 xpi pd in pi_input
 xcore in dummy_in tia_out ref_out tia_out ref_out gl glb vdd 0 rx_core
 xpost tia_out ref_out outp outn vbn_post vdd 0 rx_postamp
-xbias ibias vbn_post ibias_dac gl glb vdd 0 rx_bias
+xbias ibias vbn_post ibias_dac vdd 0 rx_bias
 
 * trim DAC at zero code, comparator with its switches open, canceller acting
-xdac dummy_in code code code code code code code code code code ibias_dac gl glb vdd 0 rx_trimdac
+xdac dummy_in code code code code code code code code code code ibias_dac vdd 0 rx_trimdac
 xcmp outp outn clk sense cmp vdd 0 rx_comparator
 xdcc outp outn in rssi sense gl glb vbn_post vdd 0 rx_dcc
 rrssi rssi 0 10k
