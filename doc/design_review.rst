@@ -328,3 +328,8 @@ runs named in the datasheet.
        current is the same in both ranges (under 2 nA apart at 50, 100 and 130 uA). range_switch slices at the
        balance read before the change and prints the step of the output's mean.
      - range_switch both ways at every corner in CI at commit 943408d
+   * - R26
+     - Under 2 mA pk-pk the low range drew 22.2 mW at tt.
+     - misses the power row
+     - The dummy stays in the high range, so the DAC keeps one current.
+     - row power_low, overload bench at tt

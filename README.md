@@ -10,9 +10,9 @@ runs. A bias mirror fed from a bench current sets the post-amplifier tail and th
 average-current canceller averages the output, sources the average photocurrent back into the input
 so that the signal stays centred on its dark level, and reports a tenth of that current on the rssi
 pin as the received signal strength. A second gain range, selected by the host on the gain_low pin,
-takes inputs from 80 µA to 2 mA pk-pk: it parallels Rf in both TIAs, lowers their loop gain and
-strengthens their output stage, raises the DAC's current and adds a second canceller leg, and each
-range has its own trimmed and fused code.
+takes inputs from 80 µA to 2 mA pk-pk: it parallels Rf in the main TIA, lowers its loop gain and
+strengthens its output stage, and adds a second canceller leg. The dummy TIA and the DAC stay as
+they are in the high range, and each range has its own trimmed and fused code.
 
 ```
  PD 150 fF + pad 100 fF ── coil 1.5 nH (Q 10) ── ESD 100 fF
@@ -23,8 +23,8 @@ range has its own trimmed and fused code.
      rx_trimdac ──► dummy_in (+MIM) ──► rx_tia (dummy) ──► ref_out ───────────────────┘        │
           ▲ code[9:0]                                                                   rx_comparator ──► cmp
           └──────────── rx_trim_ctrl (SAR, SystemVerilog) ◄──── cmp, clk, start, gain_low, fuse_code, fuse_code_low ; sense, done
- rx_bias (50 µA bench current) ──► post-amplifier tail, DAC reference (×8 in the low range), canceller bias
- gain_low ──► kit buffer and inverter ──► gl, glb to rx_core, rx_trimdac, rx_bias, rx_dcc
+ rx_bias (50 µA bench current) ──► post-amplifier tail, DAC reference, canceller bias
+ gain_low ──► kit buffer and inverter ──► gl, glb to rx_core (main TIA) and rx_dcc
 ```
 
 The two TIAs, their feedback resistors and the dummy's MIM form rx_core, which is drawn as one

@@ -312,9 +312,11 @@ RSSI: the reading is within 0.2 dB of its DC value up to 100 µA pk-pk and 0.5 t
 
 ## Second gain range
 
-With gain_low high, both TIAs parallel a 127 Ω Rlow with Rf, lower their loop gain with local
-feedback across stage 3 and switch in a copy of stage 3 for output current, the DAC's current rises
-eightfold, and the canceller's second leg takes it to 1.2 mA of average current. The receiver then
+With gain_low high, the main TIA parallels a 127 Ω Rlow with Rf, lowers its loop gain with local
+feedback across stage 3 and switches in a copy of stage 3 for output current, and the canceller's
+second leg takes it to 1.2 mA of average current. The dummy TIA, the DAC and its reference stay as
+they are in the high range: the dummy carries no photocurrent, and the copy holds stage 3's dark
+level, so the low range moves the output by under 1.5 mV at code 0 at any corner. The receiver then
 takes 80 µA to 2 mA pk-pk without a bit error. Figures from the CI run above (ac_low, loop_low,
 dac_low, overload and range_switch benches, core extracted):
 
@@ -334,8 +336,8 @@ dac_low, overload and range_switch benches, core extracted):
 | DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | see above | 0.41 (ss_cold) | mV |
 
 In the low range the frequency response peaks by about 5 dB (schematic) and its loop has 47 to 54
-degrees of margin, against the high range's flat response. The low range draws about 2 mA more a
-TIA at tt for the stage-3 copy (4 mA for the core), and none in the high range.
+degrees of margin, against the high range's flat response. The low range draws about 2 mA more at
+tt, in the main TIA's stage-3 copy, and none in the high range.
 
 ![Eye and pulse-width distortion against amplitude in both ranges, at each corner](plots/ranges.png)
 

@@ -1162,10 +1162,11 @@ output stack leaks about 9.4 nA into in at tt, which is part of the dark state t
 
 ## Second gain range
 
-gain_low, buffered by a kit buffer and inverter into gl and glb, switches both TIAs, the DAC
-reference, the DAC's sign legs and the canceller's second leg together. Figures in this section are
-from the schematic (`signoff sim`), with rx_core simulated from its schematic while its layout was
-redrawn.
+gain_low, buffered by a kit buffer and inverter into gl and glb, switches the main TIA and the
+canceller's second leg together. As first built it switched the dummy TIA, the DAC reference and the
+DAC's sign legs as well, which the section "Power in the low range" removed. Figures in this section
+are from the schematic (`signoff sim`), with rx_core simulated from its schematic while its layout
+was redrawn, and describe the range as first built.
 
 ### TIA
 
@@ -1221,9 +1222,12 @@ Failures met on the way:
   across Rlow recovered 2 to 5 degrees, because the switch's 180 to 280 ohm stays in series with the
   MIM. Both rows pass, and the overload bench shows no error at 80 uA to 2 mA, so it was left.
 
-### Trim DAC and its reference
+### Trim DAC and its reference, as first built
 
-rx_bias switches seven more units beside its 4 uA DAC sink in the low range, with the switch in the
+The switched reference units and the DAC's low-range legs below were removed with the dummy's range
+switching (section "Power in the low range"); the DAC now runs at one current in both ranges.
+
+rx_bias switched seven more units beside its 4 uA DAC sink in the low range, with the switch in the
 drain so that its drop costs the pin a few millivolts and no current. The DAC itself could not carry
 eight times its current: on the first try the low range gave a range of 35.6 mV and a step of
 0.83 mV at tt (dac_low), because the sign devices (xsink, 1/0.5) and the 3.3 kohm degenerated mirror
@@ -1288,7 +1292,8 @@ and the model uses them with the low range's transimpedance.
   270 ohm and local feedback across stage 3.
 - The plan put the TIA's input near 1.0 V at ss_cold; it is 1.09 to 1.10 V.
 - The 2 mA pk-pk input needs a stronger output stage, which the plan did not have.
-- Raising the DAC reference was not enough; the DAC needs its own low-range legs.
+- Raising the DAC reference was not enough, and the DAC was given its own low-range legs. Both went
+  once the dummy stayed in the high range.
 - The canceller's second leg starts by a current ratio at 200 uA rather than being switched in on the
   same gate node, which keeps the current continuous at a change of range.
 
@@ -1305,8 +1310,12 @@ extracted core, each bench run with `signoff sim signoff/rhotik.toml BENCH --cor
 | Rlow | four 1.41 x 1.0 strips a TIA, D B A A B B A A B D, and the two 9 x 9 MIMs across them, main left and dummy right |
 | first release | Rf, stages 1 to 3 as before |
 | local feedback | Rloc as two series segments a TIA, A B B A, and xlocsw |
-| copy switches | xcopygate and xcopyload in one vdd well, xcopysource with xcopyoff and a vss tap |
-| stage-3 copy | one A B B A block of two 30 um units a TIA, two 2.85 x 3.44 load strips and four 2.85 x 1.08 source strips a TIA |
+| copy switches | xcopygate and xcopyload in one vdd well, xcopyoff and a vss tap |
+| stage-3 copy | four 2.85 x 2.5 source strips a TIA in two rows to vss, two A B B A rows of 15 um units on 2.5 um fingers about their drain channel (two units a TIA in each), two 2.85 x 3.44 load strips a TIA |
+
+The table gives the rows as they are now. The stage-3 copy was drawn at first as one row of 30 um
+units on 5 um fingers, with a source switch (xcopysource) between its source strips and vss, and the
+dummy's range switches shared the main's gl and glb tracks (section "Power in the low range").
 
 The copy was first drawn as the schematic had it, six stage-3 units a TIA in three stacked blocks,
 which made the core 331 um tall. n2 and out then carried 91 fF and 81 fF of wiring, their metal4
@@ -1419,3 +1428,71 @@ other work unless said:
   one run at a time afterwards, totals 126.1 CPU-minutes against the 140 of the budget (142.1 at
   commit 343502d, before the trims were bounded at 2 ns). CI stays about 2 minutes over the
   30-minute aim.
+
+## Power in the low range
+
+The specification's power row (at most 20 mW at typical) names no range and no input, so it holds
+at tt for every input either range takes. The locked row reads the receiver bench in the high range
+at 20 uA pk-pk (12.0 mW), and no bench read the supply in the low range. The overload bench now
+prints the supply power over both patterns of its judged run, and row power_low holds it at tt
+under 2 mA pk-pk. On the circuit as first built it read 22.20 mW (core extracted, commit cd6a2a3,
+canceller settled at 1134 uA).
+
+Where the power went, from operating points at tt on the schematic: 12.26 mW in the high range, dark.
+The low range added 1.97 mA a TIA for the stage-3 copies (7.1 mW, the dummy's included) and about
+0.35 mA for the DAC at eight times its current, most of it steered to the dump at vdd. Under 2 mA
+pk-pk the canceller sources its 1.13 mA and the rssi copy a tenth of it from vdd, another 2.2 mW.
+
+The main copy cannot shrink. Its standing current sets the photocurrent at which out can no longer
+source the current through Rlow and falls back below its dark level, about 2.1 mA at ss_cold. Past
+that point the output reads negative with the canceller off, which holds the canceller off, so a
+copy sized for the settled peak of about 0.9 mA would leave the canceller unable to start under
+2 mA pk-pk.
+
+Attempts:
+
+- **Dummy copy at a sixth.** The same current density keeps its level, and the power at tt under
+  2 mA pk-pk fell to 19.31 mW (schematic). The dummy's low-range transimpedance fell with its output
+  resistance, and with it dac_low's range, by 3.9 dB at tt and to 49.4 mV at ff_cold against the
+  row's 50 mV (schematic). Not kept.
+- **A pfet pull-up driven from n2 in place of the copy**, class B, with no standing current. The
+  operating point found a second state, with the canceller sourcing 1.25 mA into a TIA whose stage 3
+  alone could not sink it, and out folded back from about 1.9 mA at tt (plain ngspice runs). Not
+  kept.
+- **The dummy held in the high range.** Its range pins are tied to vss and vdd in rx_core and in the
+  layout, so its copy, Rlow and local feedback stay off. The DAC then keeps one current in both
+  ranges, and it went back to its first-release form without the low-range legs, and rx_bias lost
+  its switched reference units and its range pins. The power at tt under 2 mA pk-pk fell to
+  18.05 mW (schematic). The main copy's own dark level then showed at the output: at code 0 with the
+  canceller held off it sat at -25.3 mV at ff_cold and +3.0 mV at ss_hot, and the overload bench's
+  canceller search at ff_cold and 2 mA pk-pk did not settle, because each trial's reading came out
+  11% under the trial current. Two causes were found by sweeping a scratch copy of the core under
+  signoff sim. The copy's fingers were 5 um against stage 3's 2.5 um, and the models shift the
+  threshold with finger width (the spread fell from 28 mV to 8 mV on 2.5 um fingers). The switch in
+  its source strips (xcopysource) also moved the level between corners (the spread fell to 3 mV
+  without it). The switch was not needed, because the copy's gates are held at vss in the high
+  range. The copy is now four 15 um units on 2.5 um fingers in two rows, its source strips go
+  straight to vss, and their length (2.5 um) sets its level. At code 0 with the canceller held off
+  the output sits at +1.41, -0.22, -0.61 and +1.44 mV at tt, ss_hot, ss_cold and ff_cold
+  (schematic), and out folds back from 2.09 mA at ss_cold, as before.
+- **Dummy loop margin.** The DAC's low-range legs had loaded dummy_in with their drains, among them
+  an 80 um pfet; with them back and a 9.6 um MIM the dummy loop had 47.9 degrees at ff_cold. Without
+  them the dummy loop's margin at ff_cold fell to 45.2 degrees in the loop bench
+  and 43.9 degrees in loop_low, where the dummy is now in the high range beside a main TIA in the
+  low range (core extracted). The dummy_in MIM grew from 8.5 x 8.5 to 10.9 x 8.5 um: 47.5 and
+  46.4 degrees, with the bandwidth at ss_hot at 712.1 MHz against 719.9 MHz with the old MIM. Widths
+  of 9.6 and 10.3 um gave 46.3 and 47.0 degrees in the loop bench and 45.1 and 45.8 degrees in
+  loop_low, and 11.5 um gave 48.1 degrees and 710.6 MHz. The MIM first failed DRC against the metal3
+  bar that ties its bottom plate to vss, which must reach past the plate on both sides.
+- **Layout.** The copy's second row sends its gate and source stubs up into the channel under the
+  load strips, where two load-strip drops sat 0.03 um from them (met2.2). The dummy's load strip
+  drop on the right moved to x = 1.6 um.
+
+A note on scratch decks: signoff's runs select ngspice's compatibility mode hs a, which their logs
+print. With it the dark levels at ff_cold are 1.12 V in the high range, against 1.089 V from a plain
+ngspice run of the same netlist, and the TIA table of the section "Second gain range" came from
+plain ngspice. The level sweeps above were made under signoff sim.
+
+The results, core extracted, are in the datasheet's section on the second gain range. The low range
+draws its copy's 2 mA at tt in the main TIA only, and the dummy and the DAC draw the same current in
+both ranges.
