@@ -63,7 +63,7 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit 42ca57f (2026-12-24): `signoff run
+The table comes from CI on a clean clone of commit a622001 (2026-12-24): `signoff run
 signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
 for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
 from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
@@ -76,70 +76,73 @@ number for a group of fingers where Magic's drew one a finger. The corners are t
 ff_cold (1.89 V, 0 °C, low). Offsets are judged over 10 mismatch samples a corner, the comparator
 over 30 and the RSSI over 10 at tt. "Worst" is the worst corner or sample. signoff prints "met on
 the schematic" for every transistor row, because it names the netlist kind of the blocks it did not
-extract. The core was extracted in each of these benches. The pulse-width distortion and the bit errors at 400 µA
+extract. The core was extracted in each of these benches. The locked power row reads the receiver
+bench in the high range under 20 µA pk-pk after the trim, which its label here names, and row
+power_low below it reads the overload bench in the low range under 2 mA pk-pk. The pulse-width distortion and the bit errors at 400 µA
 and 1 mA pk-pk and the RSSI under a pattern are taken with the canceller at the current that the
 pattern holds (see Receiver under strong data).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.955 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 721.75 | MHz | ss_hot | 721.75 | 1080.4 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 721.75 | MHz | ss_hot | 721.75 | 1080.4 | missed (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 355.83 | nA | ff_cold | 312.03 | 355.83 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.019 | mV | ff_cold | 39.019 | 67.881 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4265 | % | ss_cold iin_pp=0.0004 | 6.5833 | 9.4265 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.69068 | mV | tt sample 8 | 0.019666 | 0.69068 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 2.3718 | mV | ff_cold sample 8 | 0.10706 | 2.3718 | met | core extracted |
-| Trim DAC range at the output, smaller of the two signs | at least 50 | 89.031 | mV | ff_cold | 89.031 | 127.71 | met | core extracted |
-| Trim DAC LSB at the output | at most 0.5 | 0.31302 | mV | ss_cold | 0.19681 | 0.31302 | met | core extracted |
+| Midband differential transimpedance | at least 60 | 66.384 | dBOhm | ff_cold | 66.384 | 70.955 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | missed (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 357.39 | nA | ff_cold | 311.38 | 357.39 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 38.589 | mV | ff_cold | 38.589 | 67.521 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4332 | % | ss_cold iin_pp=0.0004 | 6.6407 | 9.4332 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.46559 | mV | tt sample 6 | 0.0052298 | 0.46559 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 3.1456 | mV | ss_hot sample 9 | 0.12103 | 3.1456 | met | core extracted |
+| Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
+| Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35816 | mV | ss_hot, sigma of 30 samples | 0.27075 | 0.35816 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
-| Power from the supply while receiving | at most 20 | 12.003 | mW | tt | 12.003 | 12.003 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 55.352 | deg | ss_cold | 55.352 | 58 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 48.028 | deg | ff_cold | 48.028 | 52.426 | met | core extracted |
-| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029496 | mV | ff_cold | 0.010091 | 0.029496 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.011225 | dB | ff_cold | 0.0012483 | 0.011225 | met | model against the path with the core extracted |
+| Power from the supply while receiving, high range, PRBS7 of 20 uA pk-pk after the trim | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
+| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.105 | mW | tt iin_pp=0.002 | 18.105 | 18.105 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 55.017 | deg | ss_cold | 55.017 | 57.65 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 47.539 | deg | ff_cold | 47.539 | 52.375 | met | core extracted |
+| Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029476 | mV | ff_cold | 0.010081 | 0.029476 | met | core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.0047216 | dB | ff_cold | 0.0002649 | 0.0047216 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.76 | ns | slow and fast | 27.76 | 27.76 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.2188 | mV | tt | 0.2188 | 0.2188 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012224 | mV | tt | 0.012224 | 0.012224 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 374.4 | nA | ff_cold | 323.45 | 374.4 | met | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 375.82 | nA | ff_cold | 322.33 | 375.82 | met | core extracted |
 | Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
 | Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range, smallest over every unity crossing | at least 45 | 65.778 | deg | ss_cold | 65.778 | 71.468 | met | core extracted |
-| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.010946 | mV | ff_cold | 0.0048402 | 0.010946 | met | core extracted |
-| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011973 | dB | ss_cold | 0.0052922 | 0.011973 | met | model against the path with the core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07966 | dB | ss_hot | 0.05695 | 0.07966 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.49972 | dB | tt sample 5 | 0.08541 | 0.49972 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028157 | uA | ss_hot | 4.6345e-05 | 0.0028157 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.13495 | uA | tt sample 8 | 8.984e-05 | 0.13495 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.67131 | dB | ss_cold | 0.3367 | 0.67131 | missed | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.011088 | mV | ff_cold | 0.0048135 | 0.011088 | met | core extracted |
+| Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011975 | dB | ss_cold | 0.0052911 | 0.011975 | met | model against the path with the core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07969 | dB | ss_hot | 0.05696 | 0.07969 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.40872 | dB | tt sample 9 | 0.02288 | 0.40872 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028143 | uA | ss_hot | 4.6345e-05 | 0.0028143 | met | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.22722 | uA | tt sample 7 | 8.8746e-05 | 0.22722 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.6685 | dB | ss_cold | 0.33567 | 0.6685 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
-| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.541 | us | ss_cold | 9.9106 | 14.541 | met | core extracted |
-| Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.277 | dB | ss_cold | 18.277 | 18.847 | met | core extracted |
-| Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 18.847 | dB | tt | 18.277 | 18.847 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1478.9 | MHz | ss_hot | 1478.9 | 2185.4 | met | core extracted |
-| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.739 | deg | ss_cold | 47.739 | 53.78 | met | core extracted |
-| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 47.072 | deg | ss_cold | 47.072 | 52.686 | met | core extracted |
-| Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 78.714 | mV | ff_cold | 78.714 | 102.28 | met | core extracted |
-| Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.41334 | mV | ss_cold | 0.1782 | 0.41334 | met | core extracted |
+| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 2 |  | ss_cold iin_pp=0.001 | 0 | 2 | missed (stretch) | core extracted |
+| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.438 | us | ss_cold | 9.912 | 14.438 | met | core extracted |
+| Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.442 | dB | ss_cold | 18.442 | 19.173 | met | core extracted |
+| Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 19.173 | dB | ff_cold | 18.442 | 19.173 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1444.5 | MHz | ss_hot | 1444.5 | 2184.9 | met | core extracted |
+| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 54.927 | deg | ff_cold | 54.927 | 59.896 | met | core extracted |
+| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 46.397 | deg | ff_cold | 46.397 | 51.611 | met | core extracted |
+| Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 87.821 | mV | ff_cold | 87.821 | 126.47 | met | core extracted |
+| Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.29388 | mV | ss_cold | 0.19268 | 0.29388 | met | core extracted |
 | Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
-| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 19.059 | mV | ff_cold iin_pp=8e-05 | 19.059 | 34.138 | met | core extracted |
+| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.258 | mV | ff_cold iin_pp=8e-05 | 18.258 | 32.735 | met | core extracted |
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.6179 | % | ss_hot iin_pp=0.0004 | 0.2027 | 0.6179 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5662 | % | ss_hot iin_pp=0.0004 | 0.3601 | 0.5662 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.8339 | % | ss_hot iin_pp=0.001 | 0.0031 | 0.8339 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.7187 | % | ss_hot iin_pp=0.001 | 0.3166 | 0.7187 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.8594 | % | ss_cold iin_pp=0.002 | 0.3105 | 1.8594 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.4521 | % | ss_cold iin_pp=0.002 | 0.1962 | 1.4521 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
-| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.32073 | mV | tt sample 1 | 0.0050389 | 0.32073 | met | core extracted |
-| RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.66786 | dB | ff_cold range_low=1 | 0.29302 | 0.66786 | met | core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 765 | MHz | ss_hot | 765 | 1143.1 | met | core extracted (rhotik_core) |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.42439 | mV | tt sample 5 | 0.031123 | 0.42439 | met | core extracted |
+| RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 748.53 | MHz | ss_hot | 748.53 | 1113.4 | met | core extracted (rhotik_core) |
 
 ## Offset before and after trim
 
@@ -156,8 +159,8 @@ first release's core extracted (not rerun for this table):
 | ff_cold | 10 | 10.19 | 22.44 (sample 6) | 0.71 (sample 6) |
 | all | 40 | 10.94 | 24.72 | 0.85 |
 
-The 38 mV case (tests/cases/trim_offset38.sp, a dark current at the photodiode) ends at 0.013 mV
-at tt. A part trimmed at 27 °C and 1.80 V, with its code driven back through the fused-code path
+The 38 mV case (tests/cases/trim_offset38.sp, a dark current at the photodiode) ends at 0.012 mV
+at tt (CI at commit a622001). A part trimmed at 27 °C and 1.80 V, with its code driven back through the fused-code path
 at the corner's supply, shows at most 1.99 mV of offset at 0 and 85 °C (drift bench, worst
 ff_cold sample 6).
 
@@ -316,28 +319,32 @@ With gain_low high, the main TIA parallels a 127 Ω Rlow with Rf, lowers its loo
 feedback across stage 3 and switches in a copy of stage 3 for output current, and the canceller's
 second leg takes it to 1.2 mA of average current. The dummy TIA, the DAC and its reference stay as
 they are in the high range: the dummy carries no photocurrent, and the copy holds stage 3's dark
-level, so the low range moves the output by under 1.5 mV at code 0 at any corner. The receiver then
-takes 80 µA to 2 mA pk-pk without a bit error. Figures from the CI run above (ac_low, loop_low,
-dac_low, overload and range_switch benches, core extracted):
+level, so the low range moves the output by under 1.5 mV at code 0 at any corner (schematic). The
+receiver then takes 80 µA to 2 mA pk-pk without a bit error. Figures from the CI run above (ac, ac_low,
+loop, loop_low, dac, dac_low, eye, receiver, overload and range_switch benches, core extracted):
 
 | Figure | High range | Low range | Unit |
 |---|---|---|---|
 | Midband differential transimpedance, tt | 68.6 | 49.7 | dBΩ |
-| Step between the ranges, over the corners (rows range_step_min and range_step_max, 16 to 20) | | 18.28 to 18.85 | dB |
-| Bandwidth with the π input, worst corner (row bandwidth_low, at least 700) | 722 (ss_hot) | 1479 (ss_hot) | MHz |
-| Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 48.0 (dummy, ff_cold) | 47.1 (dummy, ss_cold) | ° |
+| Step between the ranges, over the corners (rows range_step_min and range_step_max, 16 to 20) | | 18.44 to 19.17 | dB |
+| Bandwidth with the π input, worst corner (row bandwidth_low, at least 700) | 712 (ss_hot) | 1445 (ss_hot) | MHz |
+| Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 47.5 (dummy, ff_cold) | 46.4 (dummy, ff_cold) | ° |
 | Input range with no bit errors | 20 µA to 400 µA | 80 µA to 2 mA | pk-pk |
-| Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 39.0 at 20 µA | 19.1 at 80 µA | mV |
-| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 9.43 | 0.62 | % |
-| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.83 | % |
-| Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 1.86 | % |
-| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1094 to 1191 | µA |
-| DAC range at the output, worst corner (row dac_low_range, at least 50) | see above | 78.7 (ff_cold) | mV |
-| DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | see above | 0.41 (ss_cold) | mV |
+| Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 38.6 at 20 µA | 18.3 at 80 µA | mV |
+| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 9.43 | 0.57 | % |
+| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.72 | % |
+| Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 1.45 | % |
+| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1118 to 1200 | µA |
+| DAC range at the output, worst corner (row dac_low_range, at least 50) | 88.1 (ff_cold) | 87.8 (ff_cold) | mV |
+| DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | 0.29 (ss_cold) | 0.29 (ss_cold) | mV |
+| Power from the supply at tt (rows power and power_low, at most 20) | 12.0 at 20 µA after the trim | 15.6 at 80 µA, 18.1 at 2 mA | mW |
 
-In the low range the frequency response peaks by about 5 dB (schematic) and its loop has 47 to 54
-degrees of margin, against the high range's flat response. The low range draws about 2 mA more at
-tt, in the main TIA's stage-3 copy, and none in the high range.
+The dummy's loop is the high range's in both columns. In the low range its margin is judged with
+the main TIA in the low range beside it, which loads the post-amplifier's other input differently.
+In the low range the frequency response peaks by 3.2 to 3.6 dB (core extracted) and the main loop
+has 54.9 to 59.9 degrees of margin, against the high range's flat response. The low range draws
+about 2 mA more at tt, in the main TIA's stage-3 copy, and none in the high range. The low range's
+power figures are at code 0, with the canceller settled at the pattern's current under 2 mA pk-pk.
 
 ![Eye and pulse-width distortion against amplitude in both ranges, at each corner](plots/ranges.png)
 
@@ -351,8 +358,9 @@ the DAC's new code settle within 100 ns, and the canceller's current is the same
 below 200 µA, because its second leg starts only once the first carries 200 µA. Under PRBS7 of
 200 µA pk-pk (range_switch bench, canceller settled, sliced at the mean read before the change)
 there is no bit error from 100 ns after a change either way, and the output's mean moves by
-1.1 to 3.1 mV on a change up and 3.0 to 6.1 mV on a change down. In the low range the RSSI is within 0.67 dB from 40 µA to 1 mA of average
-photocurrent (rssi bench, row rssi_error_low), on the same 10 kΩ scale.
+0.2 to 3.7 mV on a change up and 0.7 to 7.3 mV on a change down. In the low range the RSSI is
+within 0.75 dB at the levels that the rssi bench reads from 40 µA to 1 mA of average photocurrent
+(row rssi_error_low), on the same 10 kΩ scale.
 
 ## Model
 
@@ -391,21 +399,22 @@ model-params` writes model/params/ from those runs. The bench then compares the 
 transimpedance with the whole path on transistors, and the model's RSSI reading at 50 µA of average
 photocurrent with an operating point of the whole path:
 
-| Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) | Model RSSI (µA) | Transistor RSSI (µA) | Error (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 68.585 | 68.585 | 0.00012 | 1186 | 1225 | 50.144 | 50.111 | 0.0058 |
-| ss_hot | 69.775 | 69.775 | 0.00015 | 944 | 976 | 50.159 | 50.102 | 0.0099 |
-| ss_cold | 70.954 | 70.954 | 0.00016 | 1043 | 1074 | 50.234 | 50.165 | 0.0119 |
-| ff_cold | 66.383 | 66.383 | 0.00009 | 1419 | 1483 | 50.183 | 50.152 | 0.0054 |
+| Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model, low range (dBΩ) | Transistors, low range (dBΩ) | Error, low range (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) | Model bandwidth, low range (MHz) | Transistor bandwidth, low range (MHz) | Model RSSI (µA) | Transistor RSSI (µA) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 68.586 | 68.586 | 0.0002 | 49.672 | 49.668 | 0.0044 | 934 | 880 | 1857 | 1799 | 50.147 | 50.113 | 0.0058 |
+| ss_hot | 69.776 | 69.777 | 0.0003 | 51.298 | 51.298 | 0.0001 | 758 | 712 | 1477 | 1444 | 50.162 | 50.105 | 0.0098 |
+| ss_cold | 70.955 | 70.955 | 0.0003 | 52.514 | 52.513 | 0.0004 | 821 | 773 | 1615 | 1561 | 50.234 | 50.165 | 0.0120 |
+| ff_cold | 66.383 | 66.384 | 0.0001 | 47.215 | 47.210 | 0.0047 | 1118 | 1064 | 2265 | 2185 | 50.186 | 50.156 | 0.0053 |
 
-These figures come from the model bench's runs in CI at commit bd4224b, before the low range's
-parameters were added. The model's bandwidth is 3 to
-4% low, because the post-amplifier rolls off faster than one pole. No row judges the bandwidth of
-the model.
+These figures come from the model bench's runs in CI at commit a622001. The model's bandwidth is
+5 to 7% high in the high range and 2 to 4% high in the low range. No row judges the bandwidth of the
+model.
 
 The parameters at each corner are below. The table is generated by `python3
-scripts/model_params_table.py` from model/params/, whose values equal those that the model bench
-wrote at each corner in CI at commit bd4224b.
+scripts/model_params_table.py model/params/tt.txt model/params/ss_hot.txt model/params/ss_cold.txt
+model/params/ff_cold.txt`, whose values equal those that the model bench wrote at each corner in CI
+at commit a622001. The low range's DAC lines start between -0.57 and +1.44 mV, the main TIA's
+dark level in the low range against the dummy's in the high range.
 
 | Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -413,32 +422,47 @@ wrote at each corner in CI at commit bd4224b.
 | Coil | nH | 1.5 | 1.5 | 1.5 | 1.5 |
 | Coil series resistance | Ω | 0.9425 | 0.9425 | 0.9425 | 0.9425 |
 | Protection | fF | 100 | 100 | 100 | 100 |
-| TIA input capacitance | fF | 74.47 | 74.48 | 74.75 | 74.42 |
+| TIA input capacitance | fF | 103.1 | 105.1 | 105 | 101.2 |
 | Feedback resistor Rf | Ω | 1993 | 2304 | 2223 | 1704 |
-| Feedback capacitance Cf | fF | 26.17 | 29.39 | 29.45 | 23.15 |
+| Feedback capacitance Cf | fF | 35.53 | 38.75 | 38.81 | 32.5 |
 | Stage 1 gain |  | 1.802 | 1.764 | 1.814 | 1.797 |
 | Stage 2 gain |  | 1.809 | 1.769 | 1.822 | 1.806 |
 | Stage 3 gain |  | 1.809 | 1.769 | 1.821 | 1.806 |
-| Stage 1 pole | GHz | 4.823 | 4.076 | 4.26 | 5.81 |
-| Stage 2 pole | GHz | 2.614 | 2.196 | 2.302 | 3.141 |
-| Stage 3 pole | GHz | 2.884 | 2.41 | 2.502 | 3.496 |
+| Stage 1 pole | GHz | 5.12 | 4.287 | 4.515 | 6.164 |
+| Stage 2 pole | GHz | 1.071 | 0.8904 | 0.9363 | 1.301 |
+| Stage 3 pole | GHz | 1.036 | 0.8551 | 0.8888 | 1.278 |
 | Stage 3 output resistance | Ω | 715.3 | 847.4 | 810.9 | 596.4 |
-| Feedback node capacitance | fF | 44.29 | 44.98 | 45.5 | 43.74 |
+| Feedback node capacitance | fF | 91.52 | 93.58 | 93.93 | 89.53 |
 | Post-amplifier gain |  | 1.679 | 1.692 | 1.971 | 1.523 |
-| Post-amplifier pole | GHz | 2.368 | 1.985 | 2.078 | 2.882 |
-| DAC sourcing, output at magnitude 0 | mV | 3.117e-05 | -2.547e-05 | 4.294e-05 | 2.385e-05 |
+| Post-amplifier pole | GHz | 2.702 | 2.246 | 2.372 | 3.283 |
+| DAC sourcing, output at magnitude 0 | mV | -0.0002804 | -0.002442 | 3.978e-05 | -0.0006119 |
 | DAC sourcing range | mV | 106.6 | 117.8 | 126.3 | 88.13 |
-| DAC sinking, output at magnitude 0 | mV | -3.665e-05 | -8.724e-05 | -4.698e-05 | -2.884e-05 |
+| DAC sinking, output at magnitude 0 | mV | -0.0003482 | -0.002503 | -5.014e-05 | -0.0006646 |
 | DAC sinking range | mV | 109.3 | 120.7 | 130.4 | 90.18 |
 | Comparator offset, no mismatch | mV | 0.006348 | 0.06592 | 0.008301 | 0.0004883 |
 | Comparator input time constant | ns | 3.199 | 3.249 | 3.497 | 3.091 |
-| Canceller balance at zero current | mV | 0.4372 | 0.5027 | 0.5028 | 0.3771 |
-| Canceller balance rise per current | mV/mA | 1.157 | 1.36 | 1.22 | 1.023 |
-| Canceller integrator constant, high current | A/(V s) | 206.3 | 135.5 | 172.3 | 293.2 |
-| Canceller current at half that constant | µA | 21.65 | 18.7 | 19.46 | 24.8 |
-| Canceller lag pole | kHz | 223.9 | 185.8 | 203.6 | 261.7 |
-| Canceller off current | nA | 0.04558 | 1.935 | 0.001558 | 0.01331 |
+| Canceller balance at zero current | mV | 0.4248 | 0.4887 | 0.4969 | 0.3643 |
+| Canceller balance rise per current | mV/mA | 1.237 | 1.441 | 1.324 | 1.093 |
+| Canceller integrator constant, high current | A/(V s) | 203.3 | 131 | 170.3 | 293 |
+| Canceller current at half that constant | µA | 21.84 | 18.86 | 19.58 | 25.03 |
+| Canceller lag pole | kHz | 225.5 | 184.6 | 206.4 | 265.3 |
+| Canceller off current | nA | 0.1756 | 3.072 | 0.002619 | 0.3242 |
 | RSSI pin voltage per canceller current | kΩ | 1.007 | 1.007 | 1.008 | 1.008 |
+| TIA input capacitance, low range | fF | 183.4 | 183.5 | 182.3 | 185.3 |
+| Feedback resistor Rf, low range | Ω | 294.7 | 359.9 | 342.5 | 245 |
+| Feedback capacitance Cf, low range | fF | 16.14 | 18.57 | 20.28 | 12.36 |
+| Stage 1 gain, low range |  | 1.802 | 1.764 | 1.814 | 1.797 |
+| Stage 2 gain, low range |  | 1.058 | 1.047 | 1.068 | 1.059 |
+| Stage 3 gain, low range |  | 1.559 | 1.526 | 1.581 | 1.567 |
+| Stage 1 pole, low range | GHz | 5.251 | 4.385 | 4.623 | 6.327 |
+| Stage 2 pole, low range | GHz | 0.9464 | 0.7574 | 0.8082 | 1.157 |
+| Stage 3 pole, low range | GHz | 2.796 | 2.263 | 2.396 | 3.411 |
+| Stage 3 output resistance, low range | Ω | 155.6 | 185.9 | 178.4 | 130.3 |
+| Feedback node capacitance, low range | fF | 156.3 | 160.1 | 161.1 | 152.9 |
+| DAC sourcing, output at magnitude 0, low range | mV | 1.414 | -0.1918 | -0.57 | 1.44 |
+| DAC sourcing range, low range | mV | 106.2 | 117.9 | 126.5 | 87.82 |
+| DAC sinking, output at magnitude 0, low range | mV | 1.414 | -0.1918 | -0.5701 | 1.44 |
+| DAC sinking range, low range | mV | 109.6 | 120.6 | 130.3 | 90.49 |
 
 `make model-records` trims every dark offset from 5% beyond full scale of one sign to 5% beyond the
 other, in quarter-LSB steps, with the controller's RTL and the model at each corner's parameters.
@@ -474,64 +498,64 @@ The layout plot is made by `make layout-plot` from the GDS that `make layout` wr
 
 ## Simulation cost
 
-CI on a clean clone of commit 42ca57f took 32 min 9 s on 8 cores, from the start
-of .ci/run to its last line: the apt packages, the build and the tests, then 997 s for the rows and
-478 s for the faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 20 s.
+CI on a clean clone of commit a622001 took 20 min 14 s on 8 cores, from the start
+of .ci/run to its last line: the apt packages, the build and the tests, then 733 s for the rows and
+400 s for the faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 20 s.
 
 One run of each bench was then timed by `python3 scripts/bench_cpu.py --runs <clone>/build/signoff`
-on one core, with nothing else running on the machine but the end of that CI run, and the run counts
-are those of the CI run. Each bench is timed at tt, except the searching benches, which are timed at
+on one core after that CI run, with nothing else running on the machine but a few seconds of
+plotting, and the run counts are those of the CI run. Each bench is timed at tt, except the searching benches, which are timed at
 their slowest corner. The eye, overload, range_switch and rssi benches are timed at each of their
 levels. A planted fault reruns its row's bench at every corner, so its runs are counted at that
 bench's time. The logic bench's time includes the Verilator build, and the flow's is one whole
 OpenROAD run on one thread. `make test` runs the controller testbenches once more before signoff
-starts (about 50 s), which the table leaves out. The table totals 126.1 CPU-minutes for 337 runs,
+starts (about 50 s), which the table leaves out. The table totals 117.1 CPU-minutes for 337 runs,
 under the budget of 140.
 
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| ac | tt | 4 | 5.4 | 0.4 |
-| noise_trimmed | tt | 4 | 7.2 | 0.5 |
-| loop | tt | 4 | 6.3 | 0.4 |
-| startup | tt | 4 | 9.5 | 0.6 |
-| dac | tt | 4 | 118.8 | 7.9 |
-| comparator | tt | 120 | 6.0 | 12.0 |
-| eye at 20 uA | tt | 4 | 40.3 | 2.7 |
-| eye at 400 uA | tt | 4 | 92.6 | 6.2 |
-| trim | tt | 40 | 13.3 | 8.9 |
-| trim38 | tt | 1 | 12.2 | 0.2 |
-| drift | tt | 30 | 19.9 | 9.9 |
-| receiver | tt | 4 | 81.3 | 5.4 |
-| controller | tt | 1 | 1.5 | 0.0 |
-| model | tt | 4 | 32.8 | 2.2 |
-| logic | tt | 1 | 25.1 | 0.4 |
-| flow | tt | 1 | 129.5 | 2.2 |
-| dcc_ac | tt | 4 | 8.2 | 0.5 |
-| dcc_loop | tt | 4 | 12.1 | 0.8 |
-| dcc_startup | tt | 4 | 10.1 | 0.7 |
-| rssi at high range | tt | 14 | 18.3 | 4.3 |
-| rssi at low range | tt | 4 | 18.3 | 1.2 |
-| rssi_pattern | ss_cold | 4 | 80.9 | 5.4 |
-| overload_high | ss_hot | 4 | 153.8 | 10.3 |
-| dcc_release | tt | 4 | 25.3 | 1.7 |
-| ac_low | tt | 4 | 6.1 | 0.4 |
-| loop_low | tt | 4 | 6.5 | 0.4 |
-| dac_low | tt | 4 | 7.3 | 0.5 |
-| trim_low | tt | 5 | 16.9 | 1.4 |
-| overload at 80 uA | ss_cold | 4 | 29.7 | 2.0 |
-| overload at 400 uA | ss_cold | 4 | 68.2 | 4.5 |
-| overload at 1 mA | ss_cold | 4 | 87.5 | 5.8 |
-| overload at 2 mA | ss_cold | 4 | 93.9 | 6.3 |
-| range_switch at up | ss_cold | 4 | 87.5 | 5.8 |
-| range_switch at down | ss_cold | 4 | 68.1 | 4.5 |
-| core | tt | 4 | 4.0 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 118.8 | 7.9 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.2 | 0.5 |
-| fault postamp_tail_width (ac) | tt | 4 | 5.4 | 0.4 |
-| fault rlow_length (ac_low) | tt | 4 | 6.1 | 0.4 |
-| fault start_level (controller) | tt | 1 | 1.5 | 0.0 |
-| rx_core extraction | - | 3 | 3.3 | 0.2 |
-| all | | 337 | | 126.1 |
+| ac | tt | 4 | 5.5 | 0.4 |
+| noise_trimmed | tt | 4 | 7.5 | 0.5 |
+| loop | tt | 4 | 6.9 | 0.5 |
+| startup | tt | 4 | 9.2 | 0.6 |
+| dac | tt | 4 | 123.4 | 8.2 |
+| comparator | tt | 120 | 6.3 | 12.5 |
+| eye at 20 uA | tt | 4 | 38.1 | 2.5 |
+| eye at 400 uA | tt | 4 | 77.8 | 5.2 |
+| trim | tt | 40 | 12.8 | 8.5 |
+| trim38 | tt | 1 | 11.3 | 0.2 |
+| drift | tt | 30 | 14.9 | 7.4 |
+| receiver | tt | 4 | 77.3 | 5.2 |
+| controller | tt | 1 | 1.4 | 0.0 |
+| model | tt | 4 | 35.5 | 2.4 |
+| logic | tt | 1 | 31.6 | 0.5 |
+| flow | tt | 1 | 141.4 | 2.4 |
+| dcc_ac | tt | 4 | 9.2 | 0.6 |
+| dcc_loop | tt | 4 | 14.0 | 0.9 |
+| dcc_startup | tt | 4 | 14.1 | 0.9 |
+| rssi at high range | tt | 14 | 19.1 | 4.5 |
+| rssi at low range | tt | 4 | 19.6 | 1.3 |
+| rssi_pattern | ss_cold | 4 | 79.2 | 5.3 |
+| overload_high | ss_hot | 4 | 131.6 | 8.8 |
+| dcc_release | tt | 4 | 21.4 | 1.4 |
+| ac_low | tt | 4 | 6.0 | 0.4 |
+| loop_low | tt | 4 | 7.3 | 0.5 |
+| dac_low | tt | 4 | 7.2 | 0.5 |
+| trim_low | tt | 5 | 11.7 | 1.0 |
+| overload at 80 uA | ss_cold | 4 | 26.8 | 1.8 |
+| overload at 400 uA | ss_cold | 4 | 53.8 | 3.6 |
+| overload at 1 mA | ss_cold | 4 | 65.9 | 4.4 |
+| overload at 2 mA | ss_cold | 4 | 93.7 | 6.2 |
+| range_switch at up | ss_cold | 4 | 66.6 | 4.4 |
+| range_switch at down | ss_cold | 4 | 51.7 | 3.4 |
+| core | tt | 4 | 4.5 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 123.4 | 8.2 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 9.2 | 0.6 |
+| fault postamp_tail_width (ac) | tt | 4 | 5.5 | 0.4 |
+| fault rlow_length (ac_low) | tt | 4 | 6.0 | 0.4 |
+| fault start_level (controller) | tt | 1 | 1.4 | 0.0 |
+| rx_core extraction | - | 3 | 3.7 | 0.2 |
+| all | | 337 | | 117.1 |
 
 The receiver's benches simulate each extracted netlist with its parallel fingers merged, hold one
 copy of the receiver a deck with a save list, and bound the step at 100 ps in runs read for bit errors

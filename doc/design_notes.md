@@ -1426,7 +1426,7 @@ other work unless said:
 - **Result.** CI on a clean clone of commit 42ca57f took 1929 s on 8 cores (997 s for the rows, 478 s
   for the faults), against 3087 s at commit 943408d, and the CPU table from that run's counts, timed
   one run at a time afterwards, totals 126.1 CPU-minutes against the 140 of the budget (142.1 at
-  commit 343502d, before the trims were bounded at 2 ns). CI stays about 2 minutes over the
+  commit 343502d, before the trims were bounded at 2 ns). CI was then about 2 minutes over the
   30-minute aim.
 
 ## Power in the low range
@@ -1493,6 +1493,7 @@ print. With it the dark levels at ff_cold are 1.12 V in the high range, against 
 ngspice run of the same netlist, and the TIA table of the section "Second gain range" came from
 plain ngspice. The level sweeps above were made under signoff sim.
 
-The results, core extracted, are in the datasheet's section on the second gain range. The low range
-draws its copy's 2 mA at tt in the main TIA only, and the dummy and the DAC draw the same current in
-both ranges.
+The results, core extracted, are in the datasheet's section on the second gain range: row power_low
+reads 18.10 mW at tt in CI on a clean clone of commit a622001, which took 1214 s on 8 cores, and the
+CPU table from that run's counts totals 117.1 CPU-minutes. The low range draws its copy's 2 mA at tt
+in the main TIA only, and the dummy and the DAC draw the same current in both ranges.
