@@ -1487,6 +1487,12 @@ Attempts:
 - **Layout.** The copy's second row sends its gate and source stubs up into the channel under the
   load strips, where two load-strip drops sat 0.03 um from them (met2.2). The dummy's load strip
   drop on the right moved to x = 1.6 um.
+  The second row, its drain channel and the trunk up to the load strips add about 7 fF of wiring
+  to out and to ref_out alike (60.0 and 57.3 fF, against 52.8 and 50.9 fF before, from Magic's
+  netlist), which took the bandwidth at ss_hot from 721.8 to 719.9 MHz before the MIM grew.
+- **A planted fault that no longer applied.** CI at commit 6066431 could not apply rlow_length,
+  because the Rlow comment it removes had been edited (18.7 to 18.9 dB step). Its patch now carries
+  the new line, and applied by hand to a scratch copy it reads range_step_db 14.42 to 14.83 dB.
 
 A note on scratch decks: signoff's runs select ngspice's compatibility mode hs a, which their logs
 print. With it the dark levels at ff_cold are 1.12 V in the high range, against 1.089 V from a plain
