@@ -48,9 +48,10 @@ else
 
   * find the canceller current that the patterns hold
   * Each trial starts the canceller settled at a trial current and runs the first pattern. Its
-  * output averaged over bits 0 to 125 (63 ones, both long runs) is compared with the balance
-  * at t = 0, which the canceller goes on integrating. The window is moved by the path's delay,
-  * taken at the first rising edge, because the output idles at the balance before bit 0.
+  * output averaged over bits 0 to 126, one whole period (64 ones in 127 bits), is compared with
+  * the balance at t = 0, which the canceller goes on integrating over whole periods. The window
+  * is moved by the path's delay, taken at the first rising edge, because the output idles at the
+  * balance before bit 0; the run ends 1.6 ns after the period, so a delay up to that fits.
   while trials < trial_limit
     let idle = current / amplitude
     set idle_text = "$&idle"
@@ -73,7 +74,7 @@ else
       set middle_text = "$&middle"
       meas tran edge when vdiff=$middle_text rise=1 td=24.8n
       let window_start = edge - 4.8n
-      let window_stop = window_start + 100.8n
+      let window_stop = window_start + 101.6n
       set start_text = "$&window_start"
       set stop_text = "$&window_stop"
       meas tran window_avg avg vdiff from=$start_text to=$stop_text
