@@ -333,3 +333,8 @@ runs named in the datasheet.
      - misses the power row
      - The dummy stays in the high range, so the DAC keeps one current.
      - row power_low, overload bench at tt
+   * - R27
+     - The canceller search averaged 126 bits (63 ones), not one PRBS7 period.
+     - understates pulse-width distortion
+     - The trial window spans bits 0 to 126.
+     - eye, overload, overload_high, range_switch, rssi_pattern in CI at commit cfae3d5

@@ -33,7 +33,7 @@ photodiode, pad, coil and protection are bench elements.
 
 ## Results
 
-From CI on a clean clone of commit a622001 (2026-12-24, 1214 s on 8 cores):
+From CI on a clean clone of commit cfae3d5 (2026-12-24, 1157 s on 8 cores):
 `signoff run signoff/rhotik.toml` ends in SIGNOFF OPEN with one row open and all five planted
 faults caught, and `signoff run signoff/rhotik_core.toml`, for the last row, in SIGNOFF PASS.
 "Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that simulates the TIA
@@ -50,7 +50,9 @@ under a strong pattern, missed after three recorded attempts; signoff/pending gi
 and analysis, and lists the blocks not yet drawn. Two stretch rows, which gate nothing, are missed:
 the 900 MHz bandwidth (the redrawn core loses bandwidth to the low range's devices and wiring, see the
 design notes) and 1 mA pk-pk in the high range at ss_cold (two bit errors; 1 mA lies in the low
-range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
+range). Row rssi_error_low judges the low range's RSSI at 40, 100, 200 and 500 µA and 1 mA only;
+between 200 and 500 µA the reading is more than 1 dB high at ff_cold (datasheet, "Changing range";
+signoff/pending). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -59,7 +61,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | missed (stretch) | core extracted |
 | Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 357.39 | nA | ff_cold | 311.38 | 357.39 | met | core extracted |
 | Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 38.589 | mV | ff_cold | 38.589 | 67.521 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4332 | % | ss_cold iin_pp=0.0004 | 6.6407 | 9.4332 | met (stretch) | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.69 | % | ss_cold iin_pp=0.0004 | 7.8752 | 10.69 | met (stretch) | core extracted |
 | Dark differential output offset after trim, controller acting | at most 3 | 0.46559 | mV | tt sample 6 | 0.0052298 | 0.46559 | met | core extracted |
 | Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 3.1456 | mV | ss_hot sample 9 | 0.12103 | 3.1456 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
@@ -68,7 +70,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Power from the supply while receiving, high range, PRBS7 of 20 uA pk-pk after the trim | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
-| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.105 | mW | tt iin_pp=0.002 | 18.105 | 18.105 | met | core extracted |
+| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.164 | mW | tt iin_pp=0.002 | 18.164 | 18.164 | met | core extracted |
 | Phase margin of the main TIA loop with the pi input | at least 45 | 55.017 | deg | ss_cold | 55.017 | 57.65 | met | core extracted |
 | Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 47.539 | deg | ff_cold | 47.539 | 52.375 | met | core extracted |
 | Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029476 | mV | ff_cold | 0.010081 | 0.029476 | met | core extracted |
@@ -89,7 +91,7 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.40872 | dB | tt sample 9 | 0.02288 | 0.40872 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028143 | uA | ss_hot | 4.6345e-05 | 0.0028143 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.22722 | uA | tt sample 7 | 8.8746e-05 | 0.22722 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.6685 | dB | ss_cold | 0.33567 | 0.6685 | missed | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.80845 | dB | ss_cold | 0.46573 | 0.80845 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 2 |  | ss_cold iin_pp=0.001 | 0 | 2 | missed (stretch) | core extracted |
 | Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.438 | us | ss_cold | 9.912 | 14.438 | met | core extracted |
@@ -103,15 +105,15 @@ range). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 | Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
 | Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.258 | mV | ff_cold iin_pp=8e-05 | 18.258 | 32.735 | met | core extracted |
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5662 | % | ss_hot iin_pp=0.0004 | 0.3601 | 0.5662 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5428 | % | ss_hot iin_pp=0.0004 | 0.3528 | 0.5428 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.7187 | % | ss_hot iin_pp=0.001 | 0.3166 | 0.7187 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5902 | % | ss_hot iin_pp=0.001 | 0.14 | 0.5902 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.4521 | % | ss_cold iin_pp=0.002 | 0.1962 | 1.4521 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0362 | % | ss_cold iin_pp=0.002 | 0.007 | 2.0362 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
 | Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.42439 | mV | tt sample 5 | 0.031123 | 0.42439 | met | core extracted |
-| RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
+| RSSI error in the low range at 40, 100, 200 and 500 uA and 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 748.53 | MHz | ss_hot | 748.53 | 1113.4 | met | core extracted (rhotik_core) |
 
 ## Set-up

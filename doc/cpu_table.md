@@ -3,44 +3,44 @@
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
 | ac | tt | 4 | 5.5 | 0.4 |
-| noise_trimmed | tt | 4 | 7.5 | 0.5 |
-| loop | tt | 4 | 6.9 | 0.5 |
-| startup | tt | 4 | 9.2 | 0.6 |
-| dac | tt | 4 | 123.4 | 8.2 |
-| comparator | tt | 120 | 6.3 | 12.5 |
-| eye at 20 uA | tt | 4 | 38.1 | 2.5 |
-| eye at 400 uA | tt | 4 | 77.8 | 5.2 |
-| trim | tt | 40 | 12.8 | 8.5 |
-| trim38 | tt | 1 | 11.3 | 0.2 |
-| drift | tt | 30 | 14.9 | 7.4 |
+| noise_trimmed | tt | 4 | 6.7 | 0.4 |
+| loop | tt | 4 | 7.4 | 0.5 |
+| startup | tt | 4 | 12.0 | 0.8 |
+| dac | tt | 4 | 117.5 | 7.8 |
+| comparator | tt | 120 | 6.2 | 12.4 |
+| eye at 20 uA | tt | 4 | 40.2 | 2.7 |
+| eye at 400 uA | tt | 4 | 84.2 | 5.6 |
+| trim | tt | 40 | 11.6 | 7.8 |
+| trim38 | tt | 1 | 12.3 | 0.2 |
+| drift | tt | 30 | 15.8 | 7.9 |
 | receiver | tt | 4 | 77.3 | 5.2 |
-| controller | tt | 1 | 1.4 | 0.0 |
-| model | tt | 4 | 35.5 | 2.4 |
-| logic | tt | 1 | 31.6 | 0.5 |
-| flow | tt | 1 | 141.4 | 2.4 |
-| dcc_ac | tt | 4 | 9.2 | 0.6 |
-| dcc_loop | tt | 4 | 14.0 | 0.9 |
-| dcc_startup | tt | 4 | 14.1 | 0.9 |
-| rssi at high range | tt | 14 | 19.1 | 4.5 |
-| rssi at low range | tt | 4 | 19.6 | 1.3 |
-| rssi_pattern | ss_cold | 4 | 79.2 | 5.3 |
-| overload_high | ss_hot | 4 | 131.6 | 8.8 |
-| dcc_release | tt | 4 | 21.4 | 1.4 |
-| ac_low | tt | 4 | 6.0 | 0.4 |
-| loop_low | tt | 4 | 7.3 | 0.5 |
-| dac_low | tt | 4 | 7.2 | 0.5 |
-| trim_low | tt | 5 | 11.7 | 1.0 |
-| overload at 80 uA | ss_cold | 4 | 26.8 | 1.8 |
-| overload at 400 uA | ss_cold | 4 | 53.8 | 3.6 |
-| overload at 1 mA | ss_cold | 4 | 65.9 | 4.4 |
-| overload at 2 mA | ss_cold | 4 | 93.7 | 6.2 |
-| range_switch at up | ss_cold | 4 | 66.6 | 4.4 |
-| range_switch at down | ss_cold | 4 | 51.7 | 3.4 |
-| core | tt | 4 | 4.5 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 123.4 | 8.2 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 9.2 | 0.6 |
+| controller | tt | 1 | 1.2 | 0.0 |
+| model | tt | 4 | 32.0 | 2.1 |
+| logic | tt | 1 | 28.6 | 0.5 |
+| flow | tt | 1 | 135.8 | 2.3 |
+| dcc_ac | tt | 4 | 8.8 | 0.6 |
+| dcc_loop | tt | 4 | 11.0 | 0.7 |
+| dcc_startup | tt | 4 | 9.7 | 0.6 |
+| rssi at high range | tt | 14 | 15.8 | 3.7 |
+| rssi at low range | tt | 4 | 15.0 | 1.0 |
+| rssi_pattern | ss_cold | 4 | 65.1 | 4.3 |
+| overload_high | ss_hot | 4 | 143.5 | 9.6 |
+| dcc_release | tt | 4 | 28.7 | 1.9 |
+| ac_low | tt | 4 | 8.7 | 0.6 |
+| loop_low | tt | 4 | 9.7 | 0.6 |
+| dac_low | tt | 4 | 7.9 | 0.5 |
+| trim_low | tt | 5 | 17.7 | 1.5 |
+| overload at 80 uA | ss_cold | 4 | 32.6 | 2.2 |
+| overload at 400 uA | ss_cold | 4 | 62.6 | 4.2 |
+| overload at 1 mA | ss_cold | 4 | 71.7 | 4.8 |
+| overload at 2 mA | ss_cold | 4 | 91.7 | 6.1 |
+| range_switch at up | ss_cold | 4 | 61.7 | 4.1 |
+| range_switch at down | ss_cold | 4 | 51.8 | 3.5 |
+| core | tt | 4 | 4.4 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 117.5 | 7.8 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.8 | 0.6 |
 | fault postamp_tail_width (ac) | tt | 4 | 5.5 | 0.4 |
-| fault rlow_length (ac_low) | tt | 4 | 6.0 | 0.4 |
-| fault start_level (controller) | tt | 1 | 1.4 | 0.0 |
-| rx_core extraction | - | 3 | 3.7 | 0.2 |
-| all | | 337 | | 117.1 |
+| fault rlow_length (ac_low) | tt | 4 | 8.7 | 0.6 |
+| fault start_level (controller) | tt | 1 | 1.2 | 0.0 |
+| rx_core extraction | - | 3 | 4.2 | 0.2 |
+| all | | 337 | | 117.0 |

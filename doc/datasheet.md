@@ -63,7 +63,7 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit a622001 (2026-12-24): `signoff run
+The table comes from CI on a clean clone of commit cfae3d5 (2026-12-24): `signoff run
 signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
 for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
 from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
@@ -89,7 +89,7 @@ pattern holds (see Receiver under strong data).
 | Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | missed (stretch) | core extracted |
 | Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 357.39 | nA | ff_cold | 311.38 | 357.39 | met | core extracted |
 | Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 38.589 | mV | ff_cold | 38.589 | 67.521 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 9.4332 | % | ss_cold iin_pp=0.0004 | 6.6407 | 9.4332 | met (stretch) | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.69 | % | ss_cold iin_pp=0.0004 | 7.8752 | 10.69 | met (stretch) | core extracted |
 | Dark differential output offset after trim, controller acting | at most 3 | 0.46559 | mV | tt sample 6 | 0.0052298 | 0.46559 | met | core extracted |
 | Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 3.1456 | mV | ss_hot sample 9 | 0.12103 | 3.1456 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
@@ -98,7 +98,7 @@ pattern holds (see Receiver under strong data).
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Power from the supply while receiving, high range, PRBS7 of 20 uA pk-pk after the trim | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
-| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.105 | mW | tt iin_pp=0.002 | 18.105 | 18.105 | met | core extracted |
+| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.164 | mW | tt iin_pp=0.002 | 18.164 | 18.164 | met | core extracted |
 | Phase margin of the main TIA loop with the pi input | at least 45 | 55.017 | deg | ss_cold | 55.017 | 57.65 | met | core extracted |
 | Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 47.539 | deg | ff_cold | 47.539 | 52.375 | met | core extracted |
 | Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029476 | mV | ff_cold | 0.010081 | 0.029476 | met | core extracted |
@@ -119,7 +119,7 @@ pattern holds (see Receiver under strong data).
 | RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.40872 | dB | tt sample 9 | 0.02288 | 0.40872 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028143 | uA | ss_hot | 4.6345e-05 | 0.0028143 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.22722 | uA | tt sample 7 | 8.8746e-05 | 0.22722 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.6685 | dB | ss_cold | 0.33567 | 0.6685 | missed | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.80845 | dB | ss_cold | 0.46573 | 0.80845 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
 | Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 2 |  | ss_cold iin_pp=0.001 | 0 | 2 | missed (stretch) | core extracted |
 | Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.438 | us | ss_cold | 9.912 | 14.438 | met | core extracted |
@@ -133,15 +133,15 @@ pattern holds (see Receiver under strong data).
 | Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
 | Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.258 | mV | ff_cold iin_pp=8e-05 | 18.258 | 32.735 | met | core extracted |
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5662 | % | ss_hot iin_pp=0.0004 | 0.3601 | 0.5662 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5428 | % | ss_hot iin_pp=0.0004 | 0.3528 | 0.5428 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.7187 | % | ss_hot iin_pp=0.001 | 0.3166 | 0.7187 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5902 | % | ss_hot iin_pp=0.001 | 0.14 | 0.5902 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 1.4521 | % | ss_cold iin_pp=0.002 | 0.1962 | 1.4521 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0362 | % | ss_cold iin_pp=0.002 | 0.007 | 2.0362 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
 | Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.42439 | mV | tt sample 5 | 0.031123 | 0.42439 | met | core extracted |
-| RSSI error in the low range, 40 uA to 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
+| RSSI error in the low range at 40, 100, 200 and 500 uA and 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
 | Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 748.53 | MHz | ss_hot | 748.53 | 1113.4 | met | core extracted (rhotik_core) |
 
 ## Offset before and after trim
@@ -278,38 +278,43 @@ In the dark it carries no current and adds none.
 
 ## Receiver under strong data
 
-With the canceller the receiver takes 20 µA to 400 µA pk-pk without a bit error. Once the TIA and the
-post-amplifier compress, from about 200 µA pk-pk, the output limits unevenly, and the canceller
-settles above the pattern's mean current, where the output averaged over the pattern meets its
-balance. Every figure below is taken in that settled state, which the benches find by search (design
-notes, receiver under strong data). Figures from CI at commit bd4224b, before the second gain range
-and the redrawn core; the later run's high-range figures are in the electrical characteristics
-above:
+With the canceller the receiver takes 20 µA to 400 µA pk-pk without a bit error in the high range.
+Once the TIA and the post-amplifier compress, from about 200 µA pk-pk, the output limits unevenly,
+and the canceller settles above the pattern's mean current, where the output averaged over one whole
+PRBS7 period meets its balance. Every figure below from 200 µA pk-pk is taken in that settled state,
+which the benches find by search (design notes, receiver under strong data). Figures from CI on a
+clean clone of commit cfae3d5, the run of the electrical characteristics, high range, core extracted:
 
 | Figure, PRBS7 at 1.25 Gb/s | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|---|
-| Eye at 20 µA pk-pk (row eye, at least 12) | eye | 53.3 | 60.6 | 69.6 | 41.4 | mV |
-| Deterministic jitter at 20 µA pk-pk | eye | 4.0 | 6.4 | 1.8 | 4.0 | ps |
-| Canceller current at 400 µA pk-pk (mean 200 µA) | eye | 236.7 | 224.6 | 244.0 | 236.9 | µA |
-| Eye at 400 µA pk-pk | eye | 379.4 | 438.6 | 424.3 | 324.2 | mV |
-| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch, at most 15) | eye | 8.34 | 7.98 | 10.48 | 6.83 | % |
-| Deterministic jitter at 400 µA pk-pk | eye | 69.8 | 66.8 | 88.7 | 57.0 | ps |
+| Eye at 20 µA pk-pk (row eye, at least 12) | eye | 51.8 | 56.1 | 67.5 | 38.6 | mV |
+| Deterministic jitter at 20 µA pk-pk | eye | 77.6 | 159.5 | 151.4 | 12.5 | ps |
+| Canceller current at 400 µA pk-pk (mean 200 µA) | eye | 229.3 | 214.6 | 233.9 | 231.8 | µA |
+| Eye at 400 µA pk-pk | eye | 372.5 | 432.3 | 416.8 | 324.4 | mV |
+| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch, at most 15) | eye | 9.15 | 7.88 | 10.69 | 8.23 | % |
+| Deterministic jitter at 400 µA pk-pk | eye | 147.1 | 199.8 | 200.4 | 78.1 | ps |
 | Bit errors at 400 µA pk-pk (row overload_400u) | eye | 0 | 0 | 0 | 0 | |
-| Canceller current at 1 mA pk-pk (mean 500 µA) | overload_high | 535.7 | 463.0 | 431.3 | 559.9 | µA |
-| Bit errors at 1 mA pk-pk (row overload_1m, printed) | overload_high | 0 | 0 | 0 | 0 | |
-| Canceller current at 200 µA pk-pk (mean 100 µA) | rssi_pattern | 106.0 | 105.1 | 109.0 | 104.7 | µA |
-| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.51 | 0.44 | 0.75 | 0.40 | dB |
+| Canceller current at 1 mA pk-pk (mean 500 µA) | overload_high | 516.6 | 465.4 | 435.2 | 528.2 | µA |
+| Bit errors at 1 mA pk-pk (stretch row overload_1m) | overload_high | 0 | 0 | 2 | 0 | |
+| Canceller current at 200 µA pk-pk (mean 100 µA) | rssi_pattern | 107.2 | 105.5 | 109.7 | 106.2 | µA |
+| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.60 | 0.47 | 0.81 | 0.53 | dB |
 
-The deterministic jitter is the peak-to-peak spread of the crossing times at the slicing level (the
-output's mean) over every edge of the two patterns, so above 200 µA pk-pk it is mostly the
-pulse-width distortion (8.34% of 800 ps is 67 ps). At 1 mA pk-pk the canceller's reach at ss_cold
-(about 440 µA) lies below the 500 µA mean, and there were still no bit errors, but 1 mA lies outside
-the input range stated here. The second gain range for larger inputs is not built yet.
+The deterministic jitter is the peak-to-peak spread of every edge's crossing at the output's mean
+over both patterns, rising and falling edges pooled, as the eye bench prints it (jitter_ps). No
+requirement limits it. At 20 µA pk-pk it is intersymbol interference: an edge that ends a one-bit
+symbol crosses 55 to 160 ps later than one that ends a two-bit run (tt, ss_hot, ss_cold), while
+the edges that end one-bit symbols lie within 40 ps of each other. The high range's response peaks by
+2.2 to 2.5 dB between 450 and 680 MHz (ac bench, same run). At ff_cold the spread is 12.5 ps. At
+400 µA pk-pk the pulse-width distortion adds to it (10.69% of 800 ps is 86 ps at ss_cold). At 1 mA
+pk-pk the high range's canceller reaches 435 µA at ss_cold, under the 500 µA mean, and the slicer
+makes two bit errors there; 1 mA pk-pk belongs to the low range (Second gain range).
 
 The RSSI under data reads high by the canceller's drift above the mean. The curves below come from
-`make strong-data` (doc/strong_data.md), which searches the settled state at every amplitude for the
-RSSI: the reading is within 0.2 dB of its DC value up to 100 µA pk-pk and 0.5 to 0.75 dB high at
-200 µA, inside the ±1 dB band of the DC error, and 1.5 to 1.75 dB high at 400 µA pk-pk.
+`make strong-data` at commit cfae3d5 (doc/strong_data.md, core extracted), which searches the settled
+state at every amplitude for the RSSI: at tt and ss_cold the reading is 0.13 to 0.14 dB above its DC
+value at 40 µA pk-pk, 0.25 to 0.30 dB at 100 µA, 0.60 to 0.81 dB at 200 µA, inside the ±1 dB band of
+the DC error, and 1.19 to 1.38 dB at 400 µA pk-pk. The eye and jitter figures of that record at tt
+and ss_cold equal the CI run's above.
 
 ![RSSI under data against its DC reading, and pulse-width distortion and jitter against amplitude, tt and ss_cold](plots/strong_data.png)
 
@@ -331,18 +336,18 @@ loop, loop_low, dac, dac_low, eye, receiver, overload and range_switch benches, 
 | Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 47.5 (dummy, ff_cold) | 46.4 (dummy, ff_cold) | ° |
 | Input range with no bit errors | 20 µA to 400 µA | 80 µA to 2 mA | pk-pk |
 | Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 38.6 at 20 µA | 18.3 at 80 µA | mV |
-| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 9.43 | 0.57 | % |
-| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.72 | % |
-| Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 1.45 | % |
-| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1118 to 1200 | µA |
+| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 10.69 | 0.54 | % |
+| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.59 | % |
+| Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 2.04 | % |
+| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1136 to 1218 | µA |
 | DAC range at the output, worst corner (row dac_low_range, at least 50) | 88.1 (ff_cold) | 87.8 (ff_cold) | mV |
 | DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | 0.29 (ss_cold) | 0.29 (ss_cold) | mV |
-| Power from the supply at tt (rows power and power_low, at most 20) | 12.0 at 20 µA after the trim | 15.6 at 80 µA, 18.1 at 2 mA | mW |
+| Power from the supply at tt (rows power and power_low, at most 20) | 12.0 at 20 µA after the trim | 15.6 at 80 µA, 18.2 at 2 mA | mW |
 
 The dummy's loop is the high range's in both columns. In the low range its margin is judged with
 the main TIA in the low range beside it, which loads the post-amplifier's other input differently.
 In the low range the frequency response peaks by 3.2 to 3.6 dB (core extracted) and the main loop
-has 54.9 to 59.9 degrees of margin, against the high range's flat response. The low range draws
+has 54.9 to 59.9 degrees of margin; the high range's response peaks by 2.2 to 2.5 dB (ac bench). The low range draws
 about 2 mA more at tt, in the main TIA's stage-3 copy, and none in the high range. The low range's
 power figures are at code 0, with the canceller settled at the pattern's current under 2 mA pk-pk.
 
@@ -359,8 +364,13 @@ below 200 µA, because its second leg starts only once the first carries 200 µA
 200 µA pk-pk (range_switch bench, canceller settled, sliced at the mean read before the change)
 there is no bit error from 100 ns after a change either way, and the output's mean moves by
 0.2 to 3.7 mV on a change up and 0.7 to 7.3 mV on a change down. In the low range the RSSI is
-within 0.75 dB at the levels that the rssi bench reads from 40 µA to 1 mA of average photocurrent
-(row rssi_error_low), on the same 10 kΩ scale.
+within 0.75 dB at 40, 100, 200 and 500 µA and 1 mA of average photocurrent, the levels that row
+rssi_error_low judges, on the same 10 kΩ scale. Between 200 and 500 µA it is not: at ff_cold, after
+the trim, the reading is more than 1 dB high from 250 to 350 µA (1.16 dB at 250 µA, 1.23 dB at
+280 µA, 1.12 dB at 350 µA), 1.00 dB at 400 µA and 0.75 dB at 500 µA, so the row's 1 dB bound fails
+there. The reading steps up just above 200 µA, where the canceller's second leg starts (0.05 dB at
+200 µA, 0.93 dB at 225 µA). These levels come from a copy of the rssi bench with more levels, run with
+signoff sim at commit 36b50ff, core extracted; signoff/pending lists the miss.
 
 ## Model
 
@@ -498,64 +508,65 @@ The layout plot is made by `make layout-plot` from the GDS that `make layout` wr
 
 ## Simulation cost
 
-CI on a clean clone of commit a622001 took 20 min 14 s on 8 cores, from the start
-of .ci/run to its last line: the apt packages, the build and the tests, then 733 s for the rows and
-400 s for the faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 20 s.
+CI on a clean clone of commit cfae3d5 took 19 min 17 s on 8 cores, from the start
+of .ci/run to its last line: the apt packages, the build and the tests, then 695 s for the rows and
+392 s for the faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 20 s.
 
 One run of each bench was then timed by `python3 scripts/bench_cpu.py --runs <clone>/build/signoff`
-on one core after that CI run, with nothing else running on the machine but a few seconds of
-plotting, and the run counts are those of the CI run. Each bench is timed at tt, except the searching benches, which are timed at
+on one core after that CI run, and the run counts are those of the CI run. For its first 8 minutes
+`make strong-data` ran three simulations beside it on the machine's other cores; the times are CPU
+times of each run's own processes. Each bench is timed at tt, except the searching benches, which are timed at
 their slowest corner. The eye, overload, range_switch and rssi benches are timed at each of their
 levels. A planted fault reruns its row's bench at every corner, so its runs are counted at that
 bench's time. The logic bench's time includes the Verilator build, and the flow's is one whole
 OpenROAD run on one thread. `make test` runs the controller testbenches once more before signoff
-starts (about 50 s), which the table leaves out. The table totals 117.1 CPU-minutes for 337 runs,
+starts (about 50 s), which the table leaves out. The table totals 117.0 CPU-minutes for 337 runs,
 under the budget of 140.
 
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
 | ac | tt | 4 | 5.5 | 0.4 |
-| noise_trimmed | tt | 4 | 7.5 | 0.5 |
-| loop | tt | 4 | 6.9 | 0.5 |
-| startup | tt | 4 | 9.2 | 0.6 |
-| dac | tt | 4 | 123.4 | 8.2 |
-| comparator | tt | 120 | 6.3 | 12.5 |
-| eye at 20 uA | tt | 4 | 38.1 | 2.5 |
-| eye at 400 uA | tt | 4 | 77.8 | 5.2 |
-| trim | tt | 40 | 12.8 | 8.5 |
-| trim38 | tt | 1 | 11.3 | 0.2 |
-| drift | tt | 30 | 14.9 | 7.4 |
+| noise_trimmed | tt | 4 | 6.7 | 0.4 |
+| loop | tt | 4 | 7.4 | 0.5 |
+| startup | tt | 4 | 12.0 | 0.8 |
+| dac | tt | 4 | 117.5 | 7.8 |
+| comparator | tt | 120 | 6.2 | 12.4 |
+| eye at 20 uA | tt | 4 | 40.2 | 2.7 |
+| eye at 400 uA | tt | 4 | 84.2 | 5.6 |
+| trim | tt | 40 | 11.6 | 7.8 |
+| trim38 | tt | 1 | 12.3 | 0.2 |
+| drift | tt | 30 | 15.8 | 7.9 |
 | receiver | tt | 4 | 77.3 | 5.2 |
-| controller | tt | 1 | 1.4 | 0.0 |
-| model | tt | 4 | 35.5 | 2.4 |
-| logic | tt | 1 | 31.6 | 0.5 |
-| flow | tt | 1 | 141.4 | 2.4 |
-| dcc_ac | tt | 4 | 9.2 | 0.6 |
-| dcc_loop | tt | 4 | 14.0 | 0.9 |
-| dcc_startup | tt | 4 | 14.1 | 0.9 |
-| rssi at high range | tt | 14 | 19.1 | 4.5 |
-| rssi at low range | tt | 4 | 19.6 | 1.3 |
-| rssi_pattern | ss_cold | 4 | 79.2 | 5.3 |
-| overload_high | ss_hot | 4 | 131.6 | 8.8 |
-| dcc_release | tt | 4 | 21.4 | 1.4 |
-| ac_low | tt | 4 | 6.0 | 0.4 |
-| loop_low | tt | 4 | 7.3 | 0.5 |
-| dac_low | tt | 4 | 7.2 | 0.5 |
-| trim_low | tt | 5 | 11.7 | 1.0 |
-| overload at 80 uA | ss_cold | 4 | 26.8 | 1.8 |
-| overload at 400 uA | ss_cold | 4 | 53.8 | 3.6 |
-| overload at 1 mA | ss_cold | 4 | 65.9 | 4.4 |
-| overload at 2 mA | ss_cold | 4 | 93.7 | 6.2 |
-| range_switch at up | ss_cold | 4 | 66.6 | 4.4 |
-| range_switch at down | ss_cold | 4 | 51.7 | 3.4 |
-| core | tt | 4 | 4.5 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 123.4 | 8.2 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 9.2 | 0.6 |
+| controller | tt | 1 | 1.2 | 0.0 |
+| model | tt | 4 | 32.0 | 2.1 |
+| logic | tt | 1 | 28.6 | 0.5 |
+| flow | tt | 1 | 135.8 | 2.3 |
+| dcc_ac | tt | 4 | 8.8 | 0.6 |
+| dcc_loop | tt | 4 | 11.0 | 0.7 |
+| dcc_startup | tt | 4 | 9.7 | 0.6 |
+| rssi at high range | tt | 14 | 15.8 | 3.7 |
+| rssi at low range | tt | 4 | 15.0 | 1.0 |
+| rssi_pattern | ss_cold | 4 | 65.1 | 4.3 |
+| overload_high | ss_hot | 4 | 143.5 | 9.6 |
+| dcc_release | tt | 4 | 28.7 | 1.9 |
+| ac_low | tt | 4 | 8.7 | 0.6 |
+| loop_low | tt | 4 | 9.7 | 0.6 |
+| dac_low | tt | 4 | 7.9 | 0.5 |
+| trim_low | tt | 5 | 17.7 | 1.5 |
+| overload at 80 uA | ss_cold | 4 | 32.6 | 2.2 |
+| overload at 400 uA | ss_cold | 4 | 62.6 | 4.2 |
+| overload at 1 mA | ss_cold | 4 | 71.7 | 4.8 |
+| overload at 2 mA | ss_cold | 4 | 91.7 | 6.1 |
+| range_switch at up | ss_cold | 4 | 61.7 | 4.1 |
+| range_switch at down | ss_cold | 4 | 51.8 | 3.5 |
+| core | tt | 4 | 4.4 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 117.5 | 7.8 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.8 | 0.6 |
 | fault postamp_tail_width (ac) | tt | 4 | 5.5 | 0.4 |
-| fault rlow_length (ac_low) | tt | 4 | 6.0 | 0.4 |
-| fault start_level (controller) | tt | 1 | 1.4 | 0.0 |
-| rx_core extraction | - | 3 | 3.7 | 0.2 |
-| all | | 337 | | 117.1 |
+| fault rlow_length (ac_low) | tt | 4 | 8.7 | 0.6 |
+| fault start_level (controller) | tt | 1 | 1.2 | 0.0 |
+| rx_core extraction | - | 3 | 4.2 | 0.2 |
+| all | | 337 | | 117.0 |
 
 The receiver's benches simulate each extracted netlist with its parallel fingers merged, hold one
 copy of the receiver a deck with a save list, and bound the step at 100 ps in runs read for bit errors

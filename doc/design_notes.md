@@ -1096,6 +1096,32 @@ The 20 uA eye row is not moved by the start (53.31 mV either way at tt). Note th
 100 uA pk-pk is already 0.17 dB, so the plain start is a fair state for the eye but not for an RSSI
 figure, which is why rssi_pattern searches at every amplitude.
 
+### The search's window
+
+Each trial averaged the output over bits 0 to 125 of the first pattern, 126 bits with 63 ones, while
+the canceller integrates over whole periods of 127 bits with 64 ones. The window was 100.8 ns, 126 UI,
+where a period is 101.6 ns. Short of one one-bit, the window sat under the period's average, so every
+search settled low: at 400 uA pk-pk 223.3, 210.1, 229.5 and 226.0 uA at tt, ss_hot, ss_cold and ff_cold
+(CI at commit 36b50ff) against 229.3, 214.6, 233.9 and 231.8 uA over the whole period (CI at commit
+cfae3d5). The figures judged there moved with it: pwd_stretch at ss_cold from 9.43% to 10.69%,
+rssi_pattern at ss_cold from 0.67 dB to 0.81 dB, the settled current under 2 mA pk-pk in the low range
+from 1118 to 1200 uA to 1136 to 1218 uA and low_pwd_2m from 1.45% to 2.04%. Every row that was met is
+still met; rssi_pattern stays open. The window now spans bits 0 to 126; the trial's run ends 1.6 ns
+after the period, which covers the path's delay.
+
+### Jitter of the redrawn core
+
+The datasheet's jitter figures were carried from CI at commit bd4224b (1.8 to 6.4 ps at 20 uA pk-pk,
+the first release's core) after the core was redrawn for the low range. CI at commit cfae3d5 gives
+77.6, 159.5, 151.4 and 12.5 ps at 20 uA pk-pk (tt, ss_hot, ss_cold, ff_cold). It is intersymbol
+interference: an edge that ends a one-bit symbol crosses 55 to 160 ps later than one that ends a
+two-bit run. The high range's response through the post-amplifier peaks by 2.2 to 2.5 dB between
+450 and 680 MHz (ac bench, same run). The ac bench's peaking at bd4224b is not in the project's records, so which
+change since brings the interference (the low range's devices and wiring on the TIA, the dummy's MIM)
+was not traced. No requirement limits jitter and the eye row
+holds (38.6 mV at ff_cold against 12), so the design was not changed for it; the datasheet and
+doc/strong_data.md now give the current figures.
+
 ### Drift and the low range's sizing
 
 The drift grows with the TIA's swing, not with the current, so the high range's record against

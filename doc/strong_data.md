@@ -2,19 +2,19 @@
 
 # Receiver under strong data
 
-`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below, and the rssi_pattern bench (benches/rssi_pattern.sp) from 40 uA pk-pk, and writes this record. CI does not run it. From 200 uA pk-pk the eye deck searches the current that the canceller holds under the patterns (benches/canceller_search.inc) and judges the run at that current. Below, it starts the canceller at the patterns' mean, where the path is nearly linear. The rssi_pattern deck searches at every amplitude. This record was made at commit 36c9c26, with rx_core extracted and the other blocks from their schematics.
+`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below, and the rssi_pattern bench (benches/rssi_pattern.sp) from 40 uA pk-pk, and writes this record. CI does not run it. From 200 uA pk-pk the eye deck searches the current that the canceller holds under the patterns (benches/canceller_search.inc) and judges the run at that current. Below, it starts the canceller at the patterns' mean, where the path is nearly linear. The rssi_pattern deck searches at every amplitude. This record was made at commit cfae3d5, with rx_core extracted and the other blocks from their schematics.
 
 The RSSI column is 20 log10 of the reading averaged over the patterns at the settled current against the DC reading at the patterns' mean, which is twice the optical dB. A run whose search did not settle has no figures.
 
 | Corner | Amplitude (uA pk-pk) | Eye run start | Trials | Canceller current (uA) | Above the mean (%) | eye_mv (mV) | pwd_pct (%) | jitter_ps (ps) | RSSI run current (uA) | Above the mean (%) | RSSI against DC (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | mean | - | 10.0 | +0.0 | 53.3 | 0.08 | 4.0 | - | - | - |
-| tt | 40 | mean | - | 20.0 | +0.0 | 105.2 | 0.17 | 4.7 | 20.1 | +0.6 | +0.05 |
-| tt | 100 | mean | - | 50.0 | +0.0 | 238.0 | 0.43 | 6.2 | 50.8 | +1.7 | +0.15 |
-| tt | 200 | searched | 3 | 106.0 | +6.0 | 350.4 | 2.38 | 21.2 | 106.0 | +6.0 | +0.51 |
-| tt | 400 | searched | 4 | 236.7 | +18.3 | 379.4 | 8.34 | 69.8 | 236.7 | +18.3 | +1.47 |
-| ss_cold | 20 | mean | - | 10.0 | +0.0 | 69.6 | 0.09 | 1.8 | - | - | - |
-| ss_cold | 40 | mean | - | 20.0 | +0.0 | 136.6 | 0.18 | 2.0 | 20.1 | +0.7 | +0.06 |
-| ss_cold | 100 | mean | - | 50.0 | +0.0 | 298.9 | 0.46 | 4.2 | 51.1 | +2.2 | +0.19 |
-| ss_cold | 200 | searched | 4 | 109.0 | +9.0 | 406.2 | 3.63 | 29.5 | 109.0 | +9.0 | +0.75 |
-| ss_cold | 400 | searched | 4 | 244.0 | +22.0 | 424.3 | 10.48 | 88.7 | 244.0 | +22.0 | +1.75 |
+| tt | 20 | mean | - | 10.0 | +0.0 | 51.8 | 0.16 | 77.6 | - | - | - |
+| tt | 40 | mean | - | 20.0 | +0.0 | 102.7 | 0.24 | 76.7 | 20.3 | +1.5 | +0.13 |
+| tt | 100 | mean | - | 50.0 | +0.0 | 233.4 | 0.49 | 78.7 | 51.4 | +2.9 | +0.25 |
+| tt | 200 | searched | 3 | 107.2 | +7.2 | 339.9 | 3.27 | 99.8 | 107.2 | +7.2 | +0.60 |
+| tt | 400 | searched | 3 | 229.3 | +14.6 | 372.5 | 9.15 | 147.1 | 229.3 | +14.6 | +1.19 |
+| ss_cold | 20 | mean | - | 10.0 | +0.0 | 67.5 | 0.14 | 151.4 | - | - | - |
+| ss_cold | 40 | mean | - | 20.0 | +0.0 | 132.8 | 0.22 | 148.7 | 20.3 | +1.6 | +0.14 |
+| ss_cold | 100 | mean | - | 50.0 | +0.0 | 293.8 | 0.48 | 144.7 | 51.7 | +3.4 | +0.30 |
+| ss_cold | 200 | searched | 3 | 109.7 | +9.7 | 402.5 | 4.61 | 169.8 | 109.7 | +9.7 | +0.81 |
+| ss_cold | 400 | searched | 3 | 233.9 | +17.0 | 416.8 | 10.69 | 200.4 | 233.9 | +17.0 | +1.38 |
