@@ -51,7 +51,7 @@ and analysis, and lists the blocks not yet drawn. Two stretch rows, which gate n
 the 900 MHz bandwidth (the redrawn core loses bandwidth to the low range's devices and wiring, see the
 design notes) and 1 mA pk-pk in the high range at ss_cold (two bit errors; 1 mA lies in the low
 range). Row rssi_error_low judges the low range's RSSI at 40, 100, 200 and 500 µA and 1 mA only;
-between 200 and 500 µA the reading is more than 1 dB high at ff_cold (datasheet, "Changing range";
+between them, from 250 to 350 µA, the reading is more than 1 dB high at ff_cold (datasheet, "Changing range";
 signoff/pending). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |

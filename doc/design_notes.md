@@ -1100,7 +1100,7 @@ figure, which is why rssi_pattern searches at every amplitude.
 
 Each trial averaged the output over bits 0 to 125 of the first pattern, 126 bits with 63 ones, while
 the canceller integrates over whole periods of 127 bits with 64 ones. The window was 100.8 ns, 126 UI,
-where a period is 101.6 ns. Short of one one-bit, the window sat under the period's average, so every
+where a period is 101.6 ns. Holding one one fewer, the window sat under the period's average, so every
 search settled low: at 400 uA pk-pk 223.3, 210.1, 229.5 and 226.0 uA at tt, ss_hot, ss_cold and ff_cold
 (CI at commit 36b50ff) against 229.3, 214.6, 233.9 and 231.8 uA over the whole period (CI at commit
 cfae3d5). The figures judged there moved with it: pwd_stretch at ss_cold from 9.43% to 10.69%,
