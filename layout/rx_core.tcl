@@ -242,10 +242,32 @@ proc resrow {device name width body y pitchlist} {
     short [lindex $pitchlist 5] $y $width $body
 }
 
-# Place the dummy_in MIM with its bottom plate on the vss bar
+# Place the dummy_in MIM left of centre with its bottom plate on the vss
+# bar, mirrored so that its bottom plate contact faces outward
 rect m3 -17.6 0.8 17.6 1.8
-place sky130_fd_pr__cap_mim_m3_1 cmim 0 6.95 w 10.9 l 8.5
-rect m3 -6.7 1.8 6.7 2.6
+place sky130_fd_pr__cap_mim_m3_1 cmim -5.0 6.95 w 5.5 l 8.5
+select cell cmim
+sideways
+select clear
+rect m3 -9.3 1.8 -1.1 2.6
+
+# Place the MIM's series resistor right of it, its body under the clamp
+# lines and its heads clear of them: dummy_in at the top, the MIM's top
+# plate at the bottom
+set body 7.24
+set yrc 7.0
+place sky130_fd_pr__res_high_po_2p85 rcmim 1.0 $yrc l [expr {$body + 0.16}] guard 0
+# Each head drops to metal4 at x = 0.6, 1.2 um clear of the bottom plate,
+# whose metal3 keeps that spacing from other metal3
+foreach y {3.1 11.83} {
+    via via1 0.47 [expr {$y - 0.13}] 0.73 [expr {$y + 0.13}]
+    rect m2 0.4 [expr {$y - 0.2}] 0.8 [expr {$y + 0.2}]
+    via via2 0.46 [expr {$y - 0.14}] 0.74 [expr {$y + 0.14}]
+    rect m3 0.4 [expr {$y - 0.35}] 0.8 [expr {$y + 0.35}]
+    via via3 0.44 [expr {$y - 0.16}] 0.76 [expr {$y + 0.16}]
+}
+rect m4 -2.6 2.9 0.8 3.3
+rect m4 -0.2 11.63 0.8 12.03
 
 # Open the clamp channel above the MIM and the clamps
 set switches {-3.6 -1.2 1.2 3.6}
@@ -372,7 +394,7 @@ foreach x {9.0 6.23} net {fb_b in_b} {
     set yt [dict get $tracks $net]
     via via3 [expr {$x - 0.16}] [expr {$yt - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}]
 }
-rect m4 -0.2 10.0 0.2 [expr {$top - 0.1}]
+rect m4 -0.2 11.63 0.2 [expr {$top - 0.1}]
 set yt [dict get $tracks in_b]
 via via3 -0.16 [expr {$yt - 0.16}] 0.16 [expr {$yt + 0.16}]
 
