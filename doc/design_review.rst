@@ -338,3 +338,8 @@ runs named in the datasheet.
      - understates pulse-width distortion
      - The trial window spans bits 0 to 126.
      - eye, overload, overload_high, range_switch, rssi_pattern in CI at commit cfae3d5
+   * - R28
+     - The 10.9 x 8.5 um dummy_in MIM cost bandwidth under light.
+     - misses the bandwidth row at 112 uA
+     - A 970 ohm resistor in series with a smaller MIM keeps the margin.
+     - ac_light (row bandwidth_light) in CI at commit 0fb2aa3

@@ -10,7 +10,7 @@ import sys
 
 RECEIVER = "signoff/rhotik.toml"
 CORE = "signoff/rhotik_core.toml"
-BENCHES = [(RECEIVER, bench) for bench in ["ac", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
+BENCHES = [(RECEIVER, bench) for bench in ["ac", "ac_light", "noise_trimmed", "loop", "startup", "dac", "comparator", "eye",
                                            "trim", "trim38", "drift", "receiver", "controller",
                                            "model", "logic", "flow", "dcc_ac", "dcc_loop", "dcc_startup",
                                            "rssi", "rssi_pattern", "overload_high", "dcc_release",

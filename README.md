@@ -27,13 +27,13 @@ they are in the high range, and each range has its own trimmed and fused code.
  gain_low ──► kit buffer and inverter ──► gl, glb to rx_core (main TIA) and rx_dcc
 ```
 
-The two TIAs, their feedback resistors and the dummy's MIM form rx_core, which is drawn as one
-common-centroid cell by a Magic script (layout/rx_core.tcl) and simulated after extraction. The
-photodiode, pad, coil and protection are bench elements.
+The two TIAs, their feedback resistors and the dummy's input load (a MIM in series with a resistor)
+form rx_core, which is drawn as one common-centroid cell by a Magic script (layout/rx_core.tcl) and
+simulated after extraction. The photodiode, pad, coil and protection are bench elements.
 
 ## Results
 
-From CI on a clean clone of commit cfae3d5 (2026-12-24, 1157 s on 8 cores):
+From CI on a clean clone of commit 0fb2aa3 (2026-12-24, 1306 s on 8 cores):
 `signoff run signoff/rhotik.toml` ends in SIGNOFF OPEN with one row open and all five planted
 faults caught, and `signoff run signoff/rhotik_core.toml`, for the last row, in SIGNOFF PASS.
 "Worst" is the worst corner or mismatch sample. "Core extracted" marks a bench that simulates the TIA
@@ -43,78 +43,81 @@ their schematics. The model rows compare the real-number model with the whole pa
 both gain ranges, and the logic rows come from the controller's RTL and its routed netlist. From
 200 uA pk-pk the benches judge the canceller at the current that the pattern holds, found by search.
 The rows of the low gain range (range_step, bandwidth_low, stability_low, low_*, dac_low, trim_low
-as offset_trimmed_low, range_switch, rssi_error_low, power_low) come from the same run. The locked
+as offset_trimmed_low, range_switch, rssi_error_low, power_low) come from the same run, and so does
+row bandwidth_light, the high range's bandwidth at 112 uA of average photocurrent, the most that the
+high range carries before the host changes up to the low range. The locked
 power row reads the receiver bench in the high range under 20 uA pk-pk after the trim, which its
 label here names, and the row below it gives the low range at the top of its input. The open row is the RSSI
 under a strong pattern, missed after three recorded attempts; signoff/pending gives its best figure
 and analysis, and lists the blocks not yet drawn. Two stretch rows, which gate nothing, are missed:
 the 900 MHz bandwidth (the redrawn core loses bandwidth to the low range's devices and wiring, see the
-design notes) and 1 mA pk-pk in the high range at ss_cold (two bit errors; 1 mA lies in the low
+design notes) and 1 mA pk-pk in the high range at ss_cold (one bit error; 1 mA lies in the low
 range). Row rssi_error_low judges the low range's RSSI at 40, 100, 200 and 500 µA and 1 mA only;
 between them, from 250 to 350 µA, the reading is more than 1 dB high at ff_cold (datasheet, "Changing range";
 signoff/pending). The datasheet (doc/datasheet.md) gives the conditions of each figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Midband differential transimpedance | at least 60 | 66.384 | dBOhm | ff_cold | 66.384 | 70.955 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | missed (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 357.39 | nA | ff_cold | 311.38 | 357.39 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 38.589 | mV | ff_cold | 38.589 | 67.521 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.69 | % | ss_cold iin_pp=0.0004 | 7.8752 | 10.69 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.46559 | mV | tt sample 6 | 0.0052298 | 0.46559 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 3.1456 | mV | ss_hot sample 9 | 0.12103 | 3.1456 | met | core extracted |
+| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.955 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 732.39 | MHz | ss_hot | 732.39 | 1091.7 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 732.39 | MHz | ss_hot | 732.39 | 1091.7 | missed (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 334.72 | nA | ff_cold | 293.15 | 334.72 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.1 | mV | ff_cold | 39.1 | 67.87 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 11.123 | % | ss_cold iin_pp=0.0004 | 8.2598 | 11.123 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.61355 | mV | ss_hot sample 3 | 0.0051765 | 0.61355 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 2.5074 | mV | ss_hot sample 9 | 0.13768 | 2.5074 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35816 | mV | ss_hot, sigma of 30 samples | 0.27075 | 0.35816 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Power from the supply while receiving, high range, PRBS7 of 20 uA pk-pk after the trim | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
-| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.164 | mW | tt iin_pp=0.002 | 18.164 | 18.164 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 55.017 | deg | ss_cold | 55.017 | 57.65 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 47.539 | deg | ff_cold | 47.539 | 52.375 | met | core extracted |
+| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.151 | mW | tt iin_pp=0.002 | 18.151 | 18.151 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 54.956 | deg | ss_cold | 54.956 | 57.603 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 51.998 | deg | ff_cold | 51.998 | 58.444 | met | core extracted |
 | Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029476 | mV | ff_cold | 0.010081 | 0.029476 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.0047216 | dB | ff_cold | 0.0002649 | 0.0047216 | met | model against the path with the core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.0047282 | dB | ff_cold | 0.00023545 | 0.0047282 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.76 | ns | slow and fast | 27.76 | 27.76 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012224 | mV | tt | 0.012224 | 0.012224 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012225 | mV | tt | 0.012225 | 0.012225 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 375.82 | nA | ff_cold | 322.33 | 375.82 | met | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 352.89 | nA | ff_cold | 305.02 | 352.89 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the high range at 112 uA of average photocurrent, the top of the change up to the low range, canceller closed | at least 700 | 717.73 | MHz | ss_hot | 717.73 | 1064 | met | core extracted |
 | Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
 | Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range, smallest over every unity crossing | at least 45 | 65.778 | deg | ss_cold | 65.778 | 71.468 | met | core extracted |
-| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.011088 | mV | ff_cold | 0.0048135 | 0.011088 | met | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.011128 | mV | ff_cold | 0.0048144 | 0.011128 | met | core extracted |
 | Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011975 | dB | ss_cold | 0.0052911 | 0.011975 | met | model against the path with the core extracted |
 | RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07969 | dB | ss_hot | 0.05696 | 0.07969 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.40872 | dB | tt sample 9 | 0.02288 | 0.40872 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.33139 | dB | tt sample 3 | 0.05414 | 0.33139 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028143 | uA | ss_hot | 4.6345e-05 | 0.0028143 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.22722 | uA | tt sample 7 | 8.8746e-05 | 0.22722 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.80845 | dB | ss_cold | 0.46573 | 0.80845 | missed | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.28133 | uA | tt sample 7 | 9.2588e-05 | 0.28133 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.85781 | dB | ss_cold | 0.49048 | 0.85781 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 2 |  | ss_cold iin_pp=0.001 | 0 | 2 | missed (stretch) | core extracted |
-| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.438 | us | ss_cold | 9.912 | 14.438 | met | core extracted |
+| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
+| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.437 | us | ss_cold | 9.9121 | 14.437 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.442 | dB | ss_cold | 18.442 | 19.173 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 19.173 | dB | ff_cold | 18.442 | 19.173 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1444.5 | MHz | ss_hot | 1444.5 | 2184.9 | met | core extracted |
-| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 54.927 | deg | ff_cold | 54.927 | 59.896 | met | core extracted |
-| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 46.397 | deg | ff_cold | 46.397 | 51.611 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1415.4 | MHz | ss_hot | 1415.4 | 2134.4 | met | core extracted |
+| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 54.769 | deg | ff_cold | 54.769 | 59.727 | met | core extracted |
+| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 50.58 | deg | ff_cold | 50.58 | 57.233 | met | core extracted |
 | Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 87.821 | mV | ff_cold | 87.821 | 126.47 | met | core extracted |
 | Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.29388 | mV | ss_cold | 0.19268 | 0.29388 | met | core extracted |
 | Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
-| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.258 | mV | ff_cold iin_pp=8e-05 | 18.258 | 32.735 | met | core extracted |
+| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.321 | mV | ff_cold iin_pp=8e-05 | 18.321 | 33.687 | met | core extracted |
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5428 | % | ss_hot iin_pp=0.0004 | 0.3528 | 0.5428 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5348 | % | ss_hot iin_pp=0.0004 | 0.3559 | 0.5348 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5902 | % | ss_hot iin_pp=0.001 | 0.14 | 0.5902 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5973 | % | ss_hot iin_pp=0.001 | 0.111 | 0.5973 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0362 | % | ss_cold iin_pp=0.002 | 0.007 | 2.0362 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0372 | % | ss_cold iin_pp=0.002 | 0.0441 | 2.0372 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
-| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.42439 | mV | tt sample 5 | 0.031123 | 0.42439 | met | core extracted |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.33617 | mV | tt sample 3 | 0.013179 | 0.33617 | met | core extracted |
 | RSSI error in the low range at 40, 100, 200 and 500 uA and 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 748.53 | MHz | ss_hot | 748.53 | 1113.4 | met | core extracted (rhotik_core) |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 772.97 | MHz | ss_hot | 772.97 | 1147.3 | met | core extracted (rhotik_core) |
 
 ## Set-up
 

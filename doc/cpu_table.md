@@ -2,45 +2,46 @@
 
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| ac | tt | 4 | 5.5 | 0.4 |
-| noise_trimmed | tt | 4 | 6.7 | 0.4 |
-| loop | tt | 4 | 7.4 | 0.5 |
-| startup | tt | 4 | 12.0 | 0.8 |
-| dac | tt | 4 | 117.5 | 7.8 |
-| comparator | tt | 120 | 6.2 | 12.4 |
-| eye at 20 uA | tt | 4 | 40.2 | 2.7 |
-| eye at 400 uA | tt | 4 | 84.2 | 5.6 |
-| trim | tt | 40 | 11.6 | 7.8 |
-| trim38 | tt | 1 | 12.3 | 0.2 |
-| drift | tt | 30 | 15.8 | 7.9 |
-| receiver | tt | 4 | 77.3 | 5.2 |
-| controller | tt | 1 | 1.2 | 0.0 |
-| model | tt | 4 | 32.0 | 2.1 |
-| logic | tt | 1 | 28.6 | 0.5 |
-| flow | tt | 1 | 135.8 | 2.3 |
-| dcc_ac | tt | 4 | 8.8 | 0.6 |
-| dcc_loop | tt | 4 | 11.0 | 0.7 |
-| dcc_startup | tt | 4 | 9.7 | 0.6 |
-| rssi at high range | tt | 14 | 15.8 | 3.7 |
-| rssi at low range | tt | 4 | 15.0 | 1.0 |
-| rssi_pattern | ss_cold | 4 | 65.1 | 4.3 |
-| overload_high | ss_hot | 4 | 143.5 | 9.6 |
-| dcc_release | tt | 4 | 28.7 | 1.9 |
-| ac_low | tt | 4 | 8.7 | 0.6 |
-| loop_low | tt | 4 | 9.7 | 0.6 |
-| dac_low | tt | 4 | 7.9 | 0.5 |
-| trim_low | tt | 5 | 17.7 | 1.5 |
-| overload at 80 uA | ss_cold | 4 | 32.6 | 2.2 |
-| overload at 400 uA | ss_cold | 4 | 62.6 | 4.2 |
-| overload at 1 mA | ss_cold | 4 | 71.7 | 4.8 |
-| overload at 2 mA | ss_cold | 4 | 91.7 | 6.1 |
-| range_switch at up | ss_cold | 4 | 61.7 | 4.1 |
-| range_switch at down | ss_cold | 4 | 51.8 | 3.5 |
-| core | tt | 4 | 4.4 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 117.5 | 7.8 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.8 | 0.6 |
-| fault postamp_tail_width (ac) | tt | 4 | 5.5 | 0.4 |
-| fault rlow_length (ac_low) | tt | 4 | 8.7 | 0.6 |
-| fault start_level (controller) | tt | 1 | 1.2 | 0.0 |
-| rx_core extraction | - | 3 | 4.2 | 0.2 |
-| all | | 337 | | 117.0 |
+| ac | tt | 4 | 8.0 | 0.5 |
+| ac_light | tt | 4 | 6.9 | 0.5 |
+| noise_trimmed | tt | 4 | 10.0 | 0.7 |
+| loop | tt | 4 | 8.9 | 0.6 |
+| startup | tt | 4 | 11.7 | 0.8 |
+| dac | tt | 4 | 127.6 | 8.5 |
+| comparator | tt | 120 | 7.1 | 14.2 |
+| eye at 20 uA | tt | 4 | 41.5 | 2.8 |
+| eye at 400 uA | tt | 4 | 107.8 | 7.2 |
+| trim | tt | 40 | 16.5 | 11.0 |
+| trim38 | tt | 1 | 15.5 | 0.3 |
+| drift | tt | 30 | 18.2 | 9.1 |
+| receiver | tt | 4 | 89.7 | 6.0 |
+| controller | tt | 1 | 1.5 | 0.0 |
+| model | tt | 4 | 36.2 | 2.4 |
+| logic | tt | 1 | 33.4 | 0.6 |
+| flow | tt | 1 | 150.5 | 2.5 |
+| dcc_ac | tt | 4 | 8.1 | 0.5 |
+| dcc_loop | tt | 4 | 12.3 | 0.8 |
+| dcc_startup | tt | 4 | 11.3 | 0.8 |
+| rssi at high range | tt | 14 | 20.5 | 4.8 |
+| rssi at low range | tt | 4 | 19.1 | 1.3 |
+| rssi_pattern | ss_cold | 4 | 106.8 | 7.1 |
+| overload_high | ss_hot | 4 | 155.1 | 10.3 |
+| dcc_release | tt | 4 | 29.6 | 2.0 |
+| ac_low | tt | 4 | 7.2 | 0.5 |
+| loop_low | tt | 4 | 8.0 | 0.5 |
+| dac_low | tt | 4 | 6.9 | 0.5 |
+| trim_low | tt | 5 | 16.5 | 1.4 |
+| overload at 80 uA | ss_cold | 4 | 27.9 | 1.9 |
+| overload at 400 uA | ss_cold | 4 | 58.1 | 3.9 |
+| overload at 1 mA | ss_cold | 4 | 70.0 | 4.7 |
+| overload at 2 mA | ss_cold | 4 | 93.4 | 6.2 |
+| range_switch at up | ss_cold | 4 | 100.8 | 6.7 |
+| range_switch at down | ss_cold | 4 | 63.3 | 4.2 |
+| core | tt | 4 | 5.2 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 127.6 | 8.5 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.1 | 0.5 |
+| fault postamp_tail_width (ac) | tt | 4 | 8.0 | 0.5 |
+| fault rlow_length (ac_low) | tt | 4 | 7.2 | 0.5 |
+| fault start_level (controller) | tt | 1 | 1.5 | 0.0 |
+| rx_core extraction | - | 3 | 3.3 | 0.2 |
+| all | | 341 | | 136.0 |

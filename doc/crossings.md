@@ -2,7 +2,7 @@
 
 # Corner crossings
 
-`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made at commit ecb0245. The figures are from the extracted layout of rx_core and the schematics of the other blocks.
+`make crossings` runs each short bench of the receiver once at the corner crossings that the supply, temperature and process ranges allow, and writes this record. CI does not run it. The crossings are the corners of signoff/crossings/rhotik_crossings.toml, and this record was made at commit 0fb2aa3. The figures are from the extracted layout of rx_core and the schematics of the other blocks.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -20,102 +20,106 @@ Each figure is held to the limit of the row of signoff/rhotik.toml that holds it
 | Bench | Crossing | Figure | Value | Unit | Limit | Status | CPU (s) | Command |
 |---|---|---|---|---|---|---|---|---|
 | ac | ff_hot_low | ac.zt_dbohm | 64.946 | dBOhm | at least 60 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 5 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.bw_mhz | 972.5 | MHz | at least 700 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 5 --out build/crossings/ac_ff_hot_low` |
-| ac | ff_hot_low | ac.inoise_na | 400.85 | nA | at most 400 | missed | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 5 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.bw_mhz | 980.06 | MHz | at least 700 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 5 --out build/crossings/ac_ff_hot_low` |
+| ac | ff_hot_low | ac.inoise_na | 381.81 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_hot_low -j 5 --out build/crossings/ac_ff_hot_low` |
 | ac | ss_cold_low | ac.zt_dbohm | 65.899 | dBOhm | at least 60 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 5 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.bw_mhz | 945.64 | MHz | at least 700 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 5 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_cold_low | ac.inoise_na | 357.91 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 5 --out build/crossings/ac_ss_cold_low` |
-| ac | ss_hot_low | ac.zt_dbohm | 64.603 | dBOhm | at least 60 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.bw_mhz | 859.47 | MHz | at least 700 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
-| ac | ss_hot_low | ac.inoise_na | 397.76 | nA | at most 400 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
-| ac | ff_cold_high | ac.zt_dbohm | 71.198 | dBOhm | at least 60 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.bw_mhz | 885.99 | MHz | at least 700 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
-| ac | ff_cold_high | ac.inoise_na | 324.25 | nA | at most 400 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
-| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 437.85 | nA | at most 400 | missed | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 5 --out build/crossings/noise_trimmed_ff_hot_low` |
-| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 370.77 | nA | at most 400 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 5 --out build/crossings/noise_trimmed_ss_cold_low` |
-| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 408.82 | nA | at most 400 | missed | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 5 --out build/crossings/noise_trimmed_ss_hot_low` |
-| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 343.52 | nA | at most 400 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 5 --out build/crossings/noise_trimmed_ff_cold_high` |
-| loop | ff_hot_low | loop.pm_main_deg | 59.033 | deg | at least 45 | met | 57 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 5 --out build/crossings/loop_ff_hot_low` |
-| loop | ff_hot_low | loop.pm_dummy_deg | 51.728 | deg | at least 45 | met | 57 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 5 --out build/crossings/loop_ff_hot_low` |
-| loop | ss_cold_low | loop.pm_main_deg | 62.025 | deg | at least 45 | met | 53 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 5 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_cold_low | loop.pm_dummy_deg | 53.832 | deg | at least 45 | met | 53 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 5 --out build/crossings/loop_ss_cold_low` |
-| loop | ss_hot_low | loop.pm_main_deg | 65.785 | deg | at least 45 | met | 52 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 5 --out build/crossings/loop_ss_hot_low` |
-| loop | ss_hot_low | loop.pm_dummy_deg | 57.415 | deg | at least 45 | met | 52 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 5 --out build/crossings/loop_ss_hot_low` |
-| loop | ff_cold_high | loop.pm_main_deg | 50.682 | deg | at least 45 | met | 61 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 5 --out build/crossings/loop_ff_cold_high` |
-| loop | ff_cold_high | loop.pm_dummy_deg | 45.564 | deg | at least 45 | met | 61 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 5 --out build/crossings/loop_ff_cold_high` |
-| startup | ff_hot_low | startup.error_mv | 0.01765 | mV | at most 5 | met | 14 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 5 --out build/crossings/startup_ff_hot_low` |
-| startup | ss_cold_low | startup.error_mv | 0.011361 | mV | at most 5 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 5 --out build/crossings/startup_ss_cold_low` |
-| startup | ss_hot_low | startup.error_mv | 0.017859 | mV | at most 5 | met | 15 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 5 --out build/crossings/startup_ss_hot_low` |
-| startup | ff_cold_high | startup.error_mv | 0.032435 | mV | at most 5 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 5 --out build/crossings/startup_ff_cold_high` |
-| dac | ff_hot_low | dac.range_mv | 76.875 | mV | at least 50 | met | 207 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 5 --out build/crossings/dac_ff_hot_low` |
-| dac | ff_hot_low | dac.lsb_mv | 0.16497 | mV | at most 0.5 | met | 207 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 5 --out build/crossings/dac_ff_hot_low` |
-| dac | ss_cold_low | dac.range_mv | 74.625 | mV | at least 50 | met | 210 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 5 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_cold_low | dac.lsb_mv | 0.17534 | mV | at most 0.5 | met | 210 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 5 --out build/crossings/dac_ss_cold_low` |
-| dac | ss_hot_low | dac.range_mv | 68.243 | mV | at least 50 | met | 331 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 5 --out build/crossings/dac_ss_hot_low` |
-| dac | ss_hot_low | dac.lsb_mv | 0.15288 | mV | at most 0.5 | met | 331 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 5 --out build/crossings/dac_ss_hot_low` |
-| dac | ff_cold_high | dac.range_mv | 146.93 | mV | at least 50 | met | 234 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 5 --out build/crossings/dac_ff_cold_high` |
-| dac | ff_cold_high | dac.lsb_mv | 0.34152 | mV | at most 0.5 | met | 234 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 5 --out build/crossings/dac_ff_cold_high` |
-| comparator | ff_hot_low | comparator.offset_mv | 0.33577 (sigma of 30 samples) | mV | at most 0.4 | met | 163 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 5 --out build/crossings/comparator_ff_hot_low` |
-| comparator | ss_cold_low | comparator.offset_mv | 0.2748 (sigma of 30 samples) | mV | at most 0.4 | met | 184 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 5 --out build/crossings/comparator_ss_cold_low` |
-| comparator | ss_hot_low | comparator.offset_mv | 0.35741 (sigma of 30 samples) | mV | at most 0.4 | met | 186 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 5 --out build/crossings/comparator_ss_hot_low` |
-| comparator | ff_cold_high | comparator.offset_mv | 0.27291 (sigma of 30 samples) | mV | at most 0.4 | met | 182 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 5 --out build/crossings/comparator_ff_cold_high` |
-| trim | ff_hot_low | trim.offset_mv | 0.38798 (sample 3) | mV | at most 3 | met | 308 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 5 --out build/crossings/trim_ff_hot_low` |
-| trim | ss_cold_low | trim.offset_mv | 0.4236 (sample 1) | mV | at most 3 | met | 320 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 5 --out build/crossings/trim_ss_cold_low` |
-| trim | ss_hot_low | trim.offset_mv | 0.53568 (sample 9) | mV | at most 3 | met | 333 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 5 --out build/crossings/trim_ss_hot_low` |
-| trim | ff_cold_high | trim.offset_mv | 0.66919 (sample 1) | mV | at most 3 | met | 334 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 5 --out build/crossings/trim_ff_cold_high` |
-| dcc_ac | ff_hot_low | dcc_ac.lf_cutoff_khz | 46.06 | kHz | at most 100 | met | 14 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_hot_low -j 5 --out build/crossings/dcc_ac_ff_hot_low` |
-| dcc_ac | ss_cold_low | dcc_ac.lf_cutoff_khz | 48.297 | kHz | at most 100 | met | 14 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_cold_low -j 5 --out build/crossings/dcc_ac_ss_cold_low` |
-| dcc_ac | ss_hot_low | dcc_ac.lf_cutoff_khz | 33.588 | kHz | at most 100 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_hot_low -j 5 --out build/crossings/dcc_ac_ss_hot_low` |
-| dcc_ac | ff_cold_high | dcc_ac.lf_cutoff_khz | 87.273 | kHz | at most 100 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_cold_high -j 5 --out build/crossings/dcc_ac_ff_cold_high` |
-| dcc_loop | ff_hot_low | dcc_loop.pm_dcc_deg | 75.312 | deg | at least 45 | met | 76 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_hot_low -j 5 --out build/crossings/dcc_loop_ff_hot_low` |
-| dcc_loop | ss_cold_low | dcc_loop.pm_dcc_deg | 74.086 | deg | at least 45 | met | 91 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_cold_low -j 5 --out build/crossings/dcc_loop_ss_cold_low` |
-| dcc_loop | ss_hot_low | dcc_loop.pm_dcc_deg | 77.903 | deg | at least 45 | met | 68 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_hot_low -j 5 --out build/crossings/dcc_loop_ss_hot_low` |
-| dcc_loop | ff_cold_high | dcc_loop.pm_dcc_deg | 60.899 | deg | at least 45 | met | 73 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_cold_high -j 5 --out build/crossings/dcc_loop_ff_cold_high` |
-| dcc_release | ff_hot_low | dcc_release.release_us | 10.578 | us | at most 30 | met | 45 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_hot_low -j 5 --out build/crossings/dcc_release_ff_hot_low` |
-| dcc_release | ss_cold_low | dcc_release.release_us | 14.853 | us | at most 30 | met | 57 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_cold_low -j 5 --out build/crossings/dcc_release_ss_cold_low` |
-| dcc_release | ss_hot_low | dcc_release.release_us | 23.16 | us | at most 30 | met | 48 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_hot_low -j 5 --out build/crossings/dcc_release_ss_hot_low` |
-| dcc_release | ff_cold_high | dcc_release.release_us | 14.344 | us | at most 30 | met | 46 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_cold_high -j 5 --out build/crossings/dcc_release_ff_cold_high` |
-| rssi | ff_hot_low | rssi.rssi_error_db | 0.18125 | dB | at most 1 | met | 42 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 5 --out build/crossings/rssi_ff_hot_low` |
-| rssi | ff_hot_low | rssi.rssi_dark_ua | 0.026015 | uA | at most 1 | met | 42 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 5 --out build/crossings/rssi_ff_hot_low` |
-| rssi | ss_cold_low | rssi.rssi_error_db | 0.14362 | dB | at most 1 | met | 51 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 5 --out build/crossings/rssi_ss_cold_low` |
-| rssi | ss_cold_low | rssi.rssi_dark_ua | 4.6338e-05 | uA | at most 1 | met | 51 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 5 --out build/crossings/rssi_ss_cold_low` |
-| rssi | ss_hot_low | rssi.rssi_error_db | 0.18849 | dB | at most 1 | met | 41 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 5 --out build/crossings/rssi_ss_hot_low` |
-| rssi | ss_hot_low | rssi.rssi_dark_ua | 0.0029032 | uA | at most 1 | met | 41 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 5 --out build/crossings/rssi_ss_hot_low` |
-| rssi | ff_cold_high | rssi.rssi_error_db | 0.03287 | dB | at most 1 | met | 56 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 5 --out build/crossings/rssi_ff_cold_high` |
-| rssi | ff_cold_high | rssi.rssi_dark_ua | 0.0001279 | uA | at most 1 | met | 56 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 5 --out build/crossings/rssi_ff_cold_high` |
-| ac_low | ff_hot_low | ac_low.range_step_db | 18.871 | dB | at least 16 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
-| ac_low | ff_hot_low | ac_low.range_step_db | 18.871 | dB | at most 20 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
-| ac_low | ff_hot_low | ac_low.bw_low_mhz | 1888.5 | MHz | at least 700 | met | 17 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
-| ac_low | ss_cold_low | ac_low.range_step_db | 17.275 | dB | at least 16 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
-| ac_low | ss_cold_low | ac_low.range_step_db | 17.275 | dB | at most 20 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
-| ac_low | ss_cold_low | ac_low.bw_low_mhz | 1860.4 | MHz | at least 700 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
-| ac_low | ss_hot_low | ac_low.range_step_db | 17.552 | dB | at least 16 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
-| ac_low | ss_hot_low | ac_low.range_step_db | 17.552 | dB | at most 20 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
-| ac_low | ss_hot_low | ac_low.bw_low_mhz | 1723.7 | MHz | at least 700 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
-| ac_low | ff_cold_high | ac_low.range_step_db | 19.794 | dB | at least 16 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
-| ac_low | ff_cold_high | ac_low.range_step_db | 19.794 | dB | at most 20 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
-| ac_low | ff_cold_high | ac_low.bw_low_mhz | 1850.2 | MHz | at least 700 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
-| loop_low | ff_hot_low | loop_low.pm_low_main_deg | 61.878 | deg | at least 45 | met | 55 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_hot_low -j 5 --out build/crossings/loop_low_ff_hot_low` |
-| loop_low | ff_hot_low | loop_low.pm_low_dummy_deg | 60.364 | deg | at least 45 | met | 55 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_hot_low -j 5 --out build/crossings/loop_low_ff_hot_low` |
-| loop_low | ss_cold_low | loop_low.pm_low_main_deg | 55.263 | deg | at least 45 | met | 67 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_cold_low -j 5 --out build/crossings/loop_low_ss_cold_low` |
-| loop_low | ss_cold_low | loop_low.pm_low_dummy_deg | 53.647 | deg | at least 45 | met | 67 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_cold_low -j 5 --out build/crossings/loop_low_ss_cold_low` |
-| loop_low | ss_hot_low | loop_low.pm_low_main_deg | 63.787 | deg | at least 45 | met | 68 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_hot_low -j 5 --out build/crossings/loop_low_ss_hot_low` |
-| loop_low | ss_hot_low | loop_low.pm_low_dummy_deg | 61.76 | deg | at least 45 | met | 68 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_hot_low -j 5 --out build/crossings/loop_low_ss_hot_low` |
-| loop_low | ff_cold_high | loop_low.pm_low_main_deg | 42.631 | deg | at least 45 | missed | 65 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_cold_high -j 5 --out build/crossings/loop_low_ff_cold_high` |
-| loop_low | ff_cold_high | loop_low.pm_low_dummy_deg | 42.846 | deg | at least 45 | missed | 65 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_cold_high -j 5 --out build/crossings/loop_low_ff_cold_high` |
-| dac_low | ff_hot_low | dac_low.range_mv | 62.191 | mV | at least 50 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_hot_low -j 5 --out build/crossings/dac_low_ff_hot_low` |
-| dac_low | ff_hot_low | dac_low.lsb_mv | 0.15083 | mV | at most 0.5 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_hot_low -j 5 --out build/crossings/dac_low_ff_hot_low` |
-| dac_low | ss_cold_low | dac_low.range_mv | 68.608 | mV | at least 50 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_cold_low -j 5 --out build/crossings/dac_low_ss_cold_low` |
-| dac_low | ss_cold_low | dac_low.lsb_mv | 0.23492 | mV | at most 0.5 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_cold_low -j 5 --out build/crossings/dac_low_ss_cold_low` |
-| dac_low | ss_hot_low | dac_low.range_mv | 61.48 | mV | at least 50 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_hot_low -j 5 --out build/crossings/dac_low_ss_hot_low` |
-| dac_low | ss_hot_low | dac_low.lsb_mv | 0.22319 | mV | at most 0.5 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_hot_low -j 5 --out build/crossings/dac_low_ss_hot_low` |
-| dac_low | ff_cold_high | dac_low.range_mv | 118.97 | mV | at least 50 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_cold_high -j 5 --out build/crossings/dac_low_ff_cold_high` |
-| dac_low | ff_cold_high | dac_low.lsb_mv | 0.27721 | mV | at most 0.5 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_cold_high -j 5 --out build/crossings/dac_low_ff_cold_high` |
-| trim_low | ff_hot_low | trim_low.offset_mv | 0.4402 (sample 3) | mV | at most 3 | met | 208 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ff_hot_low -j 5 --out build/crossings/trim_low_ff_hot_low` |
-| trim_low | ss_cold_low | trim_low.offset_mv | 0.37506 (sample 3) | mV | at most 3 | met | 216 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ss_cold_low -j 5 --out build/crossings/trim_low_ss_cold_low` |
-| trim_low | ss_hot_low | trim_low.offset_mv | 0.42911 (sample 3) | mV | at most 3 | met | 183 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ss_hot_low -j 5 --out build/crossings/trim_low_ss_hot_low` |
-| trim_low | ff_cold_high | trim_low.offset_mv | 0.37509 (sample 1) | mV | at most 3 | met | 208 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ff_cold_high -j 5 --out build/crossings/trim_low_ff_cold_high` |
+| ac | ss_cold_low | ac.bw_mhz | 953.92 | MHz | at least 700 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 5 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_cold_low | ac.inoise_na | 338.97 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_cold_low -j 5 --out build/crossings/ac_ss_cold_low` |
+| ac | ss_hot_low | ac.zt_dbohm | 64.603 | dBOhm | at least 60 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.bw_mhz | 865.49 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
+| ac | ss_hot_low | ac.inoise_na | 379.71 | nA | at most 400 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ss_hot_low -j 5 --out build/crossings/ac_ss_hot_low` |
+| ac | ff_cold_high | ac.zt_dbohm | 71.198 | dBOhm | at least 60 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.bw_mhz | 902.98 | MHz | at least 700 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
+| ac | ff_cold_high | ac.inoise_na | 299.4 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml ac --corner ff_cold_high -j 5 --out build/crossings/ac_ff_cold_high` |
+| ac_light | ff_hot_low | ac_light.bw_112u_mhz | 952.82 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_light --corner ff_hot_low -j 5 --out build/crossings/ac_light_ff_hot_low` |
+| ac_light | ss_cold_low | ac_light.bw_112u_mhz | 935.64 | MHz | at least 700 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_light --corner ss_cold_low -j 5 --out build/crossings/ac_light_ss_cold_low` |
+| ac_light | ss_hot_low | ac_light.bw_112u_mhz | 848.13 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_light --corner ss_hot_low -j 5 --out build/crossings/ac_light_ss_hot_low` |
+| ac_light | ff_cold_high | ac_light.bw_112u_mhz | 879.65 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_light --corner ff_cold_high -j 5 --out build/crossings/ac_light_ff_cold_high` |
+| noise_trimmed | ff_hot_low | noise_trimmed.inoise_na | 412.54 | nA | at most 400 | missed | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_hot_low -j 5 --out build/crossings/noise_trimmed_ff_hot_low` |
+| noise_trimmed | ss_cold_low | noise_trimmed.inoise_na | 351.39 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_cold_low -j 5 --out build/crossings/noise_trimmed_ss_cold_low` |
+| noise_trimmed | ss_hot_low | noise_trimmed.inoise_na | 390.84 | nA | at most 400 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ss_hot_low -j 5 --out build/crossings/noise_trimmed_ss_hot_low` |
+| noise_trimmed | ff_cold_high | noise_trimmed.inoise_na | 319.93 | nA | at most 400 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml noise_trimmed --corner ff_cold_high -j 5 --out build/crossings/noise_trimmed_ff_cold_high` |
+| loop | ff_hot_low | loop.pm_main_deg | 58.668 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 5 --out build/crossings/loop_ff_hot_low` |
+| loop | ff_hot_low | loop.pm_dummy_deg | 53.814 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_hot_low -j 5 --out build/crossings/loop_ff_hot_low` |
+| loop | ss_cold_low | loop.pm_main_deg | 61.671 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 5 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_cold_low | loop.pm_dummy_deg | 56.648 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_cold_low -j 5 --out build/crossings/loop_ss_cold_low` |
+| loop | ss_hot_low | loop.pm_main_deg | 65.425 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 5 --out build/crossings/loop_ss_hot_low` |
+| loop | ss_hot_low | loop.pm_dummy_deg | 59.737 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ss_hot_low -j 5 --out build/crossings/loop_ss_hot_low` |
+| loop | ff_cold_high | loop.pm_main_deg | 50.278 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 5 --out build/crossings/loop_ff_cold_high` |
+| loop | ff_cold_high | loop.pm_dummy_deg | 53.205 | deg | at least 45 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml loop --corner ff_cold_high -j 5 --out build/crossings/loop_ff_cold_high` |
+| startup | ff_hot_low | startup.error_mv | 0.017659 | mV | at most 5 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_hot_low -j 5 --out build/crossings/startup_ff_hot_low` |
+| startup | ss_cold_low | startup.error_mv | 0.011355 | mV | at most 5 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_cold_low -j 5 --out build/crossings/startup_ss_cold_low` |
+| startup | ss_hot_low | startup.error_mv | 0.0175 | mV | at most 5 | met | 12 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ss_hot_low -j 5 --out build/crossings/startup_ss_hot_low` |
+| startup | ff_cold_high | startup.error_mv | 0.032408 | mV | at most 5 | met | 11 | `signoff sim signoff/crossings/rhotik_crossings.toml startup --corner ff_cold_high -j 5 --out build/crossings/startup_ff_cold_high` |
+| dac | ff_hot_low | dac.range_mv | 75.946 | mV | at least 50 | met | 155 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 5 --out build/crossings/dac_ff_hot_low` |
+| dac | ff_hot_low | dac.lsb_mv | 0.16242 | mV | at most 0.5 | met | 155 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_hot_low -j 5 --out build/crossings/dac_ff_hot_low` |
+| dac | ss_cold_low | dac.range_mv | 73.721 | mV | at least 50 | met | 131 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 5 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_cold_low | dac.lsb_mv | 0.16464 | mV | at most 0.5 | met | 131 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_cold_low -j 5 --out build/crossings/dac_ss_cold_low` |
+| dac | ss_hot_low | dac.range_mv | 67.378 | mV | at least 50 | met | 109 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 5 --out build/crossings/dac_ss_hot_low` |
+| dac | ss_hot_low | dac.lsb_mv | 0.14486 | mV | at most 0.5 | met | 109 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ss_hot_low -j 5 --out build/crossings/dac_ss_hot_low` |
+| dac | ff_cold_high | dac.range_mv | 145.63 | mV | at least 50 | met | 145 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 5 --out build/crossings/dac_ff_cold_high` |
+| dac | ff_cold_high | dac.lsb_mv | 0.33523 | mV | at most 0.5 | met | 145 | `signoff sim signoff/crossings/rhotik_crossings.toml dac --corner ff_cold_high -j 5 --out build/crossings/dac_ff_cold_high` |
+| comparator | ff_hot_low | comparator.offset_mv | 0.33468 (sigma of 30 samples) | mV | at most 0.4 | met | 157 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_hot_low -j 5 --out build/crossings/comparator_ff_hot_low` |
+| comparator | ss_cold_low | comparator.offset_mv | 0.27371 (sigma of 30 samples) | mV | at most 0.4 | met | 175 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_cold_low -j 5 --out build/crossings/comparator_ss_cold_low` |
+| comparator | ss_hot_low | comparator.offset_mv | 0.35978 (sigma of 30 samples) | mV | at most 0.4 | met | 130 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ss_hot_low -j 5 --out build/crossings/comparator_ss_hot_low` |
+| comparator | ff_cold_high | comparator.offset_mv | 0.27335 (sigma of 30 samples) | mV | at most 0.4 | met | 144 | `signoff sim signoff/crossings/rhotik_crossings.toml comparator --corner ff_cold_high -j 5 --out build/crossings/comparator_ff_cold_high` |
+| trim | ff_hot_low | trim.offset_mv | 0.54055 (sample 9) | mV | at most 3 | met | 85 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_hot_low -j 5 --out build/crossings/trim_ff_hot_low` |
+| trim | ss_cold_low | trim.offset_mv | 0.38548 (sample 3) | mV | at most 3 | met | 90 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_cold_low -j 5 --out build/crossings/trim_ss_cold_low` |
+| trim | ss_hot_low | trim.offset_mv | 0.62838 (sample 3) | mV | at most 3 | met | 91 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ss_hot_low -j 5 --out build/crossings/trim_ss_hot_low` |
+| trim | ff_cold_high | trim.offset_mv | 0.41994 (sample 9) | mV | at most 3 | met | 107 | `signoff sim signoff/crossings/rhotik_crossings.toml trim --corner ff_cold_high -j 5 --out build/crossings/trim_ff_cold_high` |
+| dcc_ac | ff_hot_low | dcc_ac.lf_cutoff_khz | 46.06 | kHz | at most 100 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_hot_low -j 5 --out build/crossings/dcc_ac_ff_hot_low` |
+| dcc_ac | ss_cold_low | dcc_ac.lf_cutoff_khz | 48.297 | kHz | at most 100 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_cold_low -j 5 --out build/crossings/dcc_ac_ss_cold_low` |
+| dcc_ac | ss_hot_low | dcc_ac.lf_cutoff_khz | 33.588 | kHz | at most 100 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ss_hot_low -j 5 --out build/crossings/dcc_ac_ss_hot_low` |
+| dcc_ac | ff_cold_high | dcc_ac.lf_cutoff_khz | 87.273 | kHz | at most 100 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_ac --corner ff_cold_high -j 5 --out build/crossings/dcc_ac_ff_cold_high` |
+| dcc_loop | ff_hot_low | dcc_loop.pm_dcc_deg | 75.312 | deg | at least 45 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_hot_low -j 5 --out build/crossings/dcc_loop_ff_hot_low` |
+| dcc_loop | ss_cold_low | dcc_loop.pm_dcc_deg | 74.086 | deg | at least 45 | met | 13 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_cold_low -j 5 --out build/crossings/dcc_loop_ss_cold_low` |
+| dcc_loop | ss_hot_low | dcc_loop.pm_dcc_deg | 77.903 | deg | at least 45 | met | 10 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ss_hot_low -j 5 --out build/crossings/dcc_loop_ss_hot_low` |
+| dcc_loop | ff_cold_high | dcc_loop.pm_dcc_deg | 60.899 | deg | at least 45 | met | 13 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_loop --corner ff_cold_high -j 5 --out build/crossings/dcc_loop_ff_cold_high` |
+| dcc_release | ff_hot_low | dcc_release.release_us | 10.578 | us | at most 30 | met | 24 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_hot_low -j 5 --out build/crossings/dcc_release_ff_hot_low` |
+| dcc_release | ss_cold_low | dcc_release.release_us | 14.853 | us | at most 30 | met | 23 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_cold_low -j 5 --out build/crossings/dcc_release_ss_cold_low` |
+| dcc_release | ss_hot_low | dcc_release.release_us | 23.107 | us | at most 30 | met | 26 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ss_hot_low -j 5 --out build/crossings/dcc_release_ss_hot_low` |
+| dcc_release | ff_cold_high | dcc_release.release_us | 14.248 | us | at most 30 | met | 25 | `signoff sim signoff/crossings/rhotik_crossings.toml dcc_release --corner ff_cold_high -j 5 --out build/crossings/dcc_release_ff_cold_high` |
+| rssi | ff_hot_low | rssi.rssi_error_db | 0.18124 | dB | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 5 --out build/crossings/rssi_ff_hot_low` |
+| rssi | ff_hot_low | rssi.rssi_dark_ua | 0.026015 | uA | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_hot_low -j 5 --out build/crossings/rssi_ff_hot_low` |
+| rssi | ss_cold_low | rssi.rssi_error_db | 0.14362 | dB | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 5 --out build/crossings/rssi_ss_cold_low` |
+| rssi | ss_cold_low | rssi.rssi_dark_ua | 4.6338e-05 | uA | at most 1 | met | 18 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_cold_low -j 5 --out build/crossings/rssi_ss_cold_low` |
+| rssi | ss_hot_low | rssi.rssi_error_db | 0.18845 | dB | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 5 --out build/crossings/rssi_ss_hot_low` |
+| rssi | ss_hot_low | rssi.rssi_dark_ua | 0.0029044 | uA | at most 1 | met | 16 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ss_hot_low -j 5 --out build/crossings/rssi_ss_hot_low` |
+| rssi | ff_cold_high | rssi.rssi_error_db | 0.03287 | dB | at most 1 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 5 --out build/crossings/rssi_ff_cold_high` |
+| rssi | ff_cold_high | rssi.rssi_dark_ua | 0.00012789 | uA | at most 1 | met | 20 | `signoff sim signoff/crossings/rhotik_crossings.toml rssi --corner ff_cold_high -j 5 --out build/crossings/rssi_ff_cold_high` |
+| ac_low | ff_hot_low | ac_low.range_step_db | 18.277 | dB | at least 16 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
+| ac_low | ff_hot_low | ac_low.range_step_db | 18.277 | dB | at most 20 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
+| ac_low | ff_hot_low | ac_low.bw_low_mhz | 1872.4 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_hot_low -j 5 --out build/crossings/ac_low_ff_hot_low` |
+| ac_low | ss_cold_low | ac_low.range_step_db | 17.17 | dB | at least 16 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
+| ac_low | ss_cold_low | ac_low.range_step_db | 17.17 | dB | at most 20 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
+| ac_low | ss_cold_low | ac_low.bw_low_mhz | 1810.4 | MHz | at least 700 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_cold_low -j 5 --out build/crossings/ac_low_ss_cold_low` |
+| ac_low | ss_hot_low | ac_low.range_step_db | 17.189 | dB | at least 16 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
+| ac_low | ss_hot_low | ac_low.range_step_db | 17.189 | dB | at most 20 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
+| ac_low | ss_hot_low | ac_low.bw_low_mhz | 1663.3 | MHz | at least 700 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ss_hot_low -j 5 --out build/crossings/ac_low_ss_hot_low` |
+| ac_low | ff_cold_high | ac_low.range_step_db | 20.348 | dB | at least 16 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
+| ac_low | ff_cold_high | ac_low.range_step_db | 20.348 | dB | at most 20 | missed | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
+| ac_low | ff_cold_high | ac_low.bw_low_mhz | 1772.6 | MHz | at least 700 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml ac_low --corner ff_cold_high -j 5 --out build/crossings/ac_low_ff_cold_high` |
+| loop_low | ff_hot_low | loop_low.pm_low_main_deg | 59.313 | deg | at least 45 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_hot_low -j 5 --out build/crossings/loop_low_ff_hot_low` |
+| loop_low | ff_hot_low | loop_low.pm_low_dummy_deg | 52.597 | deg | at least 45 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_hot_low -j 5 --out build/crossings/loop_low_ff_hot_low` |
+| loop_low | ss_cold_low | loop_low.pm_low_main_deg | 59.159 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_cold_low -j 5 --out build/crossings/loop_low_ss_cold_low` |
+| loop_low | ss_cold_low | loop_low.pm_low_dummy_deg | 55.529 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_cold_low -j 5 --out build/crossings/loop_low_ss_cold_low` |
+| loop_low | ss_hot_low | loop_low.pm_low_main_deg | 65.803 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_hot_low -j 5 --out build/crossings/loop_low_ss_hot_low` |
+| loop_low | ss_hot_low | loop_low.pm_low_dummy_deg | 58.767 | deg | at least 45 | met | 8 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ss_hot_low -j 5 --out build/crossings/loop_low_ss_hot_low` |
+| loop_low | ff_cold_high | loop_low.pm_low_main_deg | 52.908 | deg | at least 45 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_cold_high -j 5 --out build/crossings/loop_low_ff_cold_high` |
+| loop_low | ff_cold_high | loop_low.pm_low_dummy_deg | 51.536 | deg | at least 45 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml loop_low --corner ff_cold_high -j 5 --out build/crossings/loop_low_ff_cold_high` |
+| dac_low | ff_hot_low | dac_low.range_mv | 75.582 | mV | at least 50 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_hot_low -j 5 --out build/crossings/dac_low_ff_hot_low` |
+| dac_low | ff_hot_low | dac_low.lsb_mv | 0.1624 | mV | at most 0.5 | met | 9 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_hot_low -j 5 --out build/crossings/dac_low_ff_hot_low` |
+| dac_low | ss_cold_low | dac_low.range_mv | 73.882 | mV | at least 50 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_cold_low -j 5 --out build/crossings/dac_low_ss_cold_low` |
+| dac_low | ss_cold_low | dac_low.lsb_mv | 0.16277 | mV | at most 0.5 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_cold_low -j 5 --out build/crossings/dac_low_ss_cold_low` |
+| dac_low | ss_hot_low | dac_low.range_mv | 67.4 | mV | at least 50 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_hot_low -j 5 --out build/crossings/dac_low_ss_hot_low` |
+| dac_low | ss_hot_low | dac_low.lsb_mv | 0.14355 | mV | at most 0.5 | met | 6 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ss_hot_low -j 5 --out build/crossings/dac_low_ss_hot_low` |
+| dac_low | ff_cold_high | dac_low.range_mv | 140.28 | mV | at least 50 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_cold_high -j 5 --out build/crossings/dac_low_ff_cold_high` |
+| dac_low | ff_cold_high | dac_low.lsb_mv | 0.33427 | mV | at most 0.5 | met | 7 | `signoff sim signoff/crossings/rhotik_crossings.toml dac_low --corner ff_cold_high -j 5 --out build/crossings/dac_low_ff_cold_high` |
+| trim_low | ff_hot_low | trim_low.offset_mv | 0.52158 (sample 3) | mV | at most 3 | met | 45 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ff_hot_low -j 5 --out build/crossings/trim_low_ff_hot_low` |
+| trim_low | ss_cold_low | trim_low.offset_mv | 0.39208 (sample 3) | mV | at most 3 | met | 48 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ss_cold_low -j 5 --out build/crossings/trim_low_ss_cold_low` |
+| trim_low | ss_hot_low | trim_low.offset_mv | 0.64449 (sample 3) | mV | at most 3 | met | 49 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ss_hot_low -j 5 --out build/crossings/trim_low_ss_hot_low` |
+| trim_low | ff_cold_high | trim_low.offset_mv | 0.43691 (sample 3) | mV | at most 3 | met | 63 | `signoff sim signoff/crossings/rhotik_crossings.toml trim_low --corner ff_cold_high -j 5 --out build/crossings/trim_low_ff_cold_high` |
 
-Missed or not measured: ac.inoise_na at ff_hot_low, noise_trimmed.inoise_na at ff_hot_low, noise_trimmed.inoise_na at ss_hot_low, loop_low.pm_low_main_deg at ff_cold_high, loop_low.pm_low_dummy_deg at ff_cold_high.
+Missed or not measured: noise_trimmed.inoise_na at ff_hot_low, ac_low.range_step_db at ff_cold_high.
 
-The whole record took 88.1 CPU minutes and 51.0 minutes of wall time, with 5 cores for the sampled benches.
+The whole record took 37.0 CPU minutes and 21.3 minutes of wall time, with 5 cores for the sampled benches.

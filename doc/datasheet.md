@@ -3,14 +3,15 @@
 Rhotik is the analog front end of a 1.25 Gb/s optical receiver on SKY130. A shunt-feedback TIA
 behind a π input network turns the photodiode current into a voltage, a matched dummy TIA gives the
 reference, and a post-amplifier drives the limiting amplifier that follows with at least 60 dBΩ of
-differential transimpedance. Its dark output offset is trimmed once at test: a successive-approximation
-controller (rx_trim_ctrl) sets a sign-and-magnitude current DAC on the dummy input while a StrongARM
-comparator watches the output, and the code it finds is fused and driven back after every reset. The
-two TIAs, their feedback resistors and the dummy's MIM capacitor form one drawn common-centroid cell
-(rx_core). An average-current canceller (rx_dcc) sources the average photocurrent back into the
-input, so that the signal stays centred on its dark level up to 400 µA pk-pk, and reports a tenth of
-that current on the rssi pin as the received signal strength. A real-number model of the signal path,
-the trim and the canceller (model/rhotik_rx.sv) comes with the IP.
+differential transimpedance. Its dark output offset is trimmed once at test: a
+successive-approximation controller (rx_trim_ctrl) sets a sign-and-magnitude current DAC on the
+dummy input while a StrongARM comparator watches the output, and the code it finds is fused and
+driven back after every reset. The two TIAs, their feedback resistors and the dummy's input load, a
+MIM capacitor in series with a resistor, form one drawn common-centroid cell (rx_core). An
+average-current canceller (rx_dcc) sources the average photocurrent back into the input, so that the
+signal stays centred on its dark level up to 400 µA pk-pk, and reports a tenth of that current on
+the rssi pin as the received signal strength. A real-number model of the signal path, the trim and
+the canceller (model/rhotik_rx.sv) comes with the IP.
 
 ## Operating conditions
 
@@ -63,7 +64,7 @@ Sign 0 sources current into the dummy input and raises outp − outn. Sign 1 sin
 
 ## Electrical characteristics
 
-The table comes from CI on a clean clone of commit cfae3d5 (2026-12-24): `signoff run
+The table comes from CI on a clean clone of commit 0fb2aa3 (2026-12-24): `signoff run
 signoff/rhotik.toml`, which ends in SIGNOFF OPEN with the row of the RSSI under a pattern open, and,
 for the last row, `signoff run signoff/rhotik_core.toml`, which ends in SIGNOFF PASS. It is copied
 from their spec/table.md, with the last column added. "Core extracted" marks a bench that holds
@@ -80,69 +81,72 @@ extract. The core was extracted in each of these benches. The locked power row r
 bench in the high range under 20 µA pk-pk after the trim, which its label here names, and row
 power_low below it reads the overload bench in the low range under 2 mA pk-pk. The pulse-width distortion and the bit errors at 400 µA
 and 1 mA pk-pk and the RSSI under a pattern are taken with the canceller at the current that the
-pattern holds (see Receiver under strong data).
+pattern holds (see Receiver under strong data). Row bandwidth_light reads the high range at 112 µA of
+average photocurrent with the canceller closed, the most that the high range carries before the
+host changes up to the low range (see Changing range).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Midband differential transimpedance | at least 60 | 66.384 | dBOhm | ff_cold | 66.384 | 70.955 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input | at least 700 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 712.1 | MHz | ss_hot | 712.1 | 1063.9 | missed (stretch) | core extracted |
-| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 357.39 | nA | ff_cold | 311.38 | 357.39 | met | core extracted |
-| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 38.589 | mV | ff_cold | 38.589 | 67.521 | met | core extracted |
-| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 10.69 | % | ss_cold iin_pp=0.0004 | 7.8752 | 10.69 | met (stretch) | core extracted |
-| Dark differential output offset after trim, controller acting | at most 3 | 0.46559 | mV | tt sample 6 | 0.0052298 | 0.46559 | met | core extracted |
-| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 3.1456 | mV | ss_hot sample 9 | 0.12103 | 3.1456 | met | core extracted |
+| Midband differential transimpedance | at least 60 | 66.383 | dBOhm | ff_cold | 66.383 | 70.955 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input | at least 700 | 732.39 | MHz | ss_hot | 732.39 | 1091.7 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input, stretch | at least 900 | 732.39 | MHz | ss_hot | 732.39 | 1091.7 | missed (stretch) | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms | at most 400 | 334.72 | nA | ff_cold | 293.15 | 334.72 | met | core extracted |
+| Vertical eye opening, PRBS7 of 20 uA pk-pk at 1.25 Gb/s | at least 12 | 39.1 | mV | ff_cold | 39.1 | 67.87 | met | core extracted |
+| Pulse-width distortion at 400 uA pk-pk input, stretch | at most 15 | 11.123 | % | ss_cold iin_pp=0.0004 | 8.2598 | 11.123 | met (stretch) | core extracted |
+| Dark differential output offset after trim, controller acting | at most 3 | 0.61355 | mV | ss_hot sample 3 | 0.0051765 | 0.61355 | met | core extracted |
+| Dark offset at 0 and 85 C after trimming at 27 C and 1.80 V | at most 6 | 2.5074 | mV | ss_hot sample 9 | 0.13768 | 2.5074 | met | core extracted |
 | Trim DAC range at the output, smaller of the two signs | at least 50 | 88.131 | mV | ff_cold | 88.131 | 126.31 | met | core extracted |
 | Trim DAC LSB at the output | at most 0.5 | 0.29397 | mV | ss_cold | 0.19269 | 0.29397 | met | core extracted |
 | Comparator input offset, sigma | at most 0.4 | 0.35816 | mV | ss_hot, sigma of 30 samples | 0.27075 | 0.35816 | met | schematic (no core in the bench) |
 | Bit errors after the trim, two PRBS7 patterns, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Bit errors after the trim, two PRBS7 patterns | at most 0 | 0 |  | tt | 0 | 0 | met | core extracted |
 | Power from the supply while receiving, high range, PRBS7 of 20 uA pk-pk after the trim | at most 20 | 12.002 | mW | tt | 12.002 | 12.002 | met | core extracted |
-| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.164 | mW | tt iin_pp=0.002 | 18.164 | 18.164 | met | core extracted |
-| Phase margin of the main TIA loop with the pi input | at least 45 | 55.017 | deg | ss_cold | 55.017 | 57.65 | met | core extracted |
-| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 47.539 | deg | ff_cold | 47.539 | 52.375 | met | core extracted |
+| Power from the supply in the low range under PRBS7 of 2 mA pk-pk, canceller settled, code 0 | at most 20 | 18.151 | mW | tt iin_pp=0.002 | 18.151 | 18.151 | met | core extracted |
+| Phase margin of the main TIA loop with the pi input | at least 45 | 54.956 | deg | ss_cold | 54.956 | 57.603 | met | core extracted |
+| Phase margin of the dummy TIA loop with the trim DAC | at least 45 | 51.998 | deg | ff_cold | 51.998 | 58.444 | met | core extracted |
 | Largest distance of the TIA and post-amplifier nodes from their operating point 5 us after a supply ramp | at most 5 | 0.029476 | mV | ff_cold | 0.010081 | 0.029476 | met | core extracted |
-| Model midband transimpedance against the transistors | at most 0.5 | 0.0047216 | dB | ff_cold | 0.0002649 | 0.0047216 | met | model against the path with the core extracted |
+| Model midband transimpedance against the transistors | at most 0.5 | 0.0047282 | dB | ff_cold | 0.00023545 | 0.0047282 | met | model against the path with the core extracted |
 | Self-checking trim controller bench around the model, failures | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL and model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | final route | 0 | 0 | met | routed controller |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 27.76 | ns | slow and fast | 27.76 | 27.76 | met | routed controller |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.22 | ns | slow and fast | 0.22 | 0.22 | met | routed controller |
-| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012224 | mV | tt | 0.012224 | 0.012224 | met | core extracted |
+| Dark offset after trimming a 38 mV offset made by a dark current | at most 3 | 0.012225 | mV | tt | 0.012225 | 0.012225 | met | core extracted |
 | Trim controller testbench failures: fused code after reset, start held past done, repeated trim, start during a trim, reset during a trim, the fused and trimmed code of each range, a change of range with no clock and a change of range during a trim | at most 0 | 0 |  | no corner | 0 | 0 | met | RTL |
-| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 375.82 | nA | ff_cold | 322.33 | 375.82 | met | core extracted |
+| Input-referred noise current, 1 MHz to 1 GHz, rms, with the trim DAC at full scale of either sign and the output balanced | at most 400 | 352.89 | nA | ff_cold | 305.02 | 352.89 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the high range at 112 uA of average photocurrent, the top of the change up to the low range, canceller closed | at least 700 | 717.73 | MHz | ss_hot | 717.73 | 1064 | met | core extracted |
 | Low-frequency cutoff of the receiver with the canceller acting, the highest of 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range | at most 100 | 69.415 | kHz | ff_cold | 45.366 | 69.415 | met | core extracted |
 | Phase margin of the canceller loop at 5 uA, 200 uA and 260 uA of average current in the high range and 100 uA and 1.2 mA in the low range, smallest over every unity crossing | at least 45 | 65.778 | deg | ss_cold | 65.778 | 71.468 | met | core extracted |
-| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.011088 | mV | ff_cold | 0.0048135 | 0.011088 | met | core extracted |
+| Largest distance of the TIA, post-amplifier and canceller nodes from their operating point 290 us after a supply ramp, at 5 uA and 200 uA of average current | at most 5 | 0.011128 | mV | ff_cold | 0.0048144 | 0.011128 | met | core extracted |
 | Model RSSI reading at 50 uA average against the transistors | at most 0.5 | 0.011975 | dB | ss_cold | 0.0052911 | 0.011975 | met | model against the path with the core extracted |
 | RSSI error, 10 uA to 200 uA of average photocurrent, after the trim | at most 1 | 0.07969 | dB | ss_hot | 0.05696 | 0.07969 | met | core extracted |
-| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.40872 | dB | tt sample 9 | 0.02288 | 0.40872 | met | core extracted |
+| RSSI error, 10 uA to 200 uA of average photocurrent, after the trim, mismatch samples | at most 1 | 0.33139 | dB | tt sample 3 | 0.05414 | 0.33139 | met | core extracted |
 | RSSI dark reading, in uA of average photocurrent | at most 1 | 0.0028143 | uA | ss_hot | 4.6345e-05 | 0.0028143 | met | core extracted |
-| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.22722 | uA | tt sample 7 | 8.8746e-05 | 0.22722 | met | core extracted |
-| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.80845 | dB | ss_cold | 0.46573 | 0.80845 | missed | core extracted |
+| RSSI dark reading, in uA of average photocurrent, mismatch samples | at most 1 | 0.28133 | uA | tt sample 7 | 9.2588e-05 | 0.28133 | met | core extracted |
+| RSSI with the canceller settled under PRBS7 of 200 uA pk-pk against its DC reading at their 100 uA mean | at most 0.2 | 0.85781 | dB | ss_cold | 0.49048 | 0.85781 | missed | core extracted |
 | Bit errors at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 2 |  | ss_cold iin_pp=0.001 | 0 | 2 | missed (stretch) | core extracted |
-| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.438 | us | ss_cold | 9.912 | 14.438 | met | core extracted |
+| Bit errors at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0, stretch | at most 0 | 1 |  | ss_cold iin_pp=0.001 | 0 | 1 | missed (stretch) | core extracted |
+| Time from a loss of light until outp - outn stays within 5 mV of its balance, the worse of 200 uA to 20 uA and 200 uA to dark | at most 30 | 14.437 | us | ss_cold | 9.9121 | 14.437 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, lower limit | at least 16 | 18.442 | dB | ss_cold | 18.442 | 19.173 | met | core extracted |
 | Midband differential transimpedance of the high range over the low range, upper limit | at most 20 | 19.173 | dB | ff_cold | 18.442 | 19.173 | met | core extracted |
-| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1444.5 | MHz | ss_hot | 1444.5 | 2184.9 | met | core extracted |
-| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 54.927 | deg | ff_cold | 54.927 | 59.896 | met | core extracted |
-| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 46.397 | deg | ff_cold | 46.397 | 51.611 | met | core extracted |
+| Bandwidth (-3 dB) with the pi input in the low range | at least 700 | 1415.4 | MHz | ss_hot | 1415.4 | 2134.4 | met | core extracted |
+| Phase margin of the main TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 54.769 | deg | ff_cold | 54.769 | 59.727 | met | core extracted |
+| Phase margin of the dummy TIA loop in the low range, smallest over every unity crossing to 20 GHz | at least 45 | 50.58 | deg | ff_cold | 50.58 | 57.233 | met | core extracted |
 | Trim DAC range at the output in the low range, the smaller full scale of the two signs | at least 50 | 87.821 | mV | ff_cold | 87.821 | 126.47 | met | core extracted |
 | Trim DAC step at the output in the low range, the largest step at any carry of either sign | at most 0.5 | 0.29388 | mV | ss_cold | 0.19268 | 0.29388 | met | core extracted |
 | Bit errors in the low range at 80 uA pk-pk, two PRBS7 patterns sliced at their mean, code 0 | at most 0 | 0 |  | tt iin_pp=8e-05 | 0 | 0 | met | core extracted |
-| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.258 | mV | ff_cold iin_pp=8e-05 | 18.258 | 32.735 | met | core extracted |
+| Vertical eye opening in the low range at 80 uA pk-pk, code 0 | at least 12 | 18.321 | mV | ff_cold iin_pp=8e-05 | 18.321 | 33.687 | met | core extracted |
 | Bit errors in the low range at 400 uA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.0004 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5428 | % | ss_hot iin_pp=0.0004 | 0.3528 | 0.5428 | met | core extracted |
+| Pulse-width distortion in the low range at 400 uA pk-pk, canceller settled, code 0 | at most 15 | 0.5348 | % | ss_hot iin_pp=0.0004 | 0.3559 | 0.5348 | met | core extracted |
 | Bit errors in the low range at 1 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.001 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5902 | % | ss_hot iin_pp=0.001 | 0.14 | 0.5902 | met | core extracted |
+| Pulse-width distortion in the low range at 1 mA pk-pk, canceller settled, code 0 | at most 15 | 0.5973 | % | ss_hot iin_pp=0.001 | 0.111 | 0.5973 | met | core extracted |
 | Bit errors in the low range at 2 mA pk-pk, two PRBS7 patterns sliced at their mean, canceller settled, code 0 | at most 0 | 0 |  | tt iin_pp=0.002 | 0 | 0 | met | core extracted |
-| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0362 | % | ss_cold iin_pp=0.002 | 0.007 | 2.0362 | met | core extracted |
+| Pulse-width distortion in the low range at 2 mA pk-pk, canceller settled, code 0 | at most 15 | 2.0372 | % | ss_cold iin_pp=0.002 | 0.0441 | 2.0372 | met | core extracted |
 | Bit errors from 100 ns after a change to the low range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=0 | 0 | 0 | met | core extracted |
 | Bit errors from 100 ns after a change to the high range under PRBS7 of 200 uA pk-pk, sliced at the mean before the change | at most 0 | 0 |  | tt range_from=1 | 0 | 0 | met | core extracted |
-| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.42439 | mV | tt sample 5 | 0.031123 | 0.42439 | met | core extracted |
+| Dark differential output offset after the trim in the low range, controller acting, mismatch samples | at most 3 | 0.33617 | mV | tt sample 3 | 0.013179 | 0.33617 | met | core extracted |
 | RSSI error in the low range at 40, 100, 200 and 500 uA and 1 mA of average photocurrent, after a trim in that range | at most 1 | 0.74674 | dB | ff_cold range_low=1 | 0.39118 | 0.74674 | met | core extracted |
-| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 748.53 | MHz | ss_hot | 748.53 | 1113.4 | met | core extracted (rhotik_core) |
+| Bandwidth (-3 dB) of the drawn core with the pi input, main output against the dummy output | at least 700 | 772.97 | MHz | ss_hot | 772.97 | 1147.3 | met | core extracted (rhotik_core) |
 
 ## Offset before and after trim
 
@@ -160,7 +164,7 @@ first release's core extracted (not rerun for this table):
 | all | 40 | 10.94 | 24.72 | 0.85 |
 
 The 38 mV case (tests/cases/trim_offset38.sp, a dark current at the photodiode) ends at 0.012 mV
-at tt (CI at commit a622001). A part trimmed at 27 °C and 1.80 V, with its code driven back through the fused-code path
+at tt (CI at commit 0fb2aa3). A part trimmed at 27 °C and 1.80 V, with its code driven back through the fused-code path
 at the corner's supply, shows at most 1.99 mV of offset at 0 and 85 °C (drift bench, worst
 ff_cold sample 6).
 
@@ -283,38 +287,39 @@ Once the TIA and the post-amplifier compress, from about 200 µA pk-pk, the outp
 and the canceller settles above the pattern's mean current, where the output averaged over one whole
 PRBS7 period meets its balance. Every figure below from 200 µA pk-pk is taken in that settled state,
 which the benches find by search (design notes, receiver under strong data). Figures from CI on a
-clean clone of commit cfae3d5, the run of the electrical characteristics, high range, core extracted:
+clean clone of commit 0fb2aa3, the run of the electrical characteristics, high range, core extracted:
 
 | Figure, PRBS7 at 1.25 Gb/s | Bench | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|---|
-| Eye at 20 µA pk-pk (row eye, at least 12) | eye | 51.8 | 56.1 | 67.5 | 38.6 | mV |
-| Deterministic jitter at 20 µA pk-pk | eye | 77.6 | 159.5 | 151.4 | 12.5 | ps |
-| Canceller current at 400 µA pk-pk (mean 200 µA) | eye | 229.3 | 214.6 | 233.9 | 231.8 | µA |
-| Eye at 400 µA pk-pk | eye | 372.5 | 432.3 | 416.8 | 324.4 | mV |
-| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch, at most 15) | eye | 9.15 | 7.88 | 10.69 | 8.23 | % |
-| Deterministic jitter at 400 µA pk-pk | eye | 147.1 | 199.8 | 200.4 | 78.1 | ps |
+| Eye at 20 µA pk-pk (row eye, at least 12) | eye | 52.0 | 57.4 | 67.9 | 39.1 | mV |
+| Deterministic jitter at 20 µA pk-pk | eye | 65.4 | 142.0 | 129.3 | 9.5 | ps |
+| Canceller current at 400 µA pk-pk (mean 200 µA) | eye | 229.9 | 216.2 | 235.7 | 232.8 | µA |
+| Eye at 400 µA pk-pk | eye | 374.2 | 433.6 | 418.8 | 324.1 | mV |
+| Pulse-width distortion at 400 µA pk-pk (row pwd_stretch, at most 15) | eye | 9.29 | 8.26 | 11.12 | 8.59 | % |
+| Deterministic jitter at 400 µA pk-pk | eye | 139.3 | 187.7 | 188.0 | 81.1 | ps |
 | Bit errors at 400 µA pk-pk (row overload_400u) | eye | 0 | 0 | 0 | 0 | |
-| Canceller current at 1 mA pk-pk (mean 500 µA) | overload_high | 516.6 | 465.4 | 435.2 | 528.2 | µA |
-| Bit errors at 1 mA pk-pk (stretch row overload_1m) | overload_high | 0 | 0 | 2 | 0 | |
-| Canceller current at 200 µA pk-pk (mean 100 µA) | rssi_pattern | 107.2 | 105.5 | 109.7 | 106.2 | µA |
-| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.60 | 0.47 | 0.81 | 0.53 | dB |
+| Canceller current at 1 mA pk-pk (mean 500 µA) | overload_high | 519.5 | 465.5 | 435.2 | 527.8 | µA |
+| Bit errors at 1 mA pk-pk (stretch row overload_1m) | overload_high | 0 | 0 | 1 | 0 | |
+| Canceller current at 200 µA pk-pk (mean 100 µA) | rssi_pattern | 107.4 | 105.8 | 110.3 | 106.2 | µA |
+| RSSI under PRBS7 of 200 µA pk-pk against DC (row rssi_pattern, at most 0.2, open) | rssi_pattern | 0.62 | 0.49 | 0.86 | 0.53 | dB |
 
 The deterministic jitter is the peak-to-peak spread of every edge's crossing at the output's mean
 over both patterns, rising and falling edges pooled, as the eye bench prints it (jitter_ps). No
 requirement limits it. At 20 µA pk-pk it is intersymbol interference: an edge that ends a one-bit
-symbol crosses 55 to 160 ps later than one that ends a two-bit run (tt, ss_hot, ss_cold), while
-the edges that end one-bit symbols lie within 40 ps of each other. The high range's response peaks by
-2.2 to 2.5 dB between 450 and 680 MHz (ac bench, same run). At ff_cold the spread is 12.5 ps. At
-400 µA pk-pk the pulse-width distortion adds to it (10.69% of 800 ps is 86 ps at ss_cold). At 1 mA
-pk-pk the high range's canceller reaches 435 µA at ss_cold, under the 500 µA mean, and the slicer
-makes two bit errors there; 1 mA pk-pk belongs to the low range (Second gain range).
+symbol crosses on average 56 to 122 ps later than one that ends a two-bit run (tt, ss_hot,
+ss_cold), while the edges that end one-bit symbols lie within 33 ps of each other (edge times of the
+same run's eye waveforms, grouped by the length of the symbol that each edge ends). The high range's
+response peaks by 2.1 to 2.4 dB between 450 and 660 MHz (ac bench, same run). At ff_cold the spread
+is 9.5 ps. At 400 µA pk-pk the pulse-width distortion adds to it (11.12% of 800 ps is 89 ps at
+ss_cold). At 1 mA pk-pk the high range's canceller reaches 435 µA at ss_cold, under the 500 µA mean,
+and the slicer makes one bit error there; 1 mA pk-pk belongs to the low range (Second gain range).
 
 The RSSI under data reads high by the canceller's drift above the mean. The curves below come from
-`make strong-data` at commit cfae3d5 (doc/strong_data.md, core extracted), which searches the settled
-state at every amplitude for the RSSI: at tt and ss_cold the reading is 0.13 to 0.14 dB above its DC
-value at 40 µA pk-pk, 0.25 to 0.30 dB at 100 µA, 0.60 to 0.81 dB at 200 µA, inside the ±1 dB band of
-the DC error, and 1.19 to 1.38 dB at 400 µA pk-pk. The eye and jitter figures of that record at tt
-and ss_cold equal the CI run's above.
+scripts/strong_data.py, the command of `make strong-data`, run at commit 0fb2aa3 (doc/strong_data.md,
+core extracted), which searches the settled state at every amplitude for the RSSI: at tt and ss_cold
+the reading is 0.13 to 0.14 dB above its DC value at 40 µA pk-pk, 0.25 to 0.31 dB at 100 µA, 0.62
+to 0.86 dB at 200 µA, inside the ±1 dB band of the DC error, and 1.22 to 1.44 dB at 400 µA pk-pk.
+The eye and jitter figures of that record at tt and ss_cold equal the CI run's above.
 
 ![RSSI under data against its DC reading, and pulse-width distortion and jitter against amplitude, tt and ss_cold](plots/strong_data.png)
 
@@ -332,22 +337,25 @@ loop, loop_low, dac, dac_low, eye, receiver, overload and range_switch benches, 
 |---|---|---|---|
 | Midband differential transimpedance, tt | 68.6 | 49.7 | dBΩ |
 | Step between the ranges, over the corners (rows range_step_min and range_step_max, 16 to 20) | | 18.44 to 19.17 | dB |
-| Bandwidth with the π input, worst corner (row bandwidth_low, at least 700) | 712 (ss_hot) | 1445 (ss_hot) | MHz |
-| Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 47.5 (dummy, ff_cold) | 46.4 (dummy, ff_cold) | ° |
+| Bandwidth with the π input, worst corner (row bandwidth_low, at least 700) | 732 (ss_hot) | 1415 (ss_hot) | MHz |
+| Phase margin, main and dummy, worst corner (rows stability_low_main and stability_low_dummy, at least 45) | 52.0 (dummy, ff_cold) | 50.6 (dummy, ff_cold) | ° |
 | Input range with no bit errors | 20 µA to 400 µA | 80 µA to 2 mA | pk-pk |
-| Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 38.6 at 20 µA | 18.3 at 80 µA | mV |
-| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 10.69 | 0.54 | % |
-| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.59 | % |
+| Eye at the range's lower end, worst corner (row low_eye_80u, at least 12) | 39.1 at 20 µA | 18.3 at 80 µA | mV |
+| Pulse-width distortion at 400 µA pk-pk, worst corner (row low_pwd_400u, at most 15) | 11.12 | 0.53 | % |
+| Pulse-width distortion at 1 mA pk-pk, worst corner (row low_pwd_1m) | | 0.60 | % |
 | Pulse-width distortion at 2 mA pk-pk, worst corner (row low_pwd_2m) | | 2.04 | % |
-| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1136 to 1218 | µA |
+| Canceller current settled under 2 mA pk-pk (mean 1 mA) | | 1132 to 1215 | µA |
 | DAC range at the output, worst corner (row dac_low_range, at least 50) | 88.1 (ff_cold) | 87.8 (ff_cold) | mV |
 | DAC step at the output, worst corner (row dac_low_lsb, at most 0.5) | 0.29 (ss_cold) | 0.29 (ss_cold) | mV |
 | Power from the supply at tt (rows power and power_low, at most 20) | 12.0 at 20 µA after the trim | 15.6 at 80 µA, 18.2 at 2 mA | mW |
 
 The dummy's loop is the high range's in both columns. In the low range its margin is judged with
 the main TIA in the low range beside it, which loads the post-amplifier's other input differently.
-In the low range the frequency response peaks by 3.2 to 3.6 dB (core extracted) and the main loop
-has 54.9 to 59.9 degrees of margin; the high range's response peaks by 2.2 to 2.5 dB (ac bench). The low range draws
+In the low range the frequency response peaks by 4.2 to 4.7 dB (ac_low bench, core extracted) and
+the main loop has 54.8 to 59.7 degrees of margin; the high range's response peaks by 2.1 to 2.4 dB
+(ac bench). The low range's peaking was 3.2 to 3.6 dB before the dummy's input load took its series
+resistor (design notes, Bandwidth under light); no requirement limits it, and the low range's eye
+and bit-error rows hold at every corner. The low range draws
 about 2 mA more at tt, in the main TIA's stage-3 copy, and none in the high range. The low range's
 power figures are at code 0, with the canceller settled at the pattern's current under 2 mA pk-pk.
 
@@ -355,22 +363,25 @@ power figures are at code 0, with the canceller settled at the pattern's current
 
 ### Changing range
 
-The host changes range by the RSSI reading: up to the low range above a reading of 100 µA of
-average photocurrent, and back below 50 µA. With the RSSI's ±1 dB band the change up happens between
-89 and 112 µA, where the high range works to 200 µA, and the change down between 45 and 56 µA, where
-the low range works from 40 µA (80 µA pk-pk). gain_low is a static pin: after a change the TIAs and
-the DAC's new code settle within 100 ns, and the canceller's current is the same in both ranges
-below 200 µA, because its second leg starts only once the first carries 200 µA. Under PRBS7 of
-200 µA pk-pk (range_switch bench, canceller settled, sliced at the mean read before the change)
-there is no bit error from 100 ns after a change either way, and the output's mean moves by
-0.2 to 3.7 mV on a change up and 0.7 to 7.3 mV on a change down. In the low range the RSSI is
-within 0.75 dB at 40, 100, 200 and 500 µA and 1 mA of average photocurrent, the levels that row
-rssi_error_low judges, on the same 10 kΩ scale. Between 200 and 500 µA it is not: at ff_cold, after
-the trim, the reading is more than 1 dB high from 250 to 350 µA (1.16 dB at 250 µA, 1.23 dB at
-280 µA, 1.12 dB at 350 µA), 1.00 dB at 400 µA and 0.75 dB at 500 µA, so the row's 1 dB bound fails
-there. The reading steps up just above 200 µA, where the canceller's second leg starts (0.05 dB at
-200 µA, 0.93 dB at 225 µA). These levels come from a copy of the rssi bench with more levels, run with
-signoff sim at commit 36b50ff, core extracted; signoff/pending lists the miss.
+The host changes range by the RSSI reading: up to the low range above a reading of 100 µA of average
+photocurrent, and back below 50 µA. With the RSSI's ±1 dB band the change up happens between 89 and
+112 µA, where the high range works to 200 µA, and the change down between 45 and 56 µA, where the
+low range works from 40 µA (80 µA pk-pk). At 112 µA of average photocurrent, with the canceller
+closed, the high range's bandwidth is 717.7 MHz at ss_hot and more at the other corners (row
+bandwidth_light, CI at commit 0fb2aa3), 15 to 28 MHz under its dark value in the ac bench. gain_low
+is a static pin: after a change the TIAs and the DAC's new code settle within 100 ns, and the
+canceller's current is the same in both ranges below 200 µA, because its second leg starts only once
+the first carries 200 µA. Under PRBS7 of 200 µA pk-pk (range_switch bench, canceller settled, sliced
+at the mean read before the change, same run) there is no bit error from 100 ns after a change
+either way, and the output's mean moves by 0.01 to 4.6 mV on a change up and 0.01 to 7.0 mV on a
+change down. In the low range the RSSI is within 0.75 dB at 40, 100, 200 and 500 µA and 1 mA of
+average photocurrent, the levels that row rssi_error_low judges, on the same 10 kΩ scale. Between
+200 and 500 µA it is not: at ff_cold, after the trim, the reading is more than 1 dB high from 250 to
+350 µA (1.16 dB at 250 µA, 1.23 dB at 280 µA, 1.12 dB at 350 µA), 1.00 dB at 400 µA and 0.75 dB at
+500 µA, so the row's 1 dB bound fails there. The reading steps up just above 200 µA, where the
+canceller's second leg starts (0.05 dB at 200 µA, 0.93 dB at 225 µA). These levels come from a copy
+of the rssi bench with more levels, run with signoff sim at commit 36b50ff, core extracted, and
+again at commit 0fb2aa3, where every level read the same to 0.01 dB; signoff/pending lists the miss.
 
 ## Model
 
@@ -411,19 +422,19 @@ photocurrent with an operating point of the whole path:
 
 | Corner | Model (dBΩ) | Transistors (dBΩ) | Error (dB) | Model, low range (dBΩ) | Transistors, low range (dBΩ) | Error, low range (dB) | Model bandwidth (MHz) | Transistor bandwidth (MHz) | Model bandwidth, low range (MHz) | Transistor bandwidth, low range (MHz) | Model RSSI (µA) | Transistor RSSI (µA) | Error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 68.586 | 68.586 | 0.0002 | 49.672 | 49.668 | 0.0044 | 934 | 880 | 1857 | 1799 | 50.147 | 50.113 | 0.0058 |
-| ss_hot | 69.776 | 69.777 | 0.0003 | 51.298 | 51.298 | 0.0001 | 758 | 712 | 1477 | 1444 | 50.162 | 50.105 | 0.0098 |
-| ss_cold | 70.955 | 70.955 | 0.0003 | 52.514 | 52.513 | 0.0004 | 821 | 773 | 1615 | 1561 | 50.234 | 50.165 | 0.0120 |
-| ff_cold | 66.383 | 66.384 | 0.0001 | 47.215 | 47.210 | 0.0047 | 1118 | 1064 | 2265 | 2185 | 50.186 | 50.156 | 0.0053 |
+| tt | 68.586 | 68.586 | 0.0002 | 49.672 | 49.668 | 0.0044 | 934 | 905 | 1857 | 1758 | 50.147 | 50.113 | 0.0058 |
+| ss_hot | 69.776 | 69.777 | 0.0002 | 51.298 | 51.297 | 0.0001 | 758 | 732 | 1477 | 1415 | 50.162 | 50.105 | 0.0098 |
+| ss_cold | 70.955 | 70.955 | 0.0002 | 52.514 | 52.513 | 0.0004 | 821 | 797 | 1615 | 1529 | 50.234 | 50.165 | 0.0120 |
+| ff_cold | 66.383 | 66.384 | 0.0001 | 47.215 | 47.210 | 0.0047 | 1118 | 1091 | 2265 | 2135 | 50.186 | 50.156 | 0.0053 |
 
-These figures come from the model bench's runs in CI at commit a622001. The model's bandwidth is
-5 to 7% high in the high range and 2 to 4% high in the low range. No row judges the bandwidth of the
-model.
+These figures come from the model bench's runs in CI at commit 0fb2aa3. The model's bandwidth is
+2 to 4% high in the high range and 4 to 6% high in the low range. The model has no dummy TIA, so the
+dummy's share of the response is not in it. No row judges the bandwidth of the model.
 
 The parameters at each corner are below. The table is generated by `python3
 scripts/model_params_table.py model/params/tt.txt model/params/ss_hot.txt model/params/ss_cold.txt
 model/params/ff_cold.txt`, whose values equal those that the model bench wrote at each corner in CI
-at commit a622001. The low range's DAC lines start between -0.57 and +1.44 mV, the main TIA's
+at commit 0fb2aa3. The low range's DAC lines start between -0.57 and +1.44 mV, the main TIA's
 dark level in the low range against the dummy's in the high range.
 
 | Parameter | Unit | tt | ss_hot | ss_cold | ff_cold |
@@ -438,13 +449,13 @@ dark level in the low range against the dummy's in the high range.
 | Stage 1 gain |  | 1.802 | 1.764 | 1.814 | 1.797 |
 | Stage 2 gain |  | 1.809 | 1.769 | 1.822 | 1.806 |
 | Stage 3 gain |  | 1.809 | 1.769 | 1.821 | 1.806 |
-| Stage 1 pole | GHz | 5.12 | 4.287 | 4.515 | 6.164 |
-| Stage 2 pole | GHz | 1.071 | 0.8904 | 0.9363 | 1.301 |
-| Stage 3 pole | GHz | 1.036 | 0.8551 | 0.8888 | 1.278 |
+| Stage 1 pole | GHz | 5.122 | 4.289 | 4.517 | 6.167 |
+| Stage 2 pole | GHz | 1.071 | 0.8908 | 0.9367 | 1.307 |
+| Stage 3 pole | GHz | 1.031 | 0.8519 | 0.8851 | 1.272 |
 | Stage 3 output resistance | Ω | 715.3 | 847.4 | 810.9 | 596.4 |
-| Feedback node capacitance | fF | 91.52 | 93.58 | 93.93 | 89.53 |
+| Feedback node capacitance | fF | 91.3 | 93.33 | 93.7 | 89.32 |
 | Post-amplifier gain |  | 1.679 | 1.692 | 1.971 | 1.523 |
-| Post-amplifier pole | GHz | 2.702 | 2.246 | 2.372 | 3.283 |
+| Post-amplifier pole | GHz | 2.663 | 2.226 | 2.348 | 3.256 |
 | DAC sourcing, output at magnitude 0 | mV | -0.0002804 | -0.002442 | 3.978e-05 | -0.0006119 |
 | DAC sourcing range | mV | 106.6 | 117.8 | 126.3 | 88.13 |
 | DAC sinking, output at magnitude 0 | mV | -0.0003482 | -0.002503 | -5.014e-05 | -0.0006646 |
@@ -458,17 +469,17 @@ dark level in the low range against the dummy's in the high range.
 | Canceller lag pole | kHz | 225.5 | 184.6 | 206.4 | 265.3 |
 | Canceller off current | nA | 0.1756 | 3.072 | 0.002619 | 0.3242 |
 | RSSI pin voltage per canceller current | kΩ | 1.007 | 1.007 | 1.008 | 1.008 |
-| TIA input capacitance, low range | fF | 183.4 | 183.5 | 182.3 | 185.3 |
+| TIA input capacitance, low range | fF | 183.4 | 183.5 | 182.3 | 185.4 |
 | Feedback resistor Rf, low range | Ω | 294.7 | 359.9 | 342.5 | 245 |
 | Feedback capacitance Cf, low range | fF | 16.14 | 18.57 | 20.28 | 12.36 |
 | Stage 1 gain, low range |  | 1.802 | 1.764 | 1.814 | 1.797 |
 | Stage 2 gain, low range |  | 1.058 | 1.047 | 1.068 | 1.059 |
 | Stage 3 gain, low range |  | 1.559 | 1.526 | 1.581 | 1.567 |
-| Stage 1 pole, low range | GHz | 5.251 | 4.385 | 4.623 | 6.327 |
-| Stage 2 pole, low range | GHz | 0.9464 | 0.7574 | 0.8082 | 1.157 |
-| Stage 3 pole, low range | GHz | 2.796 | 2.263 | 2.396 | 3.411 |
+| Stage 1 pole, low range | GHz | 5.254 | 4.388 | 4.625 | 6.331 |
+| Stage 2 pole, low range | GHz | 0.9466 | 0.7576 | 0.8084 | 1.157 |
+| Stage 3 pole, low range | GHz | 2.804 | 2.269 | 2.403 | 3.42 |
 | Stage 3 output resistance, low range | Ω | 155.6 | 185.9 | 178.4 | 130.3 |
-| Feedback node capacitance, low range | fF | 156.3 | 160.1 | 161.1 | 152.9 |
+| Feedback node capacitance, low range | fF | 156 | 159.9 | 160.8 | 152.6 |
 | DAC sourcing, output at magnitude 0, low range | mV | 1.414 | -0.1918 | -0.57 | 1.44 |
 | DAC sourcing range, low range | mV | 106.2 | 117.9 | 126.5 | 87.82 |
 | DAC sinking, output at magnitude 0, low range | mV | 1.414 | -0.1918 | -0.5701 | 1.44 |
@@ -508,65 +519,70 @@ The layout plot is made by `make layout-plot` from the GDS that `make layout` wr
 
 ## Simulation cost
 
-CI on a clean clone of commit cfae3d5 took 19 min 17 s on 8 cores, from the start
-of .ci/run to its last line: the apt packages, the build and the tests, then 695 s for the rows and
-392 s for the faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 20 s.
+CI on a clean clone of commit 0fb2aa3 took 21 min 46 s on 8 cores, from the start of .ci/run to its
+last line: the apt packages, the build and the tests, then 787 s for the rows and 439 s for the
+faults of signoff/rhotik.toml, then signoff/rhotik_core.toml in about 30 s. A few short simulations
+of other work ran beside it for part of that time.
 
 One run of each bench was then timed by `python3 scripts/bench_cpu.py --runs <clone>/build/signoff`
-on one core after that CI run, and the run counts are those of the CI run. For its first 8 minutes
-`make strong-data` ran three simulations beside it on the machine's other cores; the times are CPU
-times of each run's own processes. Each bench is timed at tt, except the searching benches, which are timed at
-their slowest corner. The eye, overload, range_switch and rssi benches are timed at each of their
-levels. A planted fault reruns its row's bench at every corner, so its runs are counted at that
-bench's time. The logic bench's time includes the Verilator build, and the flow's is one whole
-OpenROAD run on one thread. `make test` runs the controller testbenches once more before signoff
-starts (about 50 s), which the table leaves out. The table totals 117.0 CPU-minutes for 337 runs,
-under the budget of 140.
+on one core after that CI run, with nothing else running, and the run counts are those of the CI
+run; the times are CPU times of each run's own processes. Benches that the circuit's last change
+does not touch (flow, logic, controller) took 11 to 25% more CPU a run than in the table before,
+from CI at commit cfae3d5, so part of the rise to 136.0 CPU-minutes is the machine's own pace. The
+searching runs of rssi_pattern and range_switch (change up) at ss_cold, whose number of trials
+follows the circuit, rose most: 65 to 107 s and 62 to 101 s a run. Each bench is timed at tt, except
+the searching benches, which are timed at their slowest corner. The eye, overload, range_switch and
+rssi benches are timed at each of their levels. A planted fault reruns its row's bench at every
+corner, so its runs are counted at that bench's time. The logic bench's time includes the Verilator
+build, and the flow's is one whole OpenROAD run on one thread. `make test` runs the controller
+testbenches once more before signoff starts (about 50 s), which the table leaves out. The table
+totals 136.0 CPU-minutes for 341 runs, under the budget of 140.
 
 | Bench | Corner timed | Runs in CI | CPU a run (s) | CPU in CI (min) |
 |---|---|---|---|---|
-| ac | tt | 4 | 5.5 | 0.4 |
-| noise_trimmed | tt | 4 | 6.7 | 0.4 |
-| loop | tt | 4 | 7.4 | 0.5 |
-| startup | tt | 4 | 12.0 | 0.8 |
-| dac | tt | 4 | 117.5 | 7.8 |
-| comparator | tt | 120 | 6.2 | 12.4 |
-| eye at 20 uA | tt | 4 | 40.2 | 2.7 |
-| eye at 400 uA | tt | 4 | 84.2 | 5.6 |
-| trim | tt | 40 | 11.6 | 7.8 |
-| trim38 | tt | 1 | 12.3 | 0.2 |
-| drift | tt | 30 | 15.8 | 7.9 |
-| receiver | tt | 4 | 77.3 | 5.2 |
-| controller | tt | 1 | 1.2 | 0.0 |
-| model | tt | 4 | 32.0 | 2.1 |
-| logic | tt | 1 | 28.6 | 0.5 |
-| flow | tt | 1 | 135.8 | 2.3 |
-| dcc_ac | tt | 4 | 8.8 | 0.6 |
-| dcc_loop | tt | 4 | 11.0 | 0.7 |
-| dcc_startup | tt | 4 | 9.7 | 0.6 |
-| rssi at high range | tt | 14 | 15.8 | 3.7 |
-| rssi at low range | tt | 4 | 15.0 | 1.0 |
-| rssi_pattern | ss_cold | 4 | 65.1 | 4.3 |
-| overload_high | ss_hot | 4 | 143.5 | 9.6 |
-| dcc_release | tt | 4 | 28.7 | 1.9 |
-| ac_low | tt | 4 | 8.7 | 0.6 |
-| loop_low | tt | 4 | 9.7 | 0.6 |
-| dac_low | tt | 4 | 7.9 | 0.5 |
-| trim_low | tt | 5 | 17.7 | 1.5 |
-| overload at 80 uA | ss_cold | 4 | 32.6 | 2.2 |
-| overload at 400 uA | ss_cold | 4 | 62.6 | 4.2 |
-| overload at 1 mA | ss_cold | 4 | 71.7 | 4.8 |
-| overload at 2 mA | ss_cold | 4 | 91.7 | 6.1 |
-| range_switch at up | ss_cold | 4 | 61.7 | 4.1 |
-| range_switch at down | ss_cold | 4 | 51.8 | 3.5 |
-| core | tt | 4 | 4.4 | 0.3 |
-| fault dac_mirror_width (dac) | tt | 4 | 117.5 | 7.8 |
-| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.8 | 0.6 |
-| fault postamp_tail_width (ac) | tt | 4 | 5.5 | 0.4 |
-| fault rlow_length (ac_low) | tt | 4 | 8.7 | 0.6 |
-| fault start_level (controller) | tt | 1 | 1.2 | 0.0 |
-| rx_core extraction | - | 3 | 4.2 | 0.2 |
-| all | | 337 | | 117.0 |
+| ac | tt | 4 | 8.0 | 0.5 |
+| ac_light | tt | 4 | 6.9 | 0.5 |
+| noise_trimmed | tt | 4 | 10.0 | 0.7 |
+| loop | tt | 4 | 8.9 | 0.6 |
+| startup | tt | 4 | 11.7 | 0.8 |
+| dac | tt | 4 | 127.6 | 8.5 |
+| comparator | tt | 120 | 7.1 | 14.2 |
+| eye at 20 uA | tt | 4 | 41.5 | 2.8 |
+| eye at 400 uA | tt | 4 | 107.8 | 7.2 |
+| trim | tt | 40 | 16.5 | 11.0 |
+| trim38 | tt | 1 | 15.5 | 0.3 |
+| drift | tt | 30 | 18.2 | 9.1 |
+| receiver | tt | 4 | 89.7 | 6.0 |
+| controller | tt | 1 | 1.5 | 0.0 |
+| model | tt | 4 | 36.2 | 2.4 |
+| logic | tt | 1 | 33.4 | 0.6 |
+| flow | tt | 1 | 150.5 | 2.5 |
+| dcc_ac | tt | 4 | 8.1 | 0.5 |
+| dcc_loop | tt | 4 | 12.3 | 0.8 |
+| dcc_startup | tt | 4 | 11.3 | 0.8 |
+| rssi at high range | tt | 14 | 20.5 | 4.8 |
+| rssi at low range | tt | 4 | 19.1 | 1.3 |
+| rssi_pattern | ss_cold | 4 | 106.8 | 7.1 |
+| overload_high | ss_hot | 4 | 155.1 | 10.3 |
+| dcc_release | tt | 4 | 29.6 | 2.0 |
+| ac_low | tt | 4 | 7.2 | 0.5 |
+| loop_low | tt | 4 | 8.0 | 0.5 |
+| dac_low | tt | 4 | 6.9 | 0.5 |
+| trim_low | tt | 5 | 16.5 | 1.4 |
+| overload at 80 uA | ss_cold | 4 | 27.9 | 1.9 |
+| overload at 400 uA | ss_cold | 4 | 58.1 | 3.9 |
+| overload at 1 mA | ss_cold | 4 | 70.0 | 4.7 |
+| overload at 2 mA | ss_cold | 4 | 93.4 | 6.2 |
+| range_switch at up | ss_cold | 4 | 100.8 | 6.7 |
+| range_switch at down | ss_cold | 4 | 63.3 | 4.2 |
+| core | tt | 4 | 5.2 | 0.3 |
+| fault dac_mirror_width (dac) | tt | 4 | 127.6 | 8.5 |
+| fault dcc_cap_pins (dcc_ac) | tt | 4 | 8.1 | 0.5 |
+| fault postamp_tail_width (ac) | tt | 4 | 8.0 | 0.5 |
+| fault rlow_length (ac_low) | tt | 4 | 7.2 | 0.5 |
+| fault start_level (controller) | tt | 1 | 1.5 | 0.0 |
+| rx_core extraction | - | 3 | 3.3 | 0.2 |
+| all | | 341 | | 136.0 |
 
 The receiver's benches simulate each extracted netlist with its parallel fingers merged, hold one
 copy of the receiver a deck with a save list, and bound the step at 100 ps in runs read for bit errors

@@ -1529,3 +1529,106 @@ The results, core extracted, are in the datasheet's section on the second gain r
 reads 18.10 mW at tt in CI on a clean clone of commit a622001, which took 1214 s on 8 cores, and the
 CPU table from that run's counts totals 117.1 CPU-minutes. The low range draws its copy's 2 mA at tt
 in the main TIA only, and the dummy and the DAC draw the same current in both ranges.
+
+## Bandwidth under light
+
+The bandwidth row names no input level, so it holds over the light that the high range carries in
+use: up to 112 uA of average photocurrent, where the host changes up to the low range at an RSSI
+reading of 100 uA with the RSSI 1 dB low. The ac bench reads the dark only, and dcc_ac reads only the
+low cutoff under light. A bench of the high range's bandwidth at 112 uA with the canceller closed
+(ac_light, row bandwidth_light, 400 points a decade) read 698.0 MHz at ss_hot on the circuit with the
+10.9 x 8.5 um dummy_in MIM (commit 5afe498, core extracted), against 712.1 MHz dark. At ff, 85 C,
+1.89 V, resistors and capacitors low (outside the locked corners), the noise with the DAC sourcing
+magnitude 316, the code that trims about -50 mV there, and the output balanced by a noiseless current
+into dummy_in read 418.3 nA, and 406.9 nA at code 0 in the ac bench.
+
+**Cause.** Scratch copies of the extracted netlist, ac_light at ss_hot:
+
+| Change to the extracted core | Bandwidth at 112 uA (MHz) |
+|---|---|
+| none | 698.0 |
+| MIM back to 8.5 x 8.5 um | 705.7 |
+| without the 70 coupling capacitors between a main net and a dummy net (59 fF in all) | 721.4 |
+| the same, with the MIM back to 8.5 um | 725.8 |
+| without in to dummy_in and fb to dummy_in only (5.4 fF) | 701.9 |
+| without out to ref_out only (4.9 fF) | 701.1 |
+
+What reaches the dummy from the main TIA, through the layout's couplings between paired nets and
+through the post-amplifier's input pair (the 4.4 MHz that the MIM still moves with the couplings
+removed), moves ref_out, and the dummy's loop gain near the band edge sets how much. A larger MIM
+lowers that loop gain, which is why the same MIM held the dummy's margin: its loop crossing at
+ff_cold fell from 0.91 to 0.84 GHz as the MIM grew from 8.5 to 10.9 um. The MIM also sets how much
+of the dummy's voltage noise reaches ref_out, which grows with the admittance on dummy_in, which is
+why it moved the noise.
+
+**Fix.** A resistor in series with the MIM puts a zero at 1/(2 pi R C), which adds phase at the
+dummy loop's crossing without lowering its loop gain there, so a smaller MIM keeps the margin. Scratch
+copies with a kit resistor between dummy_in and the MIM's top plate, on the extracted core of commit
+5afe498 (noise at ff, 85 C, 1.89 V as above, margins at ff_cold):
+
+| MIM width (um, length 8.5) | Resistor | Bandwidth at 112 uA, ss_hot (MHz) | Noise, DAC at 316 (nA) | Dummy margin, loop / loop_low (deg) |
+|---|---|---|---|---|
+| 10.9 | none | 698.0 | 418.3 | 47.5 / 46.4 |
+| 8.5 | none | 705.7 | 412.3 | 45.3 / 44.0 |
+| 8.5 | 5.73 x 3 um, about 240 ohm | 706.4 | 407.6 | 49.8 / 48.6 |
+| 6.5 | 5.73 x 5 um, about 350 ohm | 712.7 | 402.1 | 48.0 / 46.7 |
+| 5.5 | 5.73 x 8 um, about 520 ohm | 716.0 | 398.6 | 47.7 / 46.4 |
+| 5.5 | 1.41 x 3.12 um, about 970 ohm | 718.0 | 394.2 | 50.6 / 49.2 |
+| 5.0 | 1.41 x 3.12 um, about 970 ohm | 719.3 | 393.6 | 49.2 / 47.8 |
+| 4.5 | 5.73 x 18 um, about 1090 ohm | 719.0 | 393.9 | 49.1 / 47.7 |
+| 3.0 | 5.73 x 16 um, about 970 ohm | 724.3 | 391.2 | 44.2 / 42.8 |
+
+The 5.5 um MIM with about 970 ohm keeps the most margin for nearly the whole gain in bandwidth and
+noise. It is drawn as one res_high_po strip 2.85 x 7.4 um, long enough that both heads clear the six
+clamp lines that cross its body: 5.5 um MIM with 2.85 x 7.2 um read 717.6 MHz, 394.7 nA and 50.6 /
+49.2 degrees on the same scratch copies.
+
+**Layout.** The MIM moves left of the centre line (centre x = -5.0 um) and is mirrored so that its
+bottom plate contact faces out, and the resistor sits right of it with its body under the clamp
+lines. Each head drops to metal4 at x = 0.6 um: the top head to the dummy_in riser, the bottom head
+to the MIM's top plate. DRC failures met on the way: the metal3 pads of the drops were under the
+0.24 um2 minimum area, and the metal3 of the MIM's bottom plate, which includes the bar that ties it
+to vss, must keep 1.2 um from other metal3 (capm.2b) and the MIM 1.34 um (capm.11); the drops moved
+from x = 0 to 0.6 um and the bar ends at x = -1.1 um. The resistor's body adds 0.3 fF of coupling
+from in to dummy_in (4.01 fF, against 3.72 fF).
+
+**Results.** CI on a clean clone of commit 0fb2aa3 (core extracted), against the circuit before:
+
+| Figure | Worst corner | Before | After |
+|---|---|---|---|
+| Bandwidth at 112 uA (row bandwidth_light) | ss_hot | 698.0 MHz | 717.7 MHz |
+| Bandwidth, dark (row bandwidth) | ss_hot | 712.1 MHz | 732.4 MHz |
+| Noise (row noise) | ff_cold | 357.4 nA | 334.7 nA |
+| Noise, DAC at full scale (row noise_trimmed) | ff_cold | 375.8 nA | 352.9 nA |
+| Dummy loop margin (rows stability_dummy, stability_low_dummy) | ff_cold | 47.5 / 46.4 deg | 52.0 / 50.6 deg |
+| Main loop margin (rows stability_main, stability_low_main) | ss_cold / ff_cold | 55.0 / 54.9 deg | 55.0 / 54.8 deg |
+| Pulse-width distortion at 400 uA pk-pk (stretch row pwd_stretch) | ss_cold | 10.69% | 11.12% |
+| RSSI under a pattern (row rssi_pattern, open) | ss_cold | 0.81 dB | 0.86 dB |
+| Bit errors at 1 mA pk-pk in the high range (stretch row overload_1m) | ss_cold | 2 | 1 |
+| Low range's bandwidth (row bandwidth_low) | ss_hot | 1444.5 MHz | 1415.4 MHz |
+
+The "before" figures are from CI at commit cfae3d5, except the first, from signoff sim at commit
+5afe498. rssi_pattern worsened by 6% of its figure, under the tenth at which a change to the circuit
+would be left out. At ff, 85 C, 1.89 V, resistors and capacitors low (signoff sim, scratch copies of
+the benches): the noise with the DAC sourcing magnitude 316 and the output balanced by a noiseless
+current into dummy_in is 392.9 nA (418.3 before), balanced by the photodiode current instead 388.6 nA
+(413.1), at code 0 (ac bench) 381.8 nA (406.9), and noise_trimmed reads 390.5 nA at full sourcing
+scale and 413.5 nA at full sinking scale (414.8 and 440.6). The sinking case still misses and stays
+in signoff/pending.
+
+The low range's response now peaks more, 4.2 to 4.7 dB against 3.2 to 3.6 dB (ac_low, same runs).
+Scratch copies at ff_cold show it rising as the admittance on dummy_in falls near 2 GHz: 3.6 dB with
+the 10.9 um MIM, 3.7 dB with 8.5 um, 4.4 dB with 5.5 um and no resistor, 4.6 dB with 5.5 um and the
+resistor, and 3.9 dB with 8.5 um and about 240 ohm. No requirement limits the peaking, and the low
+range's eye, pulse-width and bit-error rows hold at every corner with worst figures within 2% of
+their values before (low_eye_80u 18.26 to 18.32 mV, low_pwd_1m 0.59 to 0.60%, low_pwd_2m 2.04%
+both). The 8.5 um MIM with about 240 ohm would have kept 3.9 dB, at 706.4 MHz under light and about
+15 nA more noise at ff, 85 C, 1.89 V than the one drawn.
+
+`make crossings` at commit 0fb2aa3 (doc/crossings.md, which now runs ac_light too) misses two figures
+where the record of commit ecb0245 missed five. The noise at ff_hot_low reads 381.8 nA in the ac bench
+(400.9 before) and 412.5 nA with the DAC at full scale (437.9), and at ss_hot_low 390.8 nA (408.8);
+the low range's loop margins at ff_cold_high read 52.9 and 51.5 degrees (42.6 and 42.8). The range
+step at ff_cold_high reads 20.35 dB against at most 20. It read the same at commit 5afe498, before
+the dummy input changed, and 19.79 dB in the record of commit ecb0245, so a change in between moved
+it; it is listed in signoff/pending and not mended here.

@@ -2,19 +2,19 @@
 
 # Receiver under strong data
 
-`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below, and the rssi_pattern bench (benches/rssi_pattern.sp) from 40 uA pk-pk, and writes this record. CI does not run it. From 200 uA pk-pk the eye deck searches the current that the canceller holds under the patterns (benches/canceller_search.inc) and judges the run at that current. Below, it starts the canceller at the patterns' mean, where the path is nearly linear. The rssi_pattern deck searches at every amplitude. This record was made at commit cfae3d5, with rx_core extracted and the other blocks from their schematics.
+`make strong-data` runs the eye bench (benches/eye.sp) at tt and ss_cold over the amplitudes below, and the rssi_pattern bench (benches/rssi_pattern.sp) from 40 uA pk-pk, and writes this record. CI does not run it. From 200 uA pk-pk the eye deck searches the current that the canceller holds under the patterns (benches/canceller_search.inc) and judges the run at that current. Below, it starts the canceller at the patterns' mean, where the path is nearly linear. The rssi_pattern deck searches at every amplitude. This record was made at commit 0fb2aa3, with rx_core extracted and the other blocks from their schematics.
 
 The RSSI column is 20 log10 of the reading averaged over the patterns at the settled current against the DC reading at the patterns' mean, which is twice the optical dB. A run whose search did not settle has no figures.
 
 | Corner | Amplitude (uA pk-pk) | Eye run start | Trials | Canceller current (uA) | Above the mean (%) | eye_mv (mV) | pwd_pct (%) | jitter_ps (ps) | RSSI run current (uA) | Above the mean (%) | RSSI against DC (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | mean | - | 10.0 | +0.0 | 51.8 | 0.16 | 77.6 | - | - | - |
-| tt | 40 | mean | - | 20.0 | +0.0 | 102.7 | 0.24 | 76.7 | 20.3 | +1.5 | +0.13 |
-| tt | 100 | mean | - | 50.0 | +0.0 | 233.4 | 0.49 | 78.7 | 51.4 | +2.9 | +0.25 |
-| tt | 200 | searched | 3 | 107.2 | +7.2 | 339.9 | 3.27 | 99.8 | 107.2 | +7.2 | +0.60 |
-| tt | 400 | searched | 3 | 229.3 | +14.6 | 372.5 | 9.15 | 147.1 | 229.3 | +14.6 | +1.19 |
-| ss_cold | 20 | mean | - | 10.0 | +0.0 | 67.5 | 0.14 | 151.4 | - | - | - |
-| ss_cold | 40 | mean | - | 20.0 | +0.0 | 132.8 | 0.22 | 148.7 | 20.3 | +1.6 | +0.14 |
-| ss_cold | 100 | mean | - | 50.0 | +0.0 | 293.8 | 0.48 | 144.7 | 51.7 | +3.4 | +0.30 |
-| ss_cold | 200 | searched | 3 | 109.7 | +9.7 | 402.5 | 4.61 | 169.8 | 109.7 | +9.7 | +0.81 |
-| ss_cold | 400 | searched | 3 | 233.9 | +17.0 | 416.8 | 10.69 | 200.4 | 233.9 | +17.0 | +1.38 |
+| tt | 20 | mean | - | 10.0 | +0.0 | 52.0 | 0.18 | 65.4 | - | - | - |
+| tt | 40 | mean | - | 20.0 | +0.0 | 102.1 | 0.27 | 64.8 | 20.3 | +1.5 | +0.13 |
+| tt | 100 | mean | - | 50.0 | +0.0 | 232.7 | 0.55 | 67.6 | 51.5 | +2.9 | +0.25 |
+| tt | 200 | searched | 3 | 107.4 | +7.4 | 340.1 | 3.40 | 90.2 | 107.4 | +7.4 | +0.62 |
+| tt | 400 | searched | 4 | 229.9 | +15.0 | 374.2 | 9.29 | 139.3 | 229.9 | +15.0 | +1.22 |
+| ss_cold | 20 | mean | - | 10.0 | +0.0 | 67.9 | 0.16 | 129.3 | - | - | - |
+| ss_cold | 40 | mean | - | 20.0 | +0.0 | 133.5 | 0.26 | 126.8 | 20.3 | +1.6 | +0.14 |
+| ss_cold | 100 | mean | - | 50.0 | +0.0 | 294.4 | 0.57 | 124.0 | 51.8 | +3.6 | +0.31 |
+| ss_cold | 200 | searched | 4 | 110.3 | +10.3 | 402.9 | 4.93 | 153.0 | 110.3 | +10.3 | +0.86 |
+| ss_cold | 400 | searched | 3 | 235.7 | +17.8 | 418.8 | 11.12 | 188.0 | 235.7 | +17.8 | +1.44 |
